@@ -1,0 +1,231 @@
+"""The one track plan every tuned-tally cell is drawn on.
+
+Five numbers are design choices (kit row compatibility and the split of the
+cell height between NMOS and PMOS); everything else is derived here from the
+technology's rule values, read from PDKMaster's SG13G2 technology.  If a
+choice violates a rule the canvas refuses to build.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+
+# ---- design choices --------------------------------------------------------
+CELL_HEIGHT = 3.78      # um: the kit's CoreSite height, so MCML cells share kit rows
+SITE_WIDTH = 0.48       # um: the kit's CoreSite width; every cell is a whole multiple
+RAIL_WIDTH = 0.44       # um: kit VDD/VSS Metal1 rails, centred on the cell's top/bottom edge
+TAP_HEIGHT = 0.30       # um: tap Activ centred on the edge under the rail, as the kit draws it
+NMOS_BAND = 0.95        # um: widest NMOS finger; the rest of the height after the rules ...
+PMOS_BAND = 0.80        # um: ... goes to the PMOS loads (0.8 um holds 0.35 V swing at ss)
+NWELL_EDGE = 1.75       # um: the kit's NWell edge, so NWells of abutted kit cells line up
+
+
+@dataclass(frozen=True)
+class RuleDeck:
+    """Rule values (um) read from the technology; names follow what they bound."""
+    grid: float
+    act_w: float
+    act_space: float
+    cont_w: float
+    cont_space: float
+    cont_act_enc: float
+    cont_poly_enc: float
+    cont_m1_enc_side: float
+    cont_m1_enc_end: float
+    cont_gate_space: float
+    contpoly_act_space: float
+    poly_act_space: float
+    poly_space: float
+    poly_ext: float
+    m1_w: float
+    m1_space: float
+    m1_wide_space: float
+    m1_area: float
+    via1_w: float
+    via1_space: float
+    via1_m1_enc_side: float
+    via1_m1_enc_end: float
+    via1_m2_enc_side: float
+    via1_m2_enc_end: float
+    m2_w: float
+    m2_space: float
+    pact_nwell_enc: float
+    nact_nwell_space: float
+    ntap_nwell_enc: float
+    psd_gate_enc: float
+    psd_nact_space: float
+    psd_ptap_enc: float
+    psd_pact_enc: float
+    nmosgate_psd_space: float
+
+
+@lru_cache(maxsize=None)
+def rules() -> RuleDeck:
+    from c4m.pdk import ihpsg13g2 as ihp
+    tech = ihp.tech
+    p = tech.primitives
+    act, poly, cont, via1 = p["Activ"], p["GatPoly"], p["Cont"], p["Via1"]
+    m1, m2, nwell, psd = p["Metal1"], p["Metal2"], p["NWell"], p["pSD"]
+    nmos, pmos = p["sg13g2_lv_nmos"], p["sg13g2_lv_pmos"]
+    c_m1 = cont.min_top_enclosure[0]
+    v_m1 = via1.min_bottom_enclosure[0]
+    v_m2 = via1.min_top_enclosure[0]
+    # Metal1 space next to a wide (rail) wire, from the rule's space table
+    wide = [s for (w, _l), s in m1.space_table if w <= RAIL_WIDTH]
+    return RuleDeck(
+        grid=tech.grid,
+        act_w=act.min_width, act_space=act.min_space,
+        cont_w=cont.width, cont_space=cont.min_space,
+        cont_act_enc=cont.min_bottom_enclosure[cont.bottom.index(act)].max(),
+        cont_poly_enc=cont.min_bottom_enclosure[cont.bottom.index(poly)].max(),
+        cont_m1_enc_side=c_m1.min(), cont_m1_enc_end=c_m1.max(),
+        cont_gate_space=nmos.computed.min_contactgate_space,
+        contpoly_act_space=tech.computed.min_space(cont, act),
+        poly_act_space=tech.computed.min_space(act, poly),
+        poly_space=poly.min_space,
+        poly_ext=max(nmos.computed.min_polyactive_extension,
+                     pmos.computed.min_polyactive_extension),
+        m1_w=m1.min_width, m1_space=m1.min_space,
+        m1_wide_space=max(wide) if wide else m1.min_space,
+        m1_area=m1.min_area,
+        via1_w=via1.width, via1_space=via1.min_space,
+        via1_m1_enc_side=v_m1.min(), via1_m1_enc_end=v_m1.max(),
+        via1_m2_enc_side=v_m2.min(), via1_m2_enc_end=v_m2.max(),
+        m2_w=m2.min_width, m2_space=m2.min_space,
+        pact_nwell_enc=pmos.computed.min_active_well_enclosure.max(),
+        nact_nwell_space=nmos.computed.min_active_substrate_enclosure.max(),
+        ntap_nwell_enc=act.min_well_enclosure[0].max(),
+        psd_gate_enc=pmos.min_gateimplant_enclosure[0].max(),
+        psd_nact_space=tech.computed.min_space(act, psd),
+        psd_ptap_enc=0.03,  # Activ in substrate enclosed by pSD (rule listed in the tech)
+        psd_pact_enc=act.min_implant_enclosure[act.implant.index(psd)].max(),
+        nmosgate_psd_space=tech.computed.min_space(nmos.gate4mosfet, psd),
+    )
+
+
+def _up(v: float, g: float) -> float:
+    return round(math.ceil(v / g - 1e-6) * g, 4)
+
+
+def _dn(v: float, g: float) -> float:
+    return round(math.floor(v / g + 1e-6) * g, 4)
+
+
+@dataclass(frozen=True)
+class Canvas:
+    r: RuleDeck
+    height: float
+    site: float
+    rail_w: float
+    # taps (Activ centred on the cell edges)
+    tap_h: float
+    # device bands: NMOS Activ bottom-aligned, PMOS Activ top-aligned
+    nact_bottom: float
+    nact_top: float
+    pact_bottom: float
+    pact_top: float
+    nwell_edge: float
+    nwell_top: float
+    psd_bottom: float
+    psd_top: float
+    # gate pad rows (GatPoly bars + Cont + Metal1 pads) and the bias tracks above them
+    y_npad: float
+    y_ppad: float
+    pad_m1_w: float
+    pad_m1_h: float
+    # Metal2 horizontal tracks
+    y_rfn: float
+    y_rfp: float
+    y_tail_strap: float
+    y_zn_strap: float
+    y_z_strap: float
+    m2_track_w: float
+    # Metal1 vertical limits of columns that do not join a rail
+    m1_low: float
+    m1_high: float
+    ncol_m1_top: float
+    pcol_m1_bottom: float
+    # contacted pitch of sd columns for gate length l (function)
+
+    def cpitch(self, l: float) -> float:
+        r = self.r
+        return _up(l + 2 * r.cont_gate_space + r.cont_w, r.grid)
+
+    @property
+    def col_half(self) -> float:
+        """Half width of an sd contact column's Activ (contact plus enclosure)."""
+        return self.r.cont_w / 2 + self.r.cont_act_enc
+
+    @property
+    def pin_w(self) -> float:
+        """Metal1 pin column width: wide enough for a Via1 with its side enclosure."""
+        return _up(self.r.via1_w + 2 * self.r.via1_m1_enc_side, self.r.grid)
+
+    @property
+    def edge_margin_m1(self) -> float:
+        return self.r.m1_space / 2
+
+    def snap_site(self, w: float) -> float:
+        return round(math.ceil(w / self.site - 1e-6) * self.site, 4)
+
+    def describe(self) -> dict:
+        return {k: v for k, v in self.__dict__.items() if isinstance(v, float)}
+
+
+@lru_cache(maxsize=None)
+def canvas() -> Canvas:
+    r = rules()
+    g = r.grid
+    h = CELL_HEIGHT
+    tap_top = TAP_HEIGHT / 2
+    # NMOS: the gate keeps its pSD space from the tap's pSD, and its columns'
+    # Metal1 keeps the wide-rail space from the VSS rail.
+    psd_tap_top = tap_top + r.psd_ptap_enc
+    m1_low = RAIL_WIDTH / 2 + r.m1_wide_space
+    nact_bottom = _up(max(psd_tap_top + r.nmosgate_psd_space,
+                          psd_tap_top + r.psd_nact_space,
+                          m1_low - r.cont_act_enc + r.cont_m1_enc_end), g)
+    nact_top = round(nact_bottom + NMOS_BAND, 4)
+    # pad rows: Cont on GatPoly keeps contpoly_act_space from the Activ; the two
+    # rows' GatPoly pads keep poly_space apart.
+    pad_poly = r.cont_w + 2 * r.cont_poly_enc
+    y_npad = _up(nact_top + r.contpoly_act_space + r.cont_w / 2, g)
+    y_ppad = _up(y_npad + pad_poly + r.poly_space, g)
+    pact_bottom = _up(y_ppad + r.contpoly_act_space + r.cont_w / 2, g)
+    # PMOS: pSD encloses the gate by psd_gate_enc and stays psd_nact_space off the ntap
+    ntap_bottom = h - tap_top
+    psd_top = _dn(ntap_bottom - r.psd_nact_space, g)
+    m1_high = round(h - RAIL_WIDTH / 2 - r.m1_wide_space, 4)
+    pact_top_max = _dn(min(psd_top - r.psd_gate_enc,
+                           m1_high + r.cont_act_enc - r.cont_m1_enc_end), g)
+    pact_top = round(pact_bottom + PMOS_BAND, 4)
+    if pact_top > pact_top_max + 1e-9:
+        raise ValueError(f"canvas: NMOS_BAND+PMOS_BAND too large: PMOS top {pact_top} > {pact_top_max}")
+    if not (nact_top + r.nact_nwell_space - 1e-9 <= NWELL_EDGE <= pact_bottom - r.pact_nwell_enc + 1e-9):
+        raise ValueError("canvas: NWELL_EDGE outside the window the Activ rules allow")
+    # Gate pads' Metal1 carries a Via1 to a bias track: big enough for the via
+    # with its end enclosure one way and for Metal1's minimum area.
+    pad_m1_h = _up(max(r.cont_w + 2 * r.cont_m1_enc_end, r.via1_w + 2 * r.via1_m1_enc_side), g)
+    pad_m1_w = _up(max(r.via1_w + 2 * r.via1_m1_enc_end, r.m1_area / pad_m1_h), g)
+    ncol_m1_top = _dn(y_npad - pad_m1_h / 2 - r.m1_space, g)
+    pcol_m1_bottom = _up(y_ppad + pad_m1_h / 2 + r.m1_space, g)
+    m2_pitch = r.m2_w + r.m2_space
+    y_tail_strap = _dn(min(y_npad - m2_pitch, (nact_bottom + nact_top) / 2), g)
+    y_zn_strap = _up(y_ppad + m2_pitch, g)
+    y_z_strap = _up(y_zn_strap + m2_pitch, g)
+    if y_z_strap + r.m2_w / 2 > h:
+        raise ValueError("canvas: no room for the output straps")
+    return Canvas(
+        r=r, height=h, site=SITE_WIDTH, rail_w=RAIL_WIDTH, tap_h=TAP_HEIGHT,
+        nact_bottom=nact_bottom, nact_top=nact_top,
+        pact_bottom=pact_bottom, pact_top=pact_top,
+        nwell_edge=NWELL_EDGE, nwell_top=_up(ntap_bottom + TAP_HEIGHT + r.ntap_nwell_enc, g),
+        psd_bottom=_dn(min(pact_bottom - r.psd_gate_enc, y_ppad - pad_poly / 2), g),
+        psd_top=psd_top,
+        y_npad=y_npad, y_ppad=y_ppad, pad_m1_w=pad_m1_w, pad_m1_h=pad_m1_h,
+        y_rfn=y_npad, y_rfp=y_ppad, y_tail_strap=y_tail_strap,
+        y_zn_strap=y_zn_strap, y_z_strap=y_z_strap, m2_track_w=r.m2_w,
+        m1_low=m1_low, m1_high=m1_high,
+        ncol_m1_top=ncol_m1_top, pcol_m1_bottom=pcol_m1_bottom,
+    )

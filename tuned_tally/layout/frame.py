@@ -1,0 +1,166 @@
+"""The MCML cell frame: a c4m-flexcell ActiveColumnsCellFrame on our canvas.
+
+The frame draws what every cell shares: VDD/VSS Metal1 rails centred on the
+cell edges (as the kit's cells), a substrate tap under VSS and an NWell tap
+under VDD (so every cell carries its own taps), NWell and pSD bands, and the
+RFN/RFP Metal2 bias tracks running edge to edge.  Cell families place their
+MOSFETs with the PDKMaster CircuitLayouter and wire them with the helpers
+below; every coordinate comes from the canvas.
+"""
+from __future__ import annotations
+
+import math
+from functools import lru_cache
+
+from pdkmaster.technology import geometry as _geo
+from c4m.flexcell import factory as _fab
+from c4m.flexcell.activecolumnscell import ActiveColumnsCellFrame
+
+from ..canvas import canvas as _canvas
+
+R = _geo.Rect
+
+
+@lru_cache(maxsize=None)
+def tech_objects():
+    from c4m.pdk import ihpsg13g2 as ihp
+    from pdkmaster.design import library as _lbry
+    tech = ihp.tech
+    p = tech.primitives
+    cv = _canvas()
+    # flexcell's canvas object, with our numbers: it feeds the frame's factory.
+    fcv = _fab.StdCellCanvas(
+        tech=tech, nmos=p["sg13g2_lv_nmos"], nmos_min_w=cv.r.act_w,
+        pmos=p["sg13g2_lv_pmos"], pmos_min_w=cv.r.act_w,
+        cell_height=cv.height, cell_horplacement_grid=cv.site,
+        m1_vssrail_width=cv.rail_w / 2, m1_vddrail_width=cv.rail_w / 2,
+        well_edge_height=cv.nwell_edge,
+    )
+    lib = _lbry.RoutingGaugeLibrary(name="tuned_tally", tech=tech, routinggauge=fcv.routinggauge)
+    fab = _fab.StdCellFactory(lib=lib, cktfab=ihp.cktfab, layoutfab=ihp.layoutfab, canvas=fcv)
+    return ihp, tech, p, fab
+
+
+class McmlCellFrame(ActiveColumnsCellFrame):
+    """Base of every MCML cell: nets, rails, taps, wells and bias tracks."""
+
+    def __init__(self, *, name: str):
+        ihp, tech, p, fab = tech_objects()
+        super().__init__(name=name, fab=fab)
+        self.cv = _canvas()
+        self.p = p
+        self.nmos = p["sg13g2_lv_nmos"]
+        self.pmos = p["sg13g2_lv_pmos"]
+        self.active, self.poly, self.cont = p["Activ"], p["GatPoly"], p["Cont"]
+        self.m1, self.m2, self.via1 = p["Metal1"], p["Metal2"], p["Via1"]
+        self.nwell, self.psd = p["NWell"], p["pSD"]
+        ckt = self.circuit
+        self.rfn = ckt.new_net(name="RFN", external=True)
+        self.rfp = ckt.new_net(name="RFP", external=True)
+        self._n = 0
+
+    # ---- nets and devices ------------------------------------------------
+    def net(self, name: str, external: bool = False):
+        nets = self.circuit.nets
+        if name == "VDD":
+            return self.vdd
+        if name == "VSS":
+            return self.vss
+        if name in nets.keys():
+            return nets[name]
+        return self.circuit.new_net(name=name, external=external)
+
+    def mos(self, kind: str, *, w: float, l: float, s, g, d, x: float, y: float):
+        """Instantiate and place one finger with its gate centre at (x, y)."""
+        prim = self.nmos if kind == "n" else self.pmos
+        self._n += 1
+        inst = self.circuit.instantiate(prim, name=f"m{kind}{self._n}", w=w, l=l)
+        s.childports += inst.ports["sourcedrain1"]
+        d.childports += inst.ports["sourcedrain2"]
+        g.childports += inst.ports["gate"]
+        (self.vss if kind == "n" else self.vdd).childports += inst.ports["bulk"]
+        self.layouter.place(inst, x=x, y=y)
+        return inst
+
+    # ---- drawing helpers -------------------------------------------------
+    def metal(self, layer, net, l, b, r, t, pin: bool = False):
+        kw = {"pin": layer.pin} if pin else {}
+        self.layouter.add_wire(net=net, wire=layer, shape=R(left=l, bottom=b, right=r, top=t), **kw)
+
+    def shape(self, layer, net, l, b, r, t):
+        self.layouter.layout.add_shape(layer=layer, net=net, shape=R(left=l, bottom=b, right=r, top=t))
+
+    def cut(self, layer, net, x, y):
+        h = (self.cv.r.cont_w if layer is self.cont else self.cv.r.via1_w) / 2
+        self.shape(layer, net, x - h, y - h, x + h, y + h)
+
+    def cont_column(self, net, x, y_lo, y_hi):
+        """Contacts stacked from y_lo to y_hi (their outer edges), centred."""
+        r = self.cv.r
+        pitch = r.cont_w + r.cont_space
+        n = max(1, int(math.floor((y_hi - y_lo - r.cont_w) / pitch + 1e-6)) + 1)
+        span = (n - 1) * pitch
+        y0 = self._grid((y_lo + y_hi) / 2 - span / 2)
+        for i in range(n):
+            self.cut(self.cont, net, x, round(y0 + i * pitch, 4))
+
+    def _grid(self, v: float) -> float:
+        g = self.cv.r.grid
+        return round(round(v / g) * g, 4)
+
+    def gate_pad(self, net, x, y, via_to_m2: bool = False):
+        """GatPoly pad + Cont + Metal1 pad (and Via1 up to a bias track)."""
+        cv, r = self.cv, self.cv.r
+        hp = r.cont_w / 2 + r.cont_poly_enc
+        self.shape(self.poly, net, x - hp, y - hp, x + hp, y + hp)
+        self.cut(self.cont, net, x, y)
+        self.metal(self.m1, net, x - cv.pad_m1_w / 2, y - cv.pad_m1_h / 2,
+                   x + cv.pad_m1_w / 2, y + cv.pad_m1_h / 2)
+        if via_to_m2:
+            self.cut(self.via1, net, x, y)
+
+    def via1_on_column(self, net, x, y):
+        """Via1 on a Metal1 column with a patch wide enough for its enclosure."""
+        r = self.cv.r
+        hw = r.via1_w / 2 + r.via1_m1_enc_side
+        hh = r.via1_w / 2 + r.via1_m1_enc_end
+        self.metal(self.m1, net, x - hw, y - hh, x + hw, y + hh)
+        self.cut(self.via1, net, x, y)
+
+    # ---- the frame ---------------------------------------------------------
+    def draw_frame(self, width: float):
+        cv, r = self.cv, self.cv.r
+        if abs(width / cv.site - round(width / cv.site)) > 1e-6:
+            raise ValueError(f"width {width} not a multiple of the site {cv.site}")
+        h, W = cv.height, width
+        self._width = W
+        rw = cv.rail_w / 2
+        # rails centred on the edges, as the kit's cells
+        self.metal(self.m1, self.vss, 0.0, -rw, W, rw, pin=True)
+        self.metal(self.m1, self.vdd, 0.0, h - rw, W, h + rw, pin=True)
+        # taps: Activ centred on the edges, edge to edge so abutted taps merge
+        th = cv.tap_h / 2
+        self.shape(self.active, self.vss, 0.0, -th, W, th)
+        e = r.psd_ptap_enc
+        self.shape(self.psd, None, -e, -th - e, W + e, th + e)
+        self.shape(self.active, self.vdd, 0.0, h - th, W, h + th)
+        pitch = r.cont_w + r.cont_space
+        n = int(math.floor((W - r.cont_space - r.cont_w) / pitch + 1e-6)) + 1
+        x0 = self._grid(W / 2 - (n - 1) * pitch / 2)
+        for i in range(n):
+            x = round(x0 + i * pitch, 4)
+            self.cut(self.cont, self.vss, x, 0.0)
+            self.cut(self.cont, self.vdd, x, h)
+        # NWell: from the canvas edge up over the ntap, past the cell sides
+        ne = r.ntap_nwell_enc
+        self.layouter.add_wire(net=self.vdd, wire=self.nwell,
+                               shape=R(left=-ne, bottom=cv.nwell_edge, right=W + ne, top=cv.nwell_top))
+        # pSD over the PMOS band; past the sides so it encloses Activ near the edge
+        pe = max(0.0, r.psd_pact_enc - r.act_space / 2)
+        self.shape(self.psd, None, -pe, cv.psd_bottom, W + pe, cv.psd_top)
+        # bias tracks, edge to edge on Metal2
+        hw = cv.m2_track_w / 2
+        self.metal(self.m2, self.rfn, 0.0, cv.y_rfn - hw, W, cv.y_rfn + hw, pin=True)
+        self.metal(self.m2, self.rfp, 0.0, cv.y_rfp - hw, W, cv.y_rfp + hw, pin=True)
+        self.layouter.layout.boundary = R(left=0.0, bottom=0.0, right=W, top=h)
+        return W

@@ -1,0 +1,39 @@
+"""Export a PDKMaster cell to GDS with the kit's pin text layers.
+
+PDKMaster does not write the prBoundary layer; klayout.db adds it here.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+PR_BOUNDARY = (189, 0)
+# Net names PDKMaster's frame uses for the supplies -> the kit's pin names
+PIN_RENAME = {"vdd": "VDD", "vss": "VSS"}
+
+
+def write_gds(cell, path: Path, width: float, height: float) -> Path:
+    from pdkmaster.io.klayout import export2db
+    from .frame import tech_objects
+    ihp, tech, _p, _fab = tech_objects()
+    ly = export2db(cell, gds_layers=ihp.gds_layers, textgds_layers=ihp.textgds_layers,
+                   add_pin_label=True)
+    ly.dbu = tech.grid / 5 if ly.dbu == 0 else ly.dbu
+    top = ly.cell(cell.name)
+    for li in ly.layer_indexes():
+        for s in list(top.shapes(li).each()):
+            if s.is_text() and s.text_string in PIN_RENAME:
+                t = s.text
+                t.string = PIN_RENAME[s.text_string]
+                s.text = t
+    bl = ly.layer(*PR_BOUNDARY)
+    top.shapes(bl).insert(kdb.DBox(0, 0, width, height))
+    for c in list(ly.each_cell()):
+        if c.cell_index() != top.cell_index() and c.parent_cells() == 0:
+            ly.delete_cell(c.cell_index())
+    path = Path(path)
+    tmp = path.with_name(path.name + ".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(path)
+    return path

@@ -1,0 +1,151 @@
+"""Cell spec: load a YAML file, validate every field, return a frozen CellSpec.
+
+Every error is one line naming the file and the field (TallyError).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from ..errors import TallyError
+
+# Kit limits for sg13_lv devices (SG13G2 design rules Gat.a / Act.b and the
+# model card's validity range). They are process facts, not tuning knobs.
+KIT_MIN_L = 0.13      # um, sg13_lv_nmos / sg13_lv_pmos minimum gate length
+KIT_MIN_W = 0.15      # um, minimum channel width
+VDD_NOMINAL = 1.2     # V
+VDD_SLOW = 1.08       # V, the kit's slow corner supply (ss, 125 C)
+# An MCML output swing must exceed the input needed to steer the pair fully
+# (about sqrt(2)*Vov of the pair: ~0.1 V here) and must leave headroom for the
+# pair's Vds and the tail's Vdsat at the slow corner (each >= ~0.15 V measured,
+# KIT-NOTES) below VDD_SLOW.
+MIN_SWING = 0.10
+MAX_SWING = VDD_SLOW - 0.15 - 0.15 - 0.25  # 0.53 V: leaves Vgs of the pair too
+
+# Functions this release builds, with their number of differential inputs and
+# stacked switching levels above the tail.
+FUNCTIONS = {
+    "buf": {"inputs": 1, "levels": 1},
+}
+DRIVES = (1, 2, 4)
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float  # um, per finger at drive x1
+    l: float  # um
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    function: str
+    tail_multiple: int
+    target_swing: float      # V, differential half-swing: VDD - V(low)
+    tail_current: float      # A, at drive x1
+    load: Device
+    pair: Device
+    tail: Device
+    stack_depth: int
+    source: str = ""
+
+    @property
+    def n_inputs(self) -> int:
+        return FUNCTIONS[self.function]["inputs"]
+
+    @property
+    def total_tail_current(self) -> float:
+        return self.tail_current * self.tail_multiple
+
+    def key(self) -> str:
+        """A stable text of every field that shapes the views (cache key)."""
+        return repr((self.name, self.function, self.tail_multiple, self.target_swing,
+                     self.tail_current, self.load, self.pair, self.tail,
+                     self.stack_depth))
+
+
+def _num(data: dict, key: str, src: str, lo: float | None = None,
+         hi: float | None = None, what: str = "") -> float:
+    if key not in data:
+        raise TallyError(src, key, "missing")
+    v = data[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise TallyError(src, key, f"expected a number, got {v!r}")
+    if lo is not None and v < lo:
+        raise TallyError(src, key, f"{v} is below {what or lo}")
+    if hi is not None and v > hi:
+        raise TallyError(src, key, f"{v} is above {what or hi}")
+    return float(v)
+
+
+def _device(data: dict, key: str, src: str) -> Device:
+    d = data.get(key)
+    if not isinstance(d, dict):
+        raise TallyError(src, key, "expected a mapping with w and l (um)")
+    unknown = set(d) - {"w", "l"}
+    if unknown:
+        raise TallyError(src, f"{key}.{sorted(unknown)[0]}", "unknown field")
+    w = _num(d, "w", src + f" [{key}]", lo=KIT_MIN_W, what=f"the kit minimum W {KIT_MIN_W} um")
+    l = _num(d, "l", src + f" [{key}]", lo=KIT_MIN_L, what=f"the kit minimum L {KIT_MIN_L} um")
+    return Device(w=round(w, 3), l=round(l, 3))
+
+
+_FIELDS = {"name", "function", "tail_multiple", "target_swing", "tail_current",
+           "load", "pair", "tail", "stack_depth"}
+
+
+def parse_cell_spec(data, src: str) -> CellSpec:
+    if not isinstance(data, dict):
+        raise TallyError(src, "(top)", "expected a YAML mapping")
+    unknown = set(data) - _FIELDS
+    if unknown:
+        raise TallyError(src, sorted(unknown)[0], "unknown field")
+    name = data.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise TallyError(src, "name", f"expected an identifier, got {name!r}")
+    function = data.get("function")
+    if function not in FUNCTIONS:
+        raise TallyError(src, "function",
+                         f"unknown function {function!r} (known: {', '.join(FUNCTIONS)})")
+    mult = data.get("tail_multiple")
+    if mult not in DRIVES or isinstance(mult, bool):
+        raise TallyError(src, "tail_multiple", f"expected one of {DRIVES}, got {mult!r}")
+    depth = data.get("stack_depth")
+    if not isinstance(depth, int) or isinstance(depth, bool) or depth < 1:
+        raise TallyError(src, "stack_depth", f"expected a positive integer, got {depth!r}")
+    if depth > 2:
+        raise TallyError(src, "stack_depth",
+                         f"{depth} switching levels above the tail; at most 2 fit in 1.2 V")
+    if depth != FUNCTIONS[function]["levels"]:
+        raise TallyError(src, "stack_depth",
+                         f"function {function} needs {FUNCTIONS[function]['levels']}, got {depth}")
+    swing = _num(data, "target_swing", src)
+    if swing < MIN_SWING or swing > MAX_SWING:
+        raise TallyError(src, "target_swing",
+                         f"{swing} V not achievable at 1.2 V: allowed {MIN_SWING}..{MAX_SWING:.2f} V")
+    itail = _num(data, "tail_current", src, lo=1e-6, hi=500e-6, what="1 uA..500 uA")
+    spec = CellSpec(
+        name=name, function=function, tail_multiple=mult, target_swing=swing,
+        tail_current=itail, load=_device(data, "load", src),
+        pair=_device(data, "pair", src), tail=_device(data, "tail", src),
+        stack_depth=depth, source=src,
+    )
+    return spec
+
+
+def load_cell_spec(path) -> CellSpec:
+    path = Path(path)
+    src = str(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise TallyError(src, "(file)", f"cannot read: {e.strerror}") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        first = str(e).splitlines()[0] if str(e) else "parse error"
+        raise TallyError(src, "(yaml)", first) from None
+    return parse_cell_spec(data, src)

@@ -1,0 +1,190 @@
+"""LEF abstract of one cell, read from its GDS with klayout.db.
+
+SIZE comes from the prBoundary (189/0, or 189/4 as the kit cells carry it).
+A pin is the text label's name; its geometry is the connected Metal1/Metal2
+drawing polygon under the label point, together with any pin-purpose shapes
+(8/2, 10/2) under that point, decomposed into rectangles.  Every other
+Metal1/Metal2 drawing shape goes to OBS.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from ..errors import TallyError
+
+# (LEF layer name, drawing, pin-purpose, text) as (layer, datatype) in SG13G2.
+METALS = (
+    ("Metal1", (8, 0), (8, 2), (8, 25)),
+    ("Metal2", (10, 0), (10, 2), (10, 25)),
+)
+BOUNDARY_LAYERS = ((189, 0), (189, 4))
+GRID = 0.005  # um, manufacturing grid
+
+# name -> (DIRECTION, USE)
+PIN_KINDS = {
+    "A": ("INPUT", "SIGNAL"),
+    "AN": ("INPUT", "SIGNAL"),
+    "Z": ("OUTPUT", "SIGNAL"),
+    "ZN": ("OUTPUT", "SIGNAL"),
+    "RFN": ("INPUT", "ANALOG"),
+    "RFP": ("INPUT", "ANALOG"),
+    "VDD": ("INOUT", "POWER"),
+    "VSS": ("INOUT", "GROUND"),
+}
+DEFAULT_KIND = ("INOUT", "SIGNAL")
+
+
+def _fmt(v: float) -> str:
+    s = f"{v:.3f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def _layer(layout: db.Layout, ld) -> int | None:
+    idx = layout.find_layer(db.LayerInfo(*ld))
+    return idx
+
+
+def _region(cell: db.Cell, layout: db.Layout, ld) -> db.Region:
+    idx = _layer(layout, ld)
+    if idx is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(idx))
+
+
+def _rects(region: db.Region) -> list[db.Box]:
+    """Decompose a merged Manhattan region into rectangles (horizontal strips
+    joined where they stack with the same x span)."""
+    out = []
+    merged = region.merged()
+    for poly in merged.each():
+        if poly.is_box():
+            out.append(poly.bbox())
+            continue
+        parts = db.Region()
+        for p in poly.decompose_convex(db.Polygon.PO_any):
+            parts.insert(p)
+        for p in parts.each():
+            if not p.is_box():
+                # Non-Manhattan piece: fall back to trapezoid strips' bboxes
+                # would grow the shape; refuse instead of writing wrong geometry.
+                raise TallyError(str(poly), "geometry", "non-rectangular metal piece")
+            out.append(p.bbox())
+    out.sort(key=lambda b: (b.bottom, b.left, b.top, b.right))
+    return out
+
+
+def _labels(cell: db.Cell, layout: db.Layout):
+    """(name, point, metal index) for every text on a metal's text/pin/drawing layer."""
+    found = []
+    for mi, (_, drw, pin, txt) in enumerate(METALS):
+        for ld in (txt, pin, drw):
+            idx = _layer(layout, ld)
+            if idx is None:
+                continue
+            it = cell.begin_shapes_rec(idx)
+            while not it.at_end():
+                sh = it.shape()
+                if sh.is_text():
+                    t = sh.text.transformed(it.trans())
+                    found.append((t.string, t.trans.disp, mi))
+                it.next()
+    return found
+
+
+def _boundary(cell: db.Cell, layout: db.Layout) -> db.Box:
+    for ld in BOUNDARY_LAYERS:
+        reg = _region(cell, layout, ld)
+        if not reg.is_empty():
+            return reg.bbox()
+    # No prBoundary: the cell's bbox snapped outward to the manufacturing grid.
+    g = round(GRID / layout.dbu)
+    b = cell.bbox()
+    return db.Box((b.left // g) * g, (b.bottom // g) * g,
+                  -((-b.right) // g) * g, -((-b.top) // g) * g)
+
+
+def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite") -> str:
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    if not layout.has_cell(cell_name):
+        raise TallyError(str(gds_path), cell_name, "no such cell in the GDS")
+    cell = layout.cell(cell_name)
+    dbu = layout.dbu
+    bnd = _boundary(cell, layout)
+    ox, oy = bnd.left, bnd.bottom  # written shifted so the boundary starts at 0,0
+
+    drawing = [_region(cell, layout, m[1]) for m in METALS]
+    pinshapes = [_region(cell, layout, m[2]) for m in METALS]
+    merged = [(d + p).merged() for d, p in zip(drawing, pinshapes)]
+
+    pins: dict[str, list[db.Region]] = {}
+    order: list[str] = []
+    for name, pt, mi in _labels(cell, layout):
+        probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+        geo = merged[mi].interacting(probe)
+        if geo.is_empty():
+            raise TallyError(str(gds_path), f"pin {name}",
+                             f"label at ({pt.x * dbu:.3f}, {pt.y * dbu:.3f}) lies on no "
+                             f"{METALS[mi][0]} shape")
+        if name not in pins:
+            pins[name] = [db.Region() for _ in METALS]
+            order.append(name)
+        pins[name][mi] += geo
+    if not pins:
+        raise TallyError(str(gds_path), cell_name, "no pin labels on Metal1/Metal2")
+
+    def rect_line(b: db.Box) -> str:
+        return (f"        RECT {_fmt((b.left - ox) * dbu)} {_fmt((b.bottom - oy) * dbu)} "
+                f"{_fmt((b.right - ox) * dbu)} {_fmt((b.top - oy) * dbu)} ;")
+
+    w, h = bnd.width() * dbu, bnd.height() * dbu
+    out = [f"MACRO {cell_name}",
+           "  CLASS BLOCK ;",
+           f"  FOREIGN {cell_name} {_fmt(-ox * dbu)} {_fmt(-oy * dbu)} ;",
+           "  ORIGIN 0 0 ;",
+           f"  SIZE {_fmt(w)} BY {_fmt(h)} ;",
+           "  SYMMETRY X Y ;"]
+    if site:
+        out.append(f"  SITE {site} ;")
+    used = [db.Region() for _ in METALS]
+    for name in order:
+        direction, use = PIN_KINDS.get(name, DEFAULT_KIND)
+        out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            out.append("    SHAPE ABUTMENT ;")
+        out.append("    PORT")
+        for mi, reg in enumerate(pins[name]):
+            if reg.is_empty():
+                continue
+            used[mi] += reg
+            out.append(f"      LAYER {METALS[mi][0]} ;")
+            out += [rect_line(b) for b in _rects(reg)]
+        out += ["    END", f"  END {name}"]
+    obs_lines = []
+    for mi, m in enumerate(METALS):
+        rest = merged[mi] - used[mi]
+        if rest.is_empty():
+            continue
+        obs_lines.append(f"      LAYER {m[0]} ;")
+        obs_lines += [rect_line(b) for b in _rects(rest)]
+    if obs_lines:
+        out += ["  OBS"] + obs_lines + ["  END"]
+    out.append(f"END {cell_name}")
+    header = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    return "\n".join(header + out + ["", "END LIBRARY", ""])
+
+
+def write_lef(gds_path, cell_name: str, out_path, site: str | None = "CoreSite") -> Path:
+    """Write the LEF abstract of cell_name in gds_path to out_path; returns out_path.
+
+    site=None leaves out the SITE statement (CoreSite is defined in the kit's
+    sg13g2_stdcell.lef, not in the tech LEF: read that first when SITE is set).
+    """
+    out_path = Path(out_path)
+    text = lef_text(gds_path, cell_name, site)
+    tmp = out_path.with_suffix(out_path.suffix + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(out_path)
+    return out_path
