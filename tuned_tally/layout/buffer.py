@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import math
 
+from ..errors import TallyError
 from ..spec import CellSpec
 from .frame import McmlCellFrame
 
@@ -41,7 +42,8 @@ class McmlBuffer(McmlCellFrame):
         for dev, band in (("pair", cv.nact_top - cv.nact_bottom),
                           ("load", cv.pact_top - cv.pact_bottom)):
             if getattr(spec, dev).w > band + 1e-9:
-                raise ValueError(f"{dev}.w {getattr(spec, dev).w} um exceeds the canvas band {band:.3f} um")
+                raise TallyError(spec.source or spec.name, f"{dev}.w",
+                                 f"{getattr(spec, dev).w} um per finger exceeds the canvas band {band:.3f} um")
         nt = tail_fingers_x1(spec, cv.nact_top - cv.nact_bottom)
         w_tail = round(spec.tail.w / nt, 3)
         ch = cv.col_half

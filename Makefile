@@ -1,0 +1,52 @@
+# tuned-tally: `make` builds the venvs and the library with sign-off and
+# datasheets; `make test` runs the tests (building what they need first).
+# Parallel per cell: make -j$(nproc).  Cells are cached by input hash.
+SHELL := /bin/bash
+PY311 ?= $(shell command -v python3.11 || command -v python3)
+PY312 ?= $(shell command -v python3.12 2>/dev/null || ls -d $$HOME/.pyenv/versions/3.12*/bin/python 2>/dev/null | tail -1)
+VENV := .venv
+KPEX := .venv-kpex
+TT := $(VENV)/bin/tuned-tally
+BUILD := build/lib
+CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
+NPROC := $(shell nproc)
+
+.PHONY: all venv lib test quick clean FORCE
+all: lib
+
+venv: $(VENV)/.done $(KPEX)/.done
+
+$(VENV)/.done: pyproject.toml
+	@test -n "$(PY311)" || { echo "Makefile: PY311: no Python 3.11 found" >&2; exit 2; }
+	test -x $(VENV)/bin/python || $(PY311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+# klayout-pex needs Python 3.12; uv installs it in seconds where pip takes minutes
+$(KPEX)/.done:
+	@test -n "$(PY312)" || { echo "Makefile: PY312: no Python 3.12 found (klayout-pex needs it)" >&2; exit 2; }
+	test -x $(KPEX)/bin/python || $(PY312) -m venv $(KPEX)
+	$(KPEX)/bin/pip install -q uv
+	$(KPEX)/bin/uv pip install -q -p $(KPEX)/bin/python klayout-pex==0.6.12
+	touch $@
+
+# views + extraction + characterization (cached inside by input hash)
+$(BUILD)/%/.views: cells/%.yaml FORCE | venv
+	$(TT) cell $< --out $(BUILD)/$* > /dev/null
+	@touch -r $(BUILD)/$*/$*.hash $@
+
+# kit DRC (no density) + kit LVS (deep) on every run's GDS
+$(BUILD)/%/signoff.txt: $(BUILD)/%/.views
+	$(TT) verify --gds $(BUILD)/$*/$*.gds --cdl $(BUILD)/$*/$*.cdl --cell $* \
+	  --run-dir $(BUILD)/$*/verify > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+lib: $(CELLS:%=$(BUILD)/%/signoff.txt)
+	$(VENV)/bin/python -m tuned_tally.release $(BUILD) $(CELLS)
+
+test: lib
+	$(VENV)/bin/python -m pytest -q tests
+
+clean:
+	rm -rf build
+FORCE:

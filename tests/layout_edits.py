@@ -1,0 +1,76 @@
+"""Test-side layout edits: damaged copies and abutment tiles (klayout.db)."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import klayout.db as kdb
+
+CONT = (6, 0)
+VIA1 = (19, 0)
+GATPOLY = (5, 0)
+
+
+def remove_tail_contact(gds: Path, cell: str, out: Path) -> int:
+    """Delete the Cont that ties the tail gate (GatPoly) to RFN.
+
+    The tail's gate pad is the only GatPoly contact that carries a Via1 up
+    to the RFN track in the NMOS pad row (the RFP pads sit in the row above).
+    Returns how many contacts were removed.
+    """
+    from tuned_tally.canvas import canvas
+    cv = canvas()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    dbu = ly.dbu
+    cont = ly.layer(*CONT)
+    vias = kdb.Region(top.begin_shapes_rec(ly.layer(*VIA1)))
+    poly = kdb.Region(top.begin_shapes_rec(ly.layer(*GATPOLY)))
+    y_rfn = round(cv.y_rfn / dbu)
+    doomed = []
+    for s in top.shapes(cont).each():
+        b = s.bbox()
+        if b.center().y != y_rfn:
+            continue
+        r = kdb.Region(b)
+        if not (r & poly).is_empty() and not (r & vias).is_empty():
+            doomed.append(s)
+    for s in doomed:
+        top.shapes(cont).erase(s)
+    ly.write(str(out))
+    return len(doomed)
+
+
+def kit_gds() -> Path:
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+def abut(out: Path, top_name: str, parts: list[tuple[Path, str]]) -> float:
+    """Place cells left to right, each at the previous one's boundary edge.
+
+    Kit cells come in by reference (their library GDS is read, and only the
+    instance placed), never copied into the repository.
+    """
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(top_name)
+    x = 0.0
+    for gds, name in parts:
+        src = kdb.Layout()
+        src.read(str(gds))
+        c = ly.cell(name)
+        if c is None:
+            c = ly.create_cell(name)
+            c.copy_tree(src.cell(name))
+        bnd = None
+        for lay in ((189, 0), (189, 4)):
+            li = src.find_layer(*lay)
+            if li is not None and not src.cell(name).shapes(li).is_empty():
+                bnd = src.cell(name).dbbox_per_layer(li)
+                break
+        w = bnd.width() if bnd else src.cell(name).dbbox().width()
+        top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(x, 0.0)))
+        x += w
+    ly.write(str(out))
+    return x

@@ -1,0 +1,597 @@
+"""ngspice test benches for an MCML cell (kit models, one folder per corner).
+
+The same bench runs the schematic CDL and the extracted netlist: the cell is
+wrapped in a subckt with PIN_ORDER whose ports are mapped to the cell's ports
+by NAME (an extracted subckt's port order comes from the layout), and M cards
+(kit CDL / LVS style) are rewritten as X cards (the kit's devices are
+subcircuits in ngspice).
+
+Units everywhere in the results: SI (V, A, s, F, Hz).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import TallyError
+from ..netlist.cdl import PIN_ORDER
+from ..spec import CellSpec
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+MOS_MODELS = (NMOS, PMOS)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str       # section of cornerMOSlv.lib
+    vdd: float     # V
+    temp: float    # C
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.2, 27.0),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0),
+    "ff": Corner("ff", "mos_ff", 1.32, -40.0),
+}
+
+# Bench settings (stated in the datasheet).
+INPUT_SLEW = 40e-12                     # s, 20-80 % of the differential input
+NLDM_SLEWS = (15e-12, 40e-12, 120e-12)  # s, 20-80 % input transition
+NLDM_LOADS = (1e-15, 4e-15, 16e-15)     # F, on each of Z and ZN
+SLEW_LO, SLEW_HI = 0.2, 0.8             # transition thresholds (fraction of swing)
+TOGGLE_FRACTION = 0.8                   # output must reach 80 % of the full swing
+TOGGLE_STEPS = 8                        # bisection steps
+TRAN_TMAX = 5e-12                       # s, largest time step (main bench)
+REPLICA_GAIN = 20.0                     # V/V of the ideal replica loop
+REPLICA_OFFSET = 0.3                    # V, RFP when the replica sits on target
+DC_STEP = 1e-3                          # V, DC sweep step of the differential input
+
+
+# ----------------------------------------------------------------------------
+# netlist handling
+# ----------------------------------------------------------------------------
+
+def _logical_lines(text: str) -> list[str]:
+    """Join '+' continuations; drop full-line comments and blank lines."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:].strip()
+            continue
+        out.append(s)
+    return out
+
+
+def _clean_name(name: str) -> str:
+    return name[0] + re.sub(r"[^A-Za-z0-9_]", "_", name[1:])
+
+
+def _split_card(tokens: list[str]) -> tuple[list[str], str, list[str]]:
+    """(nodes, model, params) of an M or X card's tokens after the name."""
+    toks = [t for t in tokens if t != "/"]
+    pos = [t for t in toks if "=" not in t]
+    params = [t for t in toks if "=" in t]
+    if not pos:
+        return [], "", params
+    return pos[:-1], pos[-1], params
+
+
+def to_ngspice(text: str) -> str:
+    """Rewrite a CDL/SPICE netlist for ngspice with the kit models.
+
+    M cards of the kit MOS models become X cards; instance names lose
+    characters ngspice dislikes ('$'); CDL-only lines are dropped.
+    """
+    out: list[str] = []
+    seen: set[str] = set()
+    for line in _logical_lines(text):
+        tok = line.split()
+        head = tok[0].lower()
+        if head.startswith((".subckt", ".ends", ".end", ".param", ".global")):
+            if head == ".end":
+                continue
+            out.append(line)
+            continue
+        if head.startswith("."):
+            # .include / .lib / .option from a foreign netlist: not ours to run
+            continue
+        letter = head[0]
+        if letter in "mx":
+            nodes, model, params = _split_card(tok[1:])
+            name = _clean_name(tok[0])
+            if letter == "m":
+                name = "X" + name
+            base, k = name, 1
+            while name.lower() in seen:
+                name, k = f"{base}_{k}", k + 1
+            seen.add(name.lower())
+            params = [p.lower() if p.split("=")[0].lower() in ("w", "l", "m", "ng") else p
+                      for p in params]
+            out.append(" ".join([name, *nodes, model, *params]))
+            continue
+        name = _clean_name(tok[0])
+        out.append(" ".join([name, *tok[1:]]))
+    return "\n".join(out) + "\n"
+
+
+@dataclass(frozen=True)
+class MosCard:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+
+
+def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
+    """Ports and top-level kit MOS devices of `subckt` in a netlist text."""
+    ports: list[str] | None = None
+    devs: list[MosCard] = []
+    inside = False
+    for line in _logical_lines(text):
+        tok = line.split()
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == subckt.lower()
+            if inside:
+                ports = [t for t in tok[2:] if "=" not in t]
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if inside and head[0] in "mx":
+            nodes, model, _ = _split_card(tok[1:])
+            if model.lower() in MOS_MODELS and len(nodes) == 4:
+                name = _clean_name(tok[0])
+                if head[0] == "m":
+                    name = "X" + name
+                devs.append(MosCard(name, *nodes, model.lower()))
+    if ports is None:
+        raise TallyError(subckt, "(netlist)", "subckt not found in the netlist")
+    return ports, devs
+
+
+def write_dut(netlist_path, subckt: str, out_path: Path) -> dict:
+    """Write the ngspice DUT file: converted netlist + `tt_dut` wrapper.
+
+    Returns {"ports": [...], "tail": [instance names], "pair_a": [...]}.
+    """
+    netlist_path = Path(netlist_path)
+    try:
+        text = netlist_path.read_text()
+    except OSError as e:
+        raise TallyError(str(netlist_path), "(netlist)", f"cannot read: {e.strerror}") from None
+    ports, devs = subckt_info(text, subckt)
+    by_lower = {p.lower(): p for p in ports}
+    missing = [p for p in PIN_ORDER if p.lower() not in by_lower]
+    if missing:
+        raise TallyError(str(netlist_path), subckt,
+                         f"subckt lacks pin(s) {', '.join(missing)} (has {' '.join(ports)})")
+    extra = [p for p in ports if p.upper() not in PIN_ORDER]
+    if extra:
+        raise TallyError(str(netlist_path), subckt,
+                         f"subckt has pin(s) the bench cannot connect: {', '.join(extra)}")
+    # Connect by name: each of the cell's ports gets the wrapper node of the
+    # same name, in the cell's own order.
+    conn = " ".join(p.upper() for p in ports)
+    body = to_ngspice(text)
+    wrapper = (f"\n* wrapper: PIN_ORDER -> {subckt} ports by name\n"
+               f".subckt tt_dut {' '.join(PIN_ORDER)}\n"
+               f"X1 {conn} {subckt}\n"
+               f".ends tt_dut\n")
+    out_path.write_text(f"* DUT from {netlist_path}\n" + body + wrapper)
+    low = {p.lower(): p.upper() for p in ports}
+
+    def net(n: str) -> str:
+        return low.get(n.lower(), n.lower())
+
+    tail = [d.name for d in devs if d.model == NMOS and net(d.g) == "RFN"]
+    pair_a = [d.name for d in devs if d.model == NMOS and net(d.g) == "A"]
+    return {"ports": ports, "tail": tail, "pair_a": pair_a}
+
+
+# ----------------------------------------------------------------------------
+# bench decks
+# ----------------------------------------------------------------------------
+
+def _f(v: float) -> str:
+    return f"{v:.6g}"
+
+
+def _bias_section(spec: CellSpec, c: Corner) -> str:
+    vlow = c.vdd - spec.target_swing
+    t, p, ld = spec.tail, spec.pair, spec.load
+    return f"""
+* ---- supplies and bias ----------------------------------------------------
+Vdd vdd 0 {_f(c.vdd)}
+* RFN: I = tail_current into a diode-connected copy of one x1 tail
+Iref vdd rfn {_f(spec.tail_current)}
+Xbias_diode rfn rfn 0 0 {NMOS} w={_f(t.w)}u l={_f(t.l)}u
+* RFP: IDEAL replica bias. x1 half circuit (load, pair on, tail on RFN); a
+* behavioural source holds its low output at VDD - swing = {_f(vlow)} V.
+Xrep_load rep rfp vdd vdd {PMOS} w={_f(ld.w)}u l={_f(ld.l)}u
+Xrep_pair rep vdd rept 0 {NMOS} w={_f(p.w)}u l={_f(p.l)}u
+Xrep_tail rept rfn 0 0 {NMOS} w={_f(t.w)}u l={_f(t.l)}u
+Brfp rfp 0 V = max(0, min({_f(c.vdd)}, {_f(REPLICA_GAIN)}*(v(rep)-{_f(vlow)}) + {_f(REPLICA_OFFSET)}))
+"""
+
+
+def _pwl_pair(name: str, pos: str, neg: str, vhi: float, vlo: float,
+              edges: list[tuple[float, int]], ramp: float) -> str:
+    """Complementary PWL sources; edges = [(start time, new state of pos)]."""
+    pts_p = [(0.0, vlo)]
+    state = 0
+    for t0, new in edges:
+        if new == state:
+            continue
+        a, b = (vlo, vhi) if new else (vhi, vlo)
+        pts_p += [(t0, a), (t0 + ramp, b)]
+        state = new
+    pts_n = [(t, vhi + vlo - v) for t, v in pts_p]
+    fp = " ".join(f"{_f(t)} {_f(v)}" for t, v in pts_p)
+    fn = " ".join(f"{_f(t)} {_f(v)}" for t, v in pts_n)
+    return f"V{name}p {pos} 0 PWL({fp})\nV{name}n {neg} 0 PWL({fn})\n"
+
+
+def _ramp(slew: float) -> float:
+    """Full linear ramp time whose 20-80 % part is `slew`."""
+    return slew / (SLEW_HI - SLEW_LO)
+
+
+def _ngspice(run_dir: Path, deck: str, name: str) -> str:
+    deck_path = run_dir / f"{name}.cir"
+    deck_path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise TallyError("environment", "ngspice", "not found on PATH")
+    proc = subprocess.run([exe, "-b", deck_path.name], cwd=run_dir, env=env,
+                          capture_output=True, text=True, timeout=600)
+    log = proc.stdout + proc.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or re.search(r"^\s*(Error|.*fatal)", log, re.M | re.I):
+        lines = [ln for ln in log.splitlines() if re.search(r"error|fatal|singular|abort", ln, re.I)]
+        raise TallyError(str(deck_path), "(ngspice)",
+                         f"exit {proc.returncode}: {' | '.join(lines[:3]) or 'see log'}")
+    return log
+
+
+def _read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise TallyError(str(path), "(ngspice)", "no data written") from None
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def _prepare(run_dir: Path) -> None:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TallyError("environment", "PDK_ROOT", "not set")
+    src = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not src.exists():
+        raise TallyError(str(src), "(kit)", "ngspice .spiceinit missing")
+    shutil.copyfile(src, run_dir / ".spiceinit")
+
+
+def _header(c: Corner, dut_file: str) -> str:
+    return (f"* tuned_tally bench, corner {c.name}: {c.vdd} V, {c.temp} C\n"
+            f".lib cornerMOSlv.lib {c.lib}\n"
+            f".include {dut_file}\n"
+            f".temp {_f(c.temp)}\n")
+
+
+def _crossings(t: np.ndarray, y: np.ndarray, level: float, direction: int) -> list[float]:
+    """Times where y crosses `level` (direction +1 rising, -1 falling)."""
+    d = y - level
+    s = np.sign(d)
+    idx = np.nonzero((s[:-1] * s[1:] <= 0) & (s[:-1] != s[1:]))[0]
+    out = []
+    for i in idx:
+        if direction > 0 and not (d[i] < d[i + 1]):
+            continue
+        if direction < 0 and not (d[i] > d[i + 1]):
+            continue
+        if d[i + 1] == d[i]:
+            out.append(float(t[i]))
+        else:
+            out.append(float(t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i])))
+    return out
+
+
+def _first_after(times: list[float], t0: float) -> float | None:
+    for x in times:
+        if x >= t0:
+            return x
+    return None
+
+
+def _edge_metrics(t, vin, vout, dhi, dlo, t_edge_rise, t_edge_fall):
+    """Delays (input diff crossing -> output diff crossing) and 20-80 % slews."""
+    res = {}
+    mid = 0.5 * (dhi + dlo)
+    lo = dlo + SLEW_LO * (dhi - dlo)
+    hi = dlo + SLEW_HI * (dhi - dlo)
+    for kind, sign, t_edge in (("rise", +1, t_edge_rise), ("fall", -1, t_edge_fall)):
+        tin = _first_after(_crossings(t, vin, 0.0, sign), t_edge)
+        tout = _first_after(_crossings(t, vout, mid, sign), t_edge) if tin is not None else None
+        if tin is None or tout is None:
+            res[kind] = (math.nan, math.nan)
+            continue
+        if sign > 0:
+            t1 = _first_after(_crossings(t, vout, lo, +1), t_edge)
+            t2 = _first_after(_crossings(t, vout, hi, +1), t_edge)
+        else:
+            t1 = _first_after(_crossings(t, vout, hi, -1), t_edge)
+            t2 = _first_after(_crossings(t, vout, lo, -1), t_edge)
+        slew = (t2 - t1) if (t1 is not None and t2 is not None) else math.nan
+        res[kind] = (tout - tin, slew)
+    return res
+
+
+def _est_tau(spec: CellSpec, cload: float) -> float:
+    """Rough output time constant (s) to size the bench's time windows."""
+    m = spec.tail_multiple
+    r = spec.target_swing / (spec.tail_current * m)
+    cgate = 12e-15 * spec.pair.w * spec.pair.l * m + 0.6e-15 * spec.pair.w * m
+    cself = 2.0e-15 * m * (spec.load.w + spec.pair.w)
+    return r * (cload + 4 * cgate + cself)
+
+
+def run_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner: str) -> dict:
+    """Characterize one corner in its own folder; returns the results dict."""
+    if corner not in CORNERS:
+        raise TallyError("characterize", "corner", f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
+    c = CORNERS[corner]
+    run_dir = Path(run_dir)
+    _prepare(run_dir)
+    info = write_dut(netlist_path, subckt, run_dir / "dut.spice")
+    warnings: list[str] = []
+    vhi, vlo = c.vdd, c.vdd - spec.target_swing
+    vcm = 0.5 * (vhi + vlo)
+    sw = spec.target_swing
+
+    # time windows
+    tau = _est_tau(spec, max(NLDM_LOADS))
+    half = max(1e-9, 10 * tau)
+    t_rise = 0.1e-9
+    t_fall = t_rise + half
+    t_stop = t_fall + half
+
+    lines = [_header(c, "dut.spice"), _bias_section(spec, c)]
+    # DC DUT: differential input from one source
+    lines.append(f"""
+* ---- DC: differential sweep (A = vcm + vd/2, AN = vcm - vd/2) ------------
+Vdiff vd 0 {_f(sw)}
+Badc adc 0 V = {_f(vcm)} + v(vd)/2
+Bandc andc 0 V = {_f(vcm)} - v(vd)/2
+Vs_dc vdd vdd_dc 0
+Xdc adc andc zdc zndc rfn rfp vdd_dc 0 tt_dut
+""")
+    # transient DUTs; inputs per slew
+    slews = sorted(set(NLDM_SLEWS) | {INPUT_SLEW})
+    lines.append("* ---- transient: inputs (ideal, stated slew) ----------------------------\n")
+    for k, s in enumerate(slews):
+        lines.append(_pwl_pair(f"in{k}", f"a{k}", f"an{k}", vhi, vlo,
+                               [(t_rise, 1), (t_fall, 0)], _ramp(s)))
+    kdef = slews.index(INPUT_SLEW)
+    lines.append("* fan-out benches: loads are copies of the cell (their inputs)\n")
+    for fo in (1, 4):
+        lines.append(f"Vs_fo{fo} vdd vdd_fo{fo} 0\n"
+                     f"Xfo{fo} a{kdef} an{kdef} z_fo{fo} zn_fo{fo} rfn rfp vdd_fo{fo} 0 tt_dut\n")
+        for j in range(fo):
+            lines.append(f"Xfo{fo}_ld{j} z_fo{fo} zn_fo{fo} lz{fo}_{j} lzn{fo}_{j} rfn rfp vdd 0 tt_dut\n")
+    lines.append("* NLDM benches: capacitor on each output\n")
+    for i, s in enumerate(NLDM_SLEWS):
+        k = slews.index(s)
+        for j, cl in enumerate(NLDM_LOADS):
+            n = f"n{i}{j}"
+            lines.append(f"X{n} a{k} an{k} z_{n} zn_{n} rfn rfp vdd 0 tt_dut\n"
+                         f"Cz_{n} z_{n} 0 {_f(cl)}\nCzn_{n} zn_{n} 0 {_f(cl)}\n")
+
+    # operating-point probes for headroom (devices of the cell under Xdc)
+    probes = {}
+    for role, names in (("tail", info["tail"]), ("pair", info["pair_a"])):
+        if names:
+            inst = names[0].lower()
+            for p in ("vds", "vdss", "ids"):
+                probes[f"{role}_{p}"] = f"@n.xdc.x1.{inst}.n{NMOS}[{p}]"
+    if not info["tail"] or not info["pair_a"]:
+        warnings.append("tail or pair device not found at the subckt's top level: no headroom")
+
+    tran_vecs = []
+    for k in range(len(slews)):
+        tran_vecs += [f"v(a{k})", f"v(an{k})"]
+    for fo in (1, 4):
+        tran_vecs += [f"v(z_fo{fo})", f"v(zn_fo{fo})"]
+    for i in range(len(NLDM_SLEWS)):
+        for j in range(len(NLDM_LOADS)):
+            tran_vecs += [f"v(z_n{i}{j})", f"v(zn_n{i}{j})"]
+    opvecs = ["v(rfn)", "v(rfp)", "v(rep)", "v(zdc)", "v(zndc)", "i(vs_dc)"] + list(probes.values())
+    save = " ".join(["v(vd)", "v(zdc)", "v(zndc)", "i(vs_dc)", "v(rfn)", "v(rfp)", "v(rep)",
+                     *tran_vecs, *probes.values()])
+    lines.append(f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save {save}
+op
+wrdata op.txt {' '.join(opvecs)}
+dc Vdiff {_f(-sw)} {_f(sw)} {_f(DC_STEP)}
+wrdata dc.txt v(vd) v(zdc) v(zndc) i(vs_dc)
+tran 1p {_f(t_stop)} 0 {_f(TRAN_TMAX)}
+wrdata tran.txt {' '.join(tran_vecs)}
+quit
+.endc
+.end
+""")
+    _ngspice(run_dir, "".join(lines), "bench")
+
+    # ---- DC results ----------------------------------------------------------
+    op = _read_wrdata(run_dir / "op.txt")
+    g = lambda key: float(op[key][0])  # noqa: E731
+    dc = _read_wrdata(run_dir / "dc.txt")
+    vd = dc["v(vd)"]
+    vdiff = dc["v(zdc)"] - dc["v(zndc)"]
+    dhi, dlo = float(vdiff[-1]), float(vdiff[0])
+    gain = float(np.max(np.abs(np.gradient(vdiff, vd))))
+    # supply current of the cell: the mean of both static states (A high / low)
+    idd = float(np.mean(np.abs([dc["i(vs_dc)"][0], dc["i(vs_dc)"][-1]])))
+    v_low_zn = float(dc["v(zndc)"][-1])   # A high: ZN low
+    v_low_z = float(dc["v(zdc)"][0])      # A low: Z low
+    v_high = float(0.5 * (dc["v(zdc)"][-1] + dc["v(zndc)"][0]))
+    swing = 0.5 * (dhi - dlo)
+    head = {}
+    if probes:
+        vds_t, vdsat_t = g(probes["tail_vds"].lower()), g(probes["tail_vdss"].lower())
+        vds_p = g(probes["pair_vds"].lower())
+        v_low = g("v(zndc)")
+        head = {
+            "vds_pair_on_v": vds_p,
+            "vds_tail_v": vds_t,
+            "vdsat_tail_v": vdsat_t,
+            "headroom_v": v_low - vds_p - vdsat_t,  # VDD - swing - Vds(pair) - Vdsat(tail)
+            "margin_v": vds_t - vdsat_t,
+            "ids_tail_a": g(probes["tail_ids"].lower()),
+        }
+    bias = {"rfn_v": g("v(rfn)"), "rfp_v": g("v(rfp)"), "replica_out_v": g("v(rep)"),
+            "replica_target_v": vlo}
+    if abs(bias["replica_out_v"] - vlo) > 5e-3:
+        warnings.append(f"replica output {bias['replica_out_v']:.3f} V misses {vlo:.3f} V")
+    if bias["rfp_v"] <= 1e-3 or bias["rfp_v"] >= c.vdd - 1e-3:
+        warnings.append(f"replica RFP clamped at {bias['rfp_v']:.3f} V")
+
+    # ---- transient results ------------------------------------------------
+    tr = _read_wrdata(run_dir / "tran.txt")
+    t = tr["time"]
+    res_edges = {}
+    for fo in (1, 4):
+        vin = tr[f"v(a{kdef})"] - tr[f"v(an{kdef})"]
+        vout = tr[f"v(z_fo{fo})"] - tr[f"v(zn_fo{fo})"]
+        res_edges[fo] = _edge_metrics(t, vin, vout, dhi, dlo, t_rise, t_fall)
+        _check_settled(t, vout, dhi, dlo, t_fall, t_stop, f"FO{fo}", warnings)
+    nl = {key: [[math.nan] * len(NLDM_LOADS) for _ in NLDM_SLEWS]
+          for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for i, s in enumerate(NLDM_SLEWS):
+        k = slews.index(s)
+        vin = tr[f"v(a{k})"] - tr[f"v(an{k})"]
+        for j in range(len(NLDM_LOADS)):
+            vout = tr[f"v(z_n{i}{j})"] - tr[f"v(zn_n{i}{j})"]
+            m = _edge_metrics(t, vin, vout, dhi, dlo, t_rise, t_fall)
+            _check_settled(t, vout, dhi, dlo, t_fall, t_stop, f"NLDM {i},{j}", warnings)
+            nl["cell_rise"][i][j], nl["rise_transition"][i][j] = m["rise"]
+            nl["cell_fall"][i][j], nl["fall_transition"][i][j] = m["fall"]
+
+    res = {
+        "corner": c.name, "vdd_v": c.vdd, "temp_c": c.temp,
+        "netlist": str(netlist_path), "subckt": subckt,
+        "input_slew_s": INPUT_SLEW,
+        "tail_current_a": idd,
+        "swing_v": swing,
+        "diff_high_v": dhi, "diff_low_v": dlo,
+        "v_low_v": 0.5 * (v_low_z + v_low_zn), "v_low_z_v": v_low_z, "v_low_zn_v": v_low_zn,
+        "v_high_v": v_high,
+        "dc_gain": gain,
+        "bias": bias,
+        "headroom": head,
+    }
+    for fo in (1, 4):
+        for kind in ("rise", "fall"):
+            d, s = res_edges[fo][kind]
+            res[f"delay_fo{fo}_{kind}_s"] = d
+            res[f"slew_fo{fo}_{kind}_s"] = s
+    res["nldm"] = {"input_slew_s": list(NLDM_SLEWS), "load_f": list(NLDM_LOADS),
+                   "slew_thresholds": [SLEW_LO, SLEW_HI], "delay_threshold": 0.5, **nl}
+
+    # ---- maximum toggle rate (bisection) -----------------------------------
+    d_fo1 = np.nanmean([res["delay_fo1_rise_s"], res["delay_fo1_fall_s"]])
+    res["toggle_max_hz"] = _toggle(spec, c, run_dir, dhi, dlo, d_fo1, warnings)
+    res["warnings"] = warnings
+    return res
+
+
+def _check_settled(t, vout, dhi, dlo, t_fall, t_stop, what, warnings):
+    span = dhi - dlo
+    for t_end, target in ((t_fall, dhi), (t_stop, dlo)):
+        v = float(np.interp(t_end, t, vout))
+        if abs(v - target) > 0.02 * span:
+            warnings.append(f"{what}: output not settled at {t_end * 1e12:.0f} ps "
+                            f"({v:.3f} V vs {target:.3f} V)")
+
+
+def _toggle_run(spec: CellSpec, c: Corner, run_dir: Path, f: float, dhi: float,
+                dlo: float, step: int) -> float:
+    """Peak-to-peak differential output (fraction of full) at input frequency f."""
+    vhi, vlo = c.vdd, c.vdd - spec.target_swing
+    period = 1.0 / f
+    ramp = min(_ramp(INPUT_SLEW), period / 4)
+    ncyc = 8
+    edges = []
+    t0 = 20e-12
+    for n in range(ncyc):
+        edges += [(t0 + n * period, 1), (t0 + n * period + period / 2, 0)]
+    t_stop = t0 + ncyc * period
+    deck = (_header(c, "dut.spice") + _bias_section(spec, c) +
+            _pwl_pair("in", "a", "an", vhi, vlo, edges, ramp) +
+            "Xt a an z zn rfn rfp vdd 0 tt_dut\n"
+            "Xt_ld z zn lz lzn rfn rfp vdd 0 tt_dut\n"
+            f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(z) v(zn)
+tran 1p {_f(t_stop)} 0 {_f(min(TRAN_TMAX, period / 40))}
+wrdata toggle.txt v(z) v(zn)
+quit
+.endc
+.end
+""")
+    _ngspice(run_dir, deck, "toggle")
+    tr = _read_wrdata(run_dir / "toggle.txt")
+    t = tr["time"]
+    v = tr["v(z)"] - tr["v(zn)"]
+    sel = t >= t_stop - 2 * period
+    pp = float(np.max(v[sel]) - np.min(v[sel]))
+    return pp / (dhi - dlo)
+
+
+def _toggle(spec, c, run_dir, dhi, dlo, d_fo1, warnings) -> float:
+    """Highest input frequency at which the output still reaches 80 % swing."""
+    if not (d_fo1 > 0):
+        warnings.append("no FO1 delay: toggle rate not measured")
+        return math.nan
+    tau = d_fo1 / math.log(2)
+    f_lo, f_hi = 1 / (20 * tau), 1 / (1.5 * tau)
+    if _toggle_run(spec, c, run_dir, f_lo, dhi, dlo, 0) < TOGGLE_FRACTION:
+        warnings.append("toggle: fails at the lowest frequency tried")
+        return math.nan
+    if _toggle_run(spec, c, run_dir, f_hi, dhi, dlo, 0) >= TOGGLE_FRACTION:
+        warnings.append("toggle: passes at the highest frequency tried (lower bound)")
+        return f_hi
+    for k in range(TOGGLE_STEPS):
+        f = math.sqrt(f_lo * f_hi)
+        if _toggle_run(spec, c, run_dir, f, dhi, dlo, k + 1) >= TOGGLE_FRACTION:
+            f_lo = f
+        else:
+            f_hi = f
+    return f_lo

@@ -1,0 +1,57 @@
+"""Command line: tuned-tally cell | verify.
+
+Bad input ends with one line on stderr naming the file and field, exit 2,
+and no half-written output (every view is written to a temporary name first).
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import TallyError
+
+
+def _cmd_cell(args) -> int:
+    from .flow import build_cell
+    out = build_cell(Path(args.spec), Path(args.out), characterize=not args.no_char,
+                     force=args.force)
+    for p in out:
+        print(p)
+    return 0
+
+
+def _cmd_verify(args) -> int:
+    from .verify import verify
+    run_dir = Path(args.run_dir or Path("build") / "verify" / args.cell)
+    ok, report = verify(Path(args.gds), Path(args.cdl), args.cell, run_dir)
+    print(report)
+    return 0 if ok else 1
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="tuned-tally", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("cell", help="build every view of one cell from its spec")
+    c.add_argument("spec", help="cells/NAME.yaml")
+    c.add_argument("--out", required=True, help="output folder")
+    c.add_argument("--no-char", action="store_true",
+                   help="skip extraction and characterization (layout loop only)")
+    c.add_argument("--force", action="store_true", help="ignore the input-hash cache")
+    c.set_defaults(func=_cmd_cell)
+    v = sub.add_parser("verify", help="kit DRC (no density) + kit LVS (deep)")
+    v.add_argument("--gds", required=True)
+    v.add_argument("--cdl", required=True)
+    v.add_argument("--cell", required=True)
+    v.add_argument("--run-dir", default=None)
+    v.set_defaults(func=_cmd_verify)
+    args = ap.parse_args(argv)
+    try:
+        return args.func(args)
+    except TallyError as e:
+        print(f"tuned-tally: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+"""One cell from spec to every view, cached by a hash of its inputs.
+
+The hash covers the spec text, the package sources and the pinned tool
+versions: an unchanged cell is not rebuilt.  Views are written into a
+temporary folder and moved into place only when every step has succeeded.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import shutil
+from pathlib import Path
+
+from .errors import TallyError
+from .spec import load_cell_spec
+
+PKG = Path(__file__).resolve().parent
+
+
+def input_hash(spec_path: Path, characterize: bool) -> str:
+    h = hashlib.sha256()
+    h.update(spec_path.read_bytes())
+    h.update(b"char" if characterize else b"nochar")
+    for f in sorted(PKG.rglob("*.py")):
+        h.update(f.relative_to(PKG).as_posix().encode())
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def build_cell(spec_path: Path, out_dir: Path, characterize: bool = True,
+               force: bool = False) -> list[Path]:
+    spec = load_cell_spec(spec_path)
+    name = spec.name
+    out_dir.mkdir(parents=True, exist_ok=True)
+    stamp = out_dir / f"{name}.hash"
+    key = input_hash(spec_path, characterize)
+    if not force and stamp.exists() and stamp.read_text().strip() == key:
+        return sorted(p for p in out_dir.glob(f"{name}.*") if p.suffix != ".hash")
+    tmp = out_dir / f".tmp-{name}"
+    shutil.rmtree(tmp, ignore_errors=True)
+    tmp.mkdir()
+    try:
+        written = _build_views(spec, tmp, characterize)
+        final = []
+        for p in written:
+            dst = out_dir / p.name
+            p.replace(dst)
+            final.append(dst)
+        stamp.write_text(key + "\n")
+        return final
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
+def _build_views(spec, d: Path, characterize: bool) -> list[Path]:
+    from .netlist import write_cdl
+    from .layout.cells import build_layout
+    from .layout.gds import write_gds
+    from .views import write_lef, write_verilog
+    name = spec.name
+    cdl = write_cdl(spec, d / f"{name}.cdl")
+    cell = build_layout(spec)
+    gds = write_gds(cell, d / f"{name}.gds", cell.width_um, cell.cv.height)
+    area = round(cell.width_um * cell.cv.height, 4)
+    lef = write_lef(gds, name, d / f"{name}.lef")
+    written = [cdl, gds, lef]
+    geom = {"width_um": cell.width_um, "height_um": cell.cv.height, "area_um2": area}
+    if not characterize:
+        (d / f"{name}.json").write_text(json.dumps({"geometry": geom}, indent=1))
+        written.append(d / f"{name}.json")
+        return written
+    written += _characterize(spec, d, gds, cdl, geom)
+    return written
+
+
+def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]:
+    from .verify import extract
+    from .characterize import characterize, write_datasheet, write_results_json
+    from .views import write_liberty, write_verilog
+    name = spec.name
+    work = d / "work"
+    pex = extract(gds, cdl, name, work / "pex")
+    res_x = characterize(spec, pex, name, work / "sim_pex")
+    res_s = characterize(spec, cdl, name, work / "sim_sch")
+    libs = write_liberty(spec, res_x, geom["area_um2"], d, name)
+    tt = res_x["tt"]
+    v = write_verilog(spec, name, d / f"{name}.v",
+                      {"rise": tt["delay_fo1_rise"] * 1e9, "fall": tt["delay_fo1_fall"] * 1e9})
+    md = write_datasheet(spec, res_x, res_s, geom["area_um2"], d / f"{name}.md")
+    js = write_results_json(spec, res_x, res_s, geom, d / f"{name}.json")
+    return [*libs, v, md, js]
