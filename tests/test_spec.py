@@ -1,0 +1,60 @@
+"""Spec validation: each bad case fails with one line naming its file and field,
+and the cell command leaves no output behind."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from tuned_tally.cli import main
+from tuned_tally.errors import TallyError
+from tuned_tally.netlist import cell_cdl
+from tuned_tally.spec import load_cell_spec
+
+CASES = Path(__file__).parent / "cases"
+
+BAD = {
+    "unknown_function.yaml": "function",
+    "stack_depth_3.yaml": "stack_depth",
+    "pair_l_below_kit.yaml": "l",
+    "load_w_below_kit.yaml": "w",
+    "swing_unreachable.yaml": "target_swing",
+    "drive_3.yaml": "tail_multiple",
+    "malformed.yaml": "(yaml)",
+}
+
+
+@pytest.mark.parametrize("case,field", sorted(BAD.items()))
+def test_bad_spec_names_file_and_field(case, field):
+    with pytest.raises(TallyError) as e:
+        load_cell_spec(CASES / case)
+    msg = str(e.value)
+    assert case in msg and f": {field}:" in msg
+    assert "\n" not in msg
+
+
+def test_device_errors_name_the_device():
+    with pytest.raises(TallyError, match=r"\[pair\]: l: 0.1 is below"):
+        load_cell_spec(CASES / "pair_l_below_kit.yaml")
+    with pytest.raises(TallyError, match=r"\[load\]: w: 0.1 is below"):
+        load_cell_spec(CASES / "load_w_below_kit.yaml")
+
+
+@pytest.mark.parametrize("case", ["unknown_function.yaml", "pair_wider_than_band.yaml", "missing.yaml"])
+def test_cli_one_line_error_no_output(case, tmp_path, capsys):
+    out = tmp_path / "out"
+    rc = main(["cell", str(CASES / case), "--out", str(out), "--no-char"])
+    err = capsys.readouterr().err.strip()
+    assert rc == 2
+    assert len(err.splitlines()) == 1 and case in err
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_cdl_from_spec_scales_with_drive():
+    s = load_cell_spec(CASES / "good.yaml")
+    cdl = cell_cdl(s)
+    assert "MTAIL T RFN VSS VSS sg13_lv_nmos W=1.68u L=0.5u" in cdl
+    assert "MLZ Z RFP VDD VDD sg13_lv_pmos W=0.8u L=0.13u" in cdl
+    x4 = load_cell_spec(Path(__file__).parents[1] / "cells" / "mcml_buf_x4.yaml")
+    assert "MA ZN A T VSS sg13_lv_nmos W=3.36u L=0.13u" in cell_cdl(x4)
+    assert x4.total_tail_current == pytest.approx(160e-6)

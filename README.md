@@ -1,0 +1,54 @@
+# tuned-tally
+
+MOS current-mode logic (MCML) cells and, later, column counters for IHP
+SG13G2 (1.2 V, `sg13_lv` devices only), generated in Python from YAML specs:
+CDL from the spec, layout through PDKMaster + c4m-flexcell on one canvas,
+LEF (CLASS BLOCK), Liberty (tt/ss/ff), Verilog with specify blocks, and a
+datasheet from ngspice on the kpex-extracted layout.
+
+## Set-up (fresh machine with the EDA tools and `$PDK_ROOT`)
+
+    make -j$(nproc)          # venvs, then every cell in cells/: views, kit DRC + LVS, datasheets
+    make -j$(nproc) test     # the tests (builds what they need first)
+
+`make` creates `.venv` (Python 3.11: PDKMaster 0.12.1, c4m-flexcell 0.4.7,
+c4m-pdk-ihpsg13g2 0.1.3) and `.venv-kpex` (Python 3.12: klayout-pex 0.6.12).
+Build output goes to `build/` (git-ignored); datasheets are copied to
+`reports/`, LEF/Liberty/Verilog to `library/`.
+
+## Commands
+
+    .venv/bin/tuned-tally cell cells/mcml_buf_x1.yaml --out DIR   # NAME.cdl .gds .lef .lib (+_ss/_ff) .v .md .json
+    .venv/bin/tuned-tally verify --gds G --cdl C --cell NAME       # kit DRC (no density) + kit LVS (deep)
+
+`verify` exits 0 only when DRC has no violation and LVS says PASS, and
+otherwise prints the rule names with their counts.  Bad input (malformed
+spec, impossible size, missing tool or `PDK_ROOT`) ends with one line naming
+the file and field, exit 2, and nothing half-written.
+
+## The canvas
+
+All numbers live in `tuned_tally/canvas/canvas.py`.  Seven are choices; the
+rest are derived there from the SG13G2 rule values PDKMaster carries.
+
+| what | value | why |
+|---|---|---|
+| cell height | 3.78 um | the kit's CoreSite row: MCML cells share rows with kit cells |
+| width | multiple of 0.48 um | the kit's CoreSite width |
+| VDD / VSS rails | Metal1 0.44 um, centred on top / bottom edge | identical to kit cells, so rails join on abutment and across flipped rows |
+| taps | Activ 0.30 um centred on each edge under its rail, full width | a substrate and an NWell tap in every cell; abutted taps merge as the kit's do |
+| NMOS band | Activ 0.48 .. 1.43 um (widest finger 0.95) | 0.48 = tap pSD + gate-to-pSD space; the split of what is left between N and P |
+| PMOS band | Activ 2.35 .. 3.15 um (widest finger 0.80) | 3.15 = ntap - pSD space - gate pSD enclosure; 0.8 um loads hold 0.35 V at ss |
+| NWell edge | 1.75 um | the kit's edge, inside the 1.74..2.04 window the Activ rules allow |
+| RFN track | Metal2 0.20 um at y = 1.65, edge to edge | on the NMOS gate pad row: the tail pads drop a Via1 straight onto it |
+| RFP track | Metal2 0.20 um at y = 2.13, edge to edge | on the PMOS gate pad row; pitch 0.48 um from RFN (pad + poly space) |
+| pin tracks | A and AN: Metal1 columns free of devices from rail space to rail space (0.44 .. 3.34); Z, ZN: the straight output columns | every pin reachable by a Via1 away from the two bias tracks |
+| straps | T on Metal2 at 0.955 (inside the NMOS band); ZN at 2.54, Z at 2.95 (inside the PMOS band) | keep Metal2 out of the pad rows |
+
+## Layout
+
+`tuned_tally/layout/frame.py` subclasses c4m-flexcell's
+`ActiveColumnsCellFrame` (rails, taps, wells, bias tracks), and each cell
+family (`layout/buffer.py`) places MOSFETs with PDKMaster's
+`CircuitLayouter`.  klayout.db only adds the prBoundary (189/0).  Drives x2
+and x4 multiply the fingers of tail, pair and load (same swing).
