@@ -40,7 +40,7 @@ def test_device_errors_name_the_device():
         load_cell_spec(CASES / "load_w_below_kit.yaml")
 
 
-@pytest.mark.parametrize("case", ["unknown_function.yaml", "pair_wider_than_band.yaml", "missing.yaml"])
+@pytest.mark.parametrize("case", ["unknown_function.yaml", "load_wider_than_band.yaml", "missing.yaml"])
 def test_cli_one_line_error_no_output(case, tmp_path, capsys):
     out = tmp_path / "out"
     rc = main(["cell", str(CASES / case), "--out", str(out), "--no-char"])
@@ -56,5 +56,5 @@ def test_cdl_from_spec_scales_with_drive():
     assert "MTAIL T RFN VSS VSS sg13_lv_nmos W=1.68u L=0.5u" in cdl
     assert "MLZ Z RFP VDD VDD sg13_lv_pmos W=0.8u L=0.13u" in cdl
     x4 = load_cell_spec(Path(__file__).parents[1] / "cells" / "mcml_buf_x4.yaml")
-    assert "MA ZN A T VSS sg13_lv_nmos W=3.36u L=0.13u" in cell_cdl(x4)
+    assert "MA ZN A T VSS sg13_lv_nmos W=6.72u L=0.13u" in cell_cdl(x4)
     assert x4.total_tail_current == pytest.approx(160e-6)

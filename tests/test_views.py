@@ -171,9 +171,9 @@ LOADS = [1e-15, 5e-15, 20e-15]
 def _results(scale=1.0, vdd=1.2, temp=27):
     tab = [[(30e-12 + 4e-12 * i + 3e-12 * j * (1 + i)) * scale for j in range(3)]
            for i in range(3)]
-    return {"vdd": vdd, "temp": temp, "tail_current": 50e-6, "input_cap": 2.1e-15,
-            "bias_cap": 8.4e-15,
-            "nldm": {"slews": SLEWS, "loads": LOADS, "cell_rise": tab, "cell_fall": tab,
+    return {"vdd_v": vdd, "temp_c": temp, "tail_current_a": 50e-6, "input_cap_f": 2.1e-15,
+            "bias_cap_f": 8.4e-15,
+            "nldm": {"input_slew_s": SLEWS, "load_f": LOADS, "cell_rise": tab, "cell_fall": tab,
                      "rise_transition": tab, "fall_transition": tab}}
 
 
@@ -193,9 +193,9 @@ def test_liberty_adapter_units():
     bad["nldm"]["cell_fall"] = [[1e-12, 2e-12]]
     with pytest.raises(TallyError, match="cell_fall"):
         liberty_data_from_results("tt", bad)
-    with pytest.raises(TallyError, match="tail_current"):
+    with pytest.raises(TallyError, match="tail_current_a"):
         liberty_data_from_results("tt", {k: v for k, v in _results().items()
-                                         if k != "tail_current"})
+                                         if k != "tail_current_a"})
 
 
 def test_liberty_content(tmp_path):

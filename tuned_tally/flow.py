@@ -75,7 +75,7 @@ def _build_views(spec, d: Path, characterize: bool) -> list[Path]:
 
 def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]:
     from .verify import extract
-    from .characterize import characterize, write_datasheet, write_results_json
+    from .characterize import characterize, write_datasheet
     from .views import write_liberty, write_verilog
     name = spec.name
     work = d / "work"
@@ -85,7 +85,6 @@ def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]
     libs = write_liberty(spec, res_x, geom["area_um2"], d, name)
     tt = res_x["tt"]
     v = write_verilog(spec, name, d / f"{name}.v",
-                      {"rise": tt["delay_fo1_rise"] * 1e9, "fall": tt["delay_fo1_fall"] * 1e9})
+                      {"rise": tt["delay_fo1_rise_s"] * 1e9, "fall": tt["delay_fo1_fall_s"] * 1e9})
     md = write_datasheet(spec, res_x, res_s, geom["area_um2"], d / f"{name}.md")
-    js = write_results_json(spec, res_x, res_s, geom, d / f"{name}.json")
-    return [*libs, v, md, js]
+    return [*libs, v, md, d / f"{name}.json"]

@@ -49,10 +49,15 @@ NLDM_SLEWS = (15e-12, 40e-12, 120e-12)  # s, 20-80 % input transition
 NLDM_LOADS = (1e-15, 4e-15, 16e-15)     # F, on each of Z and ZN
 SLEW_LO, SLEW_HI = 0.2, 0.8             # transition thresholds (fraction of swing)
 TOGGLE_FRACTION = 0.8                   # output must reach 80 % of the full swing
-TOGGLE_STEPS = 8                        # bisection steps
-TRAN_TMAX = 5e-12                       # s, largest time step (main bench)
-REPLICA_GAIN = 20.0                     # V/V of the ideal replica loop
+TOGGLE_STEPS = 6                        # bisection steps
+TRAN_TMAX = 10e-12                       # s, largest time step (main bench)
+REPLICA_GAIN = 200.0                    # V/V of the ideal replica loop
+RFP_HOLD_R = 1e6                        # Ohm, RFP low-pass after the loop (tau 10 us)
+RFP_HOLD_C = 10e-12                     # F
+RFN_DECAP = 1e-12                       # F, decoupling on the shared RFN net
 REPLICA_OFFSET = 0.3                    # V, RFP when the replica sits on target
+CAP_FREQ = 1e9                          # Hz, AC pin-capacitance frequency
+CAP_PINS = ("A", "AN", "RFN", "RFP")
 DC_STEP = 1e-3                          # V, DC sweep step of the differential input
 
 
@@ -90,15 +95,33 @@ def _split_card(tokens: list[str]) -> tuple[list[str], str, list[str]]:
     return pos[:-1], pos[-1], params
 
 
-def to_ngspice(text: str) -> str:
+def _split_parallel(params: list[str], multiple: int) -> list[str]:
+    """w=W (total) -> w=W/multiple m=multiple, unless m or ng is already > 1."""
+    kv = {p.split("=", 1)[0]: p.split("=", 1)[1] for p in params}
+    try:
+        if spice_number(kv.get("m", "1")) > 1 or spice_number(kv.get("ng", "1")) > 1:
+            return params
+        w = spice_number(kv["w"])
+    except (KeyError, ValueError):
+        return params
+    out = [p for p in params if p.split("=", 1)[0] not in ("w", "m")]
+    return [f"w={_f(w / multiple)}", *out, f"m={multiple}"]
+
+
+def to_ngspice(text: str, multiple: int = 1) -> str:
     """Rewrite a CDL/SPICE netlist for ngspice with the kit models.
 
     M cards of the kit MOS models become X cards; instance names lose
-    characters ngspice dislikes ('$'); CDL-only lines are dropped.
+    characters ngspice dislikes ('$'); CDL-only lines are dropped.  With
+    multiple > 1, an M card (a schematic device of total width, as the CDL
+    writes drive xN for LVS) becomes N parallel copies of the x1 device
+    (m=N): the model's width effects then see the x1 finger, as in layout.
     """
     out: list[str] = []
     seen: set[str] = set()
     for line in _logical_lines(text):
+        # kpex names unlabelled nets '\$4': '$' opens a comment in ngspice
+        line = line.replace("\\$", "kpx_")
         tok = line.split()
         head = tok[0].lower()
         if head.startswith((".subckt", ".ends", ".end", ".param", ".global")):
@@ -121,6 +144,8 @@ def to_ngspice(text: str) -> str:
             seen.add(name.lower())
             params = [p.lower() if p.split("=")[0].lower() in ("w", "l", "m", "ng") else p
                       for p in params]
+            if letter == "m" and multiple > 1 and model.lower() in MOS_MODELS:
+                params = _split_parallel(params, multiple)
             out.append(" ".join([name, *nodes, model, *params]))
             continue
         name = _clean_name(tok[0])
@@ -136,6 +161,28 @@ class MosCard:
     s: str
     b: str
     model: str
+    params: tuple = ()   # ("w=...", "l=...", ...) as written
+
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text: str) -> float:
+    """'1.68u', '8.4e-07', '740.00n', '1meg' -> float."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def card_param(card: MosCard, key: str, default: float) -> float:
+    for p in card.params:
+        k, _, v = p.partition("=")
+        if k.strip().lower() == key:
+            return spice_number(v.strip("'\""))
+    return default
 
 
 def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
@@ -160,13 +207,14 @@ def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
                 name = _clean_name(tok[0])
                 if head[0] == "m":
                     name = "X" + name
-                devs.append(MosCard(name, *nodes, model.lower()))
+                params = tuple(t for t in tok[1:] if "=" in t)
+                devs.append(MosCard(name, *nodes, model.lower(), params))
     if ports is None:
         raise TallyError(subckt, "(netlist)", "subckt not found in the netlist")
     return ports, devs
 
 
-def write_dut(netlist_path, subckt: str, out_path: Path) -> dict:
+def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1) -> dict:
     """Write the ngspice DUT file: converted netlist + `tt_dut` wrapper.
 
     Returns {"ports": [...], "tail": [instance names], "pair_a": [...]}.
@@ -176,7 +224,8 @@ def write_dut(netlist_path, subckt: str, out_path: Path) -> dict:
         text = netlist_path.read_text()
     except OSError as e:
         raise TallyError(str(netlist_path), "(netlist)", f"cannot read: {e.strerror}") from None
-    ports, devs = subckt_info(text, subckt)
+    body = to_ngspice(text, multiple)
+    ports, devs = subckt_info(body, subckt)
     by_lower = {p.lower(): p for p in ports}
     missing = [p for p in PIN_ORDER if p.lower() not in by_lower]
     if missing:
@@ -189,7 +238,6 @@ def write_dut(netlist_path, subckt: str, out_path: Path) -> dict:
     # Connect by name: each of the cell's ports gets the wrapper node of the
     # same name, in the cell's own order.
     conn = " ".join(p.upper() for p in ports)
-    body = to_ngspice(text)
     wrapper = (f"\n* wrapper: PIN_ORDER -> {subckt} ports by name\n"
                f".subckt tt_dut {' '.join(PIN_ORDER)}\n"
                f"X1 {conn} {subckt}\n"
@@ -202,7 +250,32 @@ def write_dut(netlist_path, subckt: str, out_path: Path) -> dict:
 
     tail = [d.name for d in devs if d.model == NMOS and net(d.g) == "RFN"]
     pair_a = [d.name for d in devs if d.model == NMOS and net(d.g) == "A"]
-    return {"ports": ports, "tail": tail, "pair_a": pair_a}
+    load_zn = [d.name for d in devs if d.model == PMOS and net(d.g) == "RFP"
+               and "ZN" in (net(d.d), net(d.s))]
+    by_name = {d.name: d for d in devs}
+    geom = {}
+    for role, names in (("tail", tail), ("pair", pair_a), ("load", load_zn)):
+        geom[role] = [(card_param(by_name[n], "w", math.nan) * 1e6,
+                       card_param(by_name[n], "l", math.nan) * 1e6,
+                       int(card_param(by_name[n], "ng", 1)),
+                       int(card_param(by_name[n], "m", 1))) for n in names]
+    return {"ports": ports, "tail": tail, "pair_a": pair_a, "load_zn": load_zn,
+            "geometry": geom}
+
+
+def x1_copy(spec: CellSpec, role: str, fingers: list) -> list[tuple[float, float, int]]:
+    """Devices (w um, l um, ng) of one x1 copy of `role`, following the cell's
+    own finger geometry: n equal fingers at drive xm give n/m fingers; else (or
+    if the netlist has none) one device of the spec's x1 size."""
+    units = [(w, l, ng) for (w, l, ng, m) in fingers for _ in range(max(1, m))]
+    m = spec.tail_multiple
+    if units and len(units) % m == 0 and all(math.isfinite(u[0]) and math.isfinite(u[1])
+                                             for u in units):
+        return units[: len(units) // m]
+    if units and all(math.isfinite(u[0]) for u in units):
+        return [(sum(u[0] for u in units) / m, units[0][1], 1)]
+    dev = getattr(spec, role)
+    return [(dev.w, dev.l, 1)]
 
 
 # ----------------------------------------------------------------------------
@@ -213,21 +286,31 @@ def _f(v: float) -> str:
     return f"{v:.6g}"
 
 
-def _bias_section(spec: CellSpec, c: Corner) -> str:
+def _devs(prefix: str, d: str, g: str, src: str, b: str, model: str, units) -> str:
+    return "".join(f"{prefix}{'' if k == 0 else f'_{k}'} {d} {g} {src} {b} {model} "
+                   f"w={_f(w)}u l={_f(l)}u" + (f" ng={ng}" if ng > 1 else "") + "\n"
+                   for k, (w, l, ng) in enumerate(units))
+
+
+def _bias_section(spec: CellSpec, c: Corner, geom: dict) -> str:
     vlow = c.vdd - spec.target_swing
-    t, p, ld = spec.tail, spec.pair, spec.load
+    tail = x1_copy(spec, "tail", geom.get("tail", []))
+    pair = x1_copy(spec, "pair", geom.get("pair", []))
+    load = x1_copy(spec, "load", geom.get("load", []))
     return f"""
 * ---- supplies and bias ----------------------------------------------------
 Vdd vdd 0 {_f(c.vdd)}
 * RFN: I = tail_current into a diode-connected copy of one x1 tail
+* (copies follow the cell's own finger geometry)
 Iref vdd rfn {_f(spec.tail_current)}
-Xbias_diode rfn rfn 0 0 {NMOS} w={_f(t.w)}u l={_f(t.l)}u
-* RFP: IDEAL replica bias. x1 half circuit (load, pair on, tail on RFN); a
+{_devs("Xbias_diode", "rfn", "rfn", "0", "0", NMOS, tail)}* RFP: IDEAL replica bias. x1 half circuit (load, pair on, tail on RFN); a
 * behavioural source holds its low output at VDD - swing = {_f(vlow)} V.
-Xrep_load rep rfp vdd vdd {PMOS} w={_f(ld.w)}u l={_f(ld.l)}u
-Xrep_pair rep vdd rept 0 {NMOS} w={_f(p.w)}u l={_f(p.l)}u
-Xrep_tail rept rfn 0 0 {NMOS} w={_f(t.w)}u l={_f(t.l)}u
-Brfp rfp 0 V = max(0, min({_f(c.vdd)}, {_f(REPLICA_GAIN)}*(v(rep)-{_f(vlow)}) + {_f(REPLICA_OFFSET)}))
+{_devs("Xrep_load", "rep", "rfp", "vdd", "vdd", PMOS, load)}{_devs("Xrep_pair", "rep", "vdd", "rept", "0", NMOS, pair)}{_devs("Xrep_tail", "rept", "rfn", "0", "0", NMOS, tail)}Brfp rfpx 0 V = max(0, min({_f(c.vdd)}, {_f(REPLICA_GAIN)}*(v(rep)-{_f(vlow)}) + {_f(REPLICA_OFFSET)}))
+* the loop sets RFP at DC; the RC ({_f(RFP_HOLD_R)} Ohm, {_f(RFP_HOLD_C)} F) holds it during
+* the short transients (the instantaneous loop rang through the gate capacitances)
+Rrfp rfpx rfp {_f(RFP_HOLD_R)}
+Crfp rfp 0 {_f(RFP_HOLD_C)}
+Crfn rfn 0 {_f(RFN_DECAP)}
 """
 
 
@@ -256,7 +339,7 @@ def _ramp(slew: float) -> float:
 def _ngspice(run_dir: Path, deck: str, name: str) -> str:
     deck_path = run_dir / f"{name}.cir"
     deck_path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     exe = shutil.which("ngspice")
     if exe is None:
         raise TallyError("environment", "ngspice", "not found on PATH")
@@ -296,7 +379,9 @@ def _header(c: Corner, dut_file: str) -> str:
     return (f"* tuned_tally bench, corner {c.name}: {c.vdd} V, {c.temp} C\n"
             f".lib cornerMOSlv.lib {c.lib}\n"
             f".include {dut_file}\n"
-            f".temp {_f(c.temp)}\n")
+            f".temp {_f(c.temp)}\n"
+            # one thread per ngspice: corners run side by side on a shared machine
+            f".options num_threads=1\n")
 
 
 def _crossings(t: np.ndarray, y: np.ndarray, level: float, direction: int) -> list[float]:
@@ -363,7 +448,7 @@ def run_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner: str) 
     c = CORNERS[corner]
     run_dir = Path(run_dir)
     _prepare(run_dir)
-    info = write_dut(netlist_path, subckt, run_dir / "dut.spice")
+    info = write_dut(netlist_path, subckt, run_dir / "dut.spice", spec.tail_multiple)
     warnings: list[str] = []
     vhi, vlo = c.vdd, c.vdd - spec.target_swing
     vcm = 0.5 * (vhi + vlo)
@@ -376,7 +461,7 @@ def run_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner: str) 
     t_fall = t_rise + half
     t_stop = t_fall + half
 
-    lines = [_header(c, "dut.spice"), _bias_section(spec, c)]
+    lines = [_header(c, "dut.spice"), _bias_section(spec, c, info["geometry"])]
     # DC DUT: differential input from one source
     lines.append(f"""
 * ---- DC: differential sweep (A = vcm + vd/2, AN = vcm - vd/2) ------------
@@ -386,6 +471,25 @@ Bandc andc 0 V = {_f(vcm)} - v(vd)/2
 Vs_dc vdd vdd_dc 0
 Xdc adc andc zdc zndc rfn rfp vdd_dc 0 tt_dut
 """)
+    # pin capacitances: one copy per (input state, pin), the pin fed through an
+    # AC source; bias pins from copies of RFN/RFP so the AC does not reach the
+    # shared bias.
+    lines.append(f"""
+* ---- AC: pin capacitance at {_f(CAP_FREQ)} Hz, both input states --------------
+Vcap_hi chi 0 {_f(vhi)}
+Vcap_lo clo 0 {_f(vlo)}
+Ecap_rfn crfn 0 rfn 0 1
+Ecap_rfp crfp 0 rfp 0 1
+""")
+    for st, (na, nan_) in (("h", ("chi", "clo")), ("l", ("clo", "chi"))):
+        for pin in CAP_PINS:
+            nodes = {"A": na, "AN": nan_, "RFN": "crfn", "RFP": "crfp"}
+            x = f"{pin.lower()}_{st}"
+            src = nodes[pin]
+            nodes[pin] = f"cp_{x}"
+            lines.append(f"Vac_{x} {src} cp_{x} DC 0 AC 1\n"
+                         f"Xcap_{x} {nodes['A']} {nodes['AN']} cz_{x} czn_{x} "
+                         f"{nodes['RFN']} {nodes['RFP']} vdd 0 tt_dut\n")
     # transient DUTs; inputs per slew
     slews = sorted(set(NLDM_SLEWS) | {INPUT_SLEW})
     lines.append("* ---- transient: inputs (ideal, stated slew) ----------------------------\n")
@@ -412,8 +516,10 @@ Xdc adc andc zdc zndc rfn rfp vdd_dc 0 tt_dut
     for role, names in (("tail", info["tail"]), ("pair", info["pair_a"])):
         if names:
             inst = names[0].lower()
-            for p in ("vds", "vdss", "ids"):
+            for p in ("vds", "vdss"):
                 probes[f"{role}_{p}"] = f"@n.xdc.x1.{inst}.n{NMOS}[{p}]"
+    for k, inst in enumerate(info["tail"]):   # every tail finger's current
+        probes[f"tail_ids{k}"] = f"@n.xdc.x1.{inst.lower()}.n{NMOS}[ids]"
     if not info["tail"] or not info["pair_a"]:
         warnings.append("tail or pair device not found at the subckt's top level: no headroom")
 
@@ -426,7 +532,8 @@ Xdc adc andc zdc zndc rfn rfp vdd_dc 0 tt_dut
         for j in range(len(NLDM_LOADS)):
             tran_vecs += [f"v(z_n{i}{j})", f"v(zn_n{i}{j})"]
     opvecs = ["v(rfn)", "v(rfp)", "v(rep)", "v(zdc)", "v(zndc)", "i(vs_dc)"] + list(probes.values())
-    save = " ".join(["v(vd)", "v(zdc)", "v(zndc)", "i(vs_dc)", "v(rfn)", "v(rfp)", "v(rep)",
+    cap_vecs = [f"i(vac_{pin.lower()}_{st})" for pin in CAP_PINS for st in "hl"]
+    save = " ".join([*cap_vecs, "v(vd)", "v(zdc)", "v(zndc)", "i(vs_dc)", "v(rfn)", "v(rfp)", "v(rep)",
                      *tran_vecs, *probes.values()])
     lines.append(f"""
 .control
@@ -438,6 +545,8 @@ op
 wrdata op.txt {' '.join(opvecs)}
 dc Vdiff {_f(-sw)} {_f(sw)} {_f(DC_STEP)}
 wrdata dc.txt v(vd) v(zdc) v(zndc) i(vs_dc)
+ac lin 1 {_f(CAP_FREQ)} {_f(CAP_FREQ)}
+wrdata ac.txt {' '.join(f"imag({v})" for v in cap_vecs)}
 tran 1p {_f(t_stop)} 0 {_f(TRAN_TMAX)}
 wrdata tran.txt {' '.join(tran_vecs)}
 quit
@@ -462,8 +571,9 @@ quit
     swing = 0.5 * (dhi - dlo)
     head = {}
     if probes:
-        vds_t, vdsat_t = g(probes["tail_vds"].lower()), g(probes["tail_vdss"].lower())
-        vds_p = g(probes["pair_vds"].lower())
+        # abs(): an extracted device may have drain and source swapped
+        vds_t, vdsat_t = abs(g(probes["tail_vds"].lower())), abs(g(probes["tail_vdss"].lower()))
+        vds_p = abs(g(probes["pair_vds"].lower()))
         v_low = g("v(zndc)")
         head = {
             "vds_pair_on_v": vds_p,
@@ -471,14 +581,30 @@ quit
             "vdsat_tail_v": vdsat_t,
             "headroom_v": v_low - vds_p - vdsat_t,  # VDD - swing - Vds(pair) - Vdsat(tail)
             "margin_v": vds_t - vdsat_t,
-            "ids_tail_a": g(probes["tail_ids"].lower()),
+            "ids_tail_a": sum(abs(g(probes[f"tail_ids{k}"].lower()))
+                              for k in range(len(info["tail"]))),
         }
     bias = {"rfn_v": g("v(rfn)"), "rfp_v": g("v(rfp)"), "replica_out_v": g("v(rep)"),
-            "replica_target_v": vlo}
+            "replica_target_v": vlo,
+            "x1_copies_um": {r: [list(u) for u in x1_copy(spec, r, info["geometry"].get(r, []))]
+                             for r in ("tail", "pair", "load")}}
     if abs(bias["replica_out_v"] - vlo) > 5e-3:
         warnings.append(f"replica output {bias['replica_out_v']:.3f} V misses {vlo:.3f} V")
     if bias["rfp_v"] <= 1e-3 or bias["rfp_v"] >= c.vdd - 1e-3:
         warnings.append(f"replica RFP clamped at {bias['rfp_v']:.3f} V")
+
+    # ---- pin capacitances (mean of both input states) ------------------------
+    acd = _read_wrdata(run_dir / "ac.txt")
+    pin_cap = {}
+    for pin in CAP_PINS:
+        cs = []
+        for st in "hl":
+            key = f"i(vac_{pin.lower()}_{st})"
+            im = acd.get(f"imag({key})")
+            if im is None:
+                raise TallyError(str(run_dir / "ac.txt"), key, "missing in AC output")
+            cs.append(abs(float(im[0])) / (2 * math.pi * CAP_FREQ))
+        pin_cap[pin] = float(np.mean(cs))
 
     # ---- transient results ------------------------------------------------
     tr = _read_wrdata(run_dir / "tran.txt")
@@ -511,6 +637,9 @@ quit
         "v_low_v": 0.5 * (v_low_z + v_low_zn), "v_low_z_v": v_low_z, "v_low_zn_v": v_low_zn,
         "v_high_v": v_high,
         "dc_gain": gain,
+        "pin_cap_f": pin_cap,
+        "input_cap_f": max(pin_cap["A"], pin_cap["AN"]),
+        "bias_cap_f": max(pin_cap["RFN"], pin_cap["RFP"]),
         "bias": bias,
         "headroom": head,
     }
@@ -524,7 +653,7 @@ quit
 
     # ---- maximum toggle rate (bisection) -----------------------------------
     d_fo1 = np.nanmean([res["delay_fo1_rise_s"], res["delay_fo1_fall_s"]])
-    res["toggle_max_hz"] = _toggle(spec, c, run_dir, dhi, dlo, d_fo1, warnings)
+    res["toggle_max_hz"] = _toggle(spec, c, run_dir, dhi, dlo, d_fo1, warnings, info["geometry"])
     res["warnings"] = warnings
     return res
 
@@ -539,7 +668,7 @@ def _check_settled(t, vout, dhi, dlo, t_fall, t_stop, what, warnings):
 
 
 def _toggle_run(spec: CellSpec, c: Corner, run_dir: Path, f: float, dhi: float,
-                dlo: float, step: int) -> float:
+                dlo: float, geom: dict) -> float:
     """Peak-to-peak differential output (fraction of full) at input frequency f."""
     vhi, vlo = c.vdd, c.vdd - spec.target_swing
     period = 1.0 / f
@@ -550,7 +679,7 @@ def _toggle_run(spec: CellSpec, c: Corner, run_dir: Path, f: float, dhi: float,
     for n in range(ncyc):
         edges += [(t0 + n * period, 1), (t0 + n * period + period / 2, 0)]
     t_stop = t0 + ncyc * period
-    deck = (_header(c, "dut.spice") + _bias_section(spec, c) +
+    deck = (_header(c, "dut.spice") + _bias_section(spec, c, geom) +
             _pwl_pair("in", "a", "an", vhi, vlo, edges, ramp) +
             "Xt a an z zn rfn rfp vdd 0 tt_dut\n"
             "Xt_ld z zn lz lzn rfn rfp vdd 0 tt_dut\n"
@@ -575,22 +704,22 @@ quit
     return pp / (dhi - dlo)
 
 
-def _toggle(spec, c, run_dir, dhi, dlo, d_fo1, warnings) -> float:
+def _toggle(spec, c, run_dir, dhi, dlo, d_fo1, warnings, geom) -> float:
     """Highest input frequency at which the output still reaches 80 % swing."""
     if not (d_fo1 > 0):
         warnings.append("no FO1 delay: toggle rate not measured")
         return math.nan
     tau = d_fo1 / math.log(2)
     f_lo, f_hi = 1 / (20 * tau), 1 / (1.5 * tau)
-    if _toggle_run(spec, c, run_dir, f_lo, dhi, dlo, 0) < TOGGLE_FRACTION:
+    if _toggle_run(spec, c, run_dir, f_lo, dhi, dlo, geom) < TOGGLE_FRACTION:
         warnings.append("toggle: fails at the lowest frequency tried")
         return math.nan
-    if _toggle_run(spec, c, run_dir, f_hi, dhi, dlo, 0) >= TOGGLE_FRACTION:
+    if _toggle_run(spec, c, run_dir, f_hi, dhi, dlo, geom) >= TOGGLE_FRACTION:
         warnings.append("toggle: passes at the highest frequency tried (lower bound)")
         return f_hi
     for k in range(TOGGLE_STEPS):
         f = math.sqrt(f_lo * f_hi)
-        if _toggle_run(spec, c, run_dir, f, dhi, dlo, k + 1) >= TOGGLE_FRACTION:
+        if _toggle_run(spec, c, run_dir, f, dhi, dlo, geom) >= TOGGLE_FRACTION:
             f_lo = f
         else:
             f_hi = f

@@ -24,9 +24,9 @@ from ..spec import CellSpec
 from .frame import McmlCellFrame
 
 
-def tail_fingers_x1(spec: CellSpec, band: float) -> int:
-    """Fingers of the x1 tail so that each fits the NMOS band."""
-    return max(1, math.ceil(spec.tail.w / band - 1e-9))
+def fingers_x1(w: float, band: float) -> int:
+    """Fingers of an x1 device so that each fits its band."""
+    return max(1, math.ceil(w / band - 1e-9))
 
 
 class McmlBuffer(McmlCellFrame):
@@ -39,12 +39,19 @@ class McmlBuffer(McmlCellFrame):
     def _build(self):
         spec, cv, r = self.spec, self.cv, self.cv.r
         m = spec.tail_multiple
-        for dev, band in (("pair", cv.nact_top - cv.nact_bottom),
-                          ("load", cv.pact_top - cv.pact_bottom)):
-            if getattr(spec, dev).w > band + 1e-9:
-                raise TallyError(spec.source or spec.name, f"{dev}.w",
-                                 f"{getattr(spec, dev).w} um per finger exceeds the canvas band {band:.3f} um")
-        nt = tail_fingers_x1(spec, cv.nact_top - cv.nact_bottom)
+        nband, pband = cv.nact_top - cv.nact_bottom, cv.pact_top - cv.pact_bottom
+        # fingers per side at x1: the pair splits to fit the NMOS band and each
+        # pair finger gets a load finger above it (they share column x)
+        nfp = fingers_x1(spec.pair.w, nband)
+        pair_w = round(spec.pair.w / nfp, 3)
+        load_w = round(spec.load.w / nfp, 3)
+        if load_w > pband + 1e-9 or load_w < r.act_w - 1e-9:
+            raise TallyError(spec.source or spec.name, "load.w",
+                             f"{spec.load.w} um split over {nfp} pair fingers gives {load_w} um, "
+                             f"outside the PMOS band {r.act_w}..{pband:.3f} um")
+        nt = fingers_x1(spec.tail.w, nband)
+        ft = nt * m
+        fp = m * nfp   # pair (and load) fingers per side
         w_tail = round(spec.tail.w / nt, 3)
         ch = cv.col_half
         pad_half = cv.pad_m1_w / 2
@@ -63,25 +70,24 @@ class McmlBuffer(McmlCellFrame):
         # pair columns
         pair_cols = []   # (x, nmos net, pmos net)
         x = x_a + pin_to_col
-        a_nets = ["ZN" if k % 2 == 0 else "T" for k in range(m + 1)]
+        a_nets = ["ZN" if k % 2 == 0 else "T" for k in range(fp + 1)]
         for k, n in enumerate(a_nets):
             pair_cols.append((round(x + k * cp, 4), n, "ZN" if n == "ZN" else "VDD"))
-        a_gates = [round(x + (k + 0.5) * cp, 4) for k in range(m)]
-        if m % 2:   # A side ends on T: the AN side shares it
+        a_gates = [round(x + (k + 0.5) * cp, 4) for k in range(fp)]
+        if fp % 2:   # A side ends on T: the AN side shares it
             x_an0 = pair_cols[-1][0]
-            an_nets = ["T" if k % 2 == 0 else "Z" for k in range(m + 1)]
+            an_nets = ["T" if k % 2 == 0 else "Z" for k in range(fp + 1)]
         else:       # A side ends on ZN: a new Activ for the AN side
             x_an0 = round(pair_cols[-1][0] + max(cp, 2 * ch + r.act_space), 4)
-            an_nets = ["Z" if k % 2 == 0 else "T" for k in range(m + 1)]
+            an_nets = ["Z" if k % 2 == 0 else "T" for k in range(fp + 1)]
         an_cols = [(round(x_an0 + k * cp, 4), n, "Z" if n == "Z" else "VDD")
                    for k, n in enumerate(an_nets)]
-        an_gates = [round(x_an0 + (k + 0.5) * cp, 4) for k in range(m)]
-        if m % 2:
+        an_gates = [round(x_an0 + (k + 0.5) * cp, 4) for k in range(fp)]
+        if fp % 2:
             an_cols = an_cols[1:]
         pair_cols += an_cols
         x_an = round(pair_cols[-1][0] + pin_to_col, 4)
         # tail columns
-        ft = nt * m
         x_t0 = round(x_an + pin_to_col, 4)
         tail_cols = [(round(x_t0 + k * cpt, 4), "T" if k % 2 == 0 else "VSS") for k in range(ft + 1)]
         tail_gates = [round(x_t0 + (k + 0.5) * cpt, 4) for k in range(ft)]
@@ -99,21 +105,20 @@ class McmlBuffer(McmlCellFrame):
         A, AN = N("A", True), N("AN", True)
         Z, ZN = N("Z", True), N("ZN", True)
         # pair + loads: gate k sits between columns k and k+1 of its side
-        cols_a = pair_cols[:m + 1]
-        cols_an = pair_cols[m:] if m % 2 else pair_cols[m + 1:]
+        cols_a = pair_cols[:fp + 1]
+        cols_an = pair_cols[fp:] if fp % 2 else pair_cols[fp + 1:]
         for cols, gates, gnet in ((cols_a, a_gates, A), (cols_an, an_gates, AN)):
             for k, gx in enumerate(gates):
                 (xl, nl, pl), (xr, nr, pr) = cols[k], cols[k + 1]
-                self.mos("n", w=spec.pair.w, l=spec.pair.l, s=N(nl), g=gnet, d=N(nr),
-                         x=gx, y=yn(spec.pair.w))
-                self.mos("p", w=spec.load.w, l=spec.load.l, s=N(pl), g=self.rfp, d=N(pr),
-                         x=gx, y=yp(spec.load.w))
+                self.mos("n", w=pair_w, l=spec.pair.l, s=N(nl), g=gnet, d=N(nr),
+                         x=gx, y=yn(pair_w))
+                self.mos("p", w=load_w, l=spec.load.l, s=N(pl), g=self.rfp, d=N(pr),
+                         x=gx, y=yp(load_w))
         for k, gx in enumerate(tail_gates):
             self.mos("n", w=w_tail, l=spec.tail.l, s=N(tail_cols[k][1]), g=self.rfn,
                      d=N(tail_cols[k + 1][1]), x=gx, y=yn(w_tail))
 
         # ---- sd Activ and contact columns ----------------------------------
-        pair_w, load_w = spec.pair.w, spec.load.w
         for x, nn, pn in pair_cols:
             through = nn in ("Z", "ZN")
             self._ncolumn(N(nn), x, pair_w, through)

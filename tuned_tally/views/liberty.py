@@ -53,21 +53,21 @@ def liberty_data_from_results(corner: str, res: dict) -> CornerData:
     """Adapter: one corner of the characterisation results -> CornerData.
 
     Assumed shape (SI units):
-      {"vdd": V, "temp": C, "tail_current": A, "input_cap": F, "bias_cap": F,
-       "nldm": {"slews": [s], "loads": [F], "cell_rise": [[s]], "cell_fall": [[s]],
+      {"vdd_v": V, "temp_c": C, "tail_current_a": A, "input_cap_f": F, "bias_cap_f": F,
+       "nldm": {"input_slew_s": [s], "load_f": [F], "cell_rise": [[s]], "cell_fall": [[s]],
                 "rise_transition": [[s]], "fall_transition": [[s]]}}
     Table rows follow slews, columns follow loads.
     """
     src = f"results[{corner!r}]"
     try:
-        vdd = float(res.get("vdd", CORNERS.get(corner, (None,))[0]))
-        temp = float(res.get("temp", CORNERS.get(corner, (None, None))[1]))
-        itail = float(res["tail_current"])
-        cin = float(res["input_cap"])
-        cbias = float(res["bias_cap"])
+        vdd = float(res.get("vdd_v", CORNERS.get(corner, (None,))[0]))
+        temp = float(res.get("temp_c", CORNERS.get(corner, (None, None))[1]))
+        itail = float(res["tail_current_a"])
+        cin = float(res["input_cap_f"])
+        cbias = float(res["bias_cap_f"])
         nldm = res["nldm"]
-        slews = tuple(float(s) * 1e9 for s in nldm["slews"])
-        loads = tuple(float(c) * 1e12 for c in nldm["loads"])
+        slews = tuple(float(s) * 1e9 for s in nldm["input_slew_s"])
+        loads = tuple(float(c) * 1e12 for c in nldm["load_f"])
         tables = {}
         for t in TABLES:
             rows = tuple(tuple(float(v) * 1e9 for v in row) for row in nldm[t])

@@ -1,0 +1,24 @@
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "lib"
+DRIVES = ("mcml_buf_x1", "mcml_buf_x2", "mcml_buf_x4")
+sys.path.insert(0, str(Path(__file__).parent))
+
+
+def built(cell: str) -> Path:
+    """The cell's build folder, made by `make lib` (the test target depends on it)."""
+    d = BUILD / cell
+    if not (d / f"{cell}.gds").exists():
+        pytest.fail(f"{d} not built: run `make lib` first (make test does)")
+    return d
+
+
+def results(cell: str) -> dict:
+    return json.loads((built(cell) / f"{cell}.json").read_text())
