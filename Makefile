@@ -50,3 +50,4 @@ test: lib
 clean:
 	rm -rf build
 FORCE:
+.SECONDARY:

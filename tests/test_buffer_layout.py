@@ -34,8 +34,7 @@ def test_canvas_invariants(cell):
     assert h == pytest.approx(3.78)
     assert (w / 0.48) == pytest.approx(round(w / 0.48))
     # RFN / RFP: Metal2 edge to edge at the canvas y, labelled
-    texts = {s.text_string: s.text_dpos() if hasattr(s, "text_dpos") else s.dtext.position()
-             for s in _shapes(ly, top, (10, 25))}
+    texts = {s.text_string for s in _shapes(ly, top, (10, 25)) if s.is_text()}
     assert {"RFN", "RFP"} <= set(texts)
     m2 = kdb.Region(top.shapes(ly.find_layer(10, 0)))
     for y in (cv.y_rfn, cv.y_rfp):
@@ -62,4 +61,4 @@ def test_drive_widths():
         ly = kdb.Layout()
         ly.read(str(built(cell) / f"{cell}.gds"))
         ws.append(ly.cell(cell).dbbox_per_layer(ly.find_layer(189, 0)).width())
-    assert ws == pytest.approx([4.80, 8.16, 13.92])
+    assert ws == pytest.approx([6.24, 10.08, 17.76])

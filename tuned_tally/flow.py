@@ -83,6 +83,9 @@ def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]
     res_x = characterize(spec, pex, name, work / "sim_pex")
     res_s = characterize(spec, cdl, name, work / "sim_sch")
     libs = write_liberty(spec, res_x, geom["area_um2"], d, name)
+    # the typical library is NAME.lib; the other corners keep their suffix
+    typ = d / f"{name}_tt.lib"
+    libs = [typ.replace(d / f"{name}.lib") if p == typ else p for p in libs]
     tt = res_x["tt"]
     v = write_verilog(spec, name, d / f"{name}.v",
                       {"rise": tt["delay_fo1_rise_s"] * 1e9, "fall": tt["delay_fo1_fall_s"] * 1e9})

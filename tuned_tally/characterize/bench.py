@@ -570,7 +570,7 @@ quit
     v_high = float(0.5 * (dc["v(zdc)"][-1] + dc["v(zndc)"][0]))
     swing = 0.5 * (dhi - dlo)
     head = {}
-    if probes:
+    if "tail_vds" in probes and "pair_vds" in probes:
         # abs(): an extracted device may have drain and source swapped
         vds_t, vdsat_t = abs(g(probes["tail_vds"].lower())), abs(g(probes["tail_vdss"].lower()))
         vds_p = abs(g(probes["pair_vds"].lower()))

@@ -95,4 +95,6 @@ def run_lvs(gds, cdl, cell: str, run_dir) -> tuple[bool, str]:
     # Pass only if every source that spoke says match and none says mismatch.
     passed = (db_ok is not False) and log_match and not log_mismatch
     verdict = "match" if passed else "MISMATCH"
+    if log_mismatch:
+        db_detail = f"deck log: {MISMATCH}; lvsdb: {db_detail}"
     return passed, f"LVS {verdict}: {db_detail}" + ("" if log_match or log_mismatch else " (no verdict line in log)")

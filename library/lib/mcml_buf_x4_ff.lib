@@ -1,0 +1,193 @@
+library (tuned_tally_ff_1p32V_m40C) {
+  comment : "tuned_tally MCML cells, corner ff";
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1,pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.32;
+  nom_temperature : -40;
+  operating_conditions (tuned_tally_ff_1p32V_m40C) {
+    process : 1;
+    voltage : 1.32;
+    temperature : -40;
+  }
+  default_operating_conditions : tuned_tally_ff_1p32V_m40C;
+  voltage_map (VDD, 1.32);
+  voltage_map (VSS, 0);
+  lu_table_template (tt_delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.015, 0.04, 0.12");
+    index_2 ("0.001, 0.004, 0.016");
+  }
+  cell (mcml_buf_x4) {
+    area : 67.1328;
+    dont_use : true;
+    cell_leakage_power : 218695;
+    leakage_power () {
+      value : 218695;
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00990408;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (AN) {
+      direction : input;
+      capacitance : 0.00990408;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
+    pin (RFN) {
+      direction : input;
+      capacitance : 0.0432064;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
+    pin (RFP) {
+      direction : input;
+      capacitance : 0.0432064;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.016;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tt_delay_3x3) {
+          values ("0.022924, 0.026721, 0.0445183", \
+          "0.0235812, 0.0274946, 0.0418252", \
+          "0.023743, 0.0285762, 0.0467114");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.0230033, 0.0267919, 0.044564", \
+          "0.0236603, 0.0275599, 0.0418235", \
+          "0.0239193, 0.0287366, 0.0467854");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.0340235, 0.0459148, 0.090691", \
+          "0.0393946, 0.0463191, 0.0865622", \
+          "0.0959406, 0.0974253, 0.110367");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0340156, 0.0458317, 0.0903164", \
+          "0.0392773, 0.0462236, 0.0862775", \
+          "0.095347, 0.0969943, 0.110163");
+        }
+      }
+      timing () {
+        related_pin : "AN";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tt_delay_3x3) {
+          values ("0.022924, 0.026721, 0.0445183", \
+          "0.0235812, 0.0274946, 0.0418252", \
+          "0.023743, 0.0285762, 0.0467114");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.0230033, 0.0267919, 0.044564", \
+          "0.0236603, 0.0275599, 0.0418235", \
+          "0.0239193, 0.0287366, 0.0467854");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.0340235, 0.0459148, 0.090691", \
+          "0.0393946, 0.0463191, 0.0865622", \
+          "0.0959406, 0.0974253, 0.110367");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0340156, 0.0458317, 0.0903164", \
+          "0.0392773, 0.0462236, 0.0862775", \
+          "0.095347, 0.0969943, 0.110163");
+        }
+      }
+    }
+    pin (ZN) {
+      direction : output;
+      function : "!(A)";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.016;
+      timing () {
+        related_pin : "AN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tt_delay_3x3) {
+          values ("0.022924, 0.026721, 0.0445183", \
+          "0.0235812, 0.0274946, 0.0418252", \
+          "0.023743, 0.0285762, 0.0467114");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.0230033, 0.0267919, 0.044564", \
+          "0.0236603, 0.0275599, 0.0418235", \
+          "0.0239193, 0.0287366, 0.0467854");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.0340235, 0.0459148, 0.090691", \
+          "0.0393946, 0.0463191, 0.0865622", \
+          "0.0959406, 0.0974253, 0.110367");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0340156, 0.0458317, 0.0903164", \
+          "0.0392773, 0.0462236, 0.0862775", \
+          "0.095347, 0.0969943, 0.110163");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tt_delay_3x3) {
+          values ("0.022924, 0.026721, 0.0445183", \
+          "0.0235812, 0.0274946, 0.0418252", \
+          "0.023743, 0.0285762, 0.0467114");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.0230033, 0.0267919, 0.044564", \
+          "0.0236603, 0.0275599, 0.0418235", \
+          "0.0239193, 0.0287366, 0.0467854");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.0340235, 0.0459148, 0.090691", \
+          "0.0393946, 0.0463191, 0.0865622", \
+          "0.0959406, 0.0974253, 0.110367");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0340156, 0.0458317, 0.0903164", \
+          "0.0392773, 0.0462236, 0.0862775", \
+          "0.095347, 0.0969943, 0.110163");
+        }
+      }
+    }
+  }
+}

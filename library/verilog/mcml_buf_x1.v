@@ -1,0 +1,21 @@
+// tuned_tally: behavioural model of an MCML cell (differential).
+// function buf: Z = A, ZN = ~Z. RFN/RFP are analog bias, VDD/VSS supplies.
+`timescale 1ns/1ps
+`celldefine
+module mcml_buf_x1 (A, AN, Z, ZN, RFN, RFP, VDD, VSS);
+  input A, AN;
+  output Z, ZN;
+  inout RFN, RFP;
+  inout VDD, VSS;
+
+  assign Z = A;
+  assign ZN = ~Z;
+
+  specify
+    (A => Z) = (0.0475, 0.0479);
+    (AN => ZN) = (0.0475, 0.0479);
+    (A => ZN) = (0.0475, 0.0479);
+    (AN => Z) = (0.0475, 0.0479);
+  endspecify
+endmodule
+`endcelldefine
