@@ -58,3 +58,14 @@ def test_cdl_from_spec_scales_with_drive():
     x4 = load_cell_spec(Path(__file__).parents[1] / "cells" / "mcml_buf_x4.yaml")
     assert "MA ZN A T VSS sg13_lv_nmos W=6.72u L=0.13u" in cell_cdl(x4)
     assert x4.total_tail_current == pytest.approx(160e-6)
+
+
+def test_netlister_does_not_import_layout():
+    """The CDL is LVS's independent reference: writing it loads no layout code."""
+    import subprocess
+    import sys
+    code = ("import sys, tuned_tally.netlist as n, tuned_tally.spec as s;"
+            "bad=[m for m in sys.modules if m.startswith(('tuned_tally.layout','tuned_tally.canvas',"
+            "'pdkmaster','c4m','klayout'))]; print(bad); sys.exit(1 if bad else 0)")
+    r = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr

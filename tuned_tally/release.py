@@ -25,6 +25,8 @@ def release(build: Path, cells: list[str]) -> None:
                          (d / "signoff.txt", rep / f"{c}.signoff.txt")):
             if src.exists():
                 shutil.copyfile(src, dst)
+        for old in (lib / "lib").glob(f"{c}*.lib"):
+            old.unlink()   # a renamed corner file must not linger
         for f in d.glob(f"{c}*.lib"):
             shutil.copyfile(f, lib / "lib" / f.name)
 

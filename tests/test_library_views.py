@@ -1,0 +1,50 @@
+"""The built views of every drive read in the tools that consume them."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import DRIVES, built, results
+
+
+@pytest.mark.parametrize("cell", DRIVES)
+def test_liberty_all_corners_in_opensta(cell, tmp_path):
+    d = built(cell)
+    libs = [d / f"{cell}.lib", d / f"{cell}_ss.lib", d / f"{cell}_ff.lib"]
+    for lib in libs:
+        tcl = tmp_path / "r.tcl"
+        tcl.write_text(f"read_liberty {lib}\nexit\n")
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
+                           capture_output=True, text=True, timeout=60)
+        out = r.stdout + r.stderr
+        assert r.returncode == 0 and "Error" not in out and "Warning" not in out, out
+    # the typical table's middle entry is the extracted FO-independent bench figure
+    text = libs[0].read_text()
+    assert "pg_pin (VDD)" in text.replace('"', "") or "pg_pin(VDD)" in text.replace('"', "").replace(" ", "")
+    nldm = results(cell)["extracted"]["tt"]["nldm"]
+    first = float(re.search(r"cell_rise\s*\(\s*\w+\s*\)\s*\{.*?values\s*\(\s*\"([\d.eE+-]+)",
+                            text, re.S).group(1))
+    assert first == pytest.approx(nldm["cell_rise"][0][0] * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("cell", DRIVES)
+def test_lef_reads_in_openroad_beside_kit_lef(cell, tmp_path):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
+    tcl = tmp_path / "l.tcl"
+    tcl.write_text(f"read_lef {kit / 'sg13g2_tech.lef'}\nread_lef {kit / 'sg13g2_stdcell.lef'}\n"
+                   f"read_lef {built(cell) / f'{cell}.lef'}\n"
+                   f"set m [[ord::get_db] findMaster {cell}]\n"
+                   "puts \"TYPE [$m getType] W [$m getWidth] H [$m getHeight] PINS [llength [$m getMTerms]]\"\n"
+                   "exit\n")
+    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)],
+                       capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    m = re.search(r"TYPE (\S+) W (\d+) H (\d+) PINS (\d+)", out)
+    assert m, out
+    assert m.group(1) == "BLOCK" and int(m.group(3)) == 3780 and int(m.group(4)) == 8
+    assert int(m.group(2)) % 480 == 0
+    assert "ERROR" not in out, out
