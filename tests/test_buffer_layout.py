@@ -61,4 +61,27 @@ def test_drive_widths():
         ly = kdb.Layout()
         ly.read(str(built(cell) / f"{cell}.gds"))
         ws.append(ly.cell(cell).dbbox_per_layer(ly.find_layer(189, 0)).width())
-    assert ws == pytest.approx([6.24, 10.08, 17.76])
+    assert ws == pytest.approx([6.72, 10.56, 18.24])
+
+
+@pytest.mark.parametrize("cell", DRIVES)
+def test_signal_pins_on_the_pin_grid(cell):
+    """A, AN, Z, ZN: Metal1 columns centred on the canvas pin grid, rail space to rail space."""
+    cv = canvas()
+    ly = kdb.Layout()
+    ly.read(str(built(cell) / f"{cell}.gds"))
+    top = ly.cell(cell)
+    m1 = kdb.Region(top.shapes(ly.find_layer(8, 0)))
+    seen = set()
+    for t in _shapes(ly, top, (8, 25)):
+        if not t.is_text() or t.text_string not in ("A", "AN", "Z", "ZN"):
+            continue
+        p = t.text.trans.disp
+        col = [b for b in (q.bbox() for q in m1.merged().each()) if b.contains(kdb.Point(p.x, p.y))]
+        assert len(col) == 1
+        xs = [q.bbox() for q in m1.each() if q.bbox().contains(kdb.Point(p.x, p.y))]
+        centre = min(xs, key=lambda b: b.width()).center().x * ly.dbu
+        assert centre / cv.pin_grid == pytest.approx(round(centre / cv.pin_grid), abs=1e-6), (t.text_string, centre)
+        assert col[0].bottom * ly.dbu <= cv.m1_low + 1e-6 and col[0].top * ly.dbu >= cv.pact_bottom
+        seen.add(t.text_string)
+    assert seen == {"A", "AN", "Z", "ZN"}

@@ -19,6 +19,7 @@ TAP_HEIGHT = 0.30       # um: tap Activ centred on the edge under the rail, as t
 NMOS_BAND = 0.95        # um: widest NMOS finger; the rest of the height after the rules ...
 PMOS_BAND = 0.80        # um: ... goes to the PMOS loads (0.8 um holds 0.35 V swing at ss)
 NWELL_EDGE = 1.75       # um: the kit's NWell edge, so NWells of abutted kit cells line up
+PIN_GRID = SITE_WIDTH / 2  # um: pin columns' x; cells sit on site edges, so pins share row tracks
 
 
 @dataclass(frozen=True)
@@ -165,6 +166,14 @@ class Canvas:
     @property
     def edge_margin_m1(self) -> float:
         return self.r.m1_space / 2
+
+    def snap_pin(self, x: float) -> float:
+        """Smallest pin-grid x at or right of x."""
+        return round(math.ceil(x / PIN_GRID - 1e-6) * PIN_GRID, 4)
+
+    @property
+    def pin_grid(self) -> float:
+        return PIN_GRID
 
     def snap_site(self, w: float) -> float:
         return round(math.ceil(w / self.site - 1e-6) * self.site, 4)

@@ -57,36 +57,34 @@ class McmlBuffer(McmlCellFrame):
         pad_half = cv.pad_m1_w / 2
         patch_half = r.via1_w / 2 + r.via1_m1_enc_side
         pad_poly_half = r.cont_w / 2 + r.cont_poly_enc
-        # spacing from a pin column to the nearest device column (Metal1 pads,
-        # GatPoly pad to Activ, Metal1 pin to column patch)
-        pin_to_col = max(pad_half + r.m1_space + patch_half,
-                         pad_poly_half + r.poly_act_space + ch,
-                         cv.pin_w / 2 + r.m1_space + patch_half)
-        pin_to_col = self._up(pin_to_col)
-        edge_pin = self._up(max(pad_half, cv.pin_w / 2, pad_poly_half) + r.m1_space / 2)
+        # spacing from a pin column (its contact sits on the column, no pad) to
+        # the nearest device column: Metal1 column to a column's Via1 patch,
+        # GatPoly pad to Activ; and from the tail's first column to the AN pin
+        pin_to_col = self._up(max(pad_poly_half + r.poly_act_space + ch,
+                                  cv.pin_w / 2 + r.m1_space + patch_half))
+        edge_pin = self._up(max(cv.pin_w / 2, pad_poly_half) + r.m1_space / 2)
         cp = max(cv.cpitch(spec.pair.l), cv.cpitch(spec.load.l))
         cpt = cv.cpitch(spec.tail.l)
-        x_a = edge_pin
-        # pair columns
+        # pins (A, ZN, Z, AN columns) sit on the canvas pin grid
+        snap = cv.snap_pin
+        x_a = snap(edge_pin)
+        # pair columns: the A side (ZN,T,ZN..) and the AN side (..,T,Z or Z,T..)
+        # are separate Activ strips, so each side can put its output pin on the grid
         pair_cols = []   # (x, nmos net, pmos net)
-        x = x_a + pin_to_col
+        x = snap(x_a + pin_to_col)
         a_nets = ["ZN" if k % 2 == 0 else "T" for k in range(fp + 1)]
         for k, n in enumerate(a_nets):
             pair_cols.append((round(x + k * cp, 4), n, "ZN" if n == "ZN" else "VDD"))
         a_gates = [round(x + (k + 0.5) * cp, 4) for k in range(fp)]
-        if fp % 2:   # A side ends on T: the AN side shares it
-            x_an0 = pair_cols[-1][0]
-            an_nets = ["T" if k % 2 == 0 else "Z" for k in range(fp + 1)]
-        else:       # A side ends on ZN: a new Activ for the AN side
-            x_an0 = round(pair_cols[-1][0] + max(cp, 2 * ch + r.act_space), 4)
-            an_nets = ["Z" if k % 2 == 0 else "T" for k in range(fp + 1)]
+        # mirror of the A side: it ends on Z
+        an_nets = list(reversed(["Z" if k % 2 == 0 else "T" for k in range(fp + 1)]))
+        first_z = an_nets.index("Z") * cp
+        x_an0 = snap(pair_cols[-1][0] + max(cp, 2 * ch + r.act_space) + first_z) - first_z
         an_cols = [(round(x_an0 + k * cp, 4), n, "Z" if n == "Z" else "VDD")
                    for k, n in enumerate(an_nets)]
         an_gates = [round(x_an0 + (k + 0.5) * cp, 4) for k in range(fp)]
-        if fp % 2:
-            an_cols = an_cols[1:]
         pair_cols += an_cols
-        x_an = round(pair_cols[-1][0] + pin_to_col, 4)
+        x_an = snap(pair_cols[-1][0] + pin_to_col)
         # tail columns
         x_t0 = round(x_an + pin_to_col, 4)
         tail_cols = [(round(x_t0 + k * cpt, 4), "T" if k % 2 == 0 else "VSS") for k in range(ft + 1)]
@@ -106,7 +104,7 @@ class McmlBuffer(McmlCellFrame):
         Z, ZN = N("Z", True), N("ZN", True)
         # pair + loads: gate k sits between columns k and k+1 of its side
         cols_a = pair_cols[:fp + 1]
-        cols_an = pair_cols[fp:] if fp % 2 else pair_cols[fp + 1:]
+        cols_an = pair_cols[fp + 1:]
         for cols, gates, gnet in ((cols_a, a_gates, A), (cols_an, an_gates, AN)):
             for k, gx in enumerate(gates):
                 (xl, nl, pl), (xr, nr, pr) = cols[k], cols[k + 1]

@@ -109,14 +109,18 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         return round(round(v / g) * g, 4)
 
     def gate_pad(self, net, x, y, via_to_m2: bool = False):
-        """GatPoly pad + Cont + Metal1 pad (and Via1 up to a bias track)."""
+        """GatPoly pad + Cont, with a Metal1 pad and Via1 up to a bias track.
+
+        Without the via the contact lands on a Metal1 pin column drawn by the
+        caller (it covers the contact with its end enclosure), so no pad.
+        """
         cv, r = self.cv, self.cv.r
         hp = r.cont_w / 2 + r.cont_poly_enc
         self.shape(self.poly, net, x - hp, y - hp, x + hp, y + hp)
         self.cut(self.cont, net, x, y)
-        self.metal(self.m1, net, x - cv.pad_m1_w / 2, y - cv.pad_m1_h / 2,
-                   x + cv.pad_m1_w / 2, y + cv.pad_m1_h / 2)
         if via_to_m2:
+            self.metal(self.m1, net, x - cv.pad_m1_w / 2, y - cv.pad_m1_h / 2,
+                       x + cv.pad_m1_w / 2, y + cv.pad_m1_h / 2)
             self.cut(self.via1, net, x, y)
 
     def via1_on_column(self, net, x, y):

@@ -28,7 +28,7 @@ the file and field, exit 2, and nothing half-written.
 
 ## The canvas
 
-All numbers live in `tuned_tally/canvas/canvas.py`.  Seven are choices; the
+All numbers live in `tuned_tally/canvas/canvas.py`.  Eight are choices; the
 rest are derived there from the SG13G2 rule values PDKMaster carries.
 
 | what | value | why |
@@ -42,7 +42,7 @@ rest are derived there from the SG13G2 rule values PDKMaster carries.
 | NWell edge | 1.75 um | the kit's edge, inside the 1.74..2.04 window the Activ rules allow |
 | RFN track | Metal2 0.20 um at y = 1.65, edge to edge | on the NMOS gate pad row: the tail pads drop a Via1 straight onto it |
 | RFP track | Metal2 0.20 um at y = 2.13, edge to edge | on the PMOS gate pad row; pitch 0.48 um from RFN (pad + poly space) |
-| pin tracks | A and AN: Metal1 columns free of devices from rail space to rail space (0.44 .. 3.34); Z, ZN: the straight output columns | every pin reachable by a Via1 away from the two bias tracks |
+| pin tracks | x on a 0.24 um grid (half a site); A and AN: Metal1 columns 0.21 wide, free of devices from rail space to rail space (0.44 .. 3.34); Z, ZN: the straight NMOS-to-PMOS output columns | cells sit on site edges, so every pin lands on the same set of row tracks, reachable by a Via1 away from the two bias tracks |
 | straps | T on Metal2 at 0.955 (inside the NMOS band); ZN at 2.54, Z at 2.95 (inside the PMOS band) | keep Metal2 out of the pad rows |
 
 ## Layout
