@@ -6,7 +6,7 @@ MACRO mcml_buf_x1
   CLASS BLOCK ;
   FOREIGN mcml_buf_x1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 6.24 BY 3.78 ;
+  SIZE 6.72 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN VSS
@@ -15,8 +15,8 @@ MACRO mcml_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.24 0.22 ;
-        RECT 4.995 0.22 5.155 1.34 ;
+        RECT 0 -0.22 6.72 0.22 ;
+        RECT 5.03 0.22 5.19 1.34 ;
     END
   END VSS
   PIN VDD
@@ -25,9 +25,9 @@ MACRO mcml_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.155 2.44 1.315 3.56 ;
-        RECT 2.685 2.44 2.845 3.56 ;
-        RECT 0 3.56 6.24 4 ;
+        RECT 1.15 2.44 1.31 3.56 ;
+        RECT 2.83 2.44 2.99 3.56 ;
+        RECT 0 3.56 6.72 4 ;
     END
   END VDD
   PIN ZN
@@ -35,9 +35,9 @@ MACRO mcml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.645 0.44 0.805 2.395 ;
-        RECT 0.62 2.395 0.83 2.685 ;
-        RECT 0.645 2.685 0.805 3.34 ;
+        RECT 0.64 0.44 0.8 2.395 ;
+        RECT 0.615 2.395 0.825 2.685 ;
+        RECT 0.64 2.685 0.8 3.34 ;
     END
   END ZN
   PIN A
@@ -45,9 +45,7 @@ MACRO mcml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.16 0.44 0.37 1.52 ;
-        RECT 0.09 1.52 0.44 1.78 ;
-        RECT 0.16 1.78 0.37 3.34 ;
+        RECT 0.135 0.44 0.345 3.34 ;
     END
   END A
   PIN Z
@@ -55,9 +53,9 @@ MACRO mcml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.175 0.44 2.335 2.805 ;
-        RECT 2.15 2.805 2.36 3.095 ;
-        RECT 2.175 3.095 2.335 3.34 ;
+        RECT 2.32 0.44 2.48 2.805 ;
+        RECT 2.295 2.805 2.505 3.095 ;
+        RECT 2.32 3.095 2.48 3.34 ;
     END
   END Z
   PIN AN
@@ -65,9 +63,7 @@ MACRO mcml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.63 0.44 3.84 1.52 ;
-        RECT 3.56 1.52 3.91 1.78 ;
-        RECT 3.63 1.78 3.84 3.34 ;
+        RECT 3.735 0.44 3.945 3.34 ;
     END
   END AN
   PIN RFN
@@ -75,7 +71,7 @@ MACRO mcml_buf_x1
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 0 1.55 6.24 1.75 ;
+        RECT 0 1.55 6.72 1.75 ;
     END
   END RFN
   PIN RFP
@@ -83,36 +79,36 @@ MACRO mcml_buf_x1
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.03 6.24 2.23 ;
+        RECT 0 2.03 6.72 2.23 ;
     END
   END RFP
   OBS
       LAYER Metal1 ;
-        RECT 1.155 0.44 1.315 0.81 ;
-        RECT 1.665 0.44 1.825 2.395 ;
-        RECT 2.685 0.44 2.845 0.81 ;
-        RECT 3.195 0.44 3.355 2.805 ;
-        RECT 4.115 0.44 4.275 0.81 ;
-        RECT 5.875 0.44 6.035 0.81 ;
-        RECT 1.13 0.81 1.34 1.1 ;
-        RECT 2.66 0.81 2.87 1.1 ;
-        RECT 4.09 0.81 4.3 1.1 ;
-        RECT 5.85 0.81 6.06 1.1 ;
-        RECT 1.155 1.1 1.315 1.34 ;
-        RECT 2.685 1.1 2.845 1.34 ;
-        RECT 4.115 1.1 4.275 1.34 ;
-        RECT 5.875 1.1 6.035 1.34 ;
-        RECT 4.9 1.52 5.25 1.78 ;
-        RECT 1.06 2 1.41 2.26 ;
-        RECT 2.59 2 2.94 2.26 ;
-        RECT 1.64 2.395 1.85 2.685 ;
-        RECT 1.665 2.685 1.825 3.34 ;
-        RECT 3.17 2.805 3.38 3.095 ;
-        RECT 3.195 3.095 3.355 3.34 ;
+        RECT 1.15 0.44 1.31 0.81 ;
+        RECT 1.66 0.44 1.82 2.395 ;
+        RECT 2.83 0.44 2.99 0.81 ;
+        RECT 3.34 0.44 3.5 2.805 ;
+        RECT 4.15 0.44 4.31 0.81 ;
+        RECT 5.91 0.44 6.07 0.81 ;
+        RECT 1.125 0.81 1.335 1.1 ;
+        RECT 2.805 0.81 3.015 1.1 ;
+        RECT 4.125 0.81 4.335 1.1 ;
+        RECT 5.885 0.81 6.095 1.1 ;
+        RECT 1.15 1.1 1.31 1.34 ;
+        RECT 2.83 1.1 2.99 1.34 ;
+        RECT 4.15 1.1 4.31 1.34 ;
+        RECT 5.91 1.1 6.07 1.34 ;
+        RECT 4.935 1.52 5.285 1.78 ;
+        RECT 1.055 2 1.405 2.26 ;
+        RECT 2.735 2 3.085 2.26 ;
+        RECT 1.635 2.395 1.845 2.685 ;
+        RECT 1.66 2.685 1.82 3.34 ;
+        RECT 3.315 2.805 3.525 3.095 ;
+        RECT 3.34 3.095 3.5 3.34 ;
       LAYER Metal2 ;
-        RECT 1.09 0.855 6.1 1.055 ;
-        RECT 0.58 2.44 1.89 2.64 ;
-        RECT 2.11 2.85 3.42 3.05 ;
+        RECT 1.085 0.855 6.135 1.055 ;
+        RECT 0.575 2.44 1.885 2.64 ;
+        RECT 2.255 2.85 3.565 3.05 ;
   END
 END mcml_buf_x1
 

@@ -34,7 +34,7 @@ library (tuned_tally_tt_1p20V_27C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x1) {
-    area : 23.5872;
+    area : 25.4016;
     dont_use : true;
     cell_leakage_power : 47055.1;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_tt_1p20V_27C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00287551;
+      capacitance : 0.00291694;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00287551;
+      capacitance : 0.00291694;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.010588;
+      capacitance : 0.0106609;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.010588;
+      capacitance : 0.0106609;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0339306, 0.0524403, 0.127877", \
-          "0.0338748, 0.0488335, 0.123359", \
-          "0.0362738, 0.0545892, 0.120787");
+          values ("0.0335289, 0.0520135, 0.127478", \
+          "0.0336161, 0.0484034, 0.122949", \
+          "0.0359206, 0.0542629, 0.120389");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0343136, 0.0528476, 0.127912", \
-          "0.0340247, 0.0490747, 0.123219", \
-          "0.0363758, 0.0546518, 0.120685");
+          values ("0.0338132, 0.0523048, 0.127365", \
+          "0.0336593, 0.0485072, 0.122606", \
+          "0.0357523, 0.0540742, 0.120113");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0595377, 0.103475, 0.26944", \
-          "0.0564202, 0.0987921, 0.267267", \
-          "0.101333, 0.11867, 0.268027");
+          values ("0.0578781, 0.101873, 0.267912", \
+          "0.0550286, 0.0971497, 0.26575", \
+          "0.100358, 0.117284, 0.266373");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0598609, 0.103433, 0.268662", \
-          "0.0570253, 0.0989819, 0.266556", \
-          "0.101732, 0.11925, 0.267704");
+          values ("0.0588031, 0.102349, 0.267566", \
+          "0.0562127, 0.0979681, 0.265487", \
+          "0.101983, 0.118912, 0.266784");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0339306, 0.0524403, 0.127877", \
-          "0.0338748, 0.0488335, 0.123359", \
-          "0.0362738, 0.0545892, 0.120787");
+          values ("0.0335289, 0.0520135, 0.127478", \
+          "0.0336161, 0.0484034, 0.122949", \
+          "0.0359206, 0.0542629, 0.120389");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0343136, 0.0528476, 0.127912", \
-          "0.0340247, 0.0490747, 0.123219", \
-          "0.0363758, 0.0546518, 0.120685");
+          values ("0.0338132, 0.0523048, 0.127365", \
+          "0.0336593, 0.0485072, 0.122606", \
+          "0.0357523, 0.0540742, 0.120113");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0595377, 0.103475, 0.26944", \
-          "0.0564202, 0.0987921, 0.267267", \
-          "0.101333, 0.11867, 0.268027");
+          values ("0.0578781, 0.101873, 0.267912", \
+          "0.0550286, 0.0971497, 0.26575", \
+          "0.100358, 0.117284, 0.266373");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0598609, 0.103433, 0.268662", \
-          "0.0570253, 0.0989819, 0.266556", \
-          "0.101732, 0.11925, 0.267704");
+          values ("0.0588031, 0.102349, 0.267566", \
+          "0.0562127, 0.0979681, 0.265487", \
+          "0.101983, 0.118912, 0.266784");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0339306, 0.0524403, 0.127877", \
-          "0.0338748, 0.0488335, 0.123359", \
-          "0.0362738, 0.0545892, 0.120787");
+          values ("0.0335289, 0.0520135, 0.127478", \
+          "0.0336161, 0.0484034, 0.122949", \
+          "0.0359206, 0.0542629, 0.120389");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0343136, 0.0528476, 0.127912", \
-          "0.0340247, 0.0490747, 0.123219", \
-          "0.0363758, 0.0546518, 0.120685");
+          values ("0.0338132, 0.0523048, 0.127365", \
+          "0.0336593, 0.0485072, 0.122606", \
+          "0.0357523, 0.0540742, 0.120113");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0595377, 0.103475, 0.26944", \
-          "0.0564202, 0.0987921, 0.267267", \
-          "0.101333, 0.11867, 0.268027");
+          values ("0.0578781, 0.101873, 0.267912", \
+          "0.0550286, 0.0971497, 0.26575", \
+          "0.100358, 0.117284, 0.266373");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0598609, 0.103433, 0.268662", \
-          "0.0570253, 0.0989819, 0.266556", \
-          "0.101732, 0.11925, 0.267704");
+          values ("0.0588031, 0.102349, 0.267566", \
+          "0.0562127, 0.0979681, 0.265487", \
+          "0.101983, 0.118912, 0.266784");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0339306, 0.0524403, 0.127877", \
-          "0.0338748, 0.0488335, 0.123359", \
-          "0.0362738, 0.0545892, 0.120787");
+          values ("0.0335289, 0.0520135, 0.127478", \
+          "0.0336161, 0.0484034, 0.122949", \
+          "0.0359206, 0.0542629, 0.120389");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0343136, 0.0528476, 0.127912", \
-          "0.0340247, 0.0490747, 0.123219", \
-          "0.0363758, 0.0546518, 0.120685");
+          values ("0.0338132, 0.0523048, 0.127365", \
+          "0.0336593, 0.0485072, 0.122606", \
+          "0.0357523, 0.0540742, 0.120113");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0595377, 0.103475, 0.26944", \
-          "0.0564202, 0.0987921, 0.267267", \
-          "0.101333, 0.11867, 0.268027");
+          values ("0.0578781, 0.101873, 0.267912", \
+          "0.0550286, 0.0971497, 0.26575", \
+          "0.100358, 0.117284, 0.266373");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0598609, 0.103433, 0.268662", \
-          "0.0570253, 0.0989819, 0.266556", \
-          "0.101732, 0.11925, 0.267704");
+          values ("0.0588031, 0.102349, 0.267566", \
+          "0.0562127, 0.0979681, 0.265487", \
+          "0.101983, 0.118912, 0.266784");
         }
       }
     }

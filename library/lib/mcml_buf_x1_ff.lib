@@ -34,7 +34,7 @@ library (tuned_tally_ff_1p32V_m40C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x1) {
-    area : 23.5872;
+    area : 25.4016;
     dont_use : true;
     cell_leakage_power : 54674.1;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_ff_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00292038;
+      capacitance : 0.00296099;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00292038;
+      capacitance : 0.00296099;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.0111118;
+      capacitance : 0.0111875;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.0111118;
+      capacitance : 0.0111875;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0320839, 0.049692, 0.121631", \
-          "0.0320716, 0.0462919, 0.117076", \
-          "0.0339078, 0.0515089, 0.114713");
+          values ("0.0316924, 0.0492817, 0.121255", \
+          "0.031787, 0.0459646, 0.11671", \
+          "0.0335842, 0.0512218, 0.114365");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0324549, 0.0500771, 0.121567", \
-          "0.0322303, 0.0464676, 0.116854", \
-          "0.0340178, 0.051566, 0.114561");
+          values ("0.0319367, 0.0495153, 0.121005", \
+          "0.0317859, 0.0460006, 0.116262", \
+          "0.0333978, 0.0510111, 0.11403");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.057022, 0.10022, 0.262105", \
-          "0.0539811, 0.0953883, 0.259748", \
-          "0.0993111, 0.114819, 0.260376");
+          values ("0.0550817, 0.098402, 0.260524", \
+          "0.052376, 0.0935812, 0.258168", \
+          "0.0982729, 0.113238, 0.258627");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0573238, 0.100055, 0.261062", \
-          "0.0544522, 0.095486, 0.258774", \
-          "0.0996365, 0.115373, 0.259813");
+          values ("0.0561522, 0.0989051, 0.260017", \
+          "0.0537229, 0.0944841, 0.257741", \
+          "0.0999408, 0.115029, 0.258938");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0320839, 0.049692, 0.121631", \
-          "0.0320716, 0.0462919, 0.117076", \
-          "0.0339078, 0.0515089, 0.114713");
+          values ("0.0316924, 0.0492817, 0.121255", \
+          "0.031787, 0.0459646, 0.11671", \
+          "0.0335842, 0.0512218, 0.114365");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0324549, 0.0500771, 0.121567", \
-          "0.0322303, 0.0464676, 0.116854", \
-          "0.0340178, 0.051566, 0.114561");
+          values ("0.0319367, 0.0495153, 0.121005", \
+          "0.0317859, 0.0460006, 0.116262", \
+          "0.0333978, 0.0510111, 0.11403");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.057022, 0.10022, 0.262105", \
-          "0.0539811, 0.0953883, 0.259748", \
-          "0.0993111, 0.114819, 0.260376");
+          values ("0.0550817, 0.098402, 0.260524", \
+          "0.052376, 0.0935812, 0.258168", \
+          "0.0982729, 0.113238, 0.258627");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0573238, 0.100055, 0.261062", \
-          "0.0544522, 0.095486, 0.258774", \
-          "0.0996365, 0.115373, 0.259813");
+          values ("0.0561522, 0.0989051, 0.260017", \
+          "0.0537229, 0.0944841, 0.257741", \
+          "0.0999408, 0.115029, 0.258938");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0320839, 0.049692, 0.121631", \
-          "0.0320716, 0.0462919, 0.117076", \
-          "0.0339078, 0.0515089, 0.114713");
+          values ("0.0316924, 0.0492817, 0.121255", \
+          "0.031787, 0.0459646, 0.11671", \
+          "0.0335842, 0.0512218, 0.114365");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0324549, 0.0500771, 0.121567", \
-          "0.0322303, 0.0464676, 0.116854", \
-          "0.0340178, 0.051566, 0.114561");
+          values ("0.0319367, 0.0495153, 0.121005", \
+          "0.0317859, 0.0460006, 0.116262", \
+          "0.0333978, 0.0510111, 0.11403");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.057022, 0.10022, 0.262105", \
-          "0.0539811, 0.0953883, 0.259748", \
-          "0.0993111, 0.114819, 0.260376");
+          values ("0.0550817, 0.098402, 0.260524", \
+          "0.052376, 0.0935812, 0.258168", \
+          "0.0982729, 0.113238, 0.258627");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0573238, 0.100055, 0.261062", \
-          "0.0544522, 0.095486, 0.258774", \
-          "0.0996365, 0.115373, 0.259813");
+          values ("0.0561522, 0.0989051, 0.260017", \
+          "0.0537229, 0.0944841, 0.257741", \
+          "0.0999408, 0.115029, 0.258938");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0320839, 0.049692, 0.121631", \
-          "0.0320716, 0.0462919, 0.117076", \
-          "0.0339078, 0.0515089, 0.114713");
+          values ("0.0316924, 0.0492817, 0.121255", \
+          "0.031787, 0.0459646, 0.11671", \
+          "0.0335842, 0.0512218, 0.114365");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0324549, 0.0500771, 0.121567", \
-          "0.0322303, 0.0464676, 0.116854", \
-          "0.0340178, 0.051566, 0.114561");
+          values ("0.0319367, 0.0495153, 0.121005", \
+          "0.0317859, 0.0460006, 0.116262", \
+          "0.0333978, 0.0510111, 0.11403");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.057022, 0.10022, 0.262105", \
-          "0.0539811, 0.0953883, 0.259748", \
-          "0.0993111, 0.114819, 0.260376");
+          values ("0.0550817, 0.098402, 0.260524", \
+          "0.052376, 0.0935812, 0.258168", \
+          "0.0982729, 0.113238, 0.258627");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0573238, 0.100055, 0.261062", \
-          "0.0544522, 0.095486, 0.258774", \
-          "0.0996365, 0.115373, 0.259813");
+          values ("0.0561522, 0.0989051, 0.260017", \
+          "0.0537229, 0.0944841, 0.257741", \
+          "0.0999408, 0.115029, 0.258938");
         }
       }
     }

@@ -34,7 +34,7 @@ library (tuned_tally_ss_1p08V_125C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x1) {
-    area : 23.5872;
+    area : 25.4016;
     dont_use : true;
     cell_leakage_power : 40051.2;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_ss_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00289549;
+      capacitance : 0.00293931;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00289549;
+      capacitance : 0.00293931;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.0103667;
+      capacitance : 0.0104368;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.0103667;
+      capacitance : 0.0104368;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0362239, 0.055682, 0.134644", \
-          "0.0361829, 0.0525964, 0.130208", \
-          "0.0394585, 0.0586931, 0.127821");
+          values ("0.0358197, 0.0552032, 0.134196", \
+          "0.0359002, 0.0521728, 0.129755", \
+          "0.0390726, 0.0583417, 0.127384");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0366139, 0.0561545, 0.134812", \
-          "0.0363577, 0.0528593, 0.130199", \
-          "0.0395668, 0.0587741, 0.127804");
+          values ("0.0361329, 0.0555884, 0.134251", \
+          "0.0359835, 0.0523311, 0.129575", \
+          "0.0389325, 0.0581977, 0.127208");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0621553, 0.10684, 0.277025", \
-          "0.0602991, 0.102856, 0.274965", \
-          "0.106372, 0.124827, 0.276587");
+          values ("0.0604781, 0.105189, 0.275551", \
+          "0.0586755, 0.101206, 0.273495", \
+          "0.105375, 0.123331, 0.27499");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0626829, 0.106973, 0.27651", \
-          "0.0608318, 0.10312, 0.274512", \
-          "0.106814, 0.125452, 0.276495");
+          values ("0.061379, 0.105756, 0.275381", \
+          "0.059984, 0.102072, 0.273405", \
+          "0.106985, 0.124967, 0.275503");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0362239, 0.055682, 0.134644", \
-          "0.0361829, 0.0525964, 0.130208", \
-          "0.0394585, 0.0586931, 0.127821");
+          values ("0.0358197, 0.0552032, 0.134196", \
+          "0.0359002, 0.0521728, 0.129755", \
+          "0.0390726, 0.0583417, 0.127384");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0366139, 0.0561545, 0.134812", \
-          "0.0363577, 0.0528593, 0.130199", \
-          "0.0395668, 0.0587741, 0.127804");
+          values ("0.0361329, 0.0555884, 0.134251", \
+          "0.0359835, 0.0523311, 0.129575", \
+          "0.0389325, 0.0581977, 0.127208");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0621553, 0.10684, 0.277025", \
-          "0.0602991, 0.102856, 0.274965", \
-          "0.106372, 0.124827, 0.276587");
+          values ("0.0604781, 0.105189, 0.275551", \
+          "0.0586755, 0.101206, 0.273495", \
+          "0.105375, 0.123331, 0.27499");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0626829, 0.106973, 0.27651", \
-          "0.0608318, 0.10312, 0.274512", \
-          "0.106814, 0.125452, 0.276495");
+          values ("0.061379, 0.105756, 0.275381", \
+          "0.059984, 0.102072, 0.273405", \
+          "0.106985, 0.124967, 0.275503");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0362239, 0.055682, 0.134644", \
-          "0.0361829, 0.0525964, 0.130208", \
-          "0.0394585, 0.0586931, 0.127821");
+          values ("0.0358197, 0.0552032, 0.134196", \
+          "0.0359002, 0.0521728, 0.129755", \
+          "0.0390726, 0.0583417, 0.127384");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0366139, 0.0561545, 0.134812", \
-          "0.0363577, 0.0528593, 0.130199", \
-          "0.0395668, 0.0587741, 0.127804");
+          values ("0.0361329, 0.0555884, 0.134251", \
+          "0.0359835, 0.0523311, 0.129575", \
+          "0.0389325, 0.0581977, 0.127208");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0621553, 0.10684, 0.277025", \
-          "0.0602991, 0.102856, 0.274965", \
-          "0.106372, 0.124827, 0.276587");
+          values ("0.0604781, 0.105189, 0.275551", \
+          "0.0586755, 0.101206, 0.273495", \
+          "0.105375, 0.123331, 0.27499");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0626829, 0.106973, 0.27651", \
-          "0.0608318, 0.10312, 0.274512", \
-          "0.106814, 0.125452, 0.276495");
+          values ("0.061379, 0.105756, 0.275381", \
+          "0.059984, 0.102072, 0.273405", \
+          "0.106985, 0.124967, 0.275503");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0362239, 0.055682, 0.134644", \
-          "0.0361829, 0.0525964, 0.130208", \
-          "0.0394585, 0.0586931, 0.127821");
+          values ("0.0358197, 0.0552032, 0.134196", \
+          "0.0359002, 0.0521728, 0.129755", \
+          "0.0390726, 0.0583417, 0.127384");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0366139, 0.0561545, 0.134812", \
-          "0.0363577, 0.0528593, 0.130199", \
-          "0.0395668, 0.0587741, 0.127804");
+          values ("0.0361329, 0.0555884, 0.134251", \
+          "0.0359835, 0.0523311, 0.129575", \
+          "0.0389325, 0.0581977, 0.127208");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0621553, 0.10684, 0.277025", \
-          "0.0602991, 0.102856, 0.274965", \
-          "0.106372, 0.124827, 0.276587");
+          values ("0.0604781, 0.105189, 0.275551", \
+          "0.0586755, 0.101206, 0.273495", \
+          "0.105375, 0.123331, 0.27499");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0626829, 0.106973, 0.27651", \
-          "0.0608318, 0.10312, 0.274512", \
-          "0.106814, 0.125452, 0.276495");
+          values ("0.061379, 0.105756, 0.275381", \
+          "0.059984, 0.102072, 0.273405", \
+          "0.106985, 0.124967, 0.275503");
         }
       }
     }

@@ -34,7 +34,7 @@ library (tuned_tally_tt_1p20V_27C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x2) {
-    area : 38.1024;
+    area : 39.9168;
     dont_use : true;
     cell_leakage_power : 94110;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_tt_1p20V_27C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00515975;
+      capacitance : 0.00510159;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00515975;
+      capacitance : 0.00510159;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.0207729;
+      capacitance : 0.020858;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.0207729;
+      capacitance : 0.020858;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0269551, 0.0360933, 0.0739782", \
-          "0.0280262, 0.0354867, 0.0694559", \
-          "0.0291125, 0.0388924, 0.0736859");
+          values ("0.0264409, 0.0354989, 0.0732796", \
+          "0.0274755, 0.035025, 0.0687301", \
+          "0.0285605, 0.0383471, 0.0731191");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0271208, 0.0362878, 0.0741043", \
-          "0.0281375, 0.0355717, 0.0694932", \
-          "0.02926, 0.0390102, 0.0737021");
+          values ("0.0267568, 0.0358718, 0.0736077", \
+          "0.0276969, 0.0352063, 0.0689285", \
+          "0.0287963, 0.0385562, 0.0732298");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0437694, 0.0670532, 0.152965", \
-          "0.0452702, 0.0639804, 0.148468", \
-          "0.0980525, 0.103696, 0.158819");
+          values ("0.042615, 0.0660294, 0.15214", \
+          "0.044545, 0.0631503, 0.147559", \
+          "0.0979933, 0.103406, 0.158003");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0439619, 0.0670722, 0.152554", \
-          "0.0453757, 0.0640676, 0.148117", \
-          "0.0978511, 0.103665, 0.158712");
+          values ("0.0429161, 0.0661027, 0.151642", \
+          "0.0446478, 0.063247, 0.147158", \
+          "0.0975877, 0.103247, 0.15784");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0269551, 0.0360933, 0.0739782", \
-          "0.0280262, 0.0354867, 0.0694559", \
-          "0.0291125, 0.0388924, 0.0736859");
+          values ("0.0264409, 0.0354989, 0.0732796", \
+          "0.0274755, 0.035025, 0.0687301", \
+          "0.0285605, 0.0383471, 0.0731191");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0271208, 0.0362878, 0.0741043", \
-          "0.0281375, 0.0355717, 0.0694932", \
-          "0.02926, 0.0390102, 0.0737021");
+          values ("0.0267568, 0.0358718, 0.0736077", \
+          "0.0276969, 0.0352063, 0.0689285", \
+          "0.0287963, 0.0385562, 0.0732298");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0437694, 0.0670532, 0.152965", \
-          "0.0452702, 0.0639804, 0.148468", \
-          "0.0980525, 0.103696, 0.158819");
+          values ("0.042615, 0.0660294, 0.15214", \
+          "0.044545, 0.0631503, 0.147559", \
+          "0.0979933, 0.103406, 0.158003");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0439619, 0.0670722, 0.152554", \
-          "0.0453757, 0.0640676, 0.148117", \
-          "0.0978511, 0.103665, 0.158712");
+          values ("0.0429161, 0.0661027, 0.151642", \
+          "0.0446478, 0.063247, 0.147158", \
+          "0.0975877, 0.103247, 0.15784");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0269551, 0.0360933, 0.0739782", \
-          "0.0280262, 0.0354867, 0.0694559", \
-          "0.0291125, 0.0388924, 0.0736859");
+          values ("0.0264409, 0.0354989, 0.0732796", \
+          "0.0274755, 0.035025, 0.0687301", \
+          "0.0285605, 0.0383471, 0.0731191");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0271208, 0.0362878, 0.0741043", \
-          "0.0281375, 0.0355717, 0.0694932", \
-          "0.02926, 0.0390102, 0.0737021");
+          values ("0.0267568, 0.0358718, 0.0736077", \
+          "0.0276969, 0.0352063, 0.0689285", \
+          "0.0287963, 0.0385562, 0.0732298");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0437694, 0.0670532, 0.152965", \
-          "0.0452702, 0.0639804, 0.148468", \
-          "0.0980525, 0.103696, 0.158819");
+          values ("0.042615, 0.0660294, 0.15214", \
+          "0.044545, 0.0631503, 0.147559", \
+          "0.0979933, 0.103406, 0.158003");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0439619, 0.0670722, 0.152554", \
-          "0.0453757, 0.0640676, 0.148117", \
-          "0.0978511, 0.103665, 0.158712");
+          values ("0.0429161, 0.0661027, 0.151642", \
+          "0.0446478, 0.063247, 0.147158", \
+          "0.0975877, 0.103247, 0.15784");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0269551, 0.0360933, 0.0739782", \
-          "0.0280262, 0.0354867, 0.0694559", \
-          "0.0291125, 0.0388924, 0.0736859");
+          values ("0.0264409, 0.0354989, 0.0732796", \
+          "0.0274755, 0.035025, 0.0687301", \
+          "0.0285605, 0.0383471, 0.0731191");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0271208, 0.0362878, 0.0741043", \
-          "0.0281375, 0.0355717, 0.0694932", \
-          "0.02926, 0.0390102, 0.0737021");
+          values ("0.0267568, 0.0358718, 0.0736077", \
+          "0.0276969, 0.0352063, 0.0689285", \
+          "0.0287963, 0.0385562, 0.0732298");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0437694, 0.0670532, 0.152965", \
-          "0.0452702, 0.0639804, 0.148468", \
-          "0.0980525, 0.103696, 0.158819");
+          values ("0.042615, 0.0660294, 0.15214", \
+          "0.044545, 0.0631503, 0.147559", \
+          "0.0979933, 0.103406, 0.158003");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0439619, 0.0670722, 0.152554", \
-          "0.0453757, 0.0640676, 0.148117", \
-          "0.0978511, 0.103665, 0.158712");
+          values ("0.0429161, 0.0661027, 0.151642", \
+          "0.0446478, 0.063247, 0.147158", \
+          "0.0975877, 0.103247, 0.15784");
         }
       }
     }

@@ -34,7 +34,7 @@ library (tuned_tally_ff_1p32V_m40C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x2) {
-    area : 38.1024;
+    area : 39.9168;
     dont_use : true;
     cell_leakage_power : 109348;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_ff_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00525239;
+      capacitance : 0.00519585;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00525239;
+      capacitance : 0.00519585;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.021815;
+      capacitance : 0.0219053;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.021815;
+      capacitance : 0.0219053;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0257273, 0.0343784, 0.0703109", \
-          "0.026394, 0.0339077, 0.0659198", \
-          "0.0271985, 0.0366079, 0.0699881");
+          values ("0.025216, 0.0337836, 0.0696128", \
+          "0.0258961, 0.0334644, 0.0652775", \
+          "0.0266692, 0.0360824, 0.0694709");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0258838, 0.0345598, 0.0703992", \
-          "0.0264941, 0.0339831, 0.0659202", \
-          "0.0273575, 0.0367331, 0.0699883");
+          values ("0.0255264, 0.0341489, 0.0699091", \
+          "0.0260996, 0.0336353, 0.0654241", \
+          "0.0269212, 0.0363035, 0.0695621");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0415098, 0.0646278, 0.149121", \
-          "0.0429614, 0.0614651, 0.144312", \
-          "0.0964646, 0.10143, 0.153949");
+          values ("0.0403568, 0.0634953, 0.148327", \
+          "0.0420721, 0.0604734, 0.143468", \
+          "0.0964242, 0.101171, 0.153044");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0416488, 0.0645536, 0.14856", \
-          "0.0430558, 0.0615052, 0.143825", \
-          "0.096177, 0.101319, 0.153665");
+          values ("0.0405968, 0.063455, 0.147654", \
+          "0.0421624, 0.0605155, 0.142876", \
+          "0.0958998, 0.100882, 0.152663");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0257273, 0.0343784, 0.0703109", \
-          "0.026394, 0.0339077, 0.0659198", \
-          "0.0271985, 0.0366079, 0.0699881");
+          values ("0.025216, 0.0337836, 0.0696128", \
+          "0.0258961, 0.0334644, 0.0652775", \
+          "0.0266692, 0.0360824, 0.0694709");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0258838, 0.0345598, 0.0703992", \
-          "0.0264941, 0.0339831, 0.0659202", \
-          "0.0273575, 0.0367331, 0.0699883");
+          values ("0.0255264, 0.0341489, 0.0699091", \
+          "0.0260996, 0.0336353, 0.0654241", \
+          "0.0269212, 0.0363035, 0.0695621");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0415098, 0.0646278, 0.149121", \
-          "0.0429614, 0.0614651, 0.144312", \
-          "0.0964646, 0.10143, 0.153949");
+          values ("0.0403568, 0.0634953, 0.148327", \
+          "0.0420721, 0.0604734, 0.143468", \
+          "0.0964242, 0.101171, 0.153044");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0416488, 0.0645536, 0.14856", \
-          "0.0430558, 0.0615052, 0.143825", \
-          "0.096177, 0.101319, 0.153665");
+          values ("0.0405968, 0.063455, 0.147654", \
+          "0.0421624, 0.0605155, 0.142876", \
+          "0.0958998, 0.100882, 0.152663");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0257273, 0.0343784, 0.0703109", \
-          "0.026394, 0.0339077, 0.0659198", \
-          "0.0271985, 0.0366079, 0.0699881");
+          values ("0.025216, 0.0337836, 0.0696128", \
+          "0.0258961, 0.0334644, 0.0652775", \
+          "0.0266692, 0.0360824, 0.0694709");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0258838, 0.0345598, 0.0703992", \
-          "0.0264941, 0.0339831, 0.0659202", \
-          "0.0273575, 0.0367331, 0.0699883");
+          values ("0.0255264, 0.0341489, 0.0699091", \
+          "0.0260996, 0.0336353, 0.0654241", \
+          "0.0269212, 0.0363035, 0.0695621");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0415098, 0.0646278, 0.149121", \
-          "0.0429614, 0.0614651, 0.144312", \
-          "0.0964646, 0.10143, 0.153949");
+          values ("0.0403568, 0.0634953, 0.148327", \
+          "0.0420721, 0.0604734, 0.143468", \
+          "0.0964242, 0.101171, 0.153044");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0416488, 0.0645536, 0.14856", \
-          "0.0430558, 0.0615052, 0.143825", \
-          "0.096177, 0.101319, 0.153665");
+          values ("0.0405968, 0.063455, 0.147654", \
+          "0.0421624, 0.0605155, 0.142876", \
+          "0.0958998, 0.100882, 0.152663");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0257273, 0.0343784, 0.0703109", \
-          "0.026394, 0.0339077, 0.0659198", \
-          "0.0271985, 0.0366079, 0.0699881");
+          values ("0.025216, 0.0337836, 0.0696128", \
+          "0.0258961, 0.0334644, 0.0652775", \
+          "0.0266692, 0.0360824, 0.0694709");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0258838, 0.0345598, 0.0703992", \
-          "0.0264941, 0.0339831, 0.0659202", \
-          "0.0273575, 0.0367331, 0.0699883");
+          values ("0.0255264, 0.0341489, 0.0699091", \
+          "0.0260996, 0.0336353, 0.0654241", \
+          "0.0269212, 0.0363035, 0.0695621");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0415098, 0.0646278, 0.149121", \
-          "0.0429614, 0.0614651, 0.144312", \
-          "0.0964646, 0.10143, 0.153949");
+          values ("0.0403568, 0.0634953, 0.148327", \
+          "0.0420721, 0.0604734, 0.143468", \
+          "0.0964242, 0.101171, 0.153044");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0416488, 0.0645536, 0.14856", \
-          "0.0430558, 0.0615052, 0.143825", \
-          "0.096177, 0.101319, 0.153665");
+          values ("0.0405968, 0.063455, 0.147654", \
+          "0.0421624, 0.0605155, 0.142876", \
+          "0.0958998, 0.100882, 0.152663");
         }
       }
     }

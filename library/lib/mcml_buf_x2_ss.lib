@@ -34,7 +34,7 @@ library (tuned_tally_ss_1p08V_125C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x2) {
-    area : 38.1024;
+    area : 39.9168;
     dont_use : true;
     cell_leakage_power : 80102.2;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_ss_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00519536;
+      capacitance : 0.00513316;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00519536;
+      capacitance : 0.00513316;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.0203433;
+      capacitance : 0.0204231;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.0203433;
+      capacitance : 0.0204231;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0290687, 0.0384097, 0.0779133", \
-          "0.0304379, 0.0378671, 0.0737999", \
-          "0.0316879, 0.0419762, 0.0785019");
+          values ("0.0283405, 0.03764, 0.0772137", \
+          "0.0298677, 0.0373468, 0.0730894", \
+          "0.0310999, 0.0413899, 0.0779194");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0293079, 0.0386768, 0.078086", \
-          "0.0305601, 0.0379742, 0.0738833", \
-          "0.0318352, 0.0420991, 0.0785445");
+          values ("0.0287897, 0.0381352, 0.0775843", \
+          "0.0300985, 0.0375607, 0.0733286", \
+          "0.0313304, 0.0416006, 0.078055");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0461526, 0.0693537, 0.156902", \
-          "0.0477256, 0.0670967, 0.152728", \
-          "0.102821, 0.108396, 0.165363");
+          values ("0.0450782, 0.0684329, 0.156117", \
+          "0.0471935, 0.0660778, 0.151886", \
+          "0.102687, 0.108186, 0.164524");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0464413, 0.0694591, 0.156683", \
-          "0.047835, 0.0672422, 0.152558", \
-          "0.102663, 0.108429, 0.165367");
+          values ("0.0454328, 0.0686095, 0.155852", \
+          "0.0472944, 0.06627, 0.151688", \
+          "0.102339, 0.108107, 0.164498");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0290687, 0.0384097, 0.0779133", \
-          "0.0304379, 0.0378671, 0.0737999", \
-          "0.0316879, 0.0419762, 0.0785019");
+          values ("0.0283405, 0.03764, 0.0772137", \
+          "0.0298677, 0.0373468, 0.0730894", \
+          "0.0310999, 0.0413899, 0.0779194");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0293079, 0.0386768, 0.078086", \
-          "0.0305601, 0.0379742, 0.0738833", \
-          "0.0318352, 0.0420991, 0.0785445");
+          values ("0.0287897, 0.0381352, 0.0775843", \
+          "0.0300985, 0.0375607, 0.0733286", \
+          "0.0313304, 0.0416006, 0.078055");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0461526, 0.0693537, 0.156902", \
-          "0.0477256, 0.0670967, 0.152728", \
-          "0.102821, 0.108396, 0.165363");
+          values ("0.0450782, 0.0684329, 0.156117", \
+          "0.0471935, 0.0660778, 0.151886", \
+          "0.102687, 0.108186, 0.164524");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0464413, 0.0694591, 0.156683", \
-          "0.047835, 0.0672422, 0.152558", \
-          "0.102663, 0.108429, 0.165367");
+          values ("0.0454328, 0.0686095, 0.155852", \
+          "0.0472944, 0.06627, 0.151688", \
+          "0.102339, 0.108107, 0.164498");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0290687, 0.0384097, 0.0779133", \
-          "0.0304379, 0.0378671, 0.0737999", \
-          "0.0316879, 0.0419762, 0.0785019");
+          values ("0.0283405, 0.03764, 0.0772137", \
+          "0.0298677, 0.0373468, 0.0730894", \
+          "0.0310999, 0.0413899, 0.0779194");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0293079, 0.0386768, 0.078086", \
-          "0.0305601, 0.0379742, 0.0738833", \
-          "0.0318352, 0.0420991, 0.0785445");
+          values ("0.0287897, 0.0381352, 0.0775843", \
+          "0.0300985, 0.0375607, 0.0733286", \
+          "0.0313304, 0.0416006, 0.078055");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0461526, 0.0693537, 0.156902", \
-          "0.0477256, 0.0670967, 0.152728", \
-          "0.102821, 0.108396, 0.165363");
+          values ("0.0450782, 0.0684329, 0.156117", \
+          "0.0471935, 0.0660778, 0.151886", \
+          "0.102687, 0.108186, 0.164524");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0464413, 0.0694591, 0.156683", \
-          "0.047835, 0.0672422, 0.152558", \
-          "0.102663, 0.108429, 0.165367");
+          values ("0.0454328, 0.0686095, 0.155852", \
+          "0.0472944, 0.06627, 0.151688", \
+          "0.102339, 0.108107, 0.164498");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0290687, 0.0384097, 0.0779133", \
-          "0.0304379, 0.0378671, 0.0737999", \
-          "0.0316879, 0.0419762, 0.0785019");
+          values ("0.0283405, 0.03764, 0.0772137", \
+          "0.0298677, 0.0373468, 0.0730894", \
+          "0.0310999, 0.0413899, 0.0779194");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0293079, 0.0386768, 0.078086", \
-          "0.0305601, 0.0379742, 0.0738833", \
-          "0.0318352, 0.0420991, 0.0785445");
+          values ("0.0287897, 0.0381352, 0.0775843", \
+          "0.0300985, 0.0375607, 0.0733286", \
+          "0.0313304, 0.0416006, 0.078055");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0461526, 0.0693537, 0.156902", \
-          "0.0477256, 0.0670967, 0.152728", \
-          "0.102821, 0.108396, 0.165363");
+          values ("0.0450782, 0.0684329, 0.156117", \
+          "0.0471935, 0.0660778, 0.151886", \
+          "0.102687, 0.108186, 0.164524");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0464413, 0.0694591, 0.156683", \
-          "0.047835, 0.0672422, 0.152558", \
-          "0.102663, 0.108429, 0.165367");
+          values ("0.0454328, 0.0686095, 0.155852", \
+          "0.0472944, 0.06627, 0.151688", \
+          "0.102339, 0.108107, 0.164498");
         }
       }
     }

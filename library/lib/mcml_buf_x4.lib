@@ -34,7 +34,7 @@ library (tuned_tally_tt_1p20V_27C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x4) {
-    area : 67.1328;
+    area : 68.9472;
     dont_use : true;
     cell_leakage_power : 188219;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_tt_1p20V_27C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0097158;
+      capacitance : 0.00969909;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.0097158;
+      capacitance : 0.00969909;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.0411296;
+      capacitance : 0.0412162;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.0411296;
+      capacitance : 0.0412162;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0240749, 0.0280866, 0.046659", \
-          "0.0249395, 0.0290793, 0.0440694", \
-          "0.0254613, 0.0304705, 0.0493225");
+          values ("0.0238435, 0.0277788, 0.0463957", \
+          "0.0247224, 0.0288563, 0.0438285", \
+          "0.0252154, 0.030231, 0.0490967");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0241609, 0.0282014, 0.046728", \
-          "0.0250228, 0.0291471, 0.0440858", \
-          "0.0256226, 0.0306217, 0.0493979");
+          values ("0.0239572, 0.0279341, 0.046498", \
+          "0.0248105, 0.0289325, 0.0438609", \
+          "0.0253689, 0.0303734, 0.0491641");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0360015, 0.0479524, 0.0932203", \
-          "0.0405156, 0.0480834, 0.0892012", \
-          "0.0973128, 0.0991765, 0.113177");
+          values ("0.0352804, 0.0472184, 0.0926328", \
+          "0.040258, 0.047686, 0.0886368", \
+          "0.0971826, 0.0989684, 0.112848");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0360421, 0.0479317, 0.0930044", \
-          "0.0404237, 0.0480292, 0.0890263", \
-          "0.0968068, 0.0987815, 0.113066");
+          values ("0.0354435, 0.0473116, 0.0924732", \
+          "0.0402451, 0.0477154, 0.0885374", \
+          "0.0967864, 0.0986818, 0.112849");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0240749, 0.0280866, 0.046659", \
-          "0.0249395, 0.0290793, 0.0440694", \
-          "0.0254613, 0.0304705, 0.0493225");
+          values ("0.0238435, 0.0277788, 0.0463957", \
+          "0.0247224, 0.0288563, 0.0438285", \
+          "0.0252154, 0.030231, 0.0490967");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0241609, 0.0282014, 0.046728", \
-          "0.0250228, 0.0291471, 0.0440858", \
-          "0.0256226, 0.0306217, 0.0493979");
+          values ("0.0239572, 0.0279341, 0.046498", \
+          "0.0248105, 0.0289325, 0.0438609", \
+          "0.0253689, 0.0303734, 0.0491641");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0360015, 0.0479524, 0.0932203", \
-          "0.0405156, 0.0480834, 0.0892012", \
-          "0.0973128, 0.0991765, 0.113177");
+          values ("0.0352804, 0.0472184, 0.0926328", \
+          "0.040258, 0.047686, 0.0886368", \
+          "0.0971826, 0.0989684, 0.112848");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0360421, 0.0479317, 0.0930044", \
-          "0.0404237, 0.0480292, 0.0890263", \
-          "0.0968068, 0.0987815, 0.113066");
+          values ("0.0354435, 0.0473116, 0.0924732", \
+          "0.0402451, 0.0477154, 0.0885374", \
+          "0.0967864, 0.0986818, 0.112849");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0240749, 0.0280866, 0.046659", \
-          "0.0249395, 0.0290793, 0.0440694", \
-          "0.0254613, 0.0304705, 0.0493225");
+          values ("0.0238435, 0.0277788, 0.0463957", \
+          "0.0247224, 0.0288563, 0.0438285", \
+          "0.0252154, 0.030231, 0.0490967");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0241609, 0.0282014, 0.046728", \
-          "0.0250228, 0.0291471, 0.0440858", \
-          "0.0256226, 0.0306217, 0.0493979");
+          values ("0.0239572, 0.0279341, 0.046498", \
+          "0.0248105, 0.0289325, 0.0438609", \
+          "0.0253689, 0.0303734, 0.0491641");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0360015, 0.0479524, 0.0932203", \
-          "0.0405156, 0.0480834, 0.0892012", \
-          "0.0973128, 0.0991765, 0.113177");
+          values ("0.0352804, 0.0472184, 0.0926328", \
+          "0.040258, 0.047686, 0.0886368", \
+          "0.0971826, 0.0989684, 0.112848");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0360421, 0.0479317, 0.0930044", \
-          "0.0404237, 0.0480292, 0.0890263", \
-          "0.0968068, 0.0987815, 0.113066");
+          values ("0.0354435, 0.0473116, 0.0924732", \
+          "0.0402451, 0.0477154, 0.0885374", \
+          "0.0967864, 0.0986818, 0.112849");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0240749, 0.0280866, 0.046659", \
-          "0.0249395, 0.0290793, 0.0440694", \
-          "0.0254613, 0.0304705, 0.0493225");
+          values ("0.0238435, 0.0277788, 0.0463957", \
+          "0.0247224, 0.0288563, 0.0438285", \
+          "0.0252154, 0.030231, 0.0490967");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0241609, 0.0282014, 0.046728", \
-          "0.0250228, 0.0291471, 0.0440858", \
-          "0.0256226, 0.0306217, 0.0493979");
+          values ("0.0239572, 0.0279341, 0.046498", \
+          "0.0248105, 0.0289325, 0.0438609", \
+          "0.0253689, 0.0303734, 0.0491641");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0360015, 0.0479524, 0.0932203", \
-          "0.0405156, 0.0480834, 0.0892012", \
-          "0.0973128, 0.0991765, 0.113177");
+          values ("0.0352804, 0.0472184, 0.0926328", \
+          "0.040258, 0.047686, 0.0886368", \
+          "0.0971826, 0.0989684, 0.112848");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0360421, 0.0479317, 0.0930044", \
-          "0.0404237, 0.0480292, 0.0890263", \
-          "0.0968068, 0.0987815, 0.113066");
+          values ("0.0354435, 0.0473116, 0.0924732", \
+          "0.0402451, 0.0477154, 0.0885374", \
+          "0.0967864, 0.0986818, 0.112849");
         }
       }
     }

@@ -34,7 +34,7 @@ library (tuned_tally_ff_1p32V_m40C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x4) {
-    area : 67.1328;
+    area : 68.9472;
     dont_use : true;
     cell_leakage_power : 218695;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_ff_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00990408;
+      capacitance : 0.00988762;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00990408;
+      capacitance : 0.00988762;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.0432064;
+      capacitance : 0.0432984;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.0432064;
+      capacitance : 0.0432984;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.022924, 0.026721, 0.0445183", \
-          "0.0235812, 0.0274946, 0.0418252", \
-          "0.023743, 0.0285762, 0.0467114");
+          values ("0.0226933, 0.0265128, 0.0442583", \
+          "0.0233766, 0.0272792, 0.0415848", \
+          "0.0235091, 0.0283497, 0.0464959");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0230033, 0.0267919, 0.044564", \
-          "0.0236603, 0.0275599, 0.0418235", \
-          "0.0239193, 0.0287366, 0.0467854");
+          values ("0.022799, 0.0266086, 0.0443344", \
+          "0.023458, 0.0273497, 0.0415965", \
+          "0.0236767, 0.0285003, 0.0465603");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0340235, 0.0459148, 0.090691", \
-          "0.0393946, 0.0463191, 0.0865622", \
-          "0.0959406, 0.0974253, 0.110367");
+          values ("0.0335518, 0.0452641, 0.0900803", \
+          "0.0390992, 0.0458592, 0.0859471", \
+          "0.0958148, 0.0972692, 0.110004");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0340156, 0.0458317, 0.0903164", \
-          "0.0392773, 0.0462236, 0.0862775", \
-          "0.095347, 0.0969943, 0.110163");
+          values ("0.0336245, 0.0452848, 0.0898371", \
+          "0.0390685, 0.0458589, 0.0857507", \
+          "0.0953346, 0.0969424, 0.109921");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.022924, 0.026721, 0.0445183", \
-          "0.0235812, 0.0274946, 0.0418252", \
-          "0.023743, 0.0285762, 0.0467114");
+          values ("0.0226933, 0.0265128, 0.0442583", \
+          "0.0233766, 0.0272792, 0.0415848", \
+          "0.0235091, 0.0283497, 0.0464959");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0230033, 0.0267919, 0.044564", \
-          "0.0236603, 0.0275599, 0.0418235", \
-          "0.0239193, 0.0287366, 0.0467854");
+          values ("0.022799, 0.0266086, 0.0443344", \
+          "0.023458, 0.0273497, 0.0415965", \
+          "0.0236767, 0.0285003, 0.0465603");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0340235, 0.0459148, 0.090691", \
-          "0.0393946, 0.0463191, 0.0865622", \
-          "0.0959406, 0.0974253, 0.110367");
+          values ("0.0335518, 0.0452641, 0.0900803", \
+          "0.0390992, 0.0458592, 0.0859471", \
+          "0.0958148, 0.0972692, 0.110004");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0340156, 0.0458317, 0.0903164", \
-          "0.0392773, 0.0462236, 0.0862775", \
-          "0.095347, 0.0969943, 0.110163");
+          values ("0.0336245, 0.0452848, 0.0898371", \
+          "0.0390685, 0.0458589, 0.0857507", \
+          "0.0953346, 0.0969424, 0.109921");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.022924, 0.026721, 0.0445183", \
-          "0.0235812, 0.0274946, 0.0418252", \
-          "0.023743, 0.0285762, 0.0467114");
+          values ("0.0226933, 0.0265128, 0.0442583", \
+          "0.0233766, 0.0272792, 0.0415848", \
+          "0.0235091, 0.0283497, 0.0464959");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0230033, 0.0267919, 0.044564", \
-          "0.0236603, 0.0275599, 0.0418235", \
-          "0.0239193, 0.0287366, 0.0467854");
+          values ("0.022799, 0.0266086, 0.0443344", \
+          "0.023458, 0.0273497, 0.0415965", \
+          "0.0236767, 0.0285003, 0.0465603");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0340235, 0.0459148, 0.090691", \
-          "0.0393946, 0.0463191, 0.0865622", \
-          "0.0959406, 0.0974253, 0.110367");
+          values ("0.0335518, 0.0452641, 0.0900803", \
+          "0.0390992, 0.0458592, 0.0859471", \
+          "0.0958148, 0.0972692, 0.110004");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0340156, 0.0458317, 0.0903164", \
-          "0.0392773, 0.0462236, 0.0862775", \
-          "0.095347, 0.0969943, 0.110163");
+          values ("0.0336245, 0.0452848, 0.0898371", \
+          "0.0390685, 0.0458589, 0.0857507", \
+          "0.0953346, 0.0969424, 0.109921");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.022924, 0.026721, 0.0445183", \
-          "0.0235812, 0.0274946, 0.0418252", \
-          "0.023743, 0.0285762, 0.0467114");
+          values ("0.0226933, 0.0265128, 0.0442583", \
+          "0.0233766, 0.0272792, 0.0415848", \
+          "0.0235091, 0.0283497, 0.0464959");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0230033, 0.0267919, 0.044564", \
-          "0.0236603, 0.0275599, 0.0418235", \
-          "0.0239193, 0.0287366, 0.0467854");
+          values ("0.022799, 0.0266086, 0.0443344", \
+          "0.023458, 0.0273497, 0.0415965", \
+          "0.0236767, 0.0285003, 0.0465603");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0340235, 0.0459148, 0.090691", \
-          "0.0393946, 0.0463191, 0.0865622", \
-          "0.0959406, 0.0974253, 0.110367");
+          values ("0.0335518, 0.0452641, 0.0900803", \
+          "0.0390992, 0.0458592, 0.0859471", \
+          "0.0958148, 0.0972692, 0.110004");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.0340156, 0.0458317, 0.0903164", \
-          "0.0392773, 0.0462236, 0.0862775", \
-          "0.095347, 0.0969943, 0.110163");
+          values ("0.0336245, 0.0452848, 0.0898371", \
+          "0.0390685, 0.0458589, 0.0857507", \
+          "0.0953346, 0.0969424, 0.109921");
         }
       }
     }

@@ -34,7 +34,7 @@ library (tuned_tally_ss_1p08V_125C) {
     index_2 ("0.001, 0.004, 0.016");
   }
   cell (mcml_buf_x4) {
-    area : 67.1328;
+    area : 68.9472;
     dont_use : true;
     cell_leakage_power : 160204;
     leakage_power () {
@@ -51,27 +51,27 @@ library (tuned_tally_ss_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00978174;
+      capacitance : 0.00976454;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00978174;
+      capacitance : 0.00976454;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.040286;
+      capacitance : 0.0403669;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.040286;
+      capacitance : 0.0403669;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -86,24 +86,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.025635, 0.0302723, 0.049386", \
-          "0.0270703, 0.0313954, 0.0468999", \
-          "0.0277382, 0.0330393, 0.0528502");
+          values ("0.0254056, 0.0299788, 0.04908", \
+          "0.0268267, 0.0311629, 0.0466629", \
+          "0.0274759, 0.0327771, 0.0526035");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0257276, 0.0303919, 0.0494938", \
-          "0.0271669, 0.0314714, 0.0469382", \
-          "0.0278903, 0.033188, 0.0529366");
+          values ("0.025526, 0.0301377, 0.0492302", \
+          "0.0269327, 0.0312508, 0.0467197", \
+          "0.0276214, 0.032919, 0.0526844");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0381294, 0.0501511, 0.0955246", \
-          "0.0426632, 0.0508133, 0.092223", \
-          "0.101637, 0.103772, 0.118471");
+          values ("0.0375379, 0.04952, 0.0949839", \
+          "0.042156, 0.0502265, 0.0915969", \
+          "0.101513, 0.103583, 0.118066");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.038209, 0.0501998, 0.0954337", \
-          "0.0425701, 0.0507676, 0.0921194", \
-          "0.101203, 0.103452, 0.11838");
+          values ("0.0377162, 0.0496674, 0.0949459", \
+          "0.0421642, 0.0502884, 0.0915737", \
+          "0.101181, 0.103363, 0.118089");
         }
       }
       timing () {
@@ -111,24 +111,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.025635, 0.0302723, 0.049386", \
-          "0.0270703, 0.0313954, 0.0468999", \
-          "0.0277382, 0.0330393, 0.0528502");
+          values ("0.0254056, 0.0299788, 0.04908", \
+          "0.0268267, 0.0311629, 0.0466629", \
+          "0.0274759, 0.0327771, 0.0526035");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0257276, 0.0303919, 0.0494938", \
-          "0.0271669, 0.0314714, 0.0469382", \
-          "0.0278903, 0.033188, 0.0529366");
+          values ("0.025526, 0.0301377, 0.0492302", \
+          "0.0269327, 0.0312508, 0.0467197", \
+          "0.0276214, 0.032919, 0.0526844");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0381294, 0.0501511, 0.0955246", \
-          "0.0426632, 0.0508133, 0.092223", \
-          "0.101637, 0.103772, 0.118471");
+          values ("0.0375379, 0.04952, 0.0949839", \
+          "0.042156, 0.0502265, 0.0915969", \
+          "0.101513, 0.103583, 0.118066");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.038209, 0.0501998, 0.0954337", \
-          "0.0425701, 0.0507676, 0.0921194", \
-          "0.101203, 0.103452, 0.11838");
+          values ("0.0377162, 0.0496674, 0.0949459", \
+          "0.0421642, 0.0502884, 0.0915737", \
+          "0.101181, 0.103363, 0.118089");
         }
       }
     }
@@ -143,24 +143,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.025635, 0.0302723, 0.049386", \
-          "0.0270703, 0.0313954, 0.0468999", \
-          "0.0277382, 0.0330393, 0.0528502");
+          values ("0.0254056, 0.0299788, 0.04908", \
+          "0.0268267, 0.0311629, 0.0466629", \
+          "0.0274759, 0.0327771, 0.0526035");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0257276, 0.0303919, 0.0494938", \
-          "0.0271669, 0.0314714, 0.0469382", \
-          "0.0278903, 0.033188, 0.0529366");
+          values ("0.025526, 0.0301377, 0.0492302", \
+          "0.0269327, 0.0312508, 0.0467197", \
+          "0.0276214, 0.032919, 0.0526844");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0381294, 0.0501511, 0.0955246", \
-          "0.0426632, 0.0508133, 0.092223", \
-          "0.101637, 0.103772, 0.118471");
+          values ("0.0375379, 0.04952, 0.0949839", \
+          "0.042156, 0.0502265, 0.0915969", \
+          "0.101513, 0.103583, 0.118066");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.038209, 0.0501998, 0.0954337", \
-          "0.0425701, 0.0507676, 0.0921194", \
-          "0.101203, 0.103452, 0.11838");
+          values ("0.0377162, 0.0496674, 0.0949459", \
+          "0.0421642, 0.0502884, 0.0915737", \
+          "0.101181, 0.103363, 0.118089");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.025635, 0.0302723, 0.049386", \
-          "0.0270703, 0.0313954, 0.0468999", \
-          "0.0277382, 0.0330393, 0.0528502");
+          values ("0.0254056, 0.0299788, 0.04908", \
+          "0.0268267, 0.0311629, 0.0466629", \
+          "0.0274759, 0.0327771, 0.0526035");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.0257276, 0.0303919, 0.0494938", \
-          "0.0271669, 0.0314714, 0.0469382", \
-          "0.0278903, 0.033188, 0.0529366");
+          values ("0.025526, 0.0301377, 0.0492302", \
+          "0.0269327, 0.0312508, 0.0467197", \
+          "0.0276214, 0.032919, 0.0526844");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.0381294, 0.0501511, 0.0955246", \
-          "0.0426632, 0.0508133, 0.092223", \
-          "0.101637, 0.103772, 0.118471");
+          values ("0.0375379, 0.04952, 0.0949839", \
+          "0.042156, 0.0502265, 0.0915969", \
+          "0.101513, 0.103583, 0.118066");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.038209, 0.0501998, 0.0954337", \
-          "0.0425701, 0.0507676, 0.0921194", \
-          "0.101203, 0.103452, 0.11838");
+          values ("0.0377162, 0.0496674, 0.0949459", \
+          "0.0421642, 0.0502884, 0.0915737", \
+          "0.101181, 0.103363, 0.118089");
         }
       }
     }

@@ -12,10 +12,10 @@ module mcml_buf_x1 (A, AN, Z, ZN, RFN, RFP, VDD, VSS);
   assign ZN = ~Z;
 
   specify
-    (A => Z) = (0.0475, 0.0479);
-    (AN => ZN) = (0.0475, 0.0479);
-    (A => ZN) = (0.0475, 0.0479);
-    (AN => Z) = (0.0475, 0.0479);
+    (A => Z) = (0.0472, 0.0476);
+    (AN => ZN) = (0.0472, 0.0476);
+    (A => ZN) = (0.0472, 0.0476);
+    (AN => Z) = (0.0472, 0.0476);
   endspecify
 endmodule
 `endcelldefine

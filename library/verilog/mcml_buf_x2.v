@@ -12,10 +12,10 @@ module mcml_buf_x2 (A, AN, Z, ZN, RFN, RFP, VDD, VSS);
   assign ZN = ~Z;
 
   specify
-    (A => Z) = (0.0428, 0.0430);
-    (AN => ZN) = (0.0428, 0.0430);
-    (A => ZN) = (0.0428, 0.0430);
-    (AN => Z) = (0.0428, 0.0430);
+    (A => Z) = (0.0420, 0.0424);
+    (AN => ZN) = (0.0420, 0.0424);
+    (A => ZN) = (0.0420, 0.0424);
+    (AN => Z) = (0.0420, 0.0424);
   endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,10 @@ module mcml_buf_x4 (A, AN, Z, ZN, RFN, RFP, VDD, VSS);
   assign ZN = ~Z;
 
   specify
-    (A => Z) = (0.0402, 0.0402);
-    (AN => ZN) = (0.0402, 0.0402);
-    (A => ZN) = (0.0402, 0.0402);
-    (AN => Z) = (0.0402, 0.0402);
+    (A => Z) = (0.0400, 0.0400);
+    (AN => ZN) = (0.0400, 0.0400);
+    (A => ZN) = (0.0400, 0.0400);
+    (AN => Z) = (0.0400, 0.0400);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 # mcml_buf_x1
 
-MCML buf, tail x1, 40 uA per x1 tail (40 uA total), target swing 350 mV. Area: 23.59 um2.
+MCML buf, tail x1, 40 uA per x1 tail (40 uA total), target swing 350 mV. Area: 25.40 um2.
 
 Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail NMOS 1.68/0.5.
 
@@ -12,12 +12,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 347 | 347 |
 | Low level (single-ended), V | 0.853 | 0.852 |
 | DC gain (max, differential) | 1.31 | 1.35 |
-| Delay FO1 rise, ps | 47.5 | 35.1 |
-| Delay FO1 fall, ps | 47.9 | 35.1 |
-| Delay FO4 rise, ps | 133.2 | 97.2 |
+| Delay FO1 rise, ps | 47.2 | 35.1 |
+| Delay FO1 fall, ps | 47.6 | 35.1 |
+| Delay FO4 rise, ps | 133.1 | 97.2 |
 | Delay FO4 fall, ps | 134.0 | 97.2 |
-| Output slew FO1 rise 20-80 %, ps | 123.1 | 85.1 |
-| Max toggle rate, GHz | 2.08 | 2.82 |
+| Output slew FO1 rise 20-80 %, ps | 122.2 | 85.1 |
+| Max toggle rate, GHz | 2.09 | 2.82 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV (sign-off at ss) | 249 | 264 |
 | RFP from the replica, V | 0.362 | 0.367 |
 
@@ -29,12 +29,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 344 | 345 |
 | Low level (single-ended), V | 0.735 | 0.734 |
 | DC gain (max, differential) | 1.24 | 1.28 |
-| Delay FO1 rise, ps | 50.5 | 36.9 |
-| Delay FO1 fall, ps | 51.1 | 36.9 |
-| Delay FO4 rise, ps | 136.8 | 98.9 |
+| Delay FO1 rise, ps | 50.1 | 36.9 |
+| Delay FO1 fall, ps | 50.6 | 36.9 |
+| Delay FO4 rise, ps | 136.7 | 98.9 |
 | Delay FO4 fall, ps | 137.7 | 98.9 |
-| Output slew FO1 rise 20-80 %, ps | 123.0 | 85.1 |
-| Max toggle rate, GHz | 2.12 | 2.92 |
+| Output slew FO1 rise 20-80 %, ps | 122.1 | 85.1 |
+| Max toggle rate, GHz | 2.14 | 2.92 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV | 63 | 79 |
 | RFP from the replica, V | 0.199 | 0.203 |
 
@@ -46,12 +46,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 347 | 348 |
 | Low level (single-ended), V | 0.972 | 0.972 |
 | DC gain (max, differential) | 1.34 | 1.37 |
-| Delay FO1 rise, ps | 45.8 | 34.2 |
-| Delay FO1 fall, ps | 46.2 | 34.2 |
-| Delay FO4 rise, ps | 130.3 | 96.2 |
+| Delay FO1 rise, ps | 45.5 | 34.2 |
+| Delay FO1 fall, ps | 45.8 | 34.2 |
+| Delay FO4 rise, ps | 130.2 | 96.2 |
 | Delay FO4 fall, ps | 131.0 | 96.2 |
-| Output slew FO1 rise 20-80 %, ps | 123.6 | 85.6 |
-| Max toggle rate, GHz | 2.07 | 2.79 |
+| Output slew FO1 rise 20-80 %, ps | 122.8 | 85.6 |
+| Max toggle rate, GHz | 2.09 | 2.79 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV (sign-off at ss) | 417 | 431 |
 | RFP from the replica, V | 0.541 | 0.543 |
 

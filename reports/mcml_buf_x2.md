@@ -1,6 +1,6 @@
 # mcml_buf_x2
 
-MCML buf, tail x2, 40 uA per x1 tail (80 uA total), target swing 350 mV. Area: 38.10 um2.
+MCML buf, tail x2, 40 uA per x1 tail (80 uA total), target swing 350 mV. Area: 39.92 um2.
 
 Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail NMOS 1.68/0.5.
 
@@ -12,12 +12,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 347 | 347 |
 | Low level (single-ended), V | 0.853 | 0.852 |
 | DC gain (max, differential) | 1.31 | 1.35 |
-| Delay FO1 rise, ps | 42.8 | 35.2 |
-| Delay FO1 fall, ps | 43.0 | 35.2 |
-| Delay FO4 rise, ps | 120.5 | 97.3 |
-| Delay FO4 fall, ps | 120.8 | 97.3 |
-| Output slew FO1 rise 20-80 %, ps | 109.8 | 85.4 |
-| Max toggle rate, GHz | 2.32 | 2.82 |
+| Delay FO1 rise, ps | 42.0 | 35.2 |
+| Delay FO1 fall, ps | 42.4 | 35.2 |
+| Delay FO4 rise, ps | 118.6 | 97.3 |
+| Delay FO4 fall, ps | 119.4 | 97.3 |
+| Output slew FO1 rise 20-80 %, ps | 107.8 | 85.4 |
+| Max toggle rate, GHz | 2.35 | 2.82 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV (sign-off at ss) | 249 | 264 |
 | RFP from the replica, V | 0.362 | 0.367 |
 
@@ -29,12 +29,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 344 | 345 |
 | Low level (single-ended), V | 0.735 | 0.734 |
 | DC gain (max, differential) | 1.24 | 1.28 |
-| Delay FO1 rise, ps | 45.2 | 36.9 |
-| Delay FO1 fall, ps | 45.4 | 36.9 |
-| Delay FO4 rise, ps | 123.4 | 99.0 |
-| Delay FO4 fall, ps | 123.8 | 99.0 |
-| Output slew FO1 rise 20-80 %, ps | 109.1 | 85.4 |
-| Max toggle rate, GHz | 2.38 | 2.92 |
+| Delay FO1 rise, ps | 44.4 | 36.9 |
+| Delay FO1 fall, ps | 44.8 | 36.9 |
+| Delay FO4 rise, ps | 121.5 | 99.0 |
+| Delay FO4 fall, ps | 122.3 | 99.0 |
+| Output slew FO1 rise 20-80 %, ps | 107.1 | 85.4 |
+| Max toggle rate, GHz | 2.41 | 2.92 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV | 63 | 79 |
 | RFP from the replica, V | 0.199 | 0.203 |
 
@@ -46,12 +46,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 347 | 348 |
 | Low level (single-ended), V | 0.972 | 0.972 |
 | DC gain (max, differential) | 1.34 | 1.37 |
-| Delay FO1 rise, ps | 41.1 | 34.2 |
-| Delay FO1 fall, ps | 41.3 | 34.2 |
-| Delay FO4 rise, ps | 118.3 | 96.3 |
-| Delay FO4 fall, ps | 118.5 | 96.3 |
-| Output slew FO1 rise 20-80 %, ps | 110.9 | 86.0 |
-| Max toggle rate, GHz | 2.22 | 2.79 |
+| Delay FO1 rise, ps | 40.3 | 34.2 |
+| Delay FO1 fall, ps | 40.7 | 34.2 |
+| Delay FO4 rise, ps | 116.6 | 96.3 |
+| Delay FO4 fall, ps | 117.2 | 96.3 |
+| Output slew FO1 rise 20-80 %, ps | 108.9 | 86.0 |
+| Max toggle rate, GHz | 2.26 | 2.79 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV (sign-off at ss) | 417 | 431 |
 | RFP from the replica, V | 0.541 | 0.543 |
 

@@ -1,6 +1,6 @@
 # mcml_buf_x4
 
-MCML buf, tail x4, 40 uA per x1 tail (160 uA total), target swing 350 mV. Area: 67.13 um2.
+MCML buf, tail x4, 40 uA per x1 tail (160 uA total), target swing 350 mV. Area: 68.95 um2.
 
 Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail NMOS 1.68/0.5.
 
@@ -12,12 +12,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 347 | 347 |
 | Low level (single-ended), V | 0.853 | 0.852 |
 | DC gain (max, differential) | 1.31 | 1.35 |
-| Delay FO1 rise, ps | 40.2 | 35.2 |
-| Delay FO1 fall, ps | 40.2 | 35.2 |
-| Delay FO4 rise, ps | 114.2 | 97.5 |
-| Delay FO4 fall, ps | 114.2 | 97.5 |
-| Output slew FO1 rise 20-80 %, ps | 103.4 | 85.9 |
-| Max toggle rate, GHz | 2.47 | 2.82 |
+| Delay FO1 rise, ps | 40.0 | 35.2 |
+| Delay FO1 fall, ps | 40.0 | 35.2 |
+| Delay FO4 rise, ps | 113.7 | 97.5 |
+| Delay FO4 fall, ps | 113.7 | 97.5 |
+| Output slew FO1 rise 20-80 %, ps | 102.7 | 85.9 |
+| Max toggle rate, GHz | 2.48 | 2.82 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV (sign-off at ss) | 249 | 264 |
 | RFP from the replica, V | 0.362 | 0.367 |
 
@@ -29,12 +29,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 344 | 345 |
 | Low level (single-ended), V | 0.735 | 0.734 |
 | DC gain (max, differential) | 1.24 | 1.28 |
-| Delay FO1 rise, ps | 42.5 | 36.9 |
-| Delay FO1 fall, ps | 42.6 | 36.9 |
-| Delay FO4 rise, ps | 116.7 | 99.1 |
-| Delay FO4 fall, ps | 116.7 | 99.1 |
-| Output slew FO1 rise 20-80 %, ps | 102.4 | 85.7 |
-| Max toggle rate, GHz | 2.53 | 2.92 |
+| Delay FO1 rise, ps | 42.2 | 36.9 |
+| Delay FO1 fall, ps | 42.4 | 36.9 |
+| Delay FO4 rise, ps | 116.1 | 99.1 |
+| Delay FO4 fall, ps | 116.3 | 99.1 |
+| Output slew FO1 rise 20-80 %, ps | 101.7 | 85.7 |
+| Max toggle rate, GHz | 2.54 | 2.92 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV | 63 | 79 |
 | RFP from the replica, V | 0.199 | 0.203 |
 
@@ -46,12 +46,12 @@ Devices per finger at x1 (W/L um): load PMOS 0.8/0.13, pair NMOS 1.68/0.13, tail
 | Swing per side, mV | 347 | 348 |
 | Low level (single-ended), V | 0.972 | 0.972 |
 | DC gain (max, differential) | 1.34 | 1.37 |
-| Delay FO1 rise, ps | 39.0 | 34.2 |
-| Delay FO1 fall, ps | 39.0 | 34.3 |
-| Delay FO4 rise, ps | 112.4 | 96.5 |
-| Delay FO4 fall, ps | 112.2 | 96.5 |
-| Output slew FO1 rise 20-80 %, ps | 104.7 | 86.6 |
-| Max toggle rate, GHz | 2.35 | 2.78 |
+| Delay FO1 rise, ps | 38.8 | 34.2 |
+| Delay FO1 fall, ps | 38.8 | 34.3 |
+| Delay FO4 rise, ps | 111.9 | 96.5 |
+| Delay FO4 fall, ps | 111.8 | 96.5 |
+| Output slew FO1 rise 20-80 %, ps | 104.0 | 86.6 |
+| Max toggle rate, GHz | 2.36 | 2.78 |
 | Headroom VDD-swing-Vds(pair)-Vdsat(tail), mV (sign-off at ss) | 417 | 431 |
 | RFP from the replica, V | 0.541 | 0.543 |
 
