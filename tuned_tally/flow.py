@@ -41,6 +41,10 @@ def build_cell(spec_path: Path, out_dir: Path, characterize: bool = True,
     tmp.mkdir()
     try:
         written = _build_views(spec, tmp, characterize)
+        # views of an earlier build that this one no longer writes must go
+        for old in list(out_dir.glob(f"{name}.*")) + list(out_dir.glob(f"{name}_*.lib")):
+            if old.is_file():
+                old.unlink()
         final = []
         for p in written:
             dst = out_dir / p.name
