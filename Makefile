@@ -2,8 +2,11 @@
 # datasheets; `make test` runs the tests (building what they need first).
 # Parallel per cell: make -j$(nproc).  Cells are cached by input hash.
 SHELL := /bin/bash
-PY311 ?= $(shell command -v python3.11 || command -v python3)
-PY312 ?= $(shell command -v python3.12 2>/dev/null || ls -d $$HOME/.pyenv/versions/3.12*/bin/python 2>/dev/null | tail -1)
+comma := ,
+# the first candidate that really runs as that version (pyenv shims may not)
+find_py = $(firstword $(foreach p,$(2),$(if $(shell $(p) -c 'import sys; assert sys.version_info[:2] == ($(1))' 2>/dev/null && echo y),$(p))))
+PY311 ?= $(call find_py,3$(comma)11,python3.11 python3 $(wildcard $(HOME)/.pyenv/versions/3.11*/bin/python))
+PY312 ?= $(call find_py,3$(comma)12,python3.12 $(wildcard $(HOME)/.pyenv/versions/3.12*/bin/python))
 VENV := .venv
 KPEX := .venv-kpex
 TT := $(VENV)/bin/tuned-tally
