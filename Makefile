@@ -47,6 +47,14 @@ $(BUILD)/%/signoff.txt: $(BUILD)/%/.views
 lib: $(CELLS:%=$(BUILD)/%/signoff.txt)
 	$(VENV)/bin/python -m tuned_tally.release $(BUILD) $(CELLS)
 
+# your own loop only (layout + kit DRC/LVS, no extraction/characterization);
+# CI and `make` always run the full flow
+quick: venv
+	@set -e; for c in $(CELLS); do \
+	  $(TT) cell cells/$$c.yaml --out build/quick/$$c --no-char > /dev/null; \
+	  $(TT) verify --gds build/quick/$$c/$$c.gds --cdl build/quick/$$c/$$c.cdl --cell $$c \
+	    --run-dir build/quick/$$c/verify | tail -1 | sed "s/^/$$c: /"; done
+
 test: lib
 	$(VENV)/bin/python -m pytest -q tests
 
