@@ -52,3 +52,20 @@ rest are derived there from the SG13G2 rule values PDKMaster carries.
 family (`layout/buffer.py`) places MOSFETs with PDKMaster's
 `CircuitLayouter`.  klayout.db only adds the prBoundary (189/0).  Drives x2
 and x4 multiply the fingers of tail, pair and load (same swing).
+
+## Sizing (buffer, x1; figures from `reports/`)
+
+The thesis's 0.18 um numbers were only the start.  At 1.2 V with `sg13_lv`:
+
+- 40 uA per x1 tail, 0.35 V swing: the load is 8.75 kOhm.  A 0.80/0.13
+  PMOS load needs RFP = 0.20 V at ss and 0.54 V at ff (extracted, ideal
+  replica in the bench): RFP must come from a replica bias, never a constant.
+- Pair 1.68/0.13 (two 0.84 um fingers per side): with one 0.84 um finger the
+  schematic DC gain was 1.10 at tt and 1.04 at ss, too little to restore
+  levels along a chain; two fingers give 1.31 (tt) and 1.24 (ss) extracted.
+- Tail 1.68/0.5 (two fingers): at ss (1.08 V, 125 C) VDD - swing - Vds(pair)
+  - Vdsat(tail) leaves the tail 63 mV above Vdsat (extracted).
+- Drives x2 and x4 multiply every finger, so swing and gain stay put and the
+  current scales 2x / 4x (measured 78.4 / 156.8 uA against 39.2 uA).
+
+`reports/library.md` has one row per cell; `reports/NAME.md` is each datasheet.
