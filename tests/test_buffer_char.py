@@ -1,13 +1,16 @@
 """Buffer figures from the extracted layout, and the first damaged copy."""
 from __future__ import annotations
 
+import re
+
 import pytest
 
 from conftest import DRIVES, built, results
 from layout_edits import remove_tail_contact
 from tuned_tally.characterize import characterize
 from tuned_tally.spec import load_cell_spec
-from tuned_tally.verify import extract, verify
+from tuned_tally.cli import main
+from tuned_tally.verify import extract
 
 SWING_TOL = 0.15   # issue #2: extracted swing within 15 % of the spec target at tt
 
@@ -39,15 +42,35 @@ def test_drives_scale_current_not_swing():
     assert max(d) / min(d) < 1.5
 
 
-def test_tail_contact_removed_fails_verify_and_collapses_swing(tmp_path):
+def test_tail_contact_removed_fails_verify_and_collapses_swing(tmp_path, capsys):
     cell = "mcml_buf_x1"
     d = built(cell)
     bad = tmp_path / f"{cell}.gds"
     assert remove_tail_contact(d / f"{cell}.gds", cell, bad) == 1   # the only one
-    ok, report = verify(bad, d / f"{cell}.cdl", cell, tmp_path / "verify")
-    assert not ok and "LVS MISMATCH" in report
+    rc = main(["verify", "--gds", str(bad), "--cdl", str(d / f"{cell}.cdl"), "--cell", cell,
+               "--run-dir", str(tmp_path / "verify")])
+    report = capsys.readouterr().out
+    assert rc == 1 and "LVS MISMATCH" in report and "DRC: clean" in report
     pex = extract(bad, d / f"{cell}.cdl", cell, tmp_path / "pex")
     spec = load_cell_spec(d.parents[2] / "cells" / f"{cell}.yaml")
     tt = characterize(spec, pex, cell, tmp_path / "sim", corners=("tt",))["tt"]
     assert tt["swing_v"] < 0.1 * spec.target_swing       # collapses
     assert tt["tail_current_a"] < 0.1 * spec.tail_current
+
+
+def test_verify_names_the_broken_rules(tmp_path, capsys):
+    """A Metal1 sliver: verify exits 1 and prints each rule with its count."""
+    import klayout.db as kdb
+    cell = "mcml_buf_x1"
+    d = built(cell)
+    ly = kdb.Layout()
+    ly.read(str(d / f"{cell}.gds"))
+    # 0.10 x 0.10 um of Metal1 in the empty PMOS band above the tail: too narrow, too small
+    ly.cell(cell).shapes(ly.layer(8, 0)).insert(kdb.DBox(5.0, 2.7, 5.1, 2.8))
+    bad = tmp_path / f"{cell}.gds"
+    ly.write(str(bad))
+    rc = main(["verify", "--gds", str(bad), "--cdl", str(d / f"{cell}.cdl"), "--cell", cell,
+               "--run-dir", str(tmp_path / "verify")])
+    out = capsys.readouterr().out
+    assert rc == 1
+    assert re.search(r"^\s+M1\.a\s+\d+$", out, re.M) and re.search(r"^\s+M1\.d\s+1$", out, re.M), out
