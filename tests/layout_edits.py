@@ -74,3 +74,20 @@ def abut(out: Path, top_name: str, parts: list[tuple[Path, str]]) -> float:
         x += w
     ly.write(str(out))
     return x
+
+
+def stack_rows(out: Path, top_name: str, lower: tuple[Path, str], upper: tuple[Path, str]) -> None:
+    """`lower` in a row at y=0 (N), `upper` in the row above flipped (FS), as rows alternate."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(top_name)
+    for (gds, name), trans in ((lower, kdb.DTrans(0.0, 0.0)),
+                               (upper, kdb.DTrans(kdb.DTrans.M0, 0.0, 2 * 3.78))):
+        src = kdb.Layout()
+        src.read(str(gds))
+        c = ly.cell(name)
+        if c is None:
+            c = ly.create_cell(name)
+            c.copy_tree(src.cell(name))
+        top.insert(kdb.DCellInstArray(c.cell_index(), trans))
+    ly.write(str(out))

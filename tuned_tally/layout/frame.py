@@ -148,11 +148,11 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         e = r.psd_ptap_enc
         self.shape(self.psd, None, -e, -th - e, W + e, th + e)
         self.shape(self.active, self.vdd, 0.0, h - th, W, h + th)
-        pitch = r.cont_w + r.cont_space
-        n = int(math.floor((W - r.cont_space - r.cont_w) / pitch + 1e-6)) + 1
-        x0 = self._grid(W / 2 - (n - 1) * pitch / 2)
-        for i in range(n):
-            x = round(x0 + i * pitch, 4)
+        # tap contacts on every site centre, as the kit's cells: cells in the
+        # rows above and below (flipped) put theirs on the same x or a site away,
+        # never partly over ours
+        for i in range(int(round(W / cv.site))):
+            x = round((i + 0.5) * cv.site, 4)
             self.cut(self.cont, self.vss, x, 0.0)
             self.cut(self.cont, self.vdd, x, h)
         # NWell: from the canvas edge up over the ntap, past the cell sides

@@ -192,7 +192,7 @@ def write_tcl(path: Path, out_dir: Path, cells, kit, placement, row_x1: float,
           "set_global_routing_layer_adjustment Metal2-Metal5 0.05",
           "set_routing_layers -signal Metal2-Metal5",
           "global_route -verbose",
-          f"detailed_route -bottom_routing_layer Metal2 -top_routing_layer Metal5 "
+          f"detailed_route "
           f"-output_drc {out_dir / 'drt_violations.rpt'} -verbose 1",
           # figures read back by Python
           "set block [ord::get_db_block]",
