@@ -8,6 +8,12 @@ places the cells FIRM by hand, places the top pins, routes every signal net
 and the kit stdcell GDS merged in), and runs the kit DRC (density off) and
 the kit LVS of the whole block against a CDL written here.
 
+Cell abstracts: the router reads run-time copies of the cells' LEFs
+corrected from their GDS (router_lef).  With the LEFs as built the
+detailed router stops at 10 spacing violations (kit DRC agrees: M1.b 1,
+M2.b 12): the outputs' Metal2 straps are OBS, not pin, and the only room
+for a Via1 on Z / AN lies off the track grid with zero slack.
+
 Power: VDD/VSS are tied with `global_connect`; the rails join by abutment
 (every cell in the row is abutted), so no power grid is built.  VDD/VSS are
 named for LVS by Metal1 labels put on the rails at the top level.
@@ -17,6 +23,7 @@ $PDK_ROOT and $FLOW_HOME and run-time copies go under `out_dir`.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -36,9 +43,8 @@ CHAIN = [("u0", "mcml_buf_x1"), ("u1", "mcml_buf_x2"),
          ("u2", "mcml_buf_x4"), ("u3", "mcml_buf_x1")]
 KIT_INV = ("k0", "sg13g2_inv_1")
 ROW_X0 = 16 * SITE_W          # first cell's x (um)
-ROW_Y0 = 2 * ROW_H            # the row's y (um); one row core
 CORE_MARGIN_SITES = 6         # sites between core edge and the first cell
-DIE_MARGIN_Y = 2 * ROW_H
+DIE_MARGIN_ROWS = 2           # empty rows' height of die above the one core row
 TIMEOUT_S = 600
 
 
@@ -103,12 +109,115 @@ def _placement(cells, kit, with_kit_cell: bool):
     return out, x
 
 
+# ---------------------------------------------------------------- pin LEF
+_LEF_LAYERS = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
+_RECT = re.compile(r"\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;")
+
+
+def _rects(body: str) -> list[tuple[str, tuple[float, ...]]]:
+    out, layer = [], None
+    for line in body.splitlines():
+        m = re.match(r"\s*LAYER\s+(\S+)\s*;", line)
+        if m:
+            layer = m.group(1)
+            continue
+        m = _RECT.match(line)
+        if m:
+            out.append((layer, tuple(float(v) for v in m.groups())))
+    return out
+
+
+def router_lef(lef: Path, gds: Path, cell: str, out: Path) -> dict[str, int]:
+    """Write a router's copy of `lef`, corrected from the cell's own GDS.
+
+    1. OBS rects that are a pin's own metal become pin shapes (the router
+       may then land on a cell's output strap instead of squeezing a via
+       beside it).  Which OBS rect belongs to which pin is read from the GDS
+       connectivity (Metal1 - Via1 - Metal2, grown from the LEF pin shapes),
+       not guessed.  Supply pins are left alone.
+    2. Every Via1 cut of the GDS is added as a Via1 OBS, so the router keeps
+       its own cuts clear of the cell's (else two overlapping cuts merge
+       into a non-square cut: kit DRC V1.a / M2.c1).
+    3. CLASS BLOCK becomes CLASS CORE: OpenROAD's pin access on a BLOCK
+       macro pin made of several polygons (DRT-6000 "Macro pin has more
+       than 1 polygon") left 10 violations where the same abstract as CORE
+       routes clean.  (The cells' own LEF keeps BLOCK for pdngen.)
+    Returns pin -> number of rects moved, plus "Via1 OBS" -> cuts added.
+    """
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    dbu = ly.dbu
+    reg = {n: kdb.Region(top.begin_shapes_rec(ly.layer(*ld))).merged()
+           for n, ld in _LEF_LAYERS.items()}
+    text = lef.read_text()
+    mo = re.search(r"(\n\s*OBS\n)(.*?)(\n\s*END\n)", text, re.S)
+    if not mo:
+        out.write_text(text)
+        return {}
+    obs = _rects(mo.group(2))
+    box = lambda r: kdb.Region(kdb.DBox(*r).to_itype(dbu))  # noqa: E731
+    taken: set[int] = set()
+    moved: dict[str, list] = {}
+    for pm in re.finditer(r"PIN (\w+)\n(.*?)\n\s*END \1\n", text, re.S):
+        name, body = pm.group(1), pm.group(2)
+        if re.search(r"USE\s+(POWER|GROUND)", body):
+            continue
+        m1, m2 = kdb.Region(), kdb.Region()
+        for layer, r in _rects(body):
+            (m1 if layer == "Metal1" else m2).insert(kdb.DBox(*r).to_itype(dbu))
+        n1, n2 = reg["Metal1"].interacting(m1), reg["Metal2"].interacting(m2)
+        while True:
+            v = reg["Via1"].interacting(n1) + reg["Via1"].interacting(n2)
+            g1 = (reg["Metal1"].interacting(n1) + reg["Metal1"].interacting(v)).merged()
+            g2 = (reg["Metal2"].interacting(n2) + reg["Metal2"].interacting(v)).merged()
+            if g1.area() == n1.area() and g2.area() == n2.area():
+                break
+            n1, n2 = g1, g2
+        net = {"Metal1": n1, "Metal2": n2}
+        for i, (layer, r) in enumerate(obs):
+            if i in taken or layer not in net:
+                continue
+            if (box(r) - net[layer]).is_empty():
+                taken.add(i)
+                moved.setdefault(name, []).append((layer, r))
+    cuts = []
+    for poly in reg["Via1"].each():
+        bb = poly.bbox().to_dtype(dbu)
+        cuts.append(("Via1", (bb.left, bb.bottom, bb.right, bb.top)))
+
+    def fmt(items):
+        lines, last = [], None
+        for layer, r in items:
+            if layer != last:
+                lines.append(f"      LAYER {layer} ;")
+                last = layer
+            lines.append("        RECT " + " ".join(f"{v:g}" for v in r) + " ;")
+        return "\n".join(lines)
+
+    def add_port(m):
+        name = m.group(1)
+        if name not in moved:
+            return m.group(0)
+        return re.sub(r"(\n\s*END\n)(\s*END " + name + r"\n)$",
+                      "\n" + fmt(moved[name]) + r"\1\2", m.group(0))
+    new = re.sub(r"PIN (\w+)\n.*?\n\s*END \1\n", add_port, text, flags=re.S)
+    rest = [o for i, o in enumerate(obs) if i not in taken] + cuts
+    new = new.replace(mo.group(0), (mo.group(1) + fmt(rest) + mo.group(3)) if rest else "\n")
+    new = re.sub(r"CLASS\s+BLOCK\s*;", "CLASS CORE ;", new, count=1)
+    out.write_text(new)
+    counts = {k: len(v) for k, v in moved.items()}
+    counts["Via1 OBS"] = len(cuts)
+    return counts
+
+
 # ---------------------------------------------------------------- netlists
 def _nets():
     """Per chain instance: (A, AN, Z, ZN) net names."""
     conns = []
     a, an = "a", "an"
-    for i, (inst, _) in enumerate(CHAIN):
+    for i in range(len(CHAIN)):
         last = i == len(CHAIN) - 1
         z, zn = ("z", "zn") if last else (f"n{i}", f"n{i}_n")
         conns.append((a, an, z, zn))
@@ -164,16 +273,17 @@ def write_cdl(path: Path, cells, kit, with_kit_cell: bool) -> None:
 
 
 # ---------------------------------------------------------------- OpenROAD
-def write_tcl(path: Path, out_dir: Path, cells, kit, placement, row_x1: float,
-              with_kit_cell: bool) -> None:
+def write_tcl(path: Path, out_dir: Path, lefs_ours: list[Path], cells, kit, placement,
+              row_x1: float, row_y: float, with_kit_cell: bool,
+              droute_end_iter: int | None = None) -> None:
     core_x0 = ROW_X0 - CORE_MARGIN_SITES * SITE_W
     core_x1 = row_x1 + CORE_MARGIN_SITES * SITE_W
-    die_x1 = core_x1 + (core_x0 - 0.0)
-    core_y0, core_y1 = ROW_Y0, ROW_Y0 + ROW_H
-    die_y1 = core_y1 + DIE_MARGIN_Y
+    die_x1 = core_x1 + core_x0  # same margin both sides
+    core_y0, core_y1 = row_y, row_y + ROW_H
+    die_y1 = core_y1 + DIE_MARGIN_ROWS * ROW_H
     libs = [kit["std_lib"]] if with_kit_cell else []
     libs += [cells[c]["lib"] for c in dict.fromkeys(c for _, c in CHAIN)]
-    lefs = [kit["tech_lef"], kit["std_lef"]] + [cells[c]["lef"] for c in dict.fromkeys(c for _, c in CHAIN)]
+    lefs = [kit["tech_lef"], kit["std_lef"]] + list(lefs_ours)
     L = ["# written by tuned_tally.verify.block", "set_thread_count 2"]
     L += [f"read_lef {p}" for p in lefs]
     L += [f"read_liberty {p}" for p in libs]
@@ -186,13 +296,13 @@ def write_tcl(path: Path, out_dir: Path, cells, kit, placement, row_x1: float,
           "add_global_connection -net VSS -pin_pattern {^VSS$} -ground",
           "global_connect"]
     for inst, cell, x in placement:
-        L.append(f"place_inst -name {inst} -origin {{{x:.3f} {ROW_Y0:.3f}}} "
+        L.append(f"place_inst -name {inst} -origin {{{x:.3f} {row_y:.3f}}} "
                  f"-orientation R0 -status FIRM")
     L += ["place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -corner_avoidance 2",
-          "set_global_routing_layer_adjustment Metal2-Metal5 0.05",
-          "set_routing_layers -signal Metal2-Metal5",
+          "set_global_routing_layer_adjustment Metal2-Metal5 0.05"]
+    L += ["set_routing_layers -signal Metal2-Metal5",
           "global_route -verbose",
-          f"detailed_route "
+          "detailed_route " + (f"-droute_end_iter {droute_end_iter} " if droute_end_iter else "") +
           f"-output_drc {out_dir / 'drt_violations.rpt'} -verbose 1",
           # figures read back by Python
           "set block [ord::get_db_block]",
@@ -215,13 +325,14 @@ def _run_openroad(tcl: Path, out_dir: Path) -> str:
     exe = shutil.which("openroad")
     if not exe:
         raise TallyError("PATH", "openroad", "OpenROAD not found")
+    log_path = out_dir / "openroad.log"
     try:
-        proc = subprocess.run([exe, "-no_init", "-exit", str(tcl)], cwd=out_dir,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
+        with log_path.open("w") as fh:
+            proc = subprocess.run([exe, "-no_init", "-exit", str(tcl)], cwd=out_dir,
+                                  stdout=fh, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise TallyError(str(tcl), "(openroad)", f"timed out after {TIMEOUT_S} s") from None
-    log = proc.stdout + proc.stderr
-    (out_dir / "openroad.log").write_text(log)
+        raise TallyError(str(log_path), "(openroad)", f"timed out after {TIMEOUT_S} s") from None
+    log = log_path.read_text(errors="replace")
     if proc.returncode != 0 or "TT_NETS" not in log:
         tail = " | ".join(log.strip().splitlines()[-4:])
         raise TallyError(str(out_dir / "openroad.log"), "(openroad)",
@@ -249,7 +360,8 @@ def _parse_log(log: str) -> dict:
 
 
 # ---------------------------------------------------------------- GDS
-def stream_gds(def_path: Path, gds_out: Path, cells, kit, placement) -> None:
+def stream_gds(def_path: Path, gds_out: Path, lefs_ours: list[Path], cells, kit, placement,
+               row_y: float) -> None:
     """DEF -> GDS with klayout.db; LEF macros replaced by their real GDS."""
     import klayout.db as kdb
     opt = kdb.LoadLayoutOptions()
@@ -257,7 +369,7 @@ def stream_gds(def_path: Path, gds_out: Path, cells, kit, placement) -> None:
     cfg.map_file = str(kit["map"])
     cfg.read_lef_with_def = False
     cfg.lef_files = [str(kit["tech_lef"]), str(kit["std_lef"])] + \
-        [str(cells[c]["lef"]) for c in dict.fromkeys(c for _, c in CHAIN)]
+        [str(p) for p in lefs_ours]
     cfg.dbu = 0.001
     ly = kdb.Layout()
     ly.read(str(def_path), opt)
@@ -283,43 +395,76 @@ def stream_gds(def_path: Path, gds_out: Path, cells, kit, placement) -> None:
     # supply labels for LVS on the abutted rails (Metal1 text, 8/25)
     x_mid = placement[0][2] + 1.0
     lbl = out.layer(8, 25)
-    new_top.shapes(lbl).insert(kdb.DText("VSS", kdb.DTrans(x_mid, ROW_Y0)))
-    new_top.shapes(lbl).insert(kdb.DText("VDD", kdb.DTrans(x_mid, ROW_Y0 + ROW_H)))
+    new_top.shapes(lbl).insert(kdb.DText("VSS", kdb.DTrans(x_mid, row_y)))
+    new_top.shapes(lbl).insert(kdb.DText("VDD", kdb.DTrans(x_mid, row_y + ROW_H)))
     out.write(str(gds_out))
 
 
 # ---------------------------------------------------------------- driver
 def route_block(build_dir: Path, out_dir: Path, with_kit_cell: bool = True,
-                signoff: bool = True) -> dict:
+                lef_pins: str = "router", row: int = 2, signoff: bool = True,
+                droute_end_iter: int | None = None) -> dict:
     """Route the buffer chain block; return its figures.
 
+    lef_pins: "as_built" reads the cells' LEFs as `make lib` wrote them
+    (10 router violations; as CLASS CORE OpenROAD reports "No access point"
+    for Z, DRT-0073);  "router" (default)
+    reads run-time copies under out_dir/lef corrected from the cells' GDS
+    (see router_lef: pin metal promoted out of OBS, Via1 cuts as OBS,
+    CLASS CORE).  The GDS is the cells' own either way; DRC and LVS check
+    the real layout.
+    row: the row index (from the die's bottom edge, default 2) the cells sit in; the
+    row height 3.78 is not a multiple of the 0.48 Metal1 track pitch, so the
+    row index sets where the tracks cross the cells.
+
     Keys: router_violations, wire_length_um, vias, signal_nets,
-    unrouted_nets, unrouted, drc (rule -> count, density off), lvs_pass,
-    lvs, seconds_{route,gds,drc,lvs}, files.
+    unrouted_nets, unrouted, lef_pins, lef_changes, row_y, placement,
+    drc (rule -> count, density off), lvs_pass, lvs,
+    seconds_{route,gds,drc,lvs}, files.
     """
+    if lef_pins not in ("as_built", "router"):
+        raise TallyError("route_block", "lef_pins", f"{lef_pins!r}: use as_built or router")
     build_dir, out_dir = Path(build_dir).resolve(), Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     kit = _kit()
     cells = _cells(build_dir)
     placement, row_x1 = _placement(cells, kit, with_kit_cell)
+    row_y = round(row * ROW_H, 3)
+    fig: dict = {"lef_pins": lef_pins, "row_y": row_y, "with_kit_cell": with_kit_cell}
+
+    lefs_ours = []
+    changes = {}
+    for cell in dict.fromkeys(c for _, c in CHAIN):
+        if lef_pins == "router":
+            (out_dir / "lef").mkdir(exist_ok=True)
+            dst = out_dir / "lef" / f"{cell}.lef"
+            changes[cell] = router_lef(cells[cell]["lef"], cells[cell]["gds"], cell, dst)
+            lefs_ours.append(dst)
+        else:
+            lefs_ours.append(cells[cell]["lef"])
+    fig["lef_changes"] = changes
 
     write_verilog(out_dir / f"{TOP}.v", with_kit_cell)
     write_cdl(out_dir / f"{TOP}.cdl", cells, kit, with_kit_cell)
     tcl = out_dir / "route.tcl"
-    write_tcl(tcl, out_dir, cells, kit, placement, row_x1, with_kit_cell)
+    write_tcl(tcl, out_dir, lefs_ours, cells, kit, placement, row_x1, row_y, with_kit_cell,
+              droute_end_iter)
+    for old in ("drt_violations.rpt", f"{TOP}.def", f"{TOP}.gds"):
+        (out_dir / old).unlink(missing_ok=True)
 
     t0 = time.monotonic()
     log = _run_openroad(tcl, out_dir)
-    fig = _parse_log(log)
+    fig.update(_parse_log(log))
     fig["seconds_route"] = round(time.monotonic() - t0, 1)
 
     t0 = time.monotonic()
     gds = out_dir / f"{TOP}.gds"
-    stream_gds(out_dir / f"{TOP}.def", gds, cells, kit, placement)
+    stream_gds(out_dir / f"{TOP}.def", gds, lefs_ours, cells, kit, placement, row_y)
     fig["seconds_gds"] = round(time.monotonic() - t0, 1)
     fig["files"] = {"def": str(out_dir / f"{TOP}.def"), "gds": str(gds),
-                    "cdl": str(out_dir / f"{TOP}.cdl"), "log": str(out_dir / "openroad.log")}
-    fig["placement"] = [(i, c, x, ROW_Y0) for i, c, x in placement]
+                    "cdl": str(out_dir / f"{TOP}.cdl"), "log": str(out_dir / "openroad.log"),
+                    "violations": str(out_dir / "drt_violations.rpt")}
+    fig["placement"] = [(i, c, x, row_y) for i, c, x in placement]
     if signoff:
         t0 = time.monotonic()
         fig["drc"] = run_drc(gds, TOP, out_dir / "drc")
@@ -327,4 +472,5 @@ def route_block(build_dir: Path, out_dir: Path, with_kit_cell: bool = True,
         t0 = time.monotonic()
         fig["lvs_pass"], fig["lvs"] = run_lvs(gds, out_dir / f"{TOP}.cdl", TOP, out_dir / "lvs")
         fig["seconds_lvs"] = round(time.monotonic() - t0, 1)
+    (out_dir / "block.json").write_text(json.dumps(fig, indent=1))
     return fig

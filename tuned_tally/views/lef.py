@@ -20,6 +20,7 @@ METALS = (
     ("Metal2", (10, 0), (10, 2), (10, 25)),
 )
 BOUNDARY_LAYERS = ((189, 0), (189, 4))
+VIA1 = (19, 0)
 GRID = 0.005  # um, manufacturing grid
 
 # name -> (DIRECTION, USE)
@@ -134,6 +135,20 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite") -> str:
         pins[name][mi] += geo
     if not pins:
         raise TallyError(str(gds_path), cell_name, "no pin labels on Metal1/Metal2")
+    # A pin is all the metal of its net: grow each pin through Via1 cuts
+    # (Metal1 <-> Metal2) so its own straps are PORT geometry, not OBS that
+    # would leave the router no legal way in.
+    via1 = _region(cell, layout, VIA1)
+    for name in order:
+        m1, m2 = pins[name][0], pins[name][1]
+        while True:
+            cuts = via1.interacting(m1) + via1.interacting(m2)
+            g1 = merged[0].interacting(cuts) + m1
+            g2 = merged[1].interacting(cuts) + m2
+            if g1.merged().area() == m1.merged().area() and g2.merged().area() == m2.merged().area():
+                break
+            m1, m2 = g1.merged(), g2.merged()
+        pins[name][0], pins[name][1] = m1, m2
 
     def rect_line(b: db.Box) -> str:
         return (f"        RECT {_fmt((b.left - ox) * dbu)} {_fmt((b.bottom - oy) * dbu)} "
@@ -169,6 +184,10 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite") -> str:
             continue
         obs_lines.append(f"      LAYER {m[0]} ;")
         obs_lines += [rect_line(b) for b in _rects(rest)]
+    # every Via1 cut, so the router keeps its own cuts clear of the cell's
+    if not via1.is_empty():
+        obs_lines.append("      LAYER Via1 ;")
+        obs_lines += [rect_line(b) for b in _rects(via1.merged())]
     if obs_lines:
         out += ["  OBS"] + obs_lines + ["  END"]
     out.append(f"END {cell_name}")
