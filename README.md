@@ -69,3 +69,16 @@ The thesis's 0.18 um numbers were only the start.  At 1.2 V with `sg13_lv`:
   current scales 2x / 4x (measured 78.4 / 156.8 uA against 39.2 uA).
 
 `reports/library.md` has one row per cell; `reports/NAME.md` is each datasheet.
+
+## In a real block
+
+`tuned_tally/verify/block.py` (run by `tests/test_block_route.py`) chains
+x1 -> x2 -> x4 -> x1 buffers and a kit `sg13g2_inv_1` in one CoreSite row,
+routes every signal (including RFN/RFP from top pins) with OpenROAD's global
+and detailed router, streams the block to GDS and runs kit DRC (density off:
+a block this small fails density by construction) and kit LVS on it:
+0 router violations, DRC clean, LVS match.  Known limit: OpenROAD's pin
+access does not handle our multi-polygon pins on a CLASS BLOCK macro
+(DRT-6000), so the router reads run-time copies of the LEFs declared CLASS
+CORE; with the LEFs as written (CLASS BLOCK, as the library ships them) the
+router leaves 10 spacing violations.
