@@ -46,6 +46,17 @@ def kit_gds() -> Path:
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
+def _import_cell(ly: kdb.Layout, gds: Path, name: str):
+    """(source layout, cell in ly): `name` read from `gds` into ly once."""
+    src = kdb.Layout()
+    src.read(str(gds))
+    c = ly.cell(name)
+    if c is None:
+        c = ly.create_cell(name)
+        c.copy_tree(src.cell(name))
+    return src, c
+
+
 def abut(out: Path, top_name: str, parts: list[tuple[Path, str]]) -> float:
     """Place cells left to right, each at the previous one's boundary edge.
 
@@ -57,12 +68,7 @@ def abut(out: Path, top_name: str, parts: list[tuple[Path, str]]) -> float:
     top = ly.create_cell(top_name)
     x = 0.0
     for gds, name in parts:
-        src = kdb.Layout()
-        src.read(str(gds))
-        c = ly.cell(name)
-        if c is None:
-            c = ly.create_cell(name)
-            c.copy_tree(src.cell(name))
+        src, c = _import_cell(ly, gds, name)
         bnd = None
         for lay in ((189, 0), (189, 4)):
             li = src.find_layer(*lay)
@@ -83,11 +89,6 @@ def stack_rows(out: Path, top_name: str, lower: tuple[Path, str], upper: tuple[P
     top = ly.create_cell(top_name)
     for (gds, name), trans in ((lower, kdb.DTrans(0.0, 0.0)),
                                (upper, kdb.DTrans(kdb.DTrans.M0, 0.0, 2 * 3.78))):
-        src = kdb.Layout()
-        src.read(str(gds))
-        c = ly.cell(name)
-        if c is None:
-            c = ly.create_cell(name)
-            c.copy_tree(src.cell(name))
+        src, c = _import_cell(ly, gds, name)
         top.insert(kdb.DCellInstArray(c.cell_index(), trans))
     ly.write(str(out))
