@@ -25,10 +25,12 @@ def test_extracted_swing_at_tt(cell):
 
 @pytest.mark.parametrize("cell", DRIVES)
 def test_slow_corner_switches_with_headroom(cell):
-    ss = results(cell)["extracted"]["ss"]
+    r = results(cell)
+    ss = r["extracted"]["ss"]
     assert ss["dc_gain"] > 1.1            # regenerates: a chain of these restores levels
     assert ss["headroom"]["margin_v"] > 0  # tail saturated at 1.08 V / 125 C
-    assert abs(ss["swing_v"] - 0.35) < 0.05
+    target = r["spec"]["target_swing_v"]
+    assert abs(ss["swing_v"] - target) <= SWING_TOL * target
 
 
 def test_drives_scale_current_not_swing():

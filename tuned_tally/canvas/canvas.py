@@ -136,8 +136,6 @@ class Canvas:
     pad_m1_w: float
     pad_m1_h: float
     # Metal2 horizontal tracks
-    y_rfn: float
-    y_rfp: float
     y_tail_strap: float
     y_zn_strap: float
     y_z_strap: float
@@ -164,8 +162,18 @@ class Canvas:
         return _up(self.r.via1_w + 2 * self.r.via1_m1_enc_side, self.r.grid)
 
     @property
-    def edge_margin_m1(self) -> float:
-        return self.r.m1_space / 2
+    def y_rfn(self) -> float:
+        """RFN track: on the NMOS pad row, so tail pads drop a Via1 straight onto it."""
+        return self.y_npad
+
+    @property
+    def y_rfp(self) -> float:
+        """RFP track: on the PMOS pad row."""
+        return self.y_ppad
+
+    def up(self, v: float) -> float:
+        """v rounded up to the manufacturing grid."""
+        return _up(v, self.r.grid)
 
     def snap_pin(self, x: float) -> float:
         """Smallest pin-grid x at or right of x."""
@@ -179,7 +187,8 @@ class Canvas:
         return round(math.ceil(w / self.site - 1e-6) * self.site, 4)
 
     def describe(self) -> dict:
-        return {k: v for k, v in self.__dict__.items() if isinstance(v, float)}
+        d = {k: v for k, v in self.__dict__.items() if isinstance(v, float)}
+        return {**d, "y_rfn": self.y_rfn, "y_rfp": self.y_rfp}
 
 
 @lru_cache(maxsize=None)
@@ -233,7 +242,7 @@ def canvas() -> Canvas:
         psd_bottom=_dn(min(pact_bottom - r.psd_gate_enc, y_ppad - pad_poly / 2), g),
         psd_top=psd_top,
         y_npad=y_npad, y_ppad=y_ppad, pad_m1_w=pad_m1_w, pad_m1_h=pad_m1_h,
-        y_rfn=y_npad, y_rfp=y_ppad, y_tail_strap=y_tail_strap,
+        y_tail_strap=y_tail_strap,
         y_zn_strap=y_zn_strap, y_z_strap=y_z_strap, m2_track_w=r.m2_w,
         m1_low=m1_low, m1_high=m1_high,
         ncol_m1_top=ncol_m1_top, pcol_m1_bottom=pcol_m1_bottom,

@@ -60,9 +60,9 @@ class McmlBuffer(McmlCellFrame):
         # spacing from a pin column (its contact sits on the column, no pad) to
         # the nearest device column: Metal1 column to a column's Via1 patch,
         # GatPoly pad to Activ; and from the tail's first column to the AN pin
-        pin_to_col = self._up(max(pad_poly_half + r.poly_act_space + ch,
+        pin_to_col = self.cv.up(max(pad_poly_half + r.poly_act_space + ch,
                                   cv.pin_w / 2 + r.m1_space + patch_half))
-        edge_pin = self._up(max(cv.pin_w / 2, pad_poly_half) + r.m1_space / 2)
+        edge_pin = self.cv.up(max(cv.pin_w / 2, pad_poly_half) + r.m1_space / 2)
         cp = max(cv.cpitch(spec.pair.l), cv.cpitch(spec.load.l))
         cpt = cv.cpitch(spec.tail.l)
         # pins (A, ZN, Z, AN columns) sit on the canvas pin grid
@@ -157,10 +157,6 @@ class McmlBuffer(McmlCellFrame):
             if len(xs) > 1:
                 self._strap(N(name), xs, y)
         self.width_um = width
-
-    def _up(self, v):
-        g = self.cv.r.grid
-        return round(math.ceil(v / g - 1e-6) * g, 4)
 
     def _ncolumn(self, net, x, w, through):
         cv, r = self.cv, self.cv.r

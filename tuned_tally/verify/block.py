@@ -9,10 +9,8 @@ and the kit stdcell GDS merged in), and runs the kit DRC (density off) and
 the kit LVS of the whole block against a CDL written here.
 
 Cell abstracts: the router reads run-time copies of the cells' LEFs
-corrected from their GDS (router_lef).  With the LEFs as built the
-detailed router stops at 10 spacing violations (kit DRC agrees: M1.b 1,
-M2.b 12): the outputs' Metal2 straps are OBS, not pin, and the only room
-for a Via1 on Z / AN lies off the track grid with zero slack.
+declared CLASS CORE (router_lef).  With the LEFs as built (CLASS BLOCK)
+OpenROAD's pin access leaves 10 spacing violations (DRT-6000).
 
 Power: VDD/VSS are tied with `global_connect`; the rails join by abutment
 (every cell in the row is abutted), so no power grid is built.  VDD/VSS are
@@ -110,106 +108,17 @@ def _placement(cells, kit, with_kit_cell: bool):
 
 
 # ---------------------------------------------------------------- pin LEF
-_LEF_LAYERS = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
-_RECT = re.compile(r"\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;")
+def router_lef(lef: Path, out: Path) -> None:
+    """Write the router's copy of `lef`: CLASS BLOCK becomes CLASS CORE.
 
-
-def _rects(body: str) -> list[tuple[str, tuple[float, ...]]]:
-    out, layer = [], None
-    for line in body.splitlines():
-        m = re.match(r"\s*LAYER\s+(\S+)\s*;", line)
-        if m:
-            layer = m.group(1)
-            continue
-        m = _RECT.match(line)
-        if m:
-            out.append((layer, tuple(float(v) for v in m.groups())))
-    return out
-
-
-def router_lef(lef: Path, gds: Path, cell: str, out: Path) -> dict[str, int]:
-    """Write a router's copy of `lef`, corrected from the cell's own GDS.
-
-    1. OBS rects that are a pin's own metal become pin shapes (the router
-       may then land on a cell's output strap instead of squeezing a via
-       beside it).  Which OBS rect belongs to which pin is read from the GDS
-       connectivity (Metal1 - Via1 - Metal2, grown from the LEF pin shapes),
-       not guessed.  Supply pins are left alone.
-    2. Every Via1 cut of the GDS is added as a Via1 OBS, so the router keeps
-       its own cuts clear of the cell's (else two overlapping cuts merge
-       into a non-square cut: kit DRC V1.a / M2.c1).
-    3. CLASS BLOCK becomes CLASS CORE: OpenROAD's pin access on a BLOCK
-       macro pin made of several polygons (DRT-6000 "Macro pin has more
-       than 1 polygon") left 10 violations where the same abstract as CORE
-       routes clean.  (The cells' own LEF keeps BLOCK for pdngen.)
-    Returns pin -> number of rects moved, plus "Via1 OBS" -> cuts added.
+    The cells' LEFs already carry each pin's Via1-connected metal and the
+    Via1 cuts as OBS (views/lef.py).  What is left is OpenROAD's pin access
+    on a BLOCK macro pin of several polygons (DRT-6000 "Macro pin has more
+    than 1 polygon"): 10 violations as BLOCK, clean as CORE.  The shipped
+    LEF keeps BLOCK (the issue's view, and pdngen connects only blocks).
     """
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    dbu = ly.dbu
-    reg = {n: kdb.Region(top.begin_shapes_rec(ly.layer(*ld))).merged()
-           for n, ld in _LEF_LAYERS.items()}
     text = lef.read_text()
-    mo = re.search(r"(\n\s*OBS\n)(.*?)(\n\s*END\n)", text, re.S)
-    if not mo:
-        out.write_text(text)
-        return {}
-    obs = _rects(mo.group(2))
-    box = lambda r: kdb.Region(kdb.DBox(*r).to_itype(dbu))  # noqa: E731
-    taken: set[int] = set()
-    moved: dict[str, list] = {}
-    for pm in re.finditer(r"PIN (\w+)\n(.*?)\n\s*END \1\n", text, re.S):
-        name, body = pm.group(1), pm.group(2)
-        if re.search(r"USE\s+(POWER|GROUND)", body):
-            continue
-        m1, m2 = kdb.Region(), kdb.Region()
-        for layer, r in _rects(body):
-            (m1 if layer == "Metal1" else m2).insert(kdb.DBox(*r).to_itype(dbu))
-        n1, n2 = reg["Metal1"].interacting(m1), reg["Metal2"].interacting(m2)
-        while True:
-            v = reg["Via1"].interacting(n1) + reg["Via1"].interacting(n2)
-            g1 = (reg["Metal1"].interacting(n1) + reg["Metal1"].interacting(v)).merged()
-            g2 = (reg["Metal2"].interacting(n2) + reg["Metal2"].interacting(v)).merged()
-            if g1.area() == n1.area() and g2.area() == n2.area():
-                break
-            n1, n2 = g1, g2
-        net = {"Metal1": n1, "Metal2": n2}
-        for i, (layer, r) in enumerate(obs):
-            if i in taken or layer not in net:
-                continue
-            if (box(r) - net[layer]).is_empty():
-                taken.add(i)
-                moved.setdefault(name, []).append((layer, r))
-    cuts = []
-    for poly in reg["Via1"].each():
-        bb = poly.bbox().to_dtype(dbu)
-        cuts.append(("Via1", (bb.left, bb.bottom, bb.right, bb.top)))
-
-    def fmt(items):
-        lines, last = [], None
-        for layer, r in items:
-            if layer != last:
-                lines.append(f"      LAYER {layer} ;")
-                last = layer
-            lines.append("        RECT " + " ".join(f"{v:g}" for v in r) + " ;")
-        return "\n".join(lines)
-
-    def add_port(m):
-        name = m.group(1)
-        if name not in moved:
-            return m.group(0)
-        return re.sub(r"(\n\s*END\n)(\s*END " + name + r"\n)$",
-                      "\n" + fmt(moved[name]) + r"\1\2", m.group(0))
-    new = re.sub(r"PIN (\w+)\n.*?\n\s*END \1\n", add_port, text, flags=re.S)
-    rest = [o for i, o in enumerate(obs) if i not in taken] + cuts
-    new = new.replace(mo.group(0), (mo.group(1) + fmt(rest) + mo.group(3)) if rest else "\n")
-    new = re.sub(r"CLASS\s+BLOCK\s*;", "CLASS CORE ;", new, count=1)
-    out.write_text(new)
-    counts = {k: len(v) for k, v in moved.items()}
-    counts["Via1 OBS"] = len(cuts)
-    return counts
+    out.write_text(re.sub(r"CLASS\s+BLOCK\s*;", "CLASS CORE ;", text, count=1))
 
 
 # ---------------------------------------------------------------- netlists
@@ -410,15 +319,14 @@ def route_block(build_dir: Path, out_dir: Path, with_kit_cell: bool = True,
     (10 router violations; as CLASS CORE OpenROAD reports "No access point"
     for Z, DRT-0073);  "router" (default)
     reads run-time copies under out_dir/lef corrected from the cells' GDS
-    (see router_lef: pin metal promoted out of OBS, Via1 cuts as OBS,
-    CLASS CORE).  The GDS is the cells' own either way; DRC and LVS check
+    (see router_lef: CLASS CORE).  The GDS is the cells' own either way; DRC and LVS check
     the real layout.
     row: the row index (from the die's bottom edge, default 2) the cells sit in; the
     row height 3.78 is not a multiple of the 0.48 Metal1 track pitch, so the
     row index sets where the tracks cross the cells.
 
     Keys: router_violations, wire_length_um, vias, signal_nets,
-    unrouted_nets, unrouted, lef_pins, lef_changes, row_y, placement,
+    unrouted_nets, unrouted, lef_pins, row_y, placement,
     drc (rule -> count, density off), lvs_pass, lvs,
     seconds_{route,gds,drc,lvs}, files.
     """
@@ -433,16 +341,14 @@ def route_block(build_dir: Path, out_dir: Path, with_kit_cell: bool = True,
     fig: dict = {"lef_pins": lef_pins, "row_y": row_y, "with_kit_cell": with_kit_cell}
 
     lefs_ours = []
-    changes = {}
     for cell in dict.fromkeys(c for _, c in CHAIN):
         if lef_pins == "router":
             (out_dir / "lef").mkdir(exist_ok=True)
             dst = out_dir / "lef" / f"{cell}.lef"
-            changes[cell] = router_lef(cells[cell]["lef"], cells[cell]["gds"], cell, dst)
+            router_lef(cells[cell]["lef"], dst)
             lefs_ours.append(dst)
         else:
             lefs_ours.append(cells[cell]["lef"])
-    fig["lef_changes"] = changes
 
     write_verilog(out_dir / f"{TOP}.v", with_kit_cell)
     write_cdl(out_dir / f"{TOP}.cdl", cells, kit, with_kit_cell)
