@@ -1,3 +1,3 @@
-from .cdl import cell_cdl, PIN_ORDER, write_cdl
+from .cdl import cell_cdl, PIN_ORDER, pin_order, write_cdl
 
-__all__ = ["cell_cdl", "PIN_ORDER", "write_cdl"]
+__all__ = ["cell_cdl", "PIN_ORDER", "pin_order", "write_cdl"]

@@ -9,7 +9,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..spec import CellSpec
+from typing import TYPE_CHECKING
+
+from .logic import LogicFunction, Leaf, Pair, comp, functions
+
+if TYPE_CHECKING:   # the spec imports the function registry from here
+    from ..spec import CellSpec
 
 # One name per pin across CDL, LEF, Liberty and Verilog.
 PIN_ORDER = ("A", "AN", "Z", "ZN", "RFN", "RFP", "VDD", "VSS")
@@ -36,14 +41,57 @@ def buf_devices(spec: CellSpec):
     ]
 
 
-DEVICES = {"buf": buf_devices}
+def stage_nets(fn: LogicFunction, k: int) -> str:
+    """Suffix of stage k's private nets: none in a one-stage cell (T, N_H...)."""
+    return "" if len(fn.stages) == 1 else str(k + 1)
+
+
+def steering_devices(spec: CellSpec):
+    """Devices of every stage of a logic cell, walked from its steering tree.
+
+    Stage k: tail T<k> on RFN; each pair of the tree (path H/L from the
+    root) is two devices from its source node into its two branches; a branch
+    ends on an output net or on the source node N<k>_<path> of the pair
+    above it; two PMOS loads (gate RFP) on the stage's outputs.
+    """
+    fn = functions()[spec.function]
+    m = spec.tail_multiple
+    devs = []
+    for k, st in enumerate(fn.stages):
+        sfx = stage_nets(fn, k)
+        t = f"T{sfx}"
+        devs.append((f"MTAIL{sfx}", t, "RFN", "VSS", "VSS", NMOS, spec.tail.w * m, spec.tail.l))
+
+        def walk(node: Pair, src: str, path: str):
+            for side, gate, child in (("H", node.sig, node.hi), ("L", comp(node.sig), node.lo)):
+                drain = child.net if isinstance(child, Leaf) else f"N{sfx}_{path}{side}"
+                devs.append((f"M{sfx}_{path}{side}", drain, gate, src, "VSS", NMOS,
+                             spec.pair.w * m, spec.pair.l))
+                if isinstance(child, Pair):
+                    walk(child, drain, path + side)
+
+        walk(st.tree, t, "")
+        for o in (comp(st.out), st.out):
+            devs.append((f"ML{o}", o, "RFP", "VDD", "VDD", PMOS, spec.load.w * m, spec.load.l))
+    return devs
+
+
+def pin_order(function: str) -> tuple:
+    """Pins of a cell function: signals (true, complement), then bias and supplies."""
+    if function == "buf":
+        return PIN_ORDER
+    return functions()[function].pins() + ("RFN", "RFP", "VDD", "VSS")
+
+
+def cell_devices(spec: CellSpec):
+    return buf_devices(spec) if spec.function == "buf" else steering_devices(spec)
 
 
 def cell_cdl(spec: CellSpec) -> str:
     lines = [f"* {spec.name}: MCML {spec.function}, tail x{spec.tail_multiple}",
              f"* written from {spec.source or 'spec'} by tuned_tally.netlist",
-             f".SUBCKT {spec.name} {' '.join(PIN_ORDER)}"]
-    for name, d, g, s, b, model, w, l in DEVICES[spec.function](spec):
+             f".SUBCKT {spec.name} {' '.join(pin_order(spec.function))}"]
+    for name, d, g, s, b, model, w, l in cell_devices(spec):
         lines.append(f"{name} {d} {g} {s} {b} {model} W={_um(w)} L={_um(l)}")
     lines.append(f".ENDS {spec.name}")
     return "\n".join(lines) + "\n"

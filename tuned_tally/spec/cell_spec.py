@@ -27,9 +27,12 @@ MAX_SWING = VDD_SLOW - 0.15 - 0.15 - 0.25  # 0.53 V: leaves Vgs of the pair too
 
 # Functions this release builds, with their number of differential inputs and
 # stacked switching levels above the tail.
-FUNCTIONS = {
-    "buf": {"inputs": 1, "levels": 1},
-}
+def _functions() -> dict:
+    from ..netlist.logic import functions
+    return {k: {"inputs": len(f.inputs), "levels": f.levels} for k, f in functions().items()}
+
+
+FUNCTIONS = _functions()
 DRIVES = (1, 2, 4)
 
 

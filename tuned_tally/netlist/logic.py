@@ -1,0 +1,236 @@
+"""MCML logic functions and their current-steering trees, derived by code.
+
+A cell is a list of *stages*; a stage is one tail current source under a
+differential-pair tree of at most two switching levels (DCVS / a BDD of depth
+two).  Each pair steers the tail current into one of two branches; a branch
+ends either in another pair or on an output net, which the current pulls
+low (the loads pull the other output high).
+
+Nothing here is typed per cell: every tree is found by searching a depth-2
+decision tree that matches the stage's truth table.  A function of three
+inputs that no depth-2 tree computes is split into an inner two-input stage
+and an outer stage that reads the inner stage's output (found by search as
+well).  Sequential cells state their next-state functions (a latch holds
+through its own output), and the same search builds their trees.
+
+Pin names: every logic signal X is a differential pair X / XN (true and
+complement nets).  Combinational outputs are Z / ZN, sequential Q / QN;
+the clock is CK / CKN.  This module knows no layout.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from functools import lru_cache
+from typing import Callable, Union
+
+
+def comp(net: str) -> str:
+    """The complement net of a differential signal."""
+    return net[:-1] if net.endswith("N") and len(net) > 1 and net[:-1] in _TRUE_NAMES else net + "N"
+
+
+# names of true-polarity signals, so that comp("ZN") == "Z" and comp("AN") == "A"
+_TRUE_NAMES = {"A", "B", "C", "D", "CK", "Z", "Q", "X", "M"}
+
+
+@dataclass(frozen=True)
+class Leaf:
+    """The branch ends on an output net: the tail current pulls it low."""
+    net: str
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A differential pair: gate `sig` conducts into `hi`, gate comp(sig) into `lo`."""
+    sig: str
+    hi: "Node"
+    lo: "Node"
+
+
+Node = Union[Leaf, Pair]
+
+
+def depth(n: Node) -> int:
+    return 0 if isinstance(n, Leaf) else 1 + max(depth(n.hi), depth(n.lo))
+
+
+@dataclass(frozen=True)
+class Stage:
+    out: str          # true output net (its complement is comp(out))
+    tree: Pair
+    inputs: tuple     # signals the tree reads (true names)
+
+
+@dataclass(frozen=True)
+class LogicFunction:
+    name: str
+    inputs: tuple            # differential inputs (true names), pin order
+    outputs: tuple           # differential outputs (true names)
+    kind: str                # "comb", "latch", "dff"
+    stages: tuple            # Stage, in signal-flow order
+    expr: str                # Verilog expression of the true output (comb) or note
+
+    @property
+    def levels(self) -> int:
+        return max(depth(s.tree) for s in self.stages)
+
+    def pins(self) -> tuple:
+        """Signal pins in CDL / LEF / Liberty / Verilog order."""
+        p = []
+        for s in self.inputs:
+            p += [s, s + "N"]
+        for s in self.outputs:
+            p += [s, s + "N"]
+        return tuple(p)
+
+
+# ---------------------------------------------------------------------------
+# depth-2 tree search
+# ---------------------------------------------------------------------------
+# A truth table is a dict {assignment tuple over `vars`: 0, 1 or None (don't care)}.
+
+def _restrict(tt: dict, vars_: tuple, v: str, val: int) -> dict:
+    i = vars_.index(v)
+    return {a: f for a, f in tt.items() if a[i] == val}
+
+
+def _literal(tt: dict, vars_: tuple):
+    """(var, polarity) such that f == var (pol 1) or ~var (pol 0) on the care set;
+    ('', c) for a constant c.  None if neither."""
+    care = [(a, f) for a, f in tt.items() if f is not None]
+    for c in (0, 1):
+        if all(f == c for _a, f in care):
+            return ("", c)
+    for i, v in enumerate(vars_):
+        for pol in (1, 0):
+            if all(f == (a[i] if pol else 1 - a[i]) for a, f in care):
+                return (v, pol)
+    return None
+
+
+def _leaf_tree(lit, out: str) -> Node:
+    v, pol = lit
+    low_when_true, low_when_false = comp(out), out     # out = 1 -> comp(out) pulled low
+    if v == "":
+        return Leaf(low_when_true if pol else low_when_false)
+    if pol:
+        return Pair(v, Leaf(low_when_true), Leaf(low_when_false))
+    return Pair(v, Leaf(low_when_false), Leaf(low_when_true))
+
+
+def _branch(lit, out: str) -> Node:
+    """Below the first level a literal becomes a pair (or a constant: a leaf)."""
+    return _leaf_tree(lit, out)
+
+
+def find_tree(tt: dict, vars_: tuple, out: str, order: tuple | None = None) -> Pair | None:
+    """A depth <= 2 steering tree computing `out` = tt, or None."""
+    lit = _literal(tt, vars_)
+    if lit is not None and lit[0] != "":
+        return _leaf_tree(lit, out)
+    for v in (order or vars_):
+        hi = _literal(_restrict(tt, vars_, v, 1), vars_)
+        lo = _literal(_restrict(tt, vars_, v, 0), vars_)
+        if hi is None or lo is None or v in (hi[0], lo[0]):
+            continue
+        return Pair(v, _branch(hi, out), _branch(lo, out))
+    return None
+
+
+def _table(fn: Callable, vars_: tuple) -> dict:
+    return {a: int(bool(fn(**dict(zip(vars_, a))))) for a in itertools.product((0, 1), repeat=len(vars_))}
+
+
+def tree_inputs(n: Node) -> tuple:
+    if isinstance(n, Leaf):
+        return ()
+    out = [n.sig]
+    for s in tree_inputs(n.hi) + tree_inputs(n.lo):
+        if s not in out:
+            out.append(s)
+    return tuple(out)
+
+
+def combinational(name: str, inputs: tuple, fn: Callable, expr: str) -> LogicFunction:
+    """Steering stages for out Z = fn(inputs): one depth-2 tree, or an inner
+    two-input stage X = g(x, y) and an outer depth-2 tree over X and the inputs."""
+    tt = _table(fn, inputs)
+    tree = find_tree(tt, inputs, "Z")
+    if tree is not None:
+        st = (Stage("Z", tree, tree_inputs(tree)),)
+        return LogicFunction(name, inputs, ("Z",), "comb", st, expr)
+    for x, y in itertools.combinations(inputs, 2):
+        for code in range(16):
+            g = lambda a, b, code=code: (code >> (2 * a + b)) & 1  # noqa: E731
+            gt = {(a, b): g(a, b) for a in (0, 1) for b in (0, 1)}
+            # g must read both of its inputs
+            if gt[(0, 0)] == gt[(0, 1)] and gt[(1, 0)] == gt[(1, 1)]:
+                continue
+            if gt[(0, 0)] == gt[(1, 0)] and gt[(0, 1)] == gt[(1, 1)]:
+                continue
+            inner = find_tree({(a, b): gt[(a, b)] for a in (0, 1) for b in (0, 1)}, (x, y), "X")
+            if inner is None:
+                continue
+            # outer table over (X, inputs): don't care where X != g(x, y)
+            vars_ = ("X", *inputs)
+            ix, iy = inputs.index(x), inputs.index(y)
+            outer = {}
+            for a in itertools.product((0, 1), repeat=len(vars_)):
+                xin = a[1:]
+                ok = a[0] == gt[(xin[ix], xin[iy])]
+                outer[a] = tt[xin] if ok else None
+            tree = find_tree(outer, vars_, "Z", order=vars_)
+            if tree is not None:
+                st = (Stage("X", inner, tree_inputs(inner)), Stage("Z", tree, tree_inputs(tree)))
+                return LogicFunction(name, inputs, ("Z",), "comb", st, expr)
+    raise ValueError(f"{name}: no two-stage depth-2 steering network found")
+
+
+def _holding(out: str, vars_: tuple, fn: Callable) -> Stage:
+    """A stage whose next state `out` = fn(vars) with out among vars (a latch)."""
+    tt = _table(fn, vars_)
+    tree = find_tree(tt, vars_, out)
+    if tree is None:
+        raise ValueError(f"latch stage {out}: no depth-2 tree")
+    return Stage(out, tree, tree_inputs(tree))
+
+
+@lru_cache(maxsize=None)
+def functions() -> dict:
+    f = {}
+    f["buf"] = combinational("buf", ("A",), lambda A: A, "A")
+    f["and2"] = combinational("and2", ("A", "B"), lambda A, B: A & B, "A & B")
+    f["xor2"] = combinational("xor2", ("A", "B"), lambda A, B: A ^ B, "A ^ B")
+    f["xor3"] = combinational("xor3", ("A", "B", "C"), lambda A, B, C: A ^ B ^ C, "A ^ B ^ C")
+    f["maj3"] = combinational("maj3", ("A", "B", "C"),
+                              lambda A, B, C: (A & B) | (A & C) | (B & C),
+                              "(A & B) | (A & C) | (B & C)")
+    # D-latch, transparent while CK = 1: Q+ = CK ? D : Q (the clock pair sits
+    # at the bottom level: it is the variable the search puts first)
+    lat = _holding("Q", ("CK", "D", "Q"), lambda CK, D, Q: D if CK else Q)
+    f["dlat"] = LogicFunction("dlat", ("D", "CK"), ("Q",), "latch", (lat,),
+                              "transparent while CK = 1")
+    # master-slave flip-flop, rising edge: master transparent while CK = 0,
+    # slave while CK = 1
+    mst = _holding("M", ("CK", "D", "M"), lambda CK, D, M: M if CK else D)
+    slv = _holding("Q", ("CK", "M", "Q"), lambda CK, M, Q: M if CK else Q)
+    f["dff"] = LogicFunction("dff", ("D", "CK"), ("Q",), "dff", (mst, slv),
+                             "Q takes D on the rising edge of CK")
+    return f
+
+
+def evaluate(fn: LogicFunction, values: dict) -> dict:
+    """Settle the stages for given input values (combinational cells):
+    returns {net: 0/1} of every stage output.  Used by tests and benches."""
+    v = dict(values)
+
+    def walk(n: Node) -> str:
+        while isinstance(n, Pair):
+            n = n.hi if v[n.sig] else n.lo
+        return n.net
+
+    for st in fn.stages:
+        low = walk(st.tree)
+        v[st.out] = 0 if low == st.out else 1
+    return v
