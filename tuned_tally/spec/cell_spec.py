@@ -54,6 +54,8 @@ class CellSpec:
     tail: Device
     stack_depth: int
     source: str = ""
+    # design bound on max - min delay over every input transition, per corner (s)
+    spread_bound: tuple = ()   # (("tt", s), ("ss", s))
 
     @property
     def n_inputs(self) -> int:
@@ -67,7 +69,10 @@ class CellSpec:
         """A stable text of every field that shapes the views (cache key)."""
         return repr((self.name, self.function, self.tail_multiple, self.target_swing,
                      self.tail_current, self.load, self.pair, self.tail,
-                     self.stack_depth))
+                     self.stack_depth, self.spread_bound))
+
+    def spread_bound_s(self, corner: str) -> float | None:
+        return dict(self.spread_bound).get(corner)
 
 
 def _num(data: dict, key: str, src: str, lo: float | None = None,
@@ -97,7 +102,23 @@ def _device(data: dict, key: str, src: str) -> Device:
 
 
 _FIELDS = {"name", "function", "tail_multiple", "target_swing", "tail_current",
-           "load", "pair", "tail", "stack_depth"}
+           "load", "pair", "tail", "stack_depth",
+           "delay_spread_bound_ps"}
+SPREAD_CORNERS = ("tt", "ss")
+
+
+def _spread(data: dict, src: str, function: str) -> tuple:
+    key = "delay_spread_bound_ps"
+    d = data.get(key)
+    if d is None:
+        if function != "buf":
+            raise TallyError(src, key, "missing: a logic cell states its delay-spread bound "
+                             "per corner (tt, ss) in ps")
+        return ()
+    if not isinstance(d, dict) or set(d) != set(SPREAD_CORNERS):
+        raise TallyError(src, key, f"expected a mapping with exactly {', '.join(SPREAD_CORNERS)}")
+    return tuple((c, _num(d, c, src + f" [{key}]", lo=1.0, hi=1000.0, what="1..1000 ps") * 1e-12)
+                 for c in SPREAD_CORNERS)
 
 
 def parse_cell_spec(data, src: str) -> CellSpec:
@@ -134,7 +155,7 @@ def parse_cell_spec(data, src: str) -> CellSpec:
         name=name, function=function, tail_multiple=mult, target_swing=swing,
         tail_current=itail, load=_device(data, "load", src),
         pair=_device(data, "pair", src), tail=_device(data, "tail", src),
-        stack_depth=depth, source=src,
+        stack_depth=depth, source=src, spread_bound=_spread(data, src, function),
     )
     return spec
 
