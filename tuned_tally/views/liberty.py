@@ -8,7 +8,8 @@ Everything per cell comes from the function registry
 (tuned_tally.netlist.logic.functions()): pins, output functions, the
 latch / ff group, and the set of timing arcs with their senses.  Every
 signal is differential: XN is the complement of X.  Output functions use the
-true pins only (Z = A & B, ZN = !(A & B); Q = IQ, QN = IQN); the complement
+true pins only (Z = A & B, ZN = !(A & B)); sequential cells name both pins
+of a pair in their ff / latch group (see liberty_text); the complement
 input pins carry timing arcs with the opposite sense and the same tables
 (an edge on XN is the same event as the opposite edge on X), and an arc to
 a complement output ZN / QN carries the tables of the arc to Z / Q with rise
@@ -335,15 +336,23 @@ def liberty_text(spec: CellSpec, corner: str, d: CornerData, area_um2: float,
     a("      voltage_name : VSS;")
     a("      pg_type : primary_ground;")
     a("    }")
+    # Sequential groups state the differential inputs as "X & !XN" (equal to
+    # X whenever XN is the complement of X): readers such as OpenSTA take the
+    # sense of a latch's D->Q arc from the data_in expression and the clock
+    # pins from clocked_on / enable, so both pins of each pair must appear.
+    # A latch gets a second group whose data_in is the complement (QN = IQB),
+    # so that D->QN and DN->Q are latch arcs of the right sense as well.
     if fn.kind == "latch":
-        a("    latch (IQ, IQN) {")
-        a('      enable : "CK";')
-        a('      data_in : "D";')
-        a("    }")
+        a("    /* Q = IQ, QN = IQB: the same latch seen from each data pin. */")
+        for st, data in (("IQ, IQN", "D & !DN"), ("IQB, IQBN", "DN & !D")):
+            a(f"    latch ({st}) {{")
+            a('      enable : "CK & !CKN";')
+            a(f'      data_in : "{data}";')
+            a("    }")
     elif fn.kind == "dff":
         a("    ff (IQ, IQN) {")
-        a('      clocked_on : "CK";')
-        a('      next_state : "D";')
+        a('      clocked_on : "CK & !CKN";')
+        a('      next_state : "D & !DN";')
         a("    }")
     # setup / hold: the latch closes on the falling CK edge, the ff samples
     # on the rising one; CKN checks the opposite edge of the same event
@@ -383,7 +392,7 @@ def liberty_text(spec: CellSpec, corner: str, d: CornerData, area_um2: float,
     funcs = {}
     for o in fn.outputs:
         if seq:
-            funcs[o], funcs[o + "N"] = "IQ", "IQN"
+            funcs[o], funcs[o + "N"] = "IQ", ("IQB" if fn.kind == "latch" else "IQN")
         else:
             funcs[o], funcs[o + "N"] = fn.expr, f"!({fn.expr})"
     rows_fmt = lambda rows: ", \\\n          ".join(  # noqa: E731
