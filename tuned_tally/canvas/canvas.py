@@ -51,6 +51,15 @@ class RuleDeck:
     via1_m2_enc_end: float
     m2_w: float
     m2_space: float
+    m2_area: float
+    via2_w: float
+    via2_m2_enc_side: float
+    via2_m2_enc_end: float
+    via2_m3_enc_side: float
+    via2_m3_enc_end: float
+    m3_w: float
+    m3_space: float
+    m3_area: float
     pact_nwell_enc: float
     nact_nwell_space: float
     ntap_nwell_enc: float
@@ -68,6 +77,8 @@ def rules() -> RuleDeck:
     p = tech.primitives
     act, poly, cont, via1 = p["Activ"], p["GatPoly"], p["Cont"], p["Via1"]
     m1, m2, nwell, psd = p["Metal1"], p["Metal2"], p["NWell"], p["pSD"]
+    m3, via2 = p["Metal3"], p["Via2"]
+    v2_m2, v2_m3 = via2.min_bottom_enclosure[0], via2.min_top_enclosure[0]
     nmos, pmos = p["sg13g2_lv_nmos"], p["sg13g2_lv_pmos"]
     c_m1 = cont.min_top_enclosure[0]
     v_m1 = via1.min_bottom_enclosure[0]
@@ -93,7 +104,11 @@ def rules() -> RuleDeck:
         via1_w=via1.width, via1_space=via1.min_space,
         via1_m1_enc_side=v_m1.min(), via1_m1_enc_end=v_m1.max(),
         via1_m2_enc_side=v_m2.min(), via1_m2_enc_end=v_m2.max(),
-        m2_w=m2.min_width, m2_space=m2.min_space,
+        m2_w=m2.min_width, m2_space=m2.min_space, m2_area=m2.min_area,
+        via2_w=via2.width,
+        via2_m2_enc_side=v2_m2.min(), via2_m2_enc_end=v2_m2.max(),
+        via2_m3_enc_side=v2_m3.min(), via2_m3_enc_end=v2_m3.max(),
+        m3_w=m3.min_width, m3_space=m3.min_space, m3_area=m3.min_area,
         pact_nwell_enc=pmos.computed.min_active_well_enclosure.max(),
         nact_nwell_space=nmos.computed.min_active_substrate_enclosure.max(),
         ntap_nwell_enc=act.min_well_enclosure[0].max(),
@@ -185,6 +200,59 @@ class Canvas:
 
     def snap_site(self, w: float) -> float:
         return round(math.ceil(w / self.site - 1e-6) * self.site, 4)
+
+    # ---- routing zones of the logic families ---------------------------------
+    # Nets of a logic cell run on Metal3 tracks in two zones: below RFN (the
+    # NMOS zone) and above RFP (the PMOS zone).  A terminal (a Metal1 column)
+    # reaches its track through a vertical Metal2 stub spanning the zone,
+    # Via1 from the column and Via2 up to the track.  Stubs keep half the
+    # Metal2 space from the cell edges (flipped rows abut there) and the full
+    # space from the bias tracks.
+    @property
+    def m3_pitch(self) -> float:
+        return self.up(max(self.r.m3_w + self.r.m3_space, self.r.via2_w + self.r.via1_space))
+
+    def _zone(self, lo_m2: float, hi_m2: float) -> tuple:
+        r = self.r
+        reach = r.via2_w / 2 + r.via2_m2_enc_end
+        first = self.up(lo_m2 + reach)
+        # the Metal3 track also keeps half its space from the cell edge
+        first = max(first, self.up(r.m3_space / 2 + r.m3_w / 2))
+        out, y = [], first
+        while y + reach <= hi_m2 + 1e-9:
+            out.append(round(y, 4))
+            y += self.m3_pitch
+        return tuple(out)
+
+    @property
+    def stub_n(self) -> tuple:
+        """(bottom, top) of a Metal2 stub in the NMOS zone."""
+        r = self.r
+        return (self.up(r.m2_space / 2), round(self.y_rfn - r.m2_w / 2 - r.m2_space, 4))
+
+    @property
+    def stub_p(self) -> tuple:
+        r = self.r
+        return (round(self.y_rfp + r.m2_w / 2 + r.m2_space, 4),
+                _dn(self.height - r.m2_space / 2, r.grid))
+
+    @property
+    def tracks_n(self) -> tuple:
+        """Metal3 track y in the NMOS zone (Via2 on a stub)."""
+        return self._zone(*self.stub_n)
+
+    @property
+    def tracks_p(self) -> tuple:
+        return self._zone(*self.stub_p)
+
+    def via1_rows(self, zone: str) -> tuple:
+        """Track y where a Via1 with its Metal1 patch fits on a column of the zone:
+        NMOS columns end below the NMOS pad row, PMOS columns start above the PMOS one."""
+        r = self.r
+        ph = r.via1_w / 2 + r.via1_m1_enc_end
+        lo, hi = (self.m1_low, self.ncol_m1_top) if zone == "N" else (self.pcol_m1_bottom, self.m1_high)
+        ys = self.tracks_n if zone == "N" else self.tracks_p
+        return tuple(y for y in ys if y - ph >= lo - 1e-9 and y + ph <= hi + 1e-9)
 
     def describe(self) -> dict:
         d = {k: v for k, v in self.__dict__.items() if isinstance(v, float)}

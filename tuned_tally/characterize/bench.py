@@ -214,10 +214,15 @@ def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
     return ports, devs
 
 
-def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1) -> dict:
+def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1,
+              pins: tuple = PIN_ORDER) -> dict:
     """Write the ngspice DUT file: converted netlist + `tt_dut` wrapper.
 
-    Returns {"ports": [...], "tail": [instance names], "pair_a": [...]}.
+    `pins` is the wrapper's port list (the cell function's pin order,
+    `netlist.cdl.pin_order`); the cell's ports are connected to it by name.
+    Returns {"ports": [...], "tail": [instance names], "pair_a": [...],
+    "devices": [MosCard], "net": {lower-case port: upper-case pin}, ...}; the
+    "pair_a"/"load_zn" roles read the first signal input / output's complement.
     """
     netlist_path = Path(netlist_path)
     try:
@@ -227,19 +232,20 @@ def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1) -> d
     body = to_ngspice(text, multiple)
     ports, devs = subckt_info(body, subckt)
     by_lower = {p.lower(): p for p in ports}
-    missing = [p for p in PIN_ORDER if p.lower() not in by_lower]
+    pins = tuple(p.upper() for p in pins)
+    missing = [p for p in pins if p.lower() not in by_lower]
     if missing:
         raise TallyError(str(netlist_path), subckt,
                          f"subckt lacks pin(s) {', '.join(missing)} (has {' '.join(ports)})")
-    extra = [p for p in ports if p.upper() not in PIN_ORDER]
+    extra = [p for p in ports if p.upper() not in pins]
     if extra:
         raise TallyError(str(netlist_path), subckt,
                          f"subckt has pin(s) the bench cannot connect: {', '.join(extra)}")
     # Connect by name: each of the cell's ports gets the wrapper node of the
     # same name, in the cell's own order.
     conn = " ".join(p.upper() for p in ports)
-    wrapper = (f"\n* wrapper: PIN_ORDER -> {subckt} ports by name\n"
-               f".subckt tt_dut {' '.join(PIN_ORDER)}\n"
+    wrapper = (f"\n* wrapper: pin order -> {subckt} ports by name\n"
+               f".subckt tt_dut {' '.join(pins)}\n"
                f"X1 {conn} {subckt}\n"
                f".ends tt_dut\n")
     out_path.write_text(f"* DUT from {netlist_path}\n" + body + wrapper)
@@ -249,9 +255,10 @@ def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1) -> d
         return low.get(n.lower(), n.lower())
 
     tail = [d.name for d in devs if d.model == NMOS and net(d.g) == "RFN"]
-    pair_a = [d.name for d in devs if d.model == NMOS and net(d.g) == "A"]
+    first_in, first_out_n = pins[0], pins[-5]   # A / D; ZN / QN (before RFN..VSS)
+    pair_a = [d.name for d in devs if d.model == NMOS and net(d.g) == first_in]
     load_zn = [d.name for d in devs if d.model == PMOS and net(d.g) == "RFP"
-               and "ZN" in (net(d.d), net(d.s))]
+               and first_out_n in (net(d.d), net(d.s))]
     by_name = {d.name: d for d in devs}
     geom = {}
     for role, names in (("tail", tail), ("pair", pair_a), ("load", load_zn)):
@@ -260,7 +267,7 @@ def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1) -> d
                        int(card_param(by_name[n], "ng", 1)),
                        int(card_param(by_name[n], "m", 1))) for n in names]
     return {"ports": ports, "tail": tail, "pair_a": pair_a, "load_zn": load_zn,
-            "geometry": geom}
+            "geometry": geom, "devices": devs, "net": low}
 
 
 def x1_copy(spec: CellSpec, role: str, fingers: list) -> list[tuple[float, float, int]]:

@@ -53,6 +53,7 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         self.pmos = p["sg13g2_lv_pmos"]
         self.active, self.poly, self.cont = p["Activ"], p["GatPoly"], p["Cont"]
         self.m1, self.m2, self.via1 = p["Metal1"], p["Metal2"], p["Via1"]
+        self.m3, self.via2 = p["Metal3"], p["Via2"]
         self.nwell, self.psd = p["NWell"], p["pSD"]
         ckt = self.circuit
         self.rfn = ckt.new_net(name="RFN", external=True)
@@ -91,6 +92,7 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         self.layouter.layout.add_shape(layer=layer, net=net, shape=R(left=l, bottom=b, right=r, top=t))
 
     def cut(self, layer, net, x, y):
+        # Via1 and Via2 cuts are both via1_w (0.19 um) in SG13G2
         h = (self.cv.r.cont_w if layer is self.cont else self.cv.r.via1_w) / 2
         self.shape(layer, net, x - h, y - h, x + h, y + h)
 
@@ -130,6 +132,58 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         hh = r.via1_w / 2 + r.via1_m1_enc_end
         self.metal(self.m1, net, x - hw, y - hh, x + hw, y + hh)
         self.cut(self.via1, net, x, y)
+
+    # ---- device columns and gate bars (shared by every family) -----------
+    def _ncolumn(self, net, x, w, through):
+        cv, r = self.cv, self.cv.r
+        ch = cv.col_half
+        b, t = cv.nact_bottom, cv.nact_bottom + w
+        self.shape(self.active, net, x - ch, b, x + ch, t)
+        hi = t - r.cont_act_enc
+        if not through:
+            hi = min(hi, cv.ncol_m1_top - r.cont_m1_enc_end)
+        self.cont_column(net, x, b + r.cont_act_enc, hi)
+        if net is self.vss:
+            self.metal(self.m1, net, x - r.m1_w / 2, 0.0, x + r.m1_w / 2, cv.ncol_m1_top)
+        elif not through:
+            self.metal(self.m1, net, x - r.m1_w / 2, cv.m1_low, x + r.m1_w / 2, cv.ncol_m1_top)
+
+    def _pcolumn(self, net, x, w, through):
+        cv, r = self.cv, self.cv.r
+        ch = cv.col_half
+        b, t = cv.pact_top - w, cv.pact_top
+        self.shape(self.active, net, x - ch, b, x + ch, t)
+        lo = b + r.cont_act_enc
+        if not through:
+            lo = max(lo, cv.pcol_m1_bottom + r.cont_m1_enc_end)
+        self.cont_column(net, x, lo, t - r.cont_act_enc)
+        if net is self.vdd:
+            self.metal(self.m1, net, x - r.m1_w / 2, cv.pcol_m1_bottom, x + r.m1_w / 2, cv.height)
+        elif not through:
+            self.metal(self.m1, net, x - r.m1_w / 2, cv.pcol_m1_bottom, x + r.m1_w / 2, cv.m1_high)
+
+    def _nbar(self, net, left, right, gates, half_l, w):
+        """GatPoly bar in the NMOS pad row, with each gate's poly run up to it."""
+        cv, r = self.cv, self.cv.r
+        hb = r.cont_w / 2 + r.cont_poly_enc
+        self.shape(self.poly, net, left, cv.y_npad - hb, right, cv.y_npad + hb)
+        for gx in gates:
+            self.shape(self.poly, net, gx - half_l, cv.nact_bottom + w, gx + half_l, cv.y_npad)
+
+    def _pbar(self, net, left, right, gates, half_l, w):
+        cv, r = self.cv, self.cv.r
+        hb = r.cont_w / 2 + r.cont_poly_enc
+        self.shape(self.poly, net, left, cv.y_ppad - hb, right, cv.y_ppad + hb)
+        for gx in gates:
+            self.shape(self.poly, net, gx - half_l, cv.y_ppad, gx + half_l, cv.pact_top - w)
+
+    def _strap(self, net, xs, y):
+        cv, r = self.cv, self.cv.r
+        for x in xs:
+            self.via1_on_column(net, x, y)
+        e = r.via1_w / 2 + r.via1_m2_enc_end
+        hw = cv.m2_track_w / 2
+        self.metal(self.m2, net, min(xs) - e, y - hw, max(xs) + e, y + hw)
 
     # ---- the frame ---------------------------------------------------------
     def draw_frame(self, width: float):

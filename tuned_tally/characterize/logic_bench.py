@@ -1,0 +1,1119 @@
+"""ngspice benches for the MCML logic cells (and2, xor2, xor3, maj3, dlat, dff).
+
+Reuses bench.py's DUT wrapper (ports connected BY NAME, so the schematic CDL
+and a kpex-extracted netlist run the same decks), its bias section (RFN from
+the x1 tail current into a diode copy of one x1 tail, ideal replica RFP),
+corner headers and crossing helpers.
+
+Per corner (own folder, one thread) the decks are:
+
+- static: OP of one DUT copy per input state (supply current, output levels,
+  the operating point of every NMOS for the headroom), AC pin capacitances,
+  DC sweep of each input (gain).  Holding latches are pulled to a stated
+  state by 10 MOhm resistors from Q/QN to their expected levels (no current
+  flows at the solution; without them the OP lands on the metastable point).
+- transitions: ONE transient of one DUT driving one x1 buffer load.
+  Combinational cells: an Eulerian circuit of the complete digraph on the
+  2^N input vectors (every ordered transition once).  Latch: the same over
+  (D, CK).  DFF: a de Bruijn D sequence (every 4-cycle D history) with D
+  changing alternately while CK=1 and CK=0.
+- nldm: one DUT copy per (related pin, input slew, load capacitor).
+- sequential: setup / hold by a parallel (k-ary) search of the D offset;
+  dff toggle rate (divide-by-two, QN->D, Q->DN) by a k-ary frequency search.
+
+Every delay is from the input's differential crossing (V(X)=V(XN)) to the
+output's differential crossing (V(Z)=V(ZN)).  Units: SI.
+"""
+from __future__ import annotations
+
+import dataclasses
+import itertools
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import TallyError
+from ..netlist.cdl import cell_cdl, pin_order
+from ..netlist.logic import LogicFunction, evaluate, functions
+from ..spec import CellSpec, load_cell_spec
+from . import bench as B
+from .bench import (CORNERS, INPUT_SLEW, NLDM_LOADS, NLDM_SLEWS, NMOS, PMOS, SLEW_HI,
+                    SLEW_LO, TOGGLE_FRACTION, TRAN_TMAX, _bias_section, _f, _header,
+                    _ngspice, _prepare, _ramp, _read_wrdata, to_ngspice, x1_copy)
+
+# ---- bench settings (stated in the datasheet) ---------------------------------
+HOLD_R = 100e3           # Ohm, holds a latch's Q/QN in the AC (pin capacitance) OP only
+SETTLE_FRACTION = 0.8    # a settled output is beyond 80 % of its DC differential level
+SEARCH_POINTS = 5        # offsets / frequencies per k-ary search run
+SEARCH_RUNS = 3          # runs of the k-ary search (resolution range / 8^3)
+CONSTRAINT_RANGE = 100e-12   # s, setup/hold offsets searched in [-R, +R]
+TOGGLE_CHECK_PERIODS = 4     # toggle: last periods checked for 80 % swing and division
+TOGGLE_CYCLES = 8            # clock periods simulated per toggle copy
+LOAD_CELL = "mcml_buf_x1"    # output load: the input of one x1 buffer
+
+
+# ----------------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------------
+
+def eulerian_circuit(n_bits: int) -> list[int]:
+    """Vertex sequence (starting and ending at 0) of an Eulerian circuit of the
+    complete digraph on the 2^n_bits vectors: every ordered pair (u, v), u != v,
+    is one step.  Hierholzer's algorithm, deterministic order."""
+    nv = 1 << n_bits
+    if nv == 1:
+        return [0]
+    out = {u: [v for v in range(nv) if v != u] for u in range(nv)}
+    for u in out:
+        out[u].reverse()          # pop() takes the smallest first
+    stack, circ = [0], []
+    while stack:
+        u = stack[-1]
+        if out[u]:
+            stack.append(out[u].pop())
+        else:
+            circ.append(stack.pop())
+    circ.reverse()
+    return circ
+
+
+def de_bruijn(k: int, n: int) -> list[int]:
+    """de Bruijn sequence B(k, n) (every length-n word once, cyclically)."""
+    a = [0] * k * n
+    seq: list[int] = []
+
+    def db(t, p):
+        if t > n:
+            if n % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db(t + 1, p)
+            for j in range(a[t - p] + 1, k):
+                a[t] = j
+                db(t + 1, t)
+    db(1, 1)
+    return seq
+
+
+def _bits(v: int, n: int) -> tuple:
+    """Vector index -> bits, first input is the most significant."""
+    return tuple((v >> (n - 1 - i)) & 1 for i in range(n))
+
+
+def _vec(bits) -> str:
+    return "".join(str(b) for b in bits)
+
+
+def _diff_src(name: str, pos: str, neg: str, vhi: float, vlo: float, init: int,
+              edges: list, ramp: float) -> str:
+    """Complementary PWL sources; edges = [(start time, new state)], any order of
+    redundant states (ignored)."""
+    state = init
+    pts = [(0.0, vhi if init else vlo)]
+    for t0, new in sorted(edges):
+        if new == state:
+            continue
+        a, b = (vlo, vhi) if new else (vhi, vlo)
+        pts += [(t0, a), (t0 + ramp, b)]
+        state = new
+    fp = " ".join(f"{_f(t)} {_f(v)}" for t, v in pts)
+    fn = " ".join(f"{_f(t)} {_f(vhi + vlo - v)}" for t, v in pts)
+    return f"V{name}p {pos} 0 PWL({fp})\nV{name}n {neg} 0 PWL({fn})\n"
+
+
+def _xings(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> list[tuple[float, int]]:
+    """Differential zero crossings in [t0, t1): [(time, +1 rising / -1 falling)]."""
+    sel = (t >= t0) & (t < t1)
+    idx = np.nonzero(sel)[0]
+    if len(idx) < 2:
+        return []
+    i0, i1 = max(idx[0] - 1, 0), idx[-1] + 1
+    tt, vv = t[i0:i1 + 1], v[i0:i1 + 1]
+    out = []
+    for d in (+1, -1):
+        out += [(x, d) for x in B._crossings(tt, vv, 0.0, d) if t0 <= x < t1]
+    return sorted(out)
+
+
+def _at(t, v, when: float) -> float:
+    return float(np.interp(when, t, v))
+
+
+def _slew(t, v, t0, t1, dlo, dhi, direction):
+    """20-80 % transition time of the differential output in [t0, t1)."""
+    lo = dlo + SLEW_LO * (dhi - dlo)
+    hi = dlo + SLEW_HI * (dhi - dlo)
+    sel = (t >= t0) & (t < t1)
+    idx = np.nonzero(sel)[0]
+    if len(idx) < 2:
+        return math.nan
+    tt, vv = t[idx[0]:idx[-1] + 1], v[idx[0]:idx[-1] + 1]
+    if direction > 0:
+        a, b = B._crossings(tt, vv, lo, +1), B._crossings(tt, vv, hi, +1)
+    else:
+        a, b = B._crossings(tt, vv, hi, -1), B._crossings(tt, vv, lo, -1)
+    if not a or not b:
+        return math.nan
+    return b[-1] - a[-1] if b[-1] > a[-1] else math.nan
+
+
+def _fnum(x):
+    return float(x) if x is not None else math.nan
+
+
+def _load_buffer_spec(spec: CellSpec) -> tuple[CellSpec, str]:
+    """The x1 buffer whose input loads every output: the library's own
+    cells/mcml_buf_x1.yaml beside the spec (else the package's cells/)."""
+    cands = []
+    if spec.source:
+        cands.append(Path(spec.source).parent / f"{LOAD_CELL}.yaml")
+    cands.append(Path(__file__).resolve().parents[2] / "cells" / f"{LOAD_CELL}.yaml")
+    for p in cands:
+        if p.exists():
+            return load_cell_spec(p), str(p)
+    # no library buffer found: a buffer of this cell's own x1 devices
+    return (dataclasses.replace(spec, name=LOAD_CELL, function="buf", tail_multiple=1),
+            "x1 devices of the cell's spec")
+
+
+def _write_load(spec: CellSpec, path: Path) -> str:
+    lspec, src = _load_buffer_spec(spec)
+    lspec = dataclasses.replace(lspec, name="tt_loadbuf", tail_multiple=1)
+    path.write_text(f"* output load: schematic {LOAD_CELL} ({src})\n"
+                    + to_ngspice(cell_cdl(lspec)))
+    return f"one schematic {LOAD_CELL} input (A/AN on the output pair), from {src}"
+
+
+# ----------------------------------------------------------------------------
+# netlist topology (CDL and extracted): stages found by connectivity
+# ----------------------------------------------------------------------------
+
+def _topology(info: dict) -> dict:
+    """Stages of the steering cell: tails (gate RFN) grouped by their drain node,
+    PMOS loads (gate RFP) mark the output nodes.  Works on renamed devices."""
+    low = info["net"]
+
+    def net(n):
+        return low.get(n.lower(), n.lower())
+
+    devs = info["devices"]
+    nm = [d for d in devs if d.model == NMOS]
+    loads = [d for d in devs if d.model == PMOS and net(d.g) == "RFP"]
+    load_nodes = set()
+    for d in loads:
+        load_nodes |= {net(d.d), net(d.s)} - {"VDD"}
+    tails = [d for d in nm if net(d.g) == "RFN"]
+    stages: dict[str, list] = {}
+    for d in tails:
+        tnode = net(d.d) if net(d.s) == "VSS" else net(d.s)
+        stages.setdefault(tnode, []).append(d)
+    switch = [d for d in nm if net(d.g) != "RFN"]
+    return {"stages": [{"t": t, "tails": ds} for t, ds in stages.items()],
+            "switch": switch, "load_nodes": load_nodes, "net": net,
+            "loads": loads}
+
+
+def _stage_geometry(info: dict, topo: dict) -> dict:
+    """Finger geometry of ONE stage (for the bench's x1 bias copies)."""
+    g = dict(info["geometry"])
+    if topo["stages"]:
+        ds = topo["stages"][0]["tails"]
+        g["tail"] = [(B.card_param(d, "w", math.nan) * 1e6, B.card_param(d, "l", math.nan) * 1e6,
+                      int(B.card_param(d, "ng", 1)), int(B.card_param(d, "m", 1))) for d in ds]
+    return g
+
+
+def _paths(topo: dict, op: dict, copy: str) -> list[dict]:
+    """ON path of every stage in one static copy (from the OP device currents)."""
+    net = topo["net"]
+    res = []
+
+    def val(d, p):
+        return op.get(f"@n.{copy}.x1.{d.name.lower()}.n{NMOS}[{p}]", [math.nan])[0]
+
+    def other(d, node):
+        a, b = net(d.d), net(d.s)
+        return b if a == node else a
+
+    for k, st in enumerate(topo["stages"]):
+        node, used, levels, gates = st["t"], set(), [], []
+        for _lvl in range(3):
+            cands = [d for d in topo["switch"] if node in (net(d.d), net(d.s))
+                     and d.name not in used]
+            if not cands:
+                break
+            groups: dict[str, list] = {}
+            for d in cands:
+                groups.setdefault(net(d.g), []).append(d)
+            gate, grp = max(groups.items(),
+                            key=lambda kv: sum(abs(val(d, "ids")) for d in kv[1]))
+            used |= {d.name for d in cands}
+            levels.append(max(abs(val(d, "vds")) for d in grp))
+            gates.append(gate)
+            node = other(grp[0], node)
+            if node in topo["load_nodes"]:
+                break
+        vds_t = float(np.mean([abs(val(d, "vds")) for d in st["tails"]]))
+        vdsat_t = float(np.mean([abs(val(d, "vdss")) for d in st["tails"]]))
+        ids_t = float(sum(abs(val(d, "ids")) for d in st["tails"]))
+        res.append({"stage": k + 1, "gates_on": gates, "vds_levels_v": levels,
+                    "vds_tail_v": vds_t, "vdsat_tail_v": vdsat_t, "ids_tail_a": ids_t,
+                    "end_node": node, "v_low_v": vds_t + sum(levels)})
+    return res
+
+
+# ----------------------------------------------------------------------------
+# per-function bench description
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Ctx:
+    spec: CellSpec
+    fn: LogicFunction
+    c: B.Corner
+    run_dir: Path
+    geom: dict
+    pins: tuple
+    vhi: float
+    vlo: float
+    out: str                   # true output pin (Z / Q)
+    step: float                # s, one transition window (latch/dff: half clock period)
+    warnings: list
+    nldm_step: float = 1e-9    # s, one NLDM window
+
+
+def _inst(ctx: Ctx, name: str, nodes: dict, vdd: str = "vdd") -> str:
+    """DUT instance with pin -> node mapping (signal pins; bias/supplies fixed)."""
+    sig = [nodes[p] for p in ctx.pins[:-4]]
+    return f"X{name} {' '.join(sig)} rfn rfp {vdd} 0 tt_dut\n"
+
+
+def _load(ctx: Ctx, name: str, z: str, zn: str) -> str:
+    return f"X{name}_ld {z} {zn} {name}_lz {name}_lzn rfn rfp vdd 0 tt_loadbuf\n"
+
+
+def _deck(ctx: Ctx, body: str, control: str) -> str:
+    return (_header(ctx.c, "dut.spice") + ".include load.spice\n"
+            + _bias_section(ctx.spec, ctx.c, ctx.geom) + body
+            + "\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+            + control + "quit\n.endc\n.end\n")
+
+
+def _static_states(fn: LogicFunction) -> list[dict]:
+    """States of the static deck: {"in": {sig: 0/1} (final), "hold": {"Q": q} or {},
+    "set": [(time in half periods, sig, value)] the sequence that reaches it from
+    the initial inputs "init"}.  Holding latches get there through their own
+    clock (an OP of a holding latch lands on its metastable point)."""
+    n = len(fn.inputs)
+    if fn.kind == "comb":
+        return [{"in": dict(zip(fn.inputs, _bits(v, n))), "hold": {}, "init": None, "set": []}
+                for v in range(1 << n)]
+    out = []
+    if fn.kind == "latch":
+        for d in (0, 1):
+            out.append({"in": {"D": d, "CK": 1}, "hold": {}, "init": None, "set": []})
+        for d, q in ((1, 0), (0, 1)):
+            # transparent with D = q, close, then D changes
+            out.append({"in": {"D": d, "CK": 0}, "hold": {"Q": q}, "init": {"D": q, "CK": 1},
+                        "set": [(0.0, "CK", 0), (1.0, "D", d)]})
+        return out
+    for d in (0, 1):
+        for q in (0, 1):
+            # CK = 0: capture q, CK falls, D changes (master follows, slave holds q)
+            out.append({"in": {"D": d, "CK": 0}, "hold": {"Q": q}, "init": {"D": q, "CK": 0},
+                        "set": [(0.0, "CK", 1), (1.0, "CK", 0), (1.5, "D", d)]})
+    for d, q in ((1, 0), (0, 1)):
+        # CK = 1: capture q, D changes while the master holds q
+        out.append({"in": {"D": d, "CK": 1}, "hold": {"Q": q}, "init": {"D": q, "CK": 0},
+                    "set": [(0.0, "CK", 1), (0.5, "D", d)]})
+    return out
+
+
+def _expected(fn: LogicFunction, st: dict) -> int:
+    if fn.kind == "comb":
+        return evaluate(fn, st["in"])["Z"]
+    if fn.kind == "latch" and st["in"]["CK"]:
+        return st["in"]["D"]
+    return st["hold"]["Q"]
+
+
+def _label(st: dict) -> str:
+    return ("".join(st["in"]) + "=" + _vec(st["in"].values())
+            + (f" Q={st['hold']['Q']}" if st["hold"] else ""))
+
+
+def _sig_nodes(ctx: Ctx, values: dict, prefix: str, outs: tuple = ()) -> dict:
+    nodes = {}
+    for s in ctx.fn.inputs:
+        v = values[s]
+        nodes[s], nodes[s + "N"] = ("vh", "vl") if v else ("vl", "vh")
+    for o in ctx.fn.outputs:
+        nodes[o], nodes[o + "N"] = f"{prefix}_{o.lower()}", f"{prefix}_{o.lower()}n"
+    return nodes
+
+
+# ----------------------------------------------------------------------------
+# static deck: OP, AC pin caps, DC gain
+# ----------------------------------------------------------------------------
+
+def _sensitizing(fn: LogicFunction, x: str) -> list[dict]:
+    """Side-input assignments under which output Z depends on input x (comb)."""
+    side = [s for s in fn.inputs if s != x]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(side)):
+        w = dict(zip(side, bits))
+        if evaluate(fn, {**w, x: 1})["Z"] != evaluate(fn, {**w, x: 0})["Z"]:
+            out.append(w)
+    return out
+
+
+def _static(ctx: Ctx, topo: dict, res: dict) -> None:
+    fn, c, o = ctx.fn, ctx.c, ctx.out
+    states = _static_states(fn)
+    lines = [f"Vh vh 0 {_f(ctx.vhi)}\nVl vl 0 {_f(ctx.vlo)}\n"]
+    half, t0 = ctx.step, 0.1e-9
+    ramp = _ramp(INPUT_SLEW)
+    t_static = t0 + 3 * half if fn.kind != "comb" else t0
+    for k, st in enumerate(states):
+        nodes = _sig_nodes(ctx, st["in"], f"s{k}")
+        if st["set"]:
+            for sig in fn.inputs:
+                nodes[sig], nodes[sig + "N"] = f"s{k}_{sig.lower()}", f"s{k}_{sig.lower()}n"
+                ed = [(t0 + h * half, v) for h, s_, v in st["set"] if s_ == sig]
+                lines.append(_diff_src(f"s{k}_{sig.lower()}", nodes[sig], nodes[sig + "N"],
+                                       ctx.vhi, ctx.vlo, st["init"][sig], ed, ramp))
+        lines.append(f"Vs{k} vdd vdd_s{k} 0\n" + _inst(ctx, f"s{k}", nodes, f"vdd_s{k}"))
+    state_lines, lines = lines, [lines[0]]
+    # AC pin capacitance: one copy per (pin, state); two states
+    cap_states = ([states[0], states[(1 << len(fn.inputs)) - 1]] if fn.kind == "comb"
+                  else states[:2] if fn.kind == "latch" else [states[0], states[3]])
+    cap_pins = list(ctx.pins[:2 * len(fn.inputs)]) + ["RFN", "RFP"]
+    lines.append("Ecrfn crfn 0 rfn 0 1\nEcrfp crfp 0 rfp 0 1\n")
+    cap_vecs = []
+    for si, st in enumerate(cap_states):
+        for pin in cap_pins:
+            x = f"c{si}_{pin.lower()}"
+            nodes = _sig_nodes(ctx, st["in"], x)
+            bias = {"RFN": "crfn", "RFP": "crfp"}
+            if pin in bias:
+                src = bias[pin]
+                bias[pin] = f"cp_{x}"
+            else:
+                src = nodes[pin]
+                nodes[pin] = f"cp_{x}"
+            sig = [nodes[p] for p in ctx.pins[:-4]]
+            lines.append(f"Vac_{x} {src} cp_{x} DC 0 AC 1\n"
+                         f"X{x} {' '.join(sig)} {bias['RFN']} {bias['RFP']} vdd 0 tt_dut\n")
+            for q, v in st["hold"].items():
+                hi, lo = (nodes[q], nodes[q + "N"]) if v else (nodes[q + "N"], nodes[q])
+                lines.append(f"Rh_{x}a {hi} vh {_f(HOLD_R)}\nRh_{x}b {lo} vl {_f(HOLD_R)}\n")
+            cap_vecs.append((pin, f"i(vac_{x})"))
+    # DC sweep per sensitized input
+    sw = ctx.spec.target_swing
+    vcm = 0.5 * (ctx.vhi + ctx.vlo)
+    sweeps = []
+    if fn.kind == "comb":
+        for x in fn.inputs:
+            w = _sensitizing(fn, x)
+            if w:
+                sweeps.append((x, {**w[0], x: 0}))
+    elif fn.kind == "latch":
+        sweeps.append(("D", {"D": 0, "CK": 1}))
+    lines.append(f"Vdiff vd 0 {_f(sw)}\nBdcp dcp 0 V = {_f(vcm)} + v(vd)/2\n"
+                 f"Bdcn dcn 0 V = {_f(vcm)} - v(vd)/2\n")
+    dc_vecs = []
+    for x, vals in sweeps:
+        nodes = _sig_nodes(ctx, vals, f"d_{x.lower()}")
+        nodes[x], nodes[x + "N"] = "dcp", "dcn"
+        lines.append(_inst(ctx, f"d_{x.lower()}", nodes))
+        dc_vecs += [f"v(d_{x.lower()}_{o.lower()})", f"v(d_{x.lower()}_{o.lower()}n)"]
+    # saved OP quantities
+    opv = ["v(rfn)", "v(rfp)", "v(rep)"]
+    for k in range(len(states)):
+        opv += [f"i(vs{k})", f"v(s{k}_{o.lower()})", f"v(s{k}_{o.lower()}n)"]
+        for d in topo["switch"] + [t for st in topo["stages"] for t in st["tails"]]:
+            for p in ("ids", "vds", "vdss"):
+                opv.append(f"@n.xs{k}.x1.{d.name.lower()}.n{NMOS}[{p}]")
+    ctl = (f"save {' '.join(opv)}\ntran 1p {_f(t_static)} 0 {_f(TRAN_TMAX)}\n"
+           f"wrdata op.txt {' '.join(opv)}\n")
+    _ngspice(ctx.run_dir, _deck(ctx, "".join(state_lines), ctl), "static")
+    ctl = (f"save {' '.join([v for _, v in cap_vecs] + dc_vecs + ['v(vd)'])}\n"
+           f"op\nac lin 1 {_f(B.CAP_FREQ)} {_f(B.CAP_FREQ)}\n"
+           f"wrdata ac.txt {' '.join(f'imag({v})' for _, v in cap_vecs)}\n")
+    if dc_vecs:
+        ctl += f"dc Vdiff {_f(-sw)} {_f(sw)} {_f(B.DC_STEP)}\nwrdata dc.txt v(vd) {' '.join(dc_vecs)}\n"
+    _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), "acdc")
+
+
+    # static values: the end of the settling transient
+    op = {k: v[-1:] for k, v in _read_wrdata(ctx.run_dir / "op.txt").items()}
+    g = lambda k: float(op[k.lower()][0])  # noqa: E731
+    errors = res["errors"]
+    idd, lows = [], {o: [], o + "N": []}
+    dhi, dlo, highs = [], [], []
+    paths_all = []
+    for k, st in enumerate(states):
+        vz, vzn = g(f"v(s{k}_{o.lower()})"), g(f"v(s{k}_{o.lower()}n)")
+        idd.append(abs(g(f"i(vs{k})")))
+        exp = _expected(fn, st)
+        label = _label(st)
+        if (vz - vzn > 0) != bool(exp):
+            errors.append(f"static {label}: {o}={vz:.3f} V, "
+                          f"{o}N={vzn:.3f} V, expected {o}={exp}")
+        if exp:
+            lows[o + "N"].append(vzn)
+            highs.append(vz)
+            dhi.append(vz - vzn)
+        else:
+            lows[o].append(vz)
+            highs.append(vzn)
+            dlo.append(vz - vzn)
+        for p in _paths(topo, op, f"xs{k}"):
+            p["state"] = label
+            paths_all.append(p)
+    res["tail_current_a"] = float(np.mean(idd))
+    res["supply_current_by_state_a"] = {_label(st): i for st, i in zip(states, idd)}
+    per_out = {n: (c.vdd - max(v)) if v else math.nan for n, v in lows.items()}
+    res["swing_per_output_v"] = per_out
+    res["swing_v"] = float(min(per_out.values()))
+    res["v_low_v"] = float(np.mean([x for v in lows.values() for x in v]))
+    res["v_high_v"] = float(np.mean(highs))
+    res["diff_high_v"] = float(np.mean(dhi)) if dhi else math.nan
+    res["diff_low_v"] = float(np.mean(dlo)) if dlo else math.nan
+    vlo_t = c.vdd - ctx.spec.target_swing
+    res["bias"] = {"rfn_v": g("v(rfn)"), "rfp_v": g("v(rfp)"), "replica_out_v": g("v(rep)"),
+                   "replica_target_v": vlo_t,
+                   "x1_copies_um": {r: [list(u) for u in x1_copy(ctx.spec, r, ctx.geom.get(r, []))]
+                                    for r in ("tail", "pair", "load")}}
+    if abs(res["bias"]["replica_out_v"] - vlo_t) > 5e-3:
+        ctx.warnings.append(f"replica output {res['bias']['replica_out_v']:.3f} V misses {vlo_t:.3f} V")
+
+    # headroom: the worst (smallest tail margin) ON path over states and stages
+    full = [p for p in paths_all if len(p["vds_levels_v"]) == max(
+        len(q["vds_levels_v"]) for q in paths_all)] if paths_all else []
+    if not full:
+        ctx.warnings.append("no steering stage found (tail on RFN): no headroom")
+        res["headroom"] = {}
+    else:
+        w = min(full, key=lambda p: p["vds_tail_v"] - p["vdsat_tail_v"])
+        vlow = w["v_low_v"]
+        res["headroom"] = {
+            "vds_levels_v": w["vds_levels_v"],          # [bottom, top]
+            "vds_tail_v": w["vds_tail_v"], "vdsat_tail_v": w["vdsat_tail_v"],
+            # VDD - swing is the low output the path ends on (= Vds(tail) + sum Vds)
+            "v_low_v": vlow, "swing_v": c.vdd - vlow,
+            "headroom_v": vlow - sum(w["vds_levels_v"]) - w["vdsat_tail_v"],
+            "margin_v": w["vds_tail_v"] - w["vdsat_tail_v"],
+            "ids_tail_a": w["ids_tail_a"], "stage": w["stage"], "state": w["state"],
+            "gates_on": w["gates_on"],
+            "paths": [{k: p[k] for k in ("stage", "state", "gates_on", "vds_levels_v",
+                                          "vds_tail_v", "vdsat_tail_v")}
+                      for p in paths_all],
+        }
+        if res["headroom"]["margin_v"] < 0:
+            ctx.warnings.append(f"tail in triode: Vds - Vdsat = {res['headroom']['margin_v'] * 1e3:.0f} mV "
+                                f"(stage {w['stage']}, {w['state']})")
+
+    acd = _read_wrdata(ctx.run_dir / "ac.txt")
+    caps: dict[str, list] = {}
+    for pin, v in cap_vecs:
+        im = acd.get(f"imag({v})")
+        if im is None:
+            raise TallyError(str(ctx.run_dir / "ac.txt"), v, "missing in AC output")
+        caps.setdefault(pin, []).append(abs(float(im[0])) / (2 * math.pi * B.CAP_FREQ))
+    res["pin_cap_f"] = {p: float(np.mean(v)) for p, v in caps.items()}
+    res["input_cap_f"] = max(v for p, v in res["pin_cap_f"].items() if p not in ("RFN", "RFP"))
+    res["bias_cap_f"] = max(res["pin_cap_f"]["RFN"], res["pin_cap_f"]["RFP"])
+
+    gains = {}
+    if dc_vecs:
+        dc = _read_wrdata(ctx.run_dir / "dc.txt")
+        vd = dc["v(vd)"]
+        for x, _ in sweeps:
+            vdf = dc[f"v(d_{x.lower()}_{o.lower()})"] - dc[f"v(d_{x.lower()}_{o.lower()}n)"]
+            gains[x] = float(np.max(np.abs(np.gradient(vdf, vd))))
+    res["dc_gain_per_input"] = gains
+    res["dc_gain"] = min(gains.values()) if gains else math.nan
+
+
+# ----------------------------------------------------------------------------
+# transitions bench (one transient, one DUT with an x1 buffer load)
+# ----------------------------------------------------------------------------
+
+def _step_report(res: dict, entries: list, bound, errors: list) -> dict:
+    timed = [e for e in entries if e.get("delay_s") is not None and math.isfinite(e["delay_s"])]
+    out = {"n": res["n"], "n_output_changes": len(timed), "function_ok": not errors,
+           "errors": errors, "bound_s": bound if bound is not None else math.nan}
+    if timed:
+        lo = min(timed, key=lambda e: e["delay_s"])
+        hi = max(timed, key=lambda e: e["delay_s"])
+        out.update(min_delay_s=lo["delay_s"], max_delay_s=hi["delay_s"], min_at=lo["at"],
+                   max_at=hi["at"], spread_s=hi["delay_s"] - lo["delay_s"])
+    else:
+        out.update(min_delay_s=math.nan, max_delay_s=math.nan, min_at="", max_at="",
+                   spread_s=math.nan)
+    out["within_bound"] = bool(bound is not None and timed and out["spread_s"] <= bound)
+    out["per_transition"] = entries
+    return out
+
+
+def _window_check(t, vz, t0, t1, t_in, expect_change: bool, expect_val, dhi, dlo, at, entries,
+                  errors, warnings, direction_hint=None):
+    """Check one step's window; append an entry (with the delay if the output changed)."""
+    xs = _xings(t, vz, t0, t1)
+    end = _at(t, vz, t1 - 1e-12)
+    e = {"at": at, "n_crossings": len(xs)}
+    if expect_val is not None:
+        e["out"] = int(expect_val)
+        if (end > 0) != bool(expect_val):
+            errors.append(f"{at}: output settled to {end:+.3f} V, expected {int(expect_val)}")
+        elif abs(end) < SETTLE_FRACTION * abs(dhi if expect_val else dlo):
+            warnings.append(f"{at}: output not settled ({end:+.3f} V at the end of the step)")
+    if expect_change:
+        if len(xs) % 2 == 0:
+            errors.append(f"{at}: expected one output crossing, saw {len(xs)}")
+            e["delay_s"] = math.nan
+        else:
+            e["delay_s"] = xs[-1][0] - t_in
+            e["dir"] = "rise" if xs[-1][1] > 0 else "fall"
+            if len(xs) > 1:
+                warnings.append(f"{at}: {len(xs)} output crossings (glitch before the final one)")
+    elif xs:
+        if expect_val is not None:
+            warnings.append(f"{at}: output glitched ({len(xs)} crossings) though it should hold")
+    entries.append(e)
+    return xs, end
+
+
+def _transitions(ctx: Ctx, res: dict) -> None:
+    fn, c = ctx.fn, ctx.c
+    ramp = _ramp(INPUT_SLEW)
+    step = ctx.step
+    t_start = 0.2e-9
+    errors: list = []
+    entries: list = []
+    o = ctx.out.lower()
+    nodes = {}
+    for s in fn.inputs:
+        nodes[s], nodes[s + "N"] = f"i_{s.lower()}", f"i_{s.lower()}n"
+    for q in fn.outputs:
+        nodes[q], nodes[q + "N"] = f"t_{q.lower()}", f"t_{q.lower()}n"
+    dhi, dlo = res["diff_high_v"], res["diff_low_v"]
+    names = "".join(fn.inputs)
+
+    if fn.kind in ("comb", "latch"):
+        n = len(fn.inputs)
+        seq = eulerian_circuit(n)
+        if fn.kind == "latch":
+            # start transparent (D=0, CK=1): rotate the circuit to start at (0, 1)
+            start = 0b01
+            i0 = seq[:-1].index(start)
+            seq = seq[i0:-1] + seq[:i0] + [start]
+        vecs = [_bits(v, n) for v in seq]
+        edges = {s: [] for s in fn.inputs}
+        for i in range(1, len(vecs)):
+            for j, s in enumerate(fn.inputs):
+                edges[s].append((t_start + (i - 1) * step, vecs[i][j]))
+        t_stop = t_start + (len(vecs) - 1) * step
+        src = "".join(_diff_src(f"in_{s.lower()}", nodes[s], nodes[s + "N"], ctx.vhi, ctx.vlo,
+                                vecs[0][j], edges[s], ramp) for j, s in enumerate(fn.inputs))
+    else:   # dff
+        dseq = de_bruijn(2, 4)
+        dseq = [dseq[-1]] + dseq + [dseq[0]]   # preamble edge sets Q; history wraps
+        half = step
+        period = 2 * half
+        t_edges = [t_start + half + k * period for k in range(len(dseq))]
+        ck_edges = []
+        for te in t_edges:
+            ck_edges += [(te, 1), (te + half, 0)]
+        d_edges = []
+        for k in range(1, len(dseq)):
+            # D for edge k changes in cycle k-1: while CK=1 (k odd) or CK=0 (k even)
+            tc = t_edges[k - 1] + (0.5 * half if k % 2 else 1.5 * half)
+            d_edges.append((tc, dseq[k]))
+        t_stop = t_edges[-1] + period
+        src = (_diff_src("in_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo, 0, ck_edges, ramp)
+               + _diff_src("in_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo, dseq[0], d_edges, ramp))
+
+    body = src + _inst(ctx, "t", nodes) + _load(ctx, "t", nodes[ctx.out], nodes[ctx.out + "N"])
+    ctl = (f"save v(t_{o}) v(t_{o}n)\ntran 1p {_f(t_stop)} 0 {_f(TRAN_TMAX)}\n"
+           f"wrdata trans.txt v(t_{o}) v(t_{o}n)\n")
+    _ngspice(ctx.run_dir, _deck(ctx, body, ctl), "transitions")
+    tr = _read_wrdata(ctx.run_dir / "trans.txt")
+    t = tr["time"]
+    vz = tr[f"v(t_{o})"] - tr[f"v(t_{o}n)"]
+
+    if fn.kind == "comb":
+        res["n"] = len(vecs) - 1
+        prev = evaluate(fn, dict(zip(fn.inputs, vecs[0])))["Z"]
+        if (_at(t, vz, t_start - 1e-12) > 0) != bool(prev):
+            errors.append(f"initial state {names}={_vec(vecs[0])}: wrong output")
+        for i in range(1, len(vecs)):
+            t0 = t_start + (i - 1) * step
+            exp = evaluate(fn, dict(zip(fn.inputs, vecs[i])))["Z"]
+            at = f"{names} {_vec(vecs[i - 1])}->{_vec(vecs[i])}"
+            _window_check(t, vz, t0, t0 + step, t0 + ramp / 2, exp != prev, exp, dhi, dlo,
+                          at, entries, errors, ctx.warnings)
+            prev = exp
+    elif fn.kind == "latch":
+        res["n"] = len(vecs) - 1
+        q = vecs[0][0]
+        for i in range(1, len(vecs)):
+            t0 = t_start + (i - 1) * step
+            (d0, ck0), (d1, ck1) = vecs[i - 1], vecs[i]
+            at = f"DCK {_vec(vecs[i - 1])}->{_vec(vecs[i])}"
+            race = ck0 == 1 and ck1 == 0 and d0 != d1
+            if race:
+                # D changes as the latch closes: a hold race, value not defined
+                xs, end = _window_check(t, vz, t0, t0 + step, t0 + ramp / 2, False, None,
+                                        dhi, dlo, at + " (race: D with closing CK, not timed)",
+                                        entries, errors, ctx.warnings)
+                q = int(end > 0)
+                continue
+            exp = d1 if ck1 else q
+            cause = ("D,CK" if (d0 != d1 and ck0 != ck1) else "CK" if ck0 != ck1 else "D")
+            _window_check(t, vz, t0, t0 + step, t0 + ramp / 2, exp != q, exp, dhi, dlo,
+                          f"{at} ({cause}->Q)", entries, errors, ctx.warnings)
+            q = exp
+    else:
+        res["n"] = len(dseq) - 1
+        for k in range(len(dseq)):
+            te = t_edges[k]
+            t1 = t_edges[k + 1] if k + 1 < len(dseq) else t_stop
+            if k == 0:
+                end = _at(t, vz, t1 - 1e-12)
+                if (end > 0) != bool(dseq[0]):
+                    errors.append("preamble edge: Q did not take D")
+                continue
+            old, new = dseq[k - 1], dseq[k]
+            older = dseq[k - 2] if k >= 2 else dseq[-2]
+            when = "CK=1" if k % 2 else "CK=0"
+            at = f"CK^ Q {old}->{new} (D before: {older}{old}, D changed while {when})"
+            _window_check(t, vz, te, t1, te + ramp / 2, old != new, new, dhi, dlo, at,
+                          entries, errors, ctx.warnings)
+    bound = ctx.spec.spread_bound_s(c.name)
+    rep = _step_report(res, entries, bound, errors)
+    rep["step_s"] = step
+    rep["load"] = res["load"]
+    res["transitions"] = rep
+    if fn.kind in ("latch", "dff"):
+        for kind in ("rise", "fall"):
+            if fn.kind == "dff":
+                ds = [e["delay_s"] for e in entries if e.get("dir") == kind
+                      and math.isfinite(e.get("delay_s", math.nan))]
+                res[f"clk_to_q_{kind}_s"] = float(np.mean(ds)) if ds else math.nan
+            else:
+                for cause, key in (("(CK->Q)", "clk_to_q"), ("(D->Q)", "d_to_q")):
+                    ds = [e["delay_s"] for e in entries if e.get("dir") == kind
+                          and e["at"].endswith(cause) and math.isfinite(e.get("delay_s", math.nan))]
+                    res[f"{key}_{kind}_s"] = float(np.mean(ds)) if ds else math.nan
+
+
+# ----------------------------------------------------------------------------
+# NLDM arcs
+# ----------------------------------------------------------------------------
+
+def _nldm(ctx: Ctx, res: dict) -> None:
+    fn = ctx.fn
+    o = ctx.out
+    step = ctx.nldm_step
+    t_start = 0.2e-9
+    dhi, dlo = res["diff_high_v"], res["diff_low_v"]
+    lines, vecs, plans = [], [], []
+    for x in (fn.inputs if fn.kind == "comb" else (["D", "CK"] if fn.kind == "latch" else ["CK"])):
+        for i, s in enumerate(NLDM_SLEWS):
+            ramp = _ramp(s)
+            tag = f"{x.lower()}{i}"
+            nodes = {}
+            for y in fn.inputs:
+                nodes[y], nodes[y + "N"] = f"n{tag}_{y.lower()}", f"n{tag}_{y.lower()}n"
+            events = []   # (t_in_crossing, related, expected output direction, when, t_end)
+            if fn.kind == "comb":
+                whens = _sensitizing(fn, x)
+                edges = {y: [] for y in fn.inputs}
+                t = t_start
+                for w in whens:
+                    for y, v in w.items():
+                        edges[y].append((t, v))
+                    edges[x].append((t, 0))
+                    t += step
+                    for xv in (1, 0):
+                        edges[x].append((t, xv))
+                        zo = evaluate(fn, {**w, x: xv})["Z"]
+                        events.append((t + ramp / 2, +1 if zo else -1,
+                                       " & ".join(f"{y}={v}" for y, v in w.items()), t + step))
+                        t += step
+                t_stop = t
+                for y in fn.inputs:
+                    r = ramp if y == x else _ramp(INPUT_SLEW)
+                    lines.append(_diff_src(f"{tag}_{y.lower()}", nodes[y], nodes[y + "N"],
+                                           ctx.vhi, ctx.vlo, 0, edges[y], r))
+            elif x == "CK":
+                # clock edges with D alternating: Q rises and falls (dff: rising
+                # edge captures; latch: opening edge passes D set while closed)
+                half = step
+                dpat = [1, 0, 1]
+                ck, d = [], []
+                t = t_start
+                for k, dv in enumerate(dpat):
+                    te = t + half
+                    ck += [(te, 1), (te + half, 0)]
+                    d.append((te + (0.5 * half if fn.kind == "dff" else 1.5 * half) - 2 * half, dv)
+                             if k else (0.0, dv))
+                    if k:
+                        events.append((te + ramp / 2, +1 if dv else -1, "", te + 2 * half))
+                    t += 2 * half
+                d = [(max(tt, 0.0), v) for tt, v in d]
+                t_stop = t + half
+                lines.append(_diff_src(f"{tag}_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo,
+                                       0, ck, ramp))
+                lines.append(_diff_src(f"{tag}_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo,
+                                       1, d[1:], _ramp(INPUT_SLEW)))
+                # first edge sets Q = 1 from the initial D=1; measured edges then
+                # alternate: D=0 -> fall, D=1 -> rise
+            else:   # latch D -> Q, CK = 1
+                t = t_start
+                d = []
+                for dv in (1, 0, 1, 0):
+                    d.append((t, dv))
+                    events.append((t + ramp / 2, +1 if dv else -1, "CK=1", t + step))
+                    t += step
+                t_stop = t
+                lines.append(_diff_src(f"{tag}_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo,
+                                       1, [], ramp))
+                lines.append(_diff_src(f"{tag}_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo,
+                                       0, d, ramp))
+            for j, cl in enumerate(NLDM_LOADS):
+                name = f"n{tag}_{j}"
+                nn = dict(nodes)
+                nn[o], nn[o + "N"] = f"{name}_z", f"{name}_zn"
+                lines.append(_inst(ctx, name, nn)
+                             + f"C{name}a {name}_z 0 {_f(cl)}\nC{name}b {name}_zn 0 {_f(cl)}\n")
+                vecs += [f"v({name}_z)", f"v({name}_zn)"]
+                plans.append((x, i, j, name, events))
+    t_end = max(ev[-1][3] for *_, ev in plans if ev)
+    ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_end)} 0 {_f(TRAN_TMAX)}\n"
+           f"wrdata nldm.txt {' '.join(vecs)}\n")
+    _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), "nldm")
+    tr = _read_wrdata(ctx.run_dir / "nldm.txt")
+    t = tr["time"]
+    ns, nl = len(NLDM_SLEWS), len(NLDM_LOADS)
+    tables: dict = {}
+    for x, i, j, name, events in plans:
+        v = tr[f"v({name}_z)"] - tr[f"v({name}_zn)"]
+        for t_in, d, when, t1 in events:
+            xs = [xx for xx in _xings(t, v, t_in - 0.5 * _ramp(NLDM_SLEWS[i]), t1) if xx[1] == d]
+            key = (x, when)
+            tb = tables.setdefault(key, {k: [[[] for _ in range(nl)] for _ in range(ns)]
+                                         for k in ("cell_rise", "cell_fall", "rise_transition",
+                                                   "fall_transition")})
+            kind = "rise" if d > 0 else "fall"
+            if not xs:
+                ctx.warnings.append(f"NLDM {x} ({when or 'no condition'}) slew {i} load {j}: "
+                                    f"no output {kind}")
+                tb[f"cell_{kind}"][i][j].append(math.nan)
+                tb[f"{kind}_transition"][i][j].append(math.nan)
+                continue
+            tb[f"cell_{kind}"][i][j].append(xs[-1][0] - t_in)
+            tb[f"{kind}_transition"][i][j].append(_slew(t, v, t_in, t1, dlo, dhi, d))
+
+    def reduce(tb, f):
+        return {k: [[float(f(c)) if c else math.nan for c in row] for row in rows]
+                for k, rows in tb.items()}
+
+    arcs = []
+    related = sorted({x for x, _ in tables}, key=lambda x: fn.inputs.index(x))
+    for x in related:
+        whens = [w for (y, w) in tables if y == x]
+        if fn.kind == "comb":
+            senses = set()
+            for w in _sensitizing(fn, x):
+                senses.add("positive_unate" if evaluate(fn, {**w, x: 1})["Z"] else "negative_unate")
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+        else:
+            sense = "rising_edge" if x == "CK" else "positive_unate"
+        # worst case over the side conditions, and each condition on its own
+        merged = {k: [[[] for _ in range(nl)] for _ in range(ns)] for k in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        by_when = []
+        for w in whens:
+            tb = tables[(x, w)]
+            for k in merged:
+                for a in range(ns):
+                    for b in range(nl):
+                        merged[k][a][b] += tb[k][a][b]
+            if fn.kind == "comb":
+                wd = dict(kv.split("=") for kv in w.split(" & ")) if w else {}
+                ws = ("positive_unate" if evaluate(fn, {**{k: int(v) for k, v in wd.items()}, x: 1})["Z"]
+                      else "negative_unate")
+                by_when.append({"when": w, "sense": ws, **reduce(tb, np.mean)})
+        arcs.append({"pin": o, "related": x, "sense": sense,
+                     **reduce(merged, lambda c: np.nanmax(c) if np.any(np.isfinite(c)) else math.nan),
+                     "by_when": by_when})
+    res["arcs"] = arcs
+    res["nldm"] = {"input_slew_s": list(NLDM_SLEWS), "load_f": list(NLDM_LOADS),
+                   "slew_thresholds": [SLEW_LO, SLEW_HI],
+                   "delay_threshold": "differential crossing",
+                   "tables": "worst case (max) over the sensitizing side conditions; by_when each"}
+
+
+# ----------------------------------------------------------------------------
+# sequential: setup / hold (k-ary search), toggle (dff)
+# ----------------------------------------------------------------------------
+
+def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
+    """cases: [(kind, d_edge, offset)]; kind 'setup' / 'hold', d_edge 1 (D rises) or 0.
+    One DUT copy per case; returns pass / fail per case.
+
+    dff: the first rising edge t1 captures `old`; the tested rising edge is t2.
+    latch: transparent until CK falls at t2 (the closing edge).
+    Setup: D goes old -> new at t2 - offset; pass if Q = new at the check time.
+    Hold: D = new until t2 + offset, then goes to old; pass if Q = new.
+    Check: 1.5 half periods after the tested edge (dff: the slave has closed at
+    the falling edge; latch: still closed), Q of the right sign beyond 80 % of
+    its DC level.
+    """
+    fn = ctx.fn
+    half = ctx.step
+    ramp = _ramp(INPUT_SLEW)
+    t1 = 50e-12                 # dff: the OP leaves the master transparent on `old`
+    lines, vecs, checks = [], [], []
+    dff = fn.kind == "dff"
+    for n, (kind, dnew, off) in enumerate(cases):
+        old = 1 - dnew
+        name = f"k{n}"
+        nodes = {"D": f"{name}_d", "DN": f"{name}_dn", "CK": f"{name}_ck", "CKN": f"{name}_ckn",
+                 "Q": f"{name}_q", "QN": f"{name}_qn"}
+        if dff:
+            t2 = t1 + 2 * half          # tested rising edge
+            ck = [(t1, 1), (t1 + half, 0), (t2, 1), (t2 + half, 0)]
+            ck_init = 0
+            t_check = t2 + 1.5 * half   # CK fell at t2 + half: the slave holds
+            if kind == "setup":
+                d_init, d = old, [(t2 + ramp / 2 - off - ramp / 2, dnew)]
+            else:
+                # Q holds `old` from t1 (D = old then); D = new before t2, back to old after
+                d_init, d = old, [(t1 + half, dnew), (t2 + ramp / 2 + off - ramp / 2, old)]
+        else:
+            t2 = t1 + 2 * half          # closing (falling) edge; CK = 1 before
+            ck = [(t2, 0), (t2 + 2 * half, 1)]
+            ck_init = 1
+            t_check = t2 + 1.5 * half   # still closed (opens at t2 + 2 half)
+            if kind == "setup":
+                d_init, d = old, [(t2 + ramp / 2 - off - ramp / 2, dnew)]
+            else:
+                d_init, d = old, [(t1, dnew), (t2 + ramp / 2 + off - ramp / 2, old)]
+        lines.append(_diff_src(f"{name}_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo,
+                               ck_init, ck, ramp))
+        lines.append(_diff_src(f"{name}_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo,
+                               d_init, d, ramp))
+        lines.append(_inst(ctx, name, nodes) + _load(ctx, name, nodes["Q"], nodes["QN"]))
+        vecs += [f"v({name}_q)", f"v({name}_qn)"]
+        checks.append((name, dnew, t_check))
+    t_stop = max(tc for *_, tc in checks) + 4e-12
+    ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_stop)} 0 {_f(TRAN_TMAX)}\n"
+           f"wrdata cons.txt {' '.join(vecs)}\n")
+    _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), f"constraints_{tag}")
+    tr = _read_wrdata(ctx.run_dir / "cons.txt")
+    t = tr["time"]
+    out = []
+    for name, dnew, tc in checks:
+        v = _at(t, tr[f"v({name}_q)"] - tr[f"v({name}_qn)"], tc)
+        lvl = res["diff_high_v"] if dnew else res["diff_low_v"]
+        out.append((v > 0) == bool(dnew) and abs(v) >= SETTLE_FRACTION * abs(lvl))
+    return out
+
+
+def _constraints(ctx: Ctx, res: dict) -> None:
+    """Smallest passing setup and hold offset per D edge, k-ary search in parallel:
+    pass is assumed monotonic in the offset (larger offset = safer)."""
+    keys = [(k, e) for k in ("setup", "hold") for e in (1, 0)]
+    lo = {k: -CONSTRAINT_RANGE for k in keys}
+    hi = {k: CONSTRAINT_RANGE for k in keys}
+    found = {k: True for k in keys}
+    for run in range(SEARCH_RUNS):
+        cases, idx = [], []
+        for k in keys:
+            pts = np.linspace(lo[k], hi[k], SEARCH_POINTS)
+            for p in pts:
+                cases.append((k[0], k[1], float(p)))
+                idx.append(k)
+        ok = _constraint_run(ctx, res, cases, str(run))
+        for k in keys:
+            pts = [c[2] for c, kk in zip(cases, idx) if kk == k]
+            oks = [o for o, kk in zip(ok, idx) if kk == k]
+            if not oks[-1]:
+                ctx.warnings.append(f"{k[0]} (D {'rise' if k[1] else 'fall'}): fails at "
+                                    f"{pts[-1] * 1e12:.0f} ps: not measured")
+                found[k] = False
+                continue
+            if oks[0]:
+                if run == 0:
+                    ctx.warnings.append(f"{k[0]} (D {'rise' if k[1] else 'fall'}): passes at "
+                                        f"{pts[0] * 1e12:.0f} ps (upper bound reported)")
+                lo[k] = hi[k] = pts[0]
+                continue
+            # first passing point; all points from it on must pass (monotonic)
+            first = next(i for i, o in enumerate(oks) if o)
+            if not all(oks[first:]):
+                ctx.warnings.append(f"{k[0]} (D {'rise' if k[1] else 'fall'}): pass/fail not "
+                                    "monotonic in the offset")
+            lo[k], hi[k] = pts[first - 1], pts[first]
+    cons = {}
+    for (kind, e) in keys:
+        cons[f"{kind}_{'rise' if e else 'fall'}_s"] = hi[(kind, e)] if found[(kind, e)] else math.nan
+    cons["resolution_s"] = 2 * CONSTRAINT_RANGE / (SEARCH_POINTS - 1) ** SEARCH_RUNS
+    cons["related_edge"] = "CK rising" if ctx.fn.kind == "dff" else "CK falling (closing)"
+    cons["criterion"] = ("Q holds the intended value (new D for setup, the D before the "
+                         "late change for hold) with the right sign beyond "
+                         f"{SETTLE_FRACTION * 100:g} % of its DC level 1.5 half clock periods "
+                         f"({1.5 * ctx.step * 1e12:.0f} ps) after the related edge (dff: after "
+                         "the slave has closed)")
+    res["constraints"] = cons
+    res["setup_s"] = max(cons["setup_rise_s"], cons["setup_fall_s"])
+    res["hold_s"] = max(cons["hold_rise_s"], cons["hold_fall_s"])
+
+
+def _toggle_run(ctx: Ctx, res: dict, freqs: list, tag: str) -> list[bool]:
+    lines, vecs = [], []
+    for n, f in enumerate(freqs):
+        period = 1.0 / f
+        ramp = min(_ramp(INPUT_SLEW), period / 4)
+        name = f"g{n}"
+        ck = []
+        for k in range(TOGGLE_CYCLES):
+            ck += [(20e-12 + k * period, 1), (20e-12 + k * period + period / 2, 0)]
+        lines.append(_diff_src(f"{name}_ck", f"{name}_ck", f"{name}_ckn", ctx.vhi, ctx.vlo, 0,
+                               ck, ramp))
+        # divide by two: QN -> D, Q -> DN (by name)
+        nodes = {"D": f"{name}_qn", "DN": f"{name}_q", "CK": f"{name}_ck", "CKN": f"{name}_ckn",
+                 "Q": f"{name}_q", "QN": f"{name}_qn"}
+        lines.append(_inst(ctx, name, nodes) + _load(ctx, name, f"{name}_q", f"{name}_qn"))
+        # the loop's OP is metastable (D = QN, DN = Q): start it from Q = 1
+        lines.append(f".ic v({name}_q)={_f(ctx.vhi)} v({name}_qn)={_f(ctx.vlo)}\n")
+        vecs += [f"v({name}_q)", f"v({name}_qn)"]
+    t_stop = 20e-12 + TOGGLE_CYCLES / min(freqs)
+    tmax = min(TRAN_TMAX, 1 / max(freqs) / 25)
+    ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_stop)} 0 {_f(tmax)}\n"
+           f"wrdata toggle.txt {' '.join(vecs)}\n")
+    _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), f"toggle_{tag}")
+    tr = _read_wrdata(ctx.run_dir / "toggle.txt")
+    t = tr["time"]
+    full = res["diff_high_v"] - res["diff_low_v"]
+    out = []
+    for n, f in enumerate(freqs):
+        period = 1.0 / f
+        t_end = 20e-12 + TOGGLE_CYCLES * period
+        t0 = t_end - TOGGLE_CHECK_PERIODS * period
+        v = tr[f"v(g{n}_q)"] - tr[f"v(g{n}_qn)"]
+        sel = (t >= t0) & (t <= t_end)
+        pp = float(np.max(v[sel]) - np.min(v[sel]))
+        nx = len(_xings(t, v, t0, t_end))
+        out.append(pp >= TOGGLE_FRACTION * full and nx == TOGGLE_CHECK_PERIODS)
+    return out
+
+
+def _toggle(ctx: Ctx, res: dict) -> None:
+    tcq = np.nanmean([res.get("clk_to_q_rise_s", math.nan), res.get("clk_to_q_fall_s", math.nan)])
+    if not (tcq > 0):
+        ctx.warnings.append("no clock-to-Q delay: toggle rate not measured")
+        res["toggle_max_hz"] = math.nan
+        return
+    f_lo, f_hi = 1 / (6 * tcq), 1.5 / tcq
+    for run in range(SEARCH_RUNS):
+        fs = list(np.geomspace(f_lo, f_hi, SEARCH_POINTS))
+        ok = _toggle_run(ctx, res, fs, str(run))
+        if not ok[0]:
+            ctx.warnings.append(f"toggle: fails at {fs[0] / 1e9:.2f} GHz, the lowest tried")
+            res["toggle_max_hz"] = math.nan
+            return
+        if ok[-1]:
+            ctx.warnings.append(f"toggle: passes at {fs[-1] / 1e9:.2f} GHz, the highest tried "
+                                "(lower bound)")
+            res["toggle_max_hz"] = fs[-1]
+            return
+        last = max(i for i, o in enumerate(ok) if o)
+        if not all(ok[:last + 1]):
+            ctx.warnings.append("toggle: pass/fail not monotonic in frequency")
+        f_lo, f_hi = fs[last], fs[last + 1]
+    res["toggle_max_hz"] = f_lo
+    res["toggle_criterion"] = (f"divide-by-two (QN->D, Q->DN), x1 buffer load on Q: over the "
+                               f"last {TOGGLE_CHECK_PERIODS} clock periods Q crosses once per "
+                               f"period and its differential peak-to-peak reaches "
+                               f"{TOGGLE_FRACTION * 100:g} % of the DC full swing")
+
+
+# ----------------------------------------------------------------------------
+# entry points
+# ----------------------------------------------------------------------------
+
+def _steps(spec: CellSpec, fn: LogicFunction) -> tuple[float, float]:
+    """(transition window, NLDM window) in s: several output time constants."""
+    tau_fo = B._est_tau(spec, 0.0) / 4     # about one x1 input load
+    tau_nl = B._est_tau(spec, max(NLDM_LOADS))
+    ns = len(fn.stages) if fn.kind == "comb" else 1
+    step = max(0.3e-9, 8 * tau_fo * ns)
+    nstep = max(0.6e-9, 6 * tau_nl * ns) + _ramp(max(NLDM_SLEWS))
+    return step, nstep
+
+
+def run_logic_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner: str) -> dict:
+    """Characterize one corner of a logic cell in its own folder; results dict."""
+    if corner not in CORNERS:
+        raise TallyError("characterize", "corner",
+                         f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
+    fn = functions().get(spec.function)
+    if fn is None or spec.function == "buf":
+        raise TallyError(spec.source or spec.name, "function",
+                         f"{spec.function!r} is not a logic function (buffer: bench.run_corner)")
+    c = CORNERS[corner]
+    run_dir = Path(run_dir)
+    _prepare(run_dir)
+    pins = pin_order(spec.function)
+    info = B.write_dut(netlist_path, subckt, run_dir / "dut.spice", spec.tail_multiple, pins)
+    load_desc = _write_load(spec, run_dir / "load.spice")
+    topo = _topology(info)
+    geom = _stage_geometry(info, topo)
+    step, nstep = _steps(spec, fn)
+    ctx = Ctx(spec, fn, c, run_dir, geom, pins, c.vdd, c.vdd - spec.target_swing,
+              fn.outputs[0], step, [], nstep)
+    res: dict = {"corner": c.name, "vdd_v": c.vdd, "temp_c": c.temp, "function": fn.name,
+                 "kind": fn.kind, "netlist": str(netlist_path), "subckt": subckt,
+                 "input_slew_s": INPUT_SLEW, "load": load_desc, "errors": [],
+                 "stages": len(topo["stages"])}
+    if len(topo["stages"]) != len(fn.stages):
+        ctx.warnings.append(f"found {len(topo['stages'])} tail node(s), the function has "
+                            f"{len(fn.stages)} stage(s)")
+    _static(ctx, topo, res)
+    _transitions(ctx, res)
+    _nldm(ctx, res)
+    if fn.kind in ("latch", "dff"):
+        _constraints(ctx, res)
+    if fn.kind == "dff":
+        _toggle(ctx, res)
+    res["function_ok"] = not res["errors"] and res["transitions"]["function_ok"]
+    res["warnings"] = ctx.warnings
+    return res
+
+
+def characterize_logic(spec: CellSpec, netlist_path, subckt: str, run_dir,
+                       corners=("tt", "ss", "ff"), jobs: int | None = None) -> dict:
+    """Run the logic benches at each corner (own folder run_dir/<corner>), in
+    parallel (at most `jobs`, env TT_JOBS, default 2).  {corner: results}."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if jobs is None:
+        jobs = int(os.environ.get("TT_JOBS", "2"))
+    jobs = max(1, min(jobs, len(corners)))
+
+    def one(cn):
+        return cn, run_logic_corner(spec, netlist_path, subckt, run_dir / cn, cn)
+
+    if jobs == 1:
+        return dict(one(cn) for cn in corners)
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(ex.map(one, corners))

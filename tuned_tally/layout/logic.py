@@ -1,0 +1,358 @@
+"""MCML logic family: any cell of netlist.logic (stages of depth-2 steering trees).
+
+Floor plan: one NMOS row of *strips*, left to right; a strip is the fingers
+of one device of the tree (one gate net), its columns alternating drain and
+source (drains at both ends).  The PMOS row holds only the loads, placed over
+the first strip that drains into each output, finger on finger as in the
+buffer, so output columns run straight from NMOS to PMOS.
+
+    stage:  [level-2 strips, grouped by gate] [S strip] [tail] [SN strip]
+    second stage mirrored, so two stages that share a clock share its riser
+
+* A *riser* is a device-free Metal1 column from rail space to rail space;
+  a strip's gate bar (GatPoly, NMOS pad row) runs to the riser of its gate
+  net, where a contact lands on the riser.  Risers of cell inputs are pins.
+* Output columns (drains on output nets) run through from NMOS to PMOS;
+  the first one of each output net is its pin.
+* Everything else (tail node, the nodes between levels, nets joining
+  several columns) goes on Metal3 tracks of the canvas's two routing zones,
+  reached by a vertical Metal2 stub per column (Via1 below, Via2 above).
+  A column in the NMOS row that does not run through reaches only the NMOS
+  zone; risers and through columns reach both.  Tracks are assigned
+  left-edge style; a net that finds no track stops the build with its name.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from ..errors import TallyError
+from ..netlist.cdl import stage_nets
+from ..netlist.logic import Leaf, Pair, comp, functions
+from ..spec import CellSpec
+from .frame import McmlCellFrame
+
+
+def fingers_x1(w: float, band: float) -> int:
+    return max(1, math.ceil(w / band - 1e-9))
+
+
+@dataclass
+class Strip:
+    gate: str                 # gate net ("RFN" for a tail)
+    drain: str
+    source: str
+    fingers: int
+    w: float
+    l: float
+    tail: bool = False
+    load: str | None = None   # output net whose loads sit over this strip
+    x0: float = 0.0           # first column
+    cp: float = 0.0           # column pitch
+
+    def nets(self) -> list:
+        """Column nets, left to right: drains at both ends."""
+        return [self.drain if k % 2 == 0 else self.source for k in range(self.fingers + 1)]
+
+    def cols(self) -> list:
+        return [round(self.x0 + k * self.cp, 4) for k in range(self.fingers + 1)]
+
+    def gates(self) -> list:
+        return [round(self.x0 + (k + 0.5) * self.cp, 4) for k in range(self.fingers)]
+
+
+@dataclass
+class Riser:
+    net: str
+    strips: list = field(default_factory=list)   # strips whose gate bar lands here
+    x: float = 0.0
+
+
+def _stage_strips(fn, k: int, spec: CellSpec, nfp: int, nt: int, form: str) -> list:
+    """Strips of stage k in floor-plan order.
+
+    form "grouped": [level 2 of both branches] [S] [tail] [SN]; when both
+    branches read the same signal (xor) its strips sit side by side around
+    one riser.  form "split": [level 2 on S's branch] [S] [tail] [SN]
+    [level 2 on SN's branch]: the nodes between the levels stay local.
+    """
+    st = fn.stages[k]
+    sfx = stage_nets(fn, k)
+    m = spec.tail_multiple
+    fp = m * nfp
+    pw = round(spec.pair.w / nfp, 3)
+    t = f"T{sfx}"
+
+    def node(child, path):
+        return child.net if isinstance(child, Leaf) else f"N{sfx}_{path}"
+
+    root = st.tree
+    s_h = Strip(root.sig, node(root.hi, "H"), t, fp, pw, spec.pair.l)
+    s_l = Strip(comp(root.sig), node(root.lo, "L"), t, fp, pw, spec.pair.l)
+    tail = Strip("RFN", t, "VSS", nt * m, round(spec.tail.w / nt, 3), spec.tail.l, tail=True)
+    level2 = {}
+    for side, child in (("H", root.hi), ("L", root.lo)):
+        if isinstance(child, Pair):
+            src = f"N{sfx}_{side}"
+            level2[side] = [Strip(child.sig, node(child.hi, side + "H"), src, fp, pw, spec.pair.l),
+                            Strip(comp(child.sig), node(child.lo, side + "L"), src, fp, pw,
+                                  spec.pair.l)]
+    h, l = level2.get("H", []), level2.get("L", [])
+    if form == "split":
+        return h + [s_h, tail, s_l] + l[::-1]
+    if h and l and h[0].gate == l[0].gate:
+        upper = [h[0], l[0], h[1], l[1]]
+    else:
+        upper = h + l
+    return upper + [s_h, tail, s_l]
+
+
+def floorplan_variants(n_stages: int):
+    """(form, reversed) per stage, the default first (grouped, every other
+    stage mirrored so neighbouring stages can share a clock riser), then
+    variants by how many stages differ from it."""
+    import itertools
+    default = tuple(("grouped", k % 2 == 1) for k in range(n_stages))
+    choices = [(f, r) for f in ("grouped", "split") for r in (False, True)]
+    allv = list(itertools.product(choices, repeat=n_stages))
+    return sorted(allv, key=lambda v: (sum(a != b for a, b in zip(v, default)), allv.index(v)))
+
+
+class McmlLogic(McmlCellFrame):
+    def __init__(self, spec: CellSpec):
+        super().__init__(name=spec.name)
+        self.spec = spec
+        self.fn = functions()[spec.function]
+        self._build()
+
+    # ---- floor plan --------------------------------------------------------
+    def _plan(self, variant) -> list:
+        spec, cv, r = self.spec, self.cv, self.cv.r
+        nband, pband = cv.nact_top - cv.nact_bottom, cv.pact_top - cv.pact_bottom
+        nfp = fingers_x1(spec.pair.w, nband)
+        nt = fingers_x1(spec.tail.w, nband)
+        self.load_w = round(spec.load.w / nfp, 3)
+        if self.load_w > pband + 1e-9 or self.load_w < r.act_w - 1e-9:
+            raise TallyError(spec.source or spec.name, "load.w",
+                             f"{spec.load.w} um split over {nfp} fingers gives {self.load_w} um, "
+                             f"outside the PMOS band {r.act_w}..{pband:.3f} um")
+        strips = []
+        for k, (form, rev) in enumerate(variant):
+            ss = _stage_strips(self.fn, k, spec, nfp, nt, form)
+            strips += ss[::-1] if rev else ss
+        # loads over the first strip draining into each stage output
+        for st in self.fn.stages:
+            for o in (st.out, comp(st.out)):
+                first = next(s for s in strips if not s.tail and s.drain == o)
+                first.load = o
+        # risers: a strip's riser sits on its left, or between two strips of one gate
+        items = []
+        i = 0
+        while i < len(strips):
+            s = strips[i]
+            if s.tail:
+                items.append(s)
+                i += 1
+                continue
+            nxt = strips[i + 1] if i + 1 < len(strips) else None
+            if nxt is not None and not nxt.tail and nxt.gate == s.gate:
+                items += [s, Riser(s.gate, [s, nxt]), nxt]
+                i += 2
+            else:
+                items += [Riser(s.gate, [s]), s]
+                i += 1
+        return items
+
+    def _place(self, items) -> float:
+        """x of every riser and strip column; returns the cell width."""
+        spec, cv, r = self.spec, self.cv, self.cv.r
+        ch = cv.col_half
+        pad_poly_half = r.cont_w / 2 + r.cont_poly_enc
+        patch_half = r.via1_w / 2 + r.via1_m1_enc_side
+        stub = max(r.m2_w + r.m2_space, r.via1_w + r.via1_space, r.via2_w + r.via1_space)
+        # a riser to the nearest device column (GatPoly pad to Activ, Metal1 to
+        # a column's Via1 patch, stub to stub)
+        riser_gap = cv.up(max(pad_poly_half + r.poly_act_space + ch,
+                              cv.pin_w / 2 + r.m1_space + patch_half, stub))
+        # two strips: Activ space, patch space, stub space
+        strip_gap = cv.up(max(2 * ch + r.act_space, 2 * patch_half + r.m1_space, stub))
+        # from the cell edge: half of every space a neighbour cell needs
+        edge = cv.up(max(cv.pin_w / 2 + r.m1_space / 2, pad_poly_half + r.poly_space / 2,
+                         ch + r.act_space / 2, patch_half + r.m1_space / 2,
+                         r.m2_w / 2 + r.m2_space / 2,
+                         r.via2_w / 2 + r.via2_m3_enc_end + r.m3_space / 2,
+                         cv.pad_m1_w / 2 + r.m1_space / 2))
+        cp_pair = max(cv.cpitch(spec.pair.l), cv.cpitch(spec.load.l))
+        prev, last = None, None
+        for it in items:
+            if isinstance(it, Riser):
+                x_r = edge if prev is None else prev + riser_gap
+                it.x = cv.snap_pin(x_r)
+                prev = it.x
+            else:
+                it.cp = cv.cpitch(it.l) if it.tail else cp_pair
+                if prev is None:
+                    x0 = edge
+                elif isinstance(last, Riser):
+                    x0 = prev + riser_gap
+                else:
+                    x0 = prev + strip_gap
+                # output (drain) columns on the pin grid, as the buffer's
+                it.x0 = x0 if it.tail else cv.snap_pin(x0)
+                prev = it.cols()[-1]
+            last = it
+        return cv.snap_site(prev + edge)
+
+    # ---- build ---------------------------------------------------------------
+    def _build(self):
+        spec, cv, r = self.spec, self.cv, self.cv.r
+        # the first floor plan whose nets all find a track
+        for variant in floorplan_variants(len(self.fn.stages)):
+            items = self._plan(variant)
+            width = self._place(items)
+            plan = self._assign(self._terminals(items))
+            if plan is not None:
+                break
+        else:
+            raise TallyError(spec.source or spec.name, "layout",
+                             f"no floor plan routes: {self._unrouted}")
+        self.variant = variant
+        self.draw_frame(width)
+        self.width_um = width
+        N = self.net
+        pins = set(self.fn.pins())
+        for p in pins:
+            N(p, True)
+        strips = [it for it in items if isinstance(it, Strip)]
+        risers = [it for it in items if isinstance(it, Riser)]
+        yn = lambda w: round(cv.nact_bottom + w / 2, 4)  # noqa: E731
+        yp = lambda w: round(cv.pact_top - w / 2, 4)     # noqa: E731
+        pin_done: set = set()
+        hb = r.cont_w / 2 + r.cont_poly_enc
+        for s in strips:
+            cols, nets, gates = s.cols(), s.nets(), s.gates()
+            gnet = self.rfn if s.tail else N(s.gate)
+            for k, gx in enumerate(gates):
+                self.mos("n", w=s.w, l=s.l, s=N(nets[k]), g=gnet, d=N(nets[k + 1]),
+                         x=gx, y=yn(s.w))
+                if s.load:
+                    pn = [s.load if j % 2 == 0 else "VDD" for j in range(len(cols))]
+                    self.mos("p", w=self.load_w, l=spec.load.l, s=N(pn[k]), g=self.rfp,
+                             d=N(pn[k + 1]), x=gx, y=yp(self.load_w))
+            for j, (x, net) in enumerate(zip(cols, nets)):
+                through = (not s.tail) and j % 2 == 0 and net in self._outputs()
+                self._ncolumn(N(net), x, s.w, through)
+                if s.load and j % 2 == 0:
+                    self._pcolumn(N(net), x, self.load_w, True)
+                elif s.load:
+                    self._pcolumn(self.vdd, x, self.load_w, False)
+                if through:
+                    pin = net in pins and net not in pin_done
+                    pin_done.add(net) if pin else None
+                    self.metal(self.m1, N(net), x - r.m1_w / 2, cv.m1_low, x + r.m1_w / 2,
+                               cv.m1_high, pin=pin)
+            lh = s.l / 2
+            if s.tail:
+                vss_x = [x for x, n in zip(cols, nets) if n == "VSS"]
+                self._nbar(self.rfn, min(gates) - lh, max(max(gates) + lh, max(vss_x) + hb),
+                           gates, lh, s.w)
+                for x in vss_x:
+                    self.gate_pad(self.rfn, x, cv.y_npad, via_to_m2=True)
+            if s.load:
+                ll = spec.load.l / 2
+                self._pbar(self.rfp, min(gates) - ll, max(gates) + ll, gates, ll, self.load_w)
+                for j, x in enumerate(cols):
+                    if j % 2 == 1:
+                        self.gate_pad(self.rfp, x, cv.y_ppad, via_to_m2=True)
+        for rs in risers:
+            net = N(rs.net)
+            lo = min(min(s.gates()) - s.l / 2 for s in rs.strips)
+            hi = max(max(s.gates()) + s.l / 2 for s in rs.strips)
+            self._nbar(net, min(lo, rs.x - hb), max(hi, rs.x + hb),
+                       [g for s in rs.strips for g in s.gates()], rs.strips[0].l / 2,
+                       rs.strips[0].w)
+            self.gate_pad(net, rs.x, cv.y_npad)
+            # stage outputs read inside the cell (X, M) carry a label too: the
+            # kit LVS resolves the symmetric nets of xor trees by name
+            pin = rs.net not in pin_done and (rs.net in pins or rs.net in self._outputs())
+            pin_done.add(rs.net) if pin else None
+            self.metal(self.m1, net, rs.x - cv.pin_w / 2, cv.m1_low, rs.x + cv.pin_w / 2,
+                       cv.m1_high, pin=pin)
+        missing = pins - pin_done
+        if missing:
+            raise TallyError(spec.source or spec.name, "function",
+                             f"pins {sorted(missing)} have no column")
+        for net, (xs, zone, y) in plan.items():
+            self._route_net(N(net), xs, zone, y)
+
+    def _terminals(self, items) -> dict:
+        """net -> [(x, reach)]: 'N' for a column that reaches only the NMOS zone,
+        'NP' for risers and through columns (both zones)."""
+        outs = self._outputs()
+        terms: dict = {}
+        for it in items:
+            if isinstance(it, Riser):
+                terms.setdefault(it.net, []).append((it.x, "NP"))
+                continue
+            for j, (x, net) in enumerate(zip(it.cols(), it.nets())):
+                if net in ("VSS", "VDD"):
+                    continue
+                through = (not it.tail) and j % 2 == 0 and net in outs
+                terms.setdefault(net, []).append((x, "NP" if through else "N"))
+        return terms
+
+    def _outputs(self) -> set:
+        out = set()
+        for st in self.fn.stages:
+            out |= {st.out, comp(st.out)}
+        return out
+
+    # ---- routing ------------------------------------------------------------
+    def _assign(self, terminals: dict):
+        """Left-edge track assignment: {net: (xs, zone, y)} or None.
+
+        Nets that touch an NMOS-only column go in the NMOS zone; the others
+        take whichever zone has more free tracks over their span.  Longest
+        spans first."""
+        cv, r = self.cv, self.cv.r
+        tracks = {"N": list(cv.tracks_n), "P": list(cv.tracks_p)}
+        ext = r.via2_w / 2 + r.via2_m3_enc_end
+        busy: dict = {}   # (zone, y) -> [(lo, hi)]
+
+        def free(zone, y, lo, hi):
+            return all(hi + r.m3_space <= a or lo >= b + r.m3_space
+                       for a, b in busy.get((zone, y), []))
+
+        nets = []
+        for net, ts in terminals.items():
+            xs = sorted({x for x, _ in ts})
+            if len(xs) < 2:
+                continue
+            zones = ("N",) if any(reach == "N" for _, reach in ts) else ("N", "P")
+            nets.append((len(zones), -(xs[-1] - xs[0]), net, xs, zones))
+        nets.sort()
+        plan = {}
+        for _nz, _span, net, xs, zones in nets:
+            lo, hi = xs[0] - ext, xs[-1] + ext
+            order = sorted(zones, key=lambda z: sum(1 for y in tracks[z]
+                                                    if not free(z, y, lo, hi)))
+            choice = next(((z, y) for z in order for y in tracks[z] if free(z, y, lo, hi)), None)
+            if choice is None:
+                self._unrouted = f"net {net} over {xs[0]:.2f}..{xs[-1]:.2f} um"
+                return None
+            busy.setdefault(choice, []).append((lo, hi))
+            plan[net] = (xs, *choice)
+        return plan
+
+    def _route_net(self, net, xs, zone, y):
+        cv, r = self.cv, self.cv.r
+        b, t = cv.stub_n if zone == "N" else cv.stub_p
+        rows = cv.via1_rows(zone)
+        yv1 = next((v for v in rows if abs(v - y) > 1e-6), rows[0])
+        hw = r.m2_w / 2
+        for x in xs:
+            self.via1_on_column(net, x, yv1)
+            self.metal(self.m2, net, x - hw, b, x + hw, t)
+            self.cut(self.via2, net, x, y)
+        ext = r.via2_w / 2 + r.via2_m3_enc_end
+        self.metal(self.m3, net, xs[0] - ext, y - r.m3_w / 2, xs[-1] + ext, y + r.m3_w / 2)
