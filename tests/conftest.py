@@ -9,6 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "lib"
 DRIVES = ("mcml_buf_x1", "mcml_buf_x2", "mcml_buf_x4")
+LOGIC_FUNCTIONS = ("and2", "xor2", "xor3", "maj3", "dlat", "dff")
+LOGIC = tuple(f"mcml_{f}_x{m}" for f in LOGIC_FUNCTIONS for m in (1, 2, 4))
 sys.path.insert(0, str(Path(__file__).parent))
 
 

@@ -66,7 +66,8 @@ def _build_views(spec, d: Path, characterize: bool) -> list[Path]:
     cell = build_layout(spec)
     gds = write_gds(cell, d / f"{name}.gds", cell.width_um, cell.cv.height)
     area = round(cell.width_um * cell.cv.height, 4)
-    lef = write_lef(gds, name, d / f"{name}.lef")
+    from .netlist import pin_order
+    lef = write_lef(gds, name, d / f"{name}.lef", pin_names=pin_order(spec.function))
     written = [cdl, gds, lef]
     geom = {"width_um": cell.width_um, "height_um": cell.cv.height, "area_um2": area}
     if not characterize:

@@ -18,7 +18,9 @@ from ..errors import TallyError
 METALS = (
     ("Metal1", (8, 0), (8, 2), (8, 25)),
     ("Metal2", (10, 0), (10, 2), (10, 25)),
+    ("Metal3", (30, 0), (30, 2), (30, 25)),
 )
+VIA2 = (29, 0)
 BOUNDARY_LAYERS = ((189, 0), (189, 4))
 VIA1 = (19, 0)
 GRID = 0.005  # um, manufacturing grid
@@ -34,6 +36,10 @@ PIN_KINDS = {
     "VDD": ("INOUT", "POWER"),
     "VSS": ("INOUT", "GROUND"),
 }
+for _p in ("B", "BN", "C", "CN", "D", "DN", "CK", "CKN"):
+    PIN_KINDS[_p] = ("INPUT", "SIGNAL")
+for _p in ("Q", "QN"):
+    PIN_KINDS[_p] = ("OUTPUT", "SIGNAL")
 DEFAULT_KIND = ("INOUT", "SIGNAL")
 
 
@@ -106,7 +112,10 @@ def _boundary(cell: db.Cell, layout: db.Layout) -> db.Box:
                   -((-b.right) // g) * g, -((-b.top) // g) * g)
 
 
-def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite") -> str:
+def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite",
+             pin_names: tuple | None = None) -> str:
+    """pin_names: the cell's pin names; other labels (an internal net named for
+    LVS) are not pins and their metal stays OBS.  None takes every label."""
     layout = db.Layout()
     layout.read(str(gds_path))
     if not layout.has_cell(cell_name):
@@ -123,6 +132,8 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite") -> str:
     pins: dict[str, list[db.Region]] = {}
     order: list[str] = []
     for name, pt, mi in _labels(cell, layout):
+        if pin_names is not None and name not in pin_names:
+            continue
         probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
         geo = merged[mi].interacting(probe)
         if geo.is_empty():
@@ -188,6 +199,10 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite") -> str:
     if not via1.is_empty():
         obs_lines.append("      LAYER Via1 ;")
         obs_lines += [rect_line(b) for b in _rects(via1.merged())]
+    via2 = _region(cell, layout, VIA2)
+    if not via2.is_empty():
+        obs_lines.append("      LAYER Via2 ;")
+        obs_lines += [rect_line(b) for b in _rects(via2.merged())]
     if obs_lines:
         out += ["  OBS"] + obs_lines + ["  END"]
     out.append(f"END {cell_name}")
@@ -195,14 +210,15 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite") -> str:
     return "\n".join(header + out + ["", "END LIBRARY", ""])
 
 
-def write_lef(gds_path, cell_name: str, out_path, site: str | None = "CoreSite") -> Path:
+def write_lef(gds_path, cell_name: str, out_path, site: str | None = "CoreSite",
+              pin_names: tuple | None = None) -> Path:
     """Write the LEF abstract of cell_name in gds_path to out_path; returns out_path.
 
     site=None leaves out the SITE statement (CoreSite is defined in the kit's
     sg13g2_stdcell.lef, not in the tech LEF: read that first when SITE is set).
     """
     out_path = Path(out_path)
-    text = lef_text(gds_path, cell_name, site)
+    text = lef_text(gds_path, cell_name, site, pin_names)
     tmp = out_path.with_suffix(out_path.suffix + ".tmp")
     tmp.write_text(text)
     tmp.replace(out_path)
