@@ -79,6 +79,8 @@ def _build_views(spec, d: Path, characterize: bool) -> list[Path]:
 
 
 def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]:
+    if spec.function != "buf":
+        return _characterize_logic(spec, d, gds, cdl, geom)
     from .verify import extract
     from .characterize import characterize, write_datasheet
     from .views import write_liberty, write_verilog
@@ -95,4 +97,25 @@ def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]
     v = write_verilog(spec, name, d / f"{name}.v",
                       {"rise": tt["delay_fo1_rise_s"] * 1e9, "fall": tt["delay_fo1_fall_s"] * 1e9})
     md = write_datasheet(spec, res_x, res_s, geom["area_um2"], d / f"{name}.md")
+    return [*libs, v, md, d / f"{name}.json"]
+
+
+def _characterize_logic(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]:
+    """Logic cells: every corner on the extracted netlist; the schematic at tt
+    beside it (the datasheet compares the two)."""
+    from .verify import extract
+    from .characterize.logic_bench import characterize_logic
+    from .characterize.datasheet import write_logic_datasheet
+    from .views import write_liberty, write_verilog
+    from .views.verilog import verilog_delays
+    name = spec.name
+    work = d / "work"
+    pex = extract(gds, cdl, name, work / "pex")
+    res_x = characterize_logic(spec, pex, name, work / "sim_pex")
+    res_s = characterize_logic(spec, cdl, name, work / "sim_sch", corners=("tt",))
+    libs = write_liberty(spec, res_x, geom["area_um2"], d, name)
+    typ = d / f"{name}_tt.lib"
+    libs = [typ.replace(d / f"{name}.lib") if p == typ else p for p in libs]
+    v = write_verilog(spec, name, d / f"{name}.v", verilog_delays(spec, res_x["tt"]))
+    md = write_logic_datasheet(spec, res_x, res_s, geom["area_um2"], d / f"{name}.md")
     return [*libs, v, md, d / f"{name}.json"]
