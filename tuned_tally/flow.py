@@ -79,6 +79,11 @@ def _build_views(spec, d: Path, characterize: bool) -> list[Path]:
 
 
 def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]:
+    from .spec.cell_spec import SUPPORT_MODULES
+    if spec.function in SUPPORT_MODULES:
+        import importlib
+        mod = importlib.import_module(f"{__package__}.characterize.{SUPPORT_MODULES[spec.function]}")
+        return mod.characterize_support(spec, d, gds, cdl, geom)
     if spec.function != "buf":
         return _characterize_logic(spec, d, gds, cdl, geom)
     from .verify import extract

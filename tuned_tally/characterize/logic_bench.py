@@ -53,6 +53,7 @@ CONSTRAINT_RANGE = 100e-12   # s, setup/hold offsets searched in [-R, +R]
 TOGGLE_CHECK_PERIODS = 4     # toggle: last periods checked for 80 % swing and division
 TOGGLE_CYCLES = 8            # clock periods simulated per toggle copy
 LOAD_CELL = "mcml_buf_x1"    # output load: the input of one x1 buffer
+DC_STEP = 2e-3               # V, DC sweep step of the differential input (gain)
 
 
 # ----------------------------------------------------------------------------
@@ -423,6 +424,7 @@ def _static(ctx: Ctx, topo: dict, res: dict) -> None:
                 sweeps.append((x, {**w[0], x: 0}))
     elif fn.kind == "latch":
         sweeps.append(("D", {"D": 0, "CK": 1}))
+    dc_from = len(lines)
     lines.append(f"Vdiff vd 0 {_f(sw)}\nBdcp dcp 0 V = {_f(vcm)} + v(vd)/2\n"
                  f"Bdcn dcn 0 V = {_f(vcm)} - v(vd)/2\n")
     dc_vecs = []
@@ -441,12 +443,14 @@ def _static(ctx: Ctx, topo: dict, res: dict) -> None:
     ctl = (f"save {' '.join(opv)}\ntran 1p {_f(t_static)} 0 {_f(TRAN_TMAX)}\n"
            f"wrdata op.txt {' '.join(opv)}\n")
     _ngspice(ctx.run_dir, _deck(ctx, "".join(state_lines), ctl), "static")
-    ctl = (f"save {' '.join([v for _, v in cap_vecs] + dc_vecs + ['v(vd)'])}\n"
+    ctl = (f"save {' '.join(v for _, v in cap_vecs)}\n"
            f"op\nac lin 1 {_f(B.CAP_FREQ)} {_f(B.CAP_FREQ)}\n"
            f"wrdata ac.txt {' '.join(f'imag({v})' for _, v in cap_vecs)}\n")
+    _ngspice(ctx.run_dir, _deck(ctx, "".join(lines[:dc_from]), ctl), "ac")
     if dc_vecs:
-        ctl += f"dc Vdiff {_f(-sw)} {_f(sw)} {_f(B.DC_STEP)}\nwrdata dc.txt v(vd) {' '.join(dc_vecs)}\n"
-    _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), "acdc")
+        ctl = (f"save {' '.join(dc_vecs + ['v(vd)'])}\n"
+               f"dc Vdiff {_f(-sw)} {_f(sw)} {_f(DC_STEP)}\nwrdata dc.txt v(vd) {' '.join(dc_vecs)}\n")
+        _ngspice(ctx.run_dir, _deck(ctx, lines[0] + "".join(lines[dc_from:]), ctl), "dc")
 
 
     # static values: the end of the settling transient
@@ -557,6 +561,11 @@ def _step_report(res: dict, entries: list, bound, errors: list) -> dict:
         out.update(min_delay_s=math.nan, max_delay_s=math.nan, min_at="", max_at="",
                    spread_s=math.nan)
     out["within_bound"] = bool(bound is not None and timed and out["spread_s"] <= bound)
+    gl = [e for e in entries if "glitch_v" in e]
+    out["n_glitches"] = len(gl)
+    if gl:
+        w = max(gl, key=lambda e: e["glitch_v"])
+        out["max_glitch_v"], out["max_glitch_at"] = w["glitch_v"], w["at"]
     out["per_transition"] = entries
     return out
 
@@ -580,11 +589,15 @@ def _window_check(t, vz, t0, t1, t_in, expect_change: bool, expect_val, dhi, dlo
         else:
             e["delay_s"] = xs[-1][0] - t_in
             e["dir"] = "rise" if xs[-1][1] > 0 else "fall"
-            if len(xs) > 1:
-                warnings.append(f"{at}: {len(xs)} output crossings (glitch before the final one)")
-    elif xs:
-        if expect_val is not None:
-            warnings.append(f"{at}: output glitched ({len(xs)} crossings) though it should hold")
+    if len(xs) > (1 if expect_change else 0) and expect_val is not None:
+        # a hazard: the output crossed towards the wrong value and came back;
+        # its peak beyond the crossing (differential, V) before the final value
+        if expect_change:   # between the first and the last crossing
+            sel = (t >= xs[0][0]) & (t < xs[-1][0])
+        else:
+            sel = (t >= t0) & (t < t1)
+        wrong = -vz[sel] if expect_val else vz[sel]
+        e["glitch_v"] = float(max(np.max(wrong), 0.0)) if np.any(sel) else math.nan
     entries.append(e)
     return xs, end
 
@@ -609,10 +622,13 @@ def _transitions(ctx: Ctx, res: dict) -> None:
         n = len(fn.inputs)
         seq = eulerian_circuit(n)
         if fn.kind == "latch":
-            # start transparent (D=0, CK=1): rotate the circuit to start at (0, 1)
+            # start transparent (D=0, CK=1): rotate the circuit to start at (0, 1);
+            # then the same circuit with D complemented (mirror histories, so
+            # every Q-changing event occurs in both output directions)
             start = 0b01
             i0 = seq[:-1].index(start)
             seq = seq[i0:-1] + seq[:i0] + [start]
+            seq = seq + [v ^ 0b10 for v in seq]
         vecs = [_bits(v, n) for v in seq]
         edges = {s: [] for s in fn.inputs}
         for i in range(1, len(vecs)):
@@ -697,6 +713,11 @@ def _transitions(ctx: Ctx, res: dict) -> None:
                           entries, errors, ctx.warnings)
     bound = ctx.spec.spread_bound_s(c.name)
     rep = _step_report(res, entries, bound, errors)
+    if rep["n_glitches"]:
+        ctx.warnings.append(
+            f"{rep['n_glitches']} of {rep['n']} transitions glitch (the output crosses to the "
+            f"wrong side and back); worst {rep['max_glitch_v'] * 1e3:.0f} mV differential at "
+            f"{rep['max_glitch_at']}")
     rep["step_s"] = step
     rep["load"] = res["load"]
     res["transitions"] = rep
@@ -818,6 +839,11 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                 tb[f"cell_{kind}"][i][j].append(math.nan)
                 tb[f"{kind}_transition"][i][j].append(math.nan)
                 continue
+            lvl = dhi if d > 0 else dlo
+            if abs(_at(t, v, t1 - 1e-12) - lvl) > 0.1 * (dhi - dlo):
+                ctx.warnings.append(f"NLDM {x} ({when or 'no condition'}) slew {i} load {j}: "
+                                    f"output {kind} not within 10 % of its level at the end "
+                                    "of the window")
             tb[f"cell_{kind}"][i][j].append(xs[-1][0] - t_in)
             tb[f"{kind}_transition"][i][j].append(_slew(t, v, t_in, t1, dlo, dhi, d))
 
@@ -1052,13 +1078,19 @@ def _toggle(ctx: Ctx, res: dict) -> None:
 # ----------------------------------------------------------------------------
 
 def _steps(spec: CellSpec, fn: LogicFunction) -> tuple[float, float]:
-    """(transition window, NLDM window) in s: several output time constants."""
+    """(transition window, NLDM window) in s.
+
+    Transition window: 8 time constants of an output with one x1 input load
+    per stage in the path.  NLDM window: the slowest input ramp, 5 time
+    constants of the output with the largest load (plus ~6 fF of its own),
+    and one more x1-loaded stage delay per inner stage."""
+    r = spec.target_swing / (spec.tail_current * spec.tail_multiple)
     tau_fo = B._est_tau(spec, 0.0) / 4     # about one x1 input load
-    tau_nl = B._est_tau(spec, max(NLDM_LOADS))
     ns = len(fn.stages) if fn.kind == "comb" else 1
     step = max(0.3e-9, 8 * tau_fo * ns)
-    nstep = max(0.6e-9, 6 * tau_nl * ns) + _ramp(max(NLDM_SLEWS))
-    return step, nstep
+    nstep = (_ramp(max(NLDM_SLEWS)) + 5 * r * (max(NLDM_LOADS) + 6e-15)
+             + (ns - 1) * 2 * tau_fo)
+    return step, max(nstep, 0.5e-9)
 
 
 def run_logic_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner: str) -> dict:

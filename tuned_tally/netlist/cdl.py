@@ -80,18 +80,40 @@ def pin_order(function: str) -> tuple:
     """Pins of a cell function: signals (true, complement), then bias and supplies."""
     if function == "buf":
         return PIN_ORDER
+    if function in _support():
+        return _support_module(function).support_pins(function)
     return functions()[function].pins() + ("RFN", "RFP", "VDD", "VSS")
 
 
+def _support():
+    from ..spec.cell_spec import SUPPORT_MODULES
+    return SUPPORT_MODULES
+
+
+def _support_module(function: str):
+    import importlib
+    return importlib.import_module(f"{__package__}.{_support()[function]}")
+
+
 def cell_devices(spec: CellSpec):
-    return buf_devices(spec) if spec.function == "buf" else steering_devices(spec)
+    """(name, d, g, s, b, model, W total, L) of every device of the cell.
+    Support cells' modules may return other cards as (name, "raw", text)."""
+    if spec.function == "buf":
+        return buf_devices(spec)
+    if spec.function in _support():
+        return _support_module(spec.function).support_devices(spec)
+    return steering_devices(spec)
 
 
 def cell_cdl(spec: CellSpec) -> str:
     lines = [f"* {spec.name}: MCML {spec.function}, tail x{spec.tail_multiple}",
              f"* written from {spec.source or 'spec'} by tuned_tally.netlist",
              f".SUBCKT {spec.name} {' '.join(pin_order(spec.function))}"]
-    for name, d, g, s, b, model, w, l in cell_devices(spec):
+    for dev in cell_devices(spec):
+        if len(dev) == 3:          # a raw card (resistor, capacitor) of a support cell
+            lines.append(dev[2])
+            continue
+        name, d, g, s, b, model, w, l = dev
         lines.append(f"{name} {d} {g} {s} {b} {model} W={_um(w)} L={_um(l)}")
     lines.append(f".ENDS {spec.name}")
     return "\n".join(lines) + "\n"

@@ -32,7 +32,20 @@ def _functions() -> dict:
     return {k: {"inputs": len(f.inputs), "levels": f.levels} for k, f in functions().items()}
 
 
-FUNCTIONS = _functions()
+# Support cells (issue 4): no steering tree; levels 0 for cells without a
+# switching pair.  Each is built by its own module (netlist, layout and
+# characterize SUPPORT_MODULES[function]).
+SUPPORT_FUNCTIONS = {
+    "tap": {"inputs": 0, "levels": 0},
+    "fill": {"inputs": 0, "levels": 0},
+    "tie": {"inputs": 0, "levels": 1},
+    "c2m": {"inputs": 1, "levels": 1},
+    "m2c": {"inputs": 1, "levels": 1},
+    "replica": {"inputs": 0, "levels": 1},
+}
+SUPPORT_MODULES = {"tap": "support", "fill": "support", "tie": "support",
+                   "c2m": "convert", "m2c": "convert", "replica": "bias"}
+FUNCTIONS = {**_functions(), **SUPPORT_FUNCTIONS}
 DRIVES = (1, 2, 4)
 
 
@@ -54,6 +67,7 @@ class CellSpec:
     tail: Device
     stack_depth: int
     source: str = ""
+    sites: int = 0             # width in sites, for cells sized by width (fill)
     # design bound on max - min delay over every input transition, per corner (s)
     spread_bound: tuple = ()   # (("tt", s), ("ss", s))
 
@@ -69,7 +83,7 @@ class CellSpec:
         """A stable text of every field that shapes the views (cache key)."""
         return repr((self.name, self.function, self.tail_multiple, self.target_swing,
                      self.tail_current, self.load, self.pair, self.tail,
-                     self.stack_depth, self.spread_bound))
+                     self.stack_depth, self.spread_bound, self.sites))
 
     def spread_bound_s(self, corner: str) -> float | None:
         return dict(self.spread_bound).get(corner)
@@ -103,7 +117,7 @@ def _device(data: dict, key: str, src: str) -> Device:
 
 _FIELDS = {"name", "function", "tail_multiple", "target_swing", "tail_current",
            "load", "pair", "tail", "stack_depth",
-           "delay_spread_bound_ps"}
+           "delay_spread_bound_ps", "sites"}
 SPREAD_CORNERS = ("tt", "ss")
 
 
@@ -111,7 +125,7 @@ def _spread(data: dict, src: str, function: str) -> tuple:
     key = "delay_spread_bound_ps"
     d = data.get(key)
     if d is None:
-        if function != "buf":
+        if function in _functions() and function != "buf":
             raise TallyError(src, key, "missing: a logic cell states its delay-spread bound "
                              "per corner (tt, ss) in ps")
         return ()
@@ -138,8 +152,8 @@ def parse_cell_spec(data, src: str) -> CellSpec:
     if mult not in DRIVES or isinstance(mult, bool):
         raise TallyError(src, "tail_multiple", f"expected one of {DRIVES}, got {mult!r}")
     depth = data.get("stack_depth")
-    if not isinstance(depth, int) or isinstance(depth, bool) or depth < 1:
-        raise TallyError(src, "stack_depth", f"expected a positive integer, got {depth!r}")
+    if not isinstance(depth, int) or isinstance(depth, bool) or depth < 0:
+        raise TallyError(src, "stack_depth", f"expected a non-negative integer, got {depth!r}")
     if depth > 2:
         raise TallyError(src, "stack_depth",
                          f"{depth} switching levels above the tail; at most 2 fit in 1.2 V")
@@ -151,11 +165,14 @@ def parse_cell_spec(data, src: str) -> CellSpec:
         raise TallyError(src, "target_swing",
                          f"{swing} V not achievable at 1.2 V: allowed {MIN_SWING}..{MAX_SWING:.2f} V")
     itail = _num(data, "tail_current", src, lo=1e-6, hi=500e-6, what="1 uA..500 uA")
+    sites = data.get("sites", 0)
+    if not isinstance(sites, int) or isinstance(sites, bool) or not 0 <= sites <= 64:
+        raise TallyError(src, "sites", f"expected a whole number of sites 0..64, got {sites!r}")
     spec = CellSpec(
         name=name, function=function, tail_multiple=mult, target_swing=swing,
         tail_current=itail, load=_device(data, "load", src),
         pair=_device(data, "pair", src), tail=_device(data, "tail", src),
-        stack_depth=depth, source=src, spread_bound=_spread(data, src, function),
+        stack_depth=depth, source=src, spread_bound=_spread(data, src, function), sites=sites,
     )
     return spec
 
