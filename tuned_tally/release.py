@@ -42,6 +42,8 @@ def summary(build: Path, cells: list[str]) -> str:
         if not f.exists():
             continue
         r = json.loads(f.read_text())
+        if r.get("spec", {}).get("function") != "buf":
+            continue   # logic and support cells have their own reports
         tt, ss = r["extracted"]["tt"], r["extracted"]["ss"]
         rows.append(
             f"| {c} | {r['area_um2']:.2f} | {tt['tail_current_a'] * 1e6:.1f} | "
@@ -56,6 +58,50 @@ def summary(build: Path, cells: list[str]) -> str:
             + "\n".join(rows) + "\n")
 
 
+def _ps(x) -> str:
+    return "-" if x is None else f"{x * 1e12:.0f}"
+
+
+def logic_summary(build: Path, cells: list[str]) -> str:
+    """reports/logic.md: one row per logic cell (extracted, tt and ss)."""
+    rows = ["| cell | area um2 | I tt uA | swing tt/ss mV | delay min/max tt ps | "
+            "delay min/max ss ps | spread tt/ss ps (bound) | toggle tt/ss GHz | "
+            "headroom ss mV (tail margin) |",
+            "|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for c in cells:
+        f = build / c / f"{c}.json"
+        if not f.exists():
+            continue
+        r = json.loads(f.read_text())
+        if r.get("spec", {}).get("function") in (None, "buf") or "extracted" not in r:
+            continue
+        ex = r["extracted"]
+        tt, ss = ex.get("tt"), ex.get("ss")
+        if not tt or not ss or "transitions" not in tt:
+            continue
+        ttr, ssr = tt["transitions"], ss["transitions"]
+        tog = "-"
+        if tt.get("toggle_max_hz"):
+            tog = f"{tt['toggle_max_hz'] / 1e9:.2f} / {(ss.get('toggle_max_hz') or 0) / 1e9:.2f}"
+        hd = ss.get("headroom") or {}
+        head = "-" if not hd else f"{hd['headroom_v'] * 1e3:.0f} ({hd['margin_v'] * 1e3:.0f})"
+        rows.append(
+            f"| {c} | {r['area_um2']:.2f} | {tt['tail_current_a'] * 1e6:.1f} | "
+            f"{tt['swing_v'] * 1e3:.0f} / {ss['swing_v'] * 1e3:.0f} | "
+            f"{_ps(ttr['min_delay_s'])} / {_ps(ttr['max_delay_s'])} | "
+            f"{_ps(ssr['min_delay_s'])} / {_ps(ssr['max_delay_s'])} | "
+            f"{_ps(ttr['spread_s'])} / {_ps(ssr['spread_s'])} "
+            f"({_ps(ttr['bound_s'])} / {_ps(ssr['bound_s'])}) | {tog} | {head} |")
+    return ("# MCML logic cells: extracted figures\n\n"
+            "kpex 2.5D (CC) extraction, ngspice with the kit models; tt 1.2 V 27 C, "
+            "ss 1.08 V 125 C. Delays differential crossing to differential crossing over "
+            "every input transition (combinational: all 2^N(2^N-1)); sequential cells: "
+            "clock to Q over every (Q, D) history. Headroom at ss: VDD - swing - "
+            "Vds(each level) - Vdsat(tail); in brackets the tail's Vds - Vdsat. "
+            "Per-cell detail: NAME.md.\n\n" + "\n".join(rows) + "\n")
+
+
 if __name__ == "__main__":
     release(Path(sys.argv[1]), sys.argv[2:])
     (ROOT / "reports" / "library.md").write_text(summary(Path(sys.argv[1]), sys.argv[2:]))
+    (ROOT / "reports" / "logic.md").write_text(logic_summary(Path(sys.argv[1]), sys.argv[2:]))
