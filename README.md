@@ -70,6 +70,53 @@ The thesis's 0.18 um numbers were only the start.  At 1.2 V with `sg13_lv`:
 
 `reports/library.md` has one row per cell; `reports/NAME.md` is each datasheet.
 
+## Logic cells (and2, xor2, xor3, maj3, dlat, dff at x1/x2/x4)
+
+`tuned_tally/netlist/logic.py` holds each cell's function as a truth table
+(or, for the latch and flip-flop, next-state functions that read their own
+outputs) and derives its current-steering network by search: a stage is one
+tail under a decision tree of at most two differential pairs (a BDD of
+depth two).  A three-input function that no depth-2 tree computes is split
+into an inner two-input stage and an outer stage over the inner output: the
+search finds X = A xor B for both xor3 (Z = X xor C) and maj3 (Z = X ? C : A).
+The latch puts its clock pair at the bottom (CK steers into the data pair or
+the cross-coupled pair); the flip-flop is a master (transparent at CK = 0)
+and a slave (CK = 1).  The CDL is walked from the trees
+(`netlist/cdl.py::steering_devices`).
+
+Pins: every signal is a pair X / XN (A AN B BN C CN, D DN CK CKN); outputs
+Z ZN or Q QN; then RFN RFP VDD VSS, the same names in CDL, LEF, Liberty and
+Verilog.
+
+The lower level's inputs have the same common mode as the upper level's
+(no level shift: the notes measured a source follower collapsing the tail
+at ss): both gate levels sit between VDD - swing and VDD.  The bottom pair's
+on device then runs as a switch in triode (small Vds) and the tail keeps
+the buffer's Vds.  Each datasheet states the slow-corner headroom
+(VDD - swing - Vds of each level - Vdsat of the tail) from the operating
+point of the extracted cell.
+
+Layout (`layout/logic.py`): one NMOS row of *strips* (the fingers of one
+tree device, drains on both ends) and PMOS loads over the first strip that
+drains into each output.  A strip's gate bar runs along the NMOS pad row to a
+*riser*, a device-free Metal1 column that is also the pin for cell inputs;
+output drains run straight from NMOS to PMOS.  The remaining nets (tail
+node, the node between the levels, nets joining several columns) run on
+Metal3 tracks in two routing zones of the canvas, below RFN (y 0.25, 0.66,
+1.07) and above RFP (2.585, 2.995, 3.405), each column reaching its track
+by a vertical Metal2 stub (Via1 below, Via2 above).  Tracks are assigned
+left-edge style; the floor plan (level-2 strips grouped or on both sides of
+the first level, each stage mirrored or not) is the first that routes, so
+the two latches of the flip-flop share their CKN riser.  Internal stage
+outputs (X, M) carry a text label: the kit LVS resolves the symmetric nets
+of the xor trees by name (without it xor3 came out "NoMatch" though the
+extracted netlist was right); the LEF does not make them pins.
+
+Every cell's spec states `delay_spread_bound_ps` (tt, ss), set before any
+run from what the cell is for; a test fails when the measured spread of
+delays over every input transition exceeds it.  `reports/logic.md` has one
+row per cell.
+
 ## In a real block
 
 `tuned_tally/verify/block.py` (run by `tests/test_block_route.py`) chains
