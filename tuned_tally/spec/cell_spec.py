@@ -46,6 +46,9 @@ SUPPORT_FUNCTIONS = {
 SUPPORT_MODULES = {"tap": "support", "fill": "support", "tie": "support",
                    "c2m": "convert", "m2c": "convert", "replica": "bias"}
 FUNCTIONS = {**_functions(), **SUPPORT_FUNCTIONS}
+# Tap and fill cells (no MCML gate): sized by `sites` alone; swing, current and
+# device fields may be left out (they have nothing to size).
+PHYSICAL_FUNCTIONS = ("tap", "fill")
 DRIVES = (1, 2, 4)
 
 
@@ -148,6 +151,9 @@ def parse_cell_spec(data, src: str) -> CellSpec:
     if function not in FUNCTIONS:
         raise TallyError(src, "function",
                          f"unknown function {function!r} (known: {', '.join(FUNCTIONS)})")
+    physical = function in PHYSICAL_FUNCTIONS
+    if physical:
+        data = {"tail_multiple": 1, "stack_depth": 0, **data}
     mult = data.get("tail_multiple")
     if mult not in DRIVES or isinstance(mult, bool):
         raise TallyError(src, "tail_multiple", f"expected one of {DRIVES}, got {mult!r}")
@@ -160,6 +166,8 @@ def parse_cell_spec(data, src: str) -> CellSpec:
     if depth != FUNCTIONS[function]["levels"]:
         raise TallyError(src, "stack_depth",
                          f"function {function} needs {FUNCTIONS[function]['levels']}, got {depth}")
+    if physical:
+        return _physical_spec(data, src, name, function)
     swing = _num(data, "target_swing", src)
     if swing < MIN_SWING or swing > MAX_SWING:
         raise TallyError(src, "target_swing",
@@ -175,6 +183,20 @@ def parse_cell_spec(data, src: str) -> CellSpec:
         stack_depth=depth, source=src, spread_bound=_spread(data, src, function), sites=sites,
     )
     return spec
+
+
+def _physical_spec(data: dict, src: str, name: str, function: str) -> CellSpec:
+    """A tap or fill cell: only its width in sites counts (1..64)."""
+    sites = data.get("sites")
+    if not isinstance(sites, int) or isinstance(sites, bool) or not 1 <= sites <= 64:
+        raise TallyError(src, "sites", f"expected a whole number of sites 1..64, got {sites!r}")
+    dev = lambda k: _device(data, k, src) if k in data else None  # noqa: E731
+    swing = _num(data, "target_swing", src) if "target_swing" in data else 0.0
+    itail = _num(data, "tail_current", src) if "tail_current" in data else 0.0
+    return CellSpec(name=name, function=function, tail_multiple=data["tail_multiple"],
+                    target_swing=swing, tail_current=itail, load=dev("load"),
+                    pair=dev("pair"), tail=dev("tail"), stack_depth=data["stack_depth"],
+                    source=src, sites=sites)
 
 
 def load_cell_spec(path) -> CellSpec:
