@@ -68,3 +68,45 @@ def test_startup(res):
 def test_own_current(res):
     for r in res["corners"]:
         assert 100e-6 < r["own_current_a"] < 150e-6, r      # measured 121 .. 138 uA incl. the 40 uA reference
+
+
+# ---------------------------------------------------------------------------
+# converters: CMOS -> c2m -> MCML buffer x1 -> m2c -> kit inv_1, replica-biased
+# ---------------------------------------------------------------------------
+from tuned_tally.characterize import convert as CV  # noqa: E402
+
+C2M = Path(__file__).parent / "cases" / "mcml_c2m.yaml"
+M2C = Path(__file__).parent / "cases" / "mcml_m2c.yaml"
+
+
+@pytest.fixture(scope="module")
+def chain(tmp_path_factory):
+    from concurrent.futures import ThreadPoolExecutor
+    s = load_cell_spec(C2M)
+    d = tmp_path_factory.mktemp("conv")
+    with ThreadPoolExecutor(3) as ex:
+        rows = list(ex.map(lambda c: CV.run_corner(s, c, d), ("ss", "tt", "ff")))
+    return {r["corner"]: r for r in rows}
+
+
+def test_converter_cdl():
+    c2m, m2c = cell_cdl(load_cell_spec(C2M)), cell_cdl(load_cell_spec(M2C))
+    assert ".SUBCKT mcml_c2m A Z ZN RFN RFP VDD VSS" in c2m
+    assert ".SUBCKT mcml_m2c A AN Z RFN VDD VSS" in m2c
+    assert "RFP" not in m2c.split("\n", 3)[2]
+
+
+def test_c2m_library_levels(chain):
+    for r in chain.values():
+        assert abs(r["c2m_high_v"] - r["vdd"]) < 0.005, r        # high at VDD
+        assert abs(r["c2m_swing_v"] - 0.35) <= 0.035, r          # measured 0.349 .. 0.361
+        assert r["c2m_delay_rise_s"] < 150e-12 and r["c2m_delay_fall_s"] < 150e-12, r
+
+
+def test_m2c_rail_to_rail(chain):
+    for r in chain.values():
+        assert r["m2c_min_v"] < 0.1 * r["vdd"], r
+        assert r["m2c_max_v"] > 0.9 * r["vdd"], r
+        assert r["m2c_delay_rise_s"] < 400e-12 and r["m2c_delay_fall_s"] < 400e-12, r  # 187 .. 322 ps
+        assert abs(r["m2c_dcd_s"]) < 60e-12, r                   # measured +17 .. +37 ps
+        assert 0.45 < r["m2c_out_duty"] < 0.56, r

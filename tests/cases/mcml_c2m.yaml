@@ -1,0 +1,9 @@
+name: mcml_c2m
+function: c2m
+tail_multiple: 1
+target_swing: 0.35
+tail_current: 40.0e-6
+load: {w: 0.80, l: 0.13}
+pair: {w: 1.68, l: 0.13}
+tail: {w: 1.68, l: 0.50}
+stack_depth: 1
