@@ -215,7 +215,7 @@ def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
 
 
 def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1,
-              pins: tuple = PIN_ORDER) -> dict:
+              pins: tuple = PIN_ORDER, internal: tuple = ()) -> dict:
     """Write the ngspice DUT file: converted netlist + `tt_dut` wrapper.
 
     `pins` is the wrapper's port list (the cell function's pin order,
@@ -223,6 +223,9 @@ def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1,
     Returns {"ports": [...], "tail": [instance names], "pair_a": [...],
     "devices": [MosCard], "net": {lower-case port: upper-case pin}, ...}; the
     "pair_a"/"load_zn" roles read the first signal input / output's complement.
+    `internal`: nets the cell may carry as ports although they are no pins (an
+    extracted layout exports its labelled internal nets, e.g. X / XN between two
+    stages); each gets a node of its own inside the wrapper, connected to nothing else.
     """
     netlist_path = Path(netlist_path)
     try:
@@ -237,19 +240,20 @@ def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1,
     if missing:
         raise TallyError(str(netlist_path), subckt,
                          f"subckt lacks pin(s) {', '.join(missing)} (has {' '.join(ports)})")
-    extra = [p for p in ports if p.upper() not in pins]
+    inner = {n.upper() for n in internal}
+    extra = [p for p in ports if p.upper() not in pins and p.upper() not in inner]
     if extra:
         raise TallyError(str(netlist_path), subckt,
                          f"subckt has pin(s) the bench cannot connect: {', '.join(extra)}")
     # Connect by name: each of the cell's ports gets the wrapper node of the
     # same name, in the cell's own order.
-    conn = " ".join(p.upper() for p in ports)
+    conn = " ".join(p.upper() if p.upper() in pins else f"int_{p.lower()}" for p in ports)
     wrapper = (f"\n* wrapper: pin order -> {subckt} ports by name\n"
                f".subckt tt_dut {' '.join(pins)}\n"
                f"X1 {conn} {subckt}\n"
                f".ends tt_dut\n")
     out_path.write_text(f"* DUT from {netlist_path}\n" + body + wrapper)
-    low = {p.lower(): p.upper() for p in ports}
+    low = {p.lower(): p.upper() for p in ports}   # internal ports keep their (upper) names
 
     def net(n: str) -> str:
         return low.get(n.lower(), n.lower())
@@ -267,7 +271,7 @@ def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1,
                        int(card_param(by_name[n], "ng", 1)),
                        int(card_param(by_name[n], "m", 1))) for n in names]
     return {"ports": ports, "tail": tail, "pair_a": pair_a, "load_zn": load_zn,
-            "geometry": geom, "devices": devs, "net": low}
+            "geometry": geom, "devices": devs, "net": low, "pins": pins}
 
 
 def x1_copy(spec: CellSpec, role: str, fingers: list) -> list[tuple[float, float, int]]:

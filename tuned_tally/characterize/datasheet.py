@@ -43,7 +43,7 @@ def bench_settings() -> dict:
 
 
 def write_results_json(spec: CellSpec, results_extracted, results_schematic,
-                       area_um2, path) -> Path:
+                       area_um2, path, bench: dict | None = None) -> Path:
     path = Path(path)
     data = {
         "schema": SCHEMA,
@@ -53,7 +53,7 @@ def write_results_json(spec: CellSpec, results_extracted, results_schematic,
                  "load": [spec.load.w, spec.load.l], "pair": [spec.pair.w, spec.pair.l],
                  "tail": [spec.tail.w, spec.tail.l]},
         "area_um2": area_um2,
-        "bench": bench_settings(),
+        "bench": bench if bench is not None else bench_settings(),
         "extracted": results_extracted,
         "schematic": results_schematic,
     }
@@ -160,4 +160,212 @@ def write_datasheet(spec: CellSpec, results_extracted, results_schematic,
     path.write_text("\n".join(out))
     write_results_json(spec, results_extracted, results_schematic, area_um2,
                        path.with_suffix(".json"))
+    return path
+
+
+# ---------------------------------------------------------------------------
+# logic cells (results of logic_bench.characterize_logic)
+# ---------------------------------------------------------------------------
+
+def logic_bench_settings() -> dict:
+    from . import logic_bench as L
+    return {
+        **bench_settings(),
+        "output_load": f"one schematic {L.LOAD_CELL} input on each output pair "
+                       "(transitions, constraints, toggle); NLDM: capacitors",
+        "transitions": "combinational: Eulerian circuit of the complete digraph on the "
+                       "2^N input vectors (2^N(2^N-1) steps); latch: the same over (D, CK) "
+                       "and again with D complemented; dff: de Bruijn D sequence (every "
+                       "4-cycle history), D changing alternately while CK=1 and CK=0",
+        "settle_fraction": L.SETTLE_FRACTION,
+        "constraint_search": {"first_window": "setup [-tcq/2, 1.5 tcq], hold [-tcq, tcq]",
+                              "points": L.SEARCH_POINTS, "check_after_half_periods": L.CHECK_AFTER,
+                              "capture_fraction": L.CAPTURE_FRACTION,
+                              "resolution_s": L.CONSTRAINT_RESOLUTION,
+                              "limit": "0.8 half clock periods"},
+        "toggle": "dff as divide-by-two (QN->D, Q->DN by name), Q crosses once per "
+                  f"clock period and reaches {B.TOGGLE_FRACTION * 100:g} % of the DC "
+                  "differential swing",
+    }
+
+
+def _g(r, *keys):
+    for k in keys:
+        if r is None:
+            return None
+        r = r.get(k) if isinstance(r, dict) else None
+    return r
+
+
+def _cols(rx: dict, rs: dict) -> list:
+    cols = [(f"extracted {c}", rx[c]) for c in B.CORNERS if c in rx]
+    cols += [(f"schematic {c}", rs[c]) for c in B.CORNERS if c in rs]
+    return cols
+
+
+def _ps(v):
+    return _fmt(v, 1e12, 1)
+
+
+def write_logic_datasheet(spec: CellSpec, results_extracted, results_schematic,
+                          area_um2, path) -> Path:
+    """Markdown datasheet of a logic cell (extracted corners beside the
+    schematic ones) + the JSON results beside it."""
+    from ..netlist.cdl import pin_order
+    from ..netlist.logic import functions
+    from . import logic_bench as L
+    path = Path(path)
+    rx = results_extracted or {}
+    rs = results_schematic or {}
+    fn = functions()[spec.function]
+    cols = _cols(rx, rs)
+    seq = fn.kind in ("latch", "dff")
+    o = fn.outputs[0]
+    out = [f"# {spec.name}", "",
+           f"MCML {spec.function} ({fn.expr}), {len(fn.stages)} steering stage(s) of "
+           f"{fn.levels} level(s), tail x{spec.tail_multiple}, "
+           f"{spec.tail_current * 1e6:g} uA per x1 tail per stage, target swing "
+           f"{spec.target_swing * 1e3:g} mV. Area: "
+           + (f"{area_um2:.2f} um2." if area_um2 is not None else "— (no layout yet)."),
+           "", f"Pins: {' '.join(pin_order(spec.function))} (every signal differential).",
+           ""]
+    if not cols:
+        out.append("No characterization results.")
+    else:
+        out += ["| Quantity | " + " | ".join(n for n, _ in cols) + " |",
+                "|---|" + "---:|" * len(cols)]
+
+        def row(label, get, scale=1.0, digits=1):
+            out.append(f"| {label} | " + " | ".join(_fmt(get(r), scale, digits) for _, r in cols)
+                       + " |")
+
+        def txt(label, get):
+            out.append(f"| {label} | " + " | ".join(str(get(r)) if get(r) not in (None, "") else "—"
+                                                    for _, r in cols) + " |")
+
+        row("Supply current, uA", lambda r: r.get("tail_current_a"), 1e6, 1)
+        for net in (o, o + "N"):
+            row(f"Swing {net} (VDD - low), mV", lambda r, n=net: _g(r, "swing_per_output_v", n),
+                1e3, 0)
+        row("DC gain (min over inputs)", lambda r: r.get("dc_gain"), 1, 2)
+        row("Transitions simulated", lambda r: _g(r, "transitions", "n"), 1, 0)
+        txt("Function correct after every step",
+            lambda r: {True: "yes", False: "**NO**"}.get(r.get("function_ok")))
+        row("Min delay, ps", lambda r: _g(r, "transitions", "min_delay_s"), 1e12, 1)
+        row("Max delay, ps", lambda r: _g(r, "transitions", "max_delay_s"), 1e12, 1)
+        row("Spread max - min, ps", lambda r: _g(r, "transitions", "spread_s"), 1e12, 1)
+        row("Spread bound (spec), ps", lambda r: _g(r, "transitions", "bound_s"), 1e12, 0)
+        txt("Spread within bound",
+            lambda r: (None if _g(r, "transitions", "bound_s") in (None,) or not math.isfinite(
+                _g(r, "transitions", "bound_s") or math.nan)
+                else "yes" if _g(r, "transitions", "within_bound") else "**NO**"))
+        row("Glitching transitions", lambda r: _g(r, "transitions", "n_glitches"), 1, 0)
+        if seq:
+            row("Clock to Q rise, ps", lambda r: r.get("clk_to_q_rise_s"), 1e12, 1)
+            row("Clock to Q fall, ps", lambda r: r.get("clk_to_q_fall_s"), 1e12, 1)
+            if fn.kind == "latch":
+                row("D to Q rise (transparent), ps", lambda r: r.get("d_to_q_rise_s"), 1e12, 1)
+                row("D to Q fall (transparent), ps", lambda r: r.get("d_to_q_fall_s"), 1e12, 1)
+            for k in ("setup_rise_s", "setup_fall_s", "hold_rise_s", "hold_fall_s"):
+                kind, edge, _ = k.split("_")
+                row(f"{kind.capitalize()} (D {edge}), ps", lambda r, k=k: _g(r, "constraints", k),
+                    1e12, 1)
+            if fn.kind == "dff":
+                row("Max toggle rate (divide by two), GHz", lambda r: r.get("toggle_max_hz"), 1e-9, 2)
+        row("Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV", lambda r: _g(r, "headroom", "headroom_v"),
+            1e3, 0)
+        row("Tail margin Vds - Vdsat, mV", lambda r: _g(r, "headroom", "margin_v"), 1e3, 0)
+        for pin in pin_order(spec.function)[:2 * len(fn.inputs)] + ("RFN", "RFP"):
+            row(f"Pin capacitance {pin}, fF", lambda r, p=pin: _g(r, "pin_cap_f", p), 1e15, 2)
+        row("RFP from the replica, V", lambda r: _g(r, "bias", "rfp_v"), 1, 3)
+        out.append("")
+        # where the extremes occur
+        out += ["## Delay extremes", ""]
+        for name, r in cols:
+            tr = r.get("transitions") or {}
+            out.append(f"- {name}: min {_ps(tr.get('min_delay_s'))} ps at `{tr.get('min_at') or '—'}`, "
+                       f"max {_ps(tr.get('max_delay_s'))} ps at `{tr.get('max_at') or '—'}`"
+                       + (f"; worst glitch {tr['max_glitch_v'] * 1e3:.0f} mV differential at "
+                          f"`{tr['max_glitch_at']}`" if tr.get("max_glitch_v") is not None else ""))
+        out.append("")
+        # headroom at ss
+        for src, rr in (("extracted", rx), ("schematic", rs)):
+            h = _g(rr, "ss", "headroom")
+            if h:
+                lv = ", ".join(f"{v * 1e3:.0f}" for v in h["vds_levels_v"])
+                out += ["## Headroom at ss (1.08 V, 125 C, " + src + ")", "",
+                        f"Worst ON path (stage {h['stage']}, state {h['state']}, gates "
+                        f"{' / '.join(h['gates_on'])}): Vds of the levels [bottom, top] = [{lv}] mV, "
+                        f"Vds(tail) {h['vds_tail_v'] * 1e3:.0f} mV, Vdsat(tail) "
+                        f"{h['vdsat_tail_v'] * 1e3:.0f} mV, output low {h['v_low_v']:.3f} V "
+                        f"(swing {h['swing_v'] * 1e3:.0f} mV). Headroom VDD - swing - sum(Vds) - "
+                        f"Vdsat = {h['headroom_v'] * 1e3:.0f} mV; tail margin Vds - Vdsat = "
+                        f"{h['margin_v'] * 1e3:.0f} mV"
+                        + (" (NEGATIVE: tail in triode)." if h["margin_v"] < 0 else "."), ""]
+                break
+        # NLDM excerpt
+        tt = rx.get("tt") or rs.get("tt")
+        if tt and tt.get("arcs"):
+            src = "extracted" if rx.get("tt") else "schematic"
+            mid = B.NLDM_SLEWS.index(B.INPUT_SLEW) if B.INPUT_SLEW in B.NLDM_SLEWS else 0
+            out += [f"## Timing arcs at tt ({src}), input slew {B.NLDM_SLEWS[mid] * 1e12:g} ps", "",
+                    "| Arc | sense | " + " | ".join(f"rise/fall {c * 1e15:g} fF, ps"
+                                                   for c in B.NLDM_LOADS) + " |",
+                    "|---|---|" + "---:|" * len(B.NLDM_LOADS)]
+            for a in tt["arcs"]:
+                cells = [f"{_ps(a['cell_rise'][mid][j])} / {_ps(a['cell_fall'][mid][j])}"
+                         for j in range(len(B.NLDM_LOADS))]
+                out.append(f"| {a['related']} -> {a['pin']} | {a['sense']} | " + " | ".join(cells) + " |")
+            out += ["", "Worst case over the side-input conditions that sensitize the arc; "
+                    "per condition and the 20-80 % transitions in the JSON.", ""]
+        for name, r in cols:
+            for e in (r.get("errors") or []) + (_g(r, "transitions", "errors") or []):
+                out.append(f"Error ({name}): {e}  ")
+            for w in r.get("warnings") or []:
+                out.append(f"Warning ({name}): {w}  ")
+        out.append("")
+    out += [
+        "## Bench",
+        "",
+        "- Bias as for the buffer: RFN from the x1 tail current into a diode copy of one "
+        "x1 tail (one stage's fingers of the netlist under test); RFP from an **ideal "
+        "replica** (x1 half circuit, behavioural loop holding VDD - swing), held by an RC "
+        "during transients.",
+        f"- Inputs: ideal differential sources between VDD and VDD - swing, "
+        f"{B.INPUT_SLEW * 1e12:g} ps 20-80 %. Output load: one schematic {L.LOAD_CELL} "
+        "input on the output pair.",
+        "- Transitions: one transient (rerun with longer steps if an output has not "
+        "settled at the end of a step). Combinational cells: every ordered transition "
+        "between input vectors once (an Eulerian circuit of the complete digraph on the "
+        "2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then "
+        "again with D complemented; a step where CK closes as D changes is a race, "
+        "checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D "
+        "history), D changing alternately while CK=1 and CK=0. Delay: the causing input's "
+        "differential crossing to the output's differential crossing (the last one, if "
+        "the output glitches); after every step the output must have the function's value "
+        f"(sign: else an error); short of {L.SETTLE_FRACTION * 100:g} % of its DC level "
+        "is a warning.",
+        "- Headroom: operating point of every stage in every static input state (latches "
+        "brought to their state by their own clock); the ON path (largest current) of "
+        "each level; reported: the path with the smallest tail margin.",
+        "- Setup / hold (sequential): D offset from the related clock edge (dff rising, "
+        "latch falling) searched in parallel copies "
+        f"({L.SEARCH_POINTS} points a run, first over [-tcq/2, 1.5 tcq] (setup) and [-tcq, tcq] "
+        "(hold) with tcq the clock-to-Q delay, moved while all points pass or fail, to a "
+        f"{L.CONSTRAINT_RESOLUTION * 1e12:g} ps window); criterion: Q holds the intended value, "
+        f"right sign and beyond {L.CAPTURE_FRACTION * 100:g} % of its level, {L.CHECK_AFTER:g} half "
+        "periods of the bench clock after the edge (just before the next capturing edge).",
+        "- Toggle (dff): divide-by-two, QN->D and Q->DN by name; highest clock at which Q "
+        f"crosses once per period and reaches {B.TOGGLE_FRACTION * 100:g} % of the DC "
+        "differential swing (k-ary frequency search).",
+        f"- Pin capacitance: AC at {B.CAP_FREQ / 1e9:g} GHz, mean of two input states "
+        "(dff: slave held by 100 kOhm on Q/QN in that OP only).",
+        f"- NLDM (JSON, Liberty): input slews {', '.join(f'{s * 1e12:g}' for s in B.NLDM_SLEWS)} "
+        f"ps x loads {', '.join(f'{c * 1e15:g}' for c in B.NLDM_LOADS)} fF on each output; "
+        "crossing to crossing, 20-80 % transitions.",
+        "",
+    ]
+    path.write_text("\n".join(out))
+    write_results_json(spec, results_extracted, results_schematic, area_um2,
+                       path.with_suffix(".json"), bench=logic_bench_settings())
     return path

@@ -37,7 +37,7 @@ import numpy as np
 
 from ..errors import TallyError
 from ..netlist.cdl import cell_cdl, pin_order
-from ..netlist.logic import LogicFunction, evaluate, functions
+from ..netlist.logic import LogicFunction, comp, evaluate, functions
 from ..spec import CellSpec, load_cell_spec
 from . import bench as B
 from .bench import (CORNERS, INPUT_SLEW, NLDM_LOADS, NLDM_SLEWS, NMOS, PMOS, SLEW_HI,
@@ -48,11 +48,18 @@ from .bench import (CORNERS, INPUT_SLEW, NLDM_LOADS, NLDM_SLEWS, NMOS, PMOS, SLE
 HOLD_R = 100e3           # Ohm, holds a latch's Q/QN in the AC (pin capacitance) OP only
 SETTLE_FRACTION = 0.8    # a settled output is beyond 80 % of its DC differential level
 SEARCH_POINTS = 5        # offsets / frequencies per k-ary search run
-SEARCH_RUNS = 3          # runs of the k-ary search (resolution range / 8^3)
-CONSTRAINT_RANGE = 100e-12   # s, setup/hold offsets searched in [-R, +R]
+SEARCH_RUNS = 3          # runs of the k-ary toggle-frequency search (9x range -> 3.5 %)
+CONSTRAINT_RANGE = 100e-12   # s, stands in for clock-to-Q if the transitions gave none
+CHECK_AFTER = 1.9            # setup/hold: Q checked this many half periods after the edge
+CAPTURE_FRACTION = 0.5       # setup/hold: Q beyond this fraction of its DC level counts
+SEQ_TMAX = 20e-12            # s, largest time step of the setup/hold and toggle transients
+CONSTRAINT_RESOLUTION = 5e-12    # s, setup/hold search stops at this window
+CONSTRAINT_MAX_RUNS = 7
 TOGGLE_CHECK_PERIODS = 4     # toggle: last periods checked for 80 % swing and division
 TOGGLE_CYCLES = 8            # clock periods simulated per toggle copy
 LOAD_CELL = "mcml_buf_x1"    # output load: the input of one x1 buffer
+NLDM_TMAX = 25e-12           # s, largest time step of the NLDM transient
+STEP_RETRIES = 2             # transitions: reruns with 1.6x longer steps if not settled
 DC_STEP = 2e-3               # V, DC sweep step of the differential input (gain)
 
 
@@ -70,6 +77,23 @@ def eulerian_circuit(n_bits: int) -> list[int]:
     out = {u: [v for v in range(nv) if v != u] for u in range(nv)}
     for u in out:
         out[u].reverse()          # pop() takes the smallest first
+    stack, circ = [0], []
+    while stack:
+        u = stack[-1]
+        if out[u]:
+            stack.append(out[u].pop())
+        else:
+            circ.append(stack.pop())
+    circ.reverse()
+    return circ
+
+
+def hypercube_circuit(n_bits: int) -> list[int]:
+    """Vertex sequence (from and back to 0) of an Eulerian circuit of the
+    directed n-cube: every single-input toggle, in both directions, under every
+    assignment of the other inputs, exactly once (n 2^n steps)."""
+    out = {u: [u ^ (1 << (n_bits - 1 - k)) for k in range(n_bits)][::-1]
+           for u in range(1 << n_bits)}
     stack, circ = [0], []
     while stack:
         u = stack[-1]
@@ -213,18 +237,45 @@ def _topology(info: dict) -> dict:
         tnode = net(d.d) if net(d.s) == "VSS" else net(d.s)
         stages.setdefault(tnode, []).append(d)
     switch = [d for d in nm if net(d.g) != "RFN"]
-    return {"stages": [{"t": t, "tails": ds} for t, ds in stages.items()],
-            "switch": switch, "load_nodes": load_nodes, "net": net,
+    out = []
+    for t, ds in stages.items():
+        # the stage's switching devices: reachable from its tail node through
+        # switch devices, without passing an output (load) node
+        seen, front, members = {t}, [t], []
+        while front:
+            node = front.pop()
+            for d in switch:
+                if node in (net(d.d), net(d.s)) and d not in members:
+                    members.append(d)
+                    nxt = net(d.s) if net(d.d) == node else net(d.d)
+                    if nxt not in seen and nxt not in load_nodes:
+                        seen.add(nxt)
+                        front.append(nxt)
+        outs = sorted({n for d in members for n in (net(d.d), net(d.s))} & load_nodes)
+        out.append({"t": t, "tails": ds, "switch": members, "outputs": outs})
+    return {"stages": out, "switch": switch, "load_nodes": load_nodes, "net": net,
             "loads": loads}
 
 
 def _stage_geometry(info: dict, topo: dict) -> dict:
     """Finger geometry of ONE stage (for the bench's x1 bias copies)."""
     g = dict(info["geometry"])
+
+    def geo(ds):
+        return [(B.card_param(d, "w", math.nan) * 1e6, B.card_param(d, "l", math.nan) * 1e6,
+                 int(B.card_param(d, "ng", 1)), int(B.card_param(d, "m", 1))) for d in ds]
+
     if topo["stages"]:
-        ds = topo["stages"][0]["tails"]
-        g["tail"] = [(B.card_param(d, "w", math.nan) * 1e6, B.card_param(d, "l", math.nan) * 1e6,
-                      int(B.card_param(d, "ng", 1)), int(B.card_param(d, "m", 1))) for d in ds]
+        st = topo["stages"][0]
+        g["tail"] = geo(st["tails"])
+        # one side of one pair of that stage: the first input's devices if the
+        # stage reads it, else the first gate group found
+        groups: dict[str, list] = {}
+        for d in st["switch"]:
+            groups.setdefault(topo["net"](d.g), []).append(d)
+        if groups:
+            first = info["pins"][0]
+            g["pair"] = geo(groups.get(first) or next(iter(groups.values())))
     return g
 
 
@@ -243,7 +294,7 @@ def _paths(topo: dict, op: dict, copy: str) -> list[dict]:
     for k, st in enumerate(topo["stages"]):
         node, used, levels, gates = st["t"], set(), [], []
         for _lvl in range(3):
-            cands = [d for d in topo["switch"] if node in (net(d.d), net(d.s))
+            cands = [d for d in st["switch"] if node in (net(d.d), net(d.s))
                      and d.name not in used]
             if not cands:
                 break
@@ -261,7 +312,7 @@ def _paths(topo: dict, op: dict, copy: str) -> list[dict]:
         vds_t = float(np.mean([abs(val(d, "vds")) for d in st["tails"]]))
         vdsat_t = float(np.mean([abs(val(d, "vdss")) for d in st["tails"]]))
         ids_t = float(sum(abs(val(d, "ids")) for d in st["tails"]))
-        res.append({"stage": k + 1, "gates_on": gates, "vds_levels_v": levels,
+        res.append({"stage": "/".join(st["outputs"]) or str(k + 1), "gates_on": gates, "vds_levels_v": levels,
                     "vds_tail_v": vds_t, "vdsat_tail_v": vdsat_t, "ids_tail_a": ids_t,
                     "end_node": node, "v_low_v": vds_t + sum(levels)})
     return res
@@ -603,6 +654,26 @@ def _window_check(t, vz, t0, t1, t_in, expect_change: bool, expect_val, dhi, dlo
 
 
 def _transitions(ctx: Ctx, res: dict) -> None:
+    """The transitions bench; if an output has not settled (or is wrong) at the
+    end of a step, the whole sequence runs again with 1.6x longer steps (at
+    most STEP_RETRIES times): the last run is reported, and its step is used by
+    the sequential benches that follow."""
+    keep = ctx.warnings
+    for attempt in range(STEP_RETRIES + 1):
+        ctx.warnings = []
+        _transitions_once(ctx, res)
+        tr = res["transitions"]
+        unsettled = [w for w in ctx.warnings if "not settled" in w]
+        if not (unsettled or tr["errors"]) or attempt == STEP_RETRIES:
+            break
+        ctx.step *= 1.6
+    if attempt:
+        ctx.warnings.append(f"transitions: step lengthened to {ctx.step * 1e12:.0f} ps "
+                            f"({attempt} rerun(s)) for the outputs to settle")
+    ctx.warnings = keep + ctx.warnings
+
+
+def _transitions_once(ctx: Ctx, res: dict) -> None:
     fn, c = ctx.fn, ctx.c
     ramp = _ramp(INPUT_SLEW)
     step = ctx.step
@@ -745,34 +816,40 @@ def _nldm(ctx: Ctx, res: dict) -> None:
     t_start = 0.2e-9
     dhi, dlo = res["diff_high_v"], res["diff_low_v"]
     lines, vecs, plans = [], [], []
-    for x in (fn.inputs if fn.kind == "comb" else (["D", "CK"] if fn.kind == "latch" else ["CK"])):
+    groups = ["ALL"] if fn.kind == "comb" else (["D", "CK"] if fn.kind == "latch" else ["CK"])
+    for x in groups:
         for i, s in enumerate(NLDM_SLEWS):
             ramp = _ramp(s)
             tag = f"{x.lower()}{i}"
             nodes = {}
             for y in fn.inputs:
                 nodes[y], nodes[y + "N"] = f"n{tag}_{y.lower()}", f"n{tag}_{y.lower()}n"
-            events = []   # (t_in_crossing, related, expected output direction, when, t_end)
+            events = []   # (t_in_crossing, output direction, when, t_end, related)
             if fn.kind == "comb":
-                whens = _sensitizing(fn, x)
+                # every input toggles once in each direction under every side
+                # condition: an Eulerian circuit of the directed n-cube; steps
+                # where the output holds only separate the measured ones
+                n = len(fn.inputs)
+                walk = hypercube_circuit(n)
                 edges = {y: [] for y in fn.inputs}
                 t = t_start
-                for w in whens:
-                    for y, v in w.items():
-                        edges[y].append((t, v))
-                    edges[x].append((t, 0))
+                for u, v in zip(walk, walk[1:]):
+                    bu, bv = _bits(u, n), _bits(v, n)
+                    k = next(q for q in range(n) if bu[q] != bv[q])
+                    xr = fn.inputs[k]
+                    edges[xr].append((t, bv[k]))
+                    w = {y: bv[q] for q, y in enumerate(fn.inputs) if q != k}
+                    z0 = evaluate(fn, dict(zip(fn.inputs, bu)))["Z"]
+                    z1 = evaluate(fn, dict(zip(fn.inputs, bv)))["Z"]
+                    if z0 != z1:
+                        events.append((t + ramp / 2, +1 if z1 else -1,
+                                       " & ".join(f"{y}={val}" for y, val in w.items()),
+                                       t + step, xr))
                     t += step
-                    for xv in (1, 0):
-                        edges[x].append((t, xv))
-                        zo = evaluate(fn, {**w, x: xv})["Z"]
-                        events.append((t + ramp / 2, +1 if zo else -1,
-                                       " & ".join(f"{y}={v}" for y, v in w.items()), t + step))
-                        t += step
                 t_stop = t
                 for y in fn.inputs:
-                    r = ramp if y == x else _ramp(INPUT_SLEW)
                     lines.append(_diff_src(f"{tag}_{y.lower()}", nodes[y], nodes[y + "N"],
-                                           ctx.vhi, ctx.vlo, 0, edges[y], r))
+                                           ctx.vhi, ctx.vlo, 0, edges[y], ramp))
             elif x == "CK":
                 # clock edges with D alternating: Q rises and falls (dff: rising
                 # edge captures; latch: opening edge passes D set while closed)
@@ -786,7 +863,7 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                     d.append((te + (0.5 * half if fn.kind == "dff" else 1.5 * half) - 2 * half, dv)
                              if k else (0.0, dv))
                     if k:
-                        events.append((te + ramp / 2, +1 if dv else -1, "", te + 2 * half))
+                        events.append((te + ramp / 2, +1 if dv else -1, "", te + 2 * half, "CK"))
                     t += 2 * half
                 d = [(max(tt, 0.0), v) for tt, v in d]
                 t_stop = t + half
@@ -801,7 +878,7 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                 d = []
                 for dv in (1, 0, 1, 0):
                     d.append((t, dv))
-                    events.append((t + ramp / 2, +1 if dv else -1, "CK=1", t + step))
+                    events.append((t + ramp / 2, +1 if dv else -1, "CK=1", t + step, "D"))
                     t += step
                 t_stop = t
                 lines.append(_diff_src(f"{tag}_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo,
@@ -815,18 +892,18 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                 lines.append(_inst(ctx, name, nn)
                              + f"C{name}a {name}_z 0 {_f(cl)}\nC{name}b {name}_zn 0 {_f(cl)}\n")
                 vecs += [f"v({name}_z)", f"v({name}_zn)"]
-                plans.append((x, i, j, name, events))
-    t_end = max(ev[-1][3] for *_, ev in plans if ev)
-    ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_end)} 0 {_f(TRAN_TMAX)}\n"
+                plans.append((x, i, j, name, events, t_stop))
+    t_end = max(p[-1] for p in plans)
+    ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_end)} 0 {_f(NLDM_TMAX)}\n"
            f"wrdata nldm.txt {' '.join(vecs)}\n")
     _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), "nldm")
     tr = _read_wrdata(ctx.run_dir / "nldm.txt")
     t = tr["time"]
     ns, nl = len(NLDM_SLEWS), len(NLDM_LOADS)
     tables: dict = {}
-    for x, i, j, name, events in plans:
+    for _g, i, j, name, events, _ts in plans:
         v = tr[f"v({name}_z)"] - tr[f"v({name}_zn)"]
-        for t_in, d, when, t1 in events:
+        for t_in, d, when, t1, x in events:
             xs = [xx for xx in _xings(t, v, t_in - 0.5 * _ramp(NLDM_SLEWS[i]), t1) if xx[1] == d]
             key = (x, when)
             tb = tables.setdefault(key, {k: [[[] for _ in range(nl)] for _ in range(ns)]
@@ -845,7 +922,8 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                                     f"output {kind} not within 10 % of its level at the end "
                                     "of the window")
             tb[f"cell_{kind}"][i][j].append(xs[-1][0] - t_in)
-            tb[f"{kind}_transition"][i][j].append(_slew(t, v, t_in, t1, dlo, dhi, d))
+            tb[f"{kind}_transition"][i][j].append(
+                _slew(t, v, t_in - 0.5 * _ramp(NLDM_SLEWS[i]), t1, dlo, dhi, d))
 
     def reduce(tb, f):
         return {k: [[float(f(c)) if c else math.nan for c in row] for row in rows]
@@ -899,9 +977,11 @@ def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
     latch: transparent until CK falls at t2 (the closing edge).
     Setup: D goes old -> new at t2 - offset; pass if Q = new at the check time.
     Hold: D = new until t2 + offset, then goes to old; pass if Q = new.
-    Check: 1.5 half periods after the tested edge (dff: the slave has closed at
-    the falling edge; latch: still closed), Q of the right sign beyond 80 % of
-    its DC level.
+    Check: CHECK_AFTER half periods after the tested edge (just before the
+    next capturing / opening edge; dff: the slave closed at t2 + half), Q of the
+    right sign beyond CAPTURE_FRACTION of its DC level.  Marginal captures
+    regenerate slowly (the holding loop's gain is ~1.3), so both numbers are
+    part of the criterion.
     """
     fn = ctx.fn
     half = ctx.step
@@ -918,7 +998,7 @@ def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
             t2 = t1 + 2 * half          # tested rising edge
             ck = [(t1, 1), (t1 + half, 0), (t2, 1), (t2 + half, 0)]
             ck_init = 0
-            t_check = t2 + 1.5 * half   # CK fell at t2 + half: the slave holds
+            t_check = t2 + CHECK_AFTER * half   # CK fell at t2 + half: the slave holds
             if kind == "setup":
                 d_init, d = old, [(t2 + ramp / 2 - off - ramp / 2, dnew)]
             else:
@@ -928,7 +1008,7 @@ def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
             t2 = t1 + 2 * half          # closing (falling) edge; CK = 1 before
             ck = [(t2, 0), (t2 + 2 * half, 1)]
             ck_init = 1
-            t_check = t2 + 1.5 * half   # still closed (opens at t2 + 2 half)
+            t_check = t2 + CHECK_AFTER * half   # still closed (opens at t2 + 2 half)
             if kind == "setup":
                 d_init, d = old, [(t2 + ramp / 2 - off - ramp / 2, dnew)]
             else:
@@ -941,7 +1021,7 @@ def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
         vecs += [f"v({name}_q)", f"v({name}_qn)"]
         checks.append((name, dnew, t_check))
     t_stop = max(tc for *_, tc in checks) + 4e-12
-    ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_stop)} 0 {_f(TRAN_TMAX)}\n"
+    ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_stop)} 0 {_f(SEQ_TMAX)}\n"
            f"wrdata cons.txt {' '.join(vecs)}\n")
     _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), f"constraints_{tag}")
     tr = _read_wrdata(ctx.run_dir / "cons.txt")
@@ -950,55 +1030,82 @@ def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
     for name, dnew, tc in checks:
         v = _at(t, tr[f"v({name}_q)"] - tr[f"v({name}_qn)"], tc)
         lvl = res["diff_high_v"] if dnew else res["diff_low_v"]
-        out.append((v > 0) == bool(dnew) and abs(v) >= SETTLE_FRACTION * abs(lvl))
+        out.append((v > 0) == bool(dnew) and abs(v) >= CAPTURE_FRACTION * abs(lvl))
     return out
 
 
 def _constraints(ctx: Ctx, res: dict) -> None:
-    """Smallest passing setup and hold offset per D edge, k-ary search in parallel:
-    pass is assumed monotonic in the offset (larger offset = safer)."""
+    """Smallest passing setup and hold offset per D edge, k-ary search in parallel
+    (pass assumed monotonic: a larger offset is safer).  The window starts at
+    [-tcq/2, 1.5 tcq] (setup) / [-tcq, tcq] (hold), tcq the clock-to-Q delay of
+    the transitions bench, moves (tripling) while every point
+    passes or fails, within +-0.8 half clock periods, and narrows to
+    CONSTRAINT_RESOLUTION; keys already resolved leave the later runs."""
     keys = [(k, e) for k in ("setup", "hold") for e in (1, 0)]
-    lo = {k: -CONSTRAINT_RANGE for k in keys}
-    hi = {k: CONSTRAINT_RANGE for k in keys}
-    found = {k: True for k in keys}
-    for run in range(SEARCH_RUNS):
+    lim = 0.8 * ctx.step
+    tcq = np.nanmean([res.get("clk_to_q_rise_s", math.nan), res.get("clk_to_q_fall_s", math.nan)])
+    if not (tcq > 0):
+        tcq = CONSTRAINT_RANGE
+    # first windows from the clock-to-Q delay: setup about one stage delay, hold near 0
+    lo = {k: max(-lim, -0.5 * tcq if k[0] == "setup" else -tcq) for k in keys}
+    hi = {k: min(lim, 1.5 * tcq if k[0] == "setup" else tcq) for k in keys}
+    value = {k: math.nan for k in keys}
+    active = list(keys)
+
+    def name(k):
+        return f"{k[0]} (D {'rise' if k[1] else 'fall'})"
+
+    for run in range(CONSTRAINT_MAX_RUNS):
+        if not active:
+            break
         cases, idx = [], []
-        for k in keys:
-            pts = np.linspace(lo[k], hi[k], SEARCH_POINTS)
-            for p in pts:
+        for k in active:
+            for p in np.linspace(lo[k], hi[k], SEARCH_POINTS):
                 cases.append((k[0], k[1], float(p)))
                 idx.append(k)
         ok = _constraint_run(ctx, res, cases, str(run))
-        for k in keys:
+        for k in list(active):
             pts = [c[2] for c, kk in zip(cases, idx) if kk == k]
             oks = [o for o, kk in zip(ok, idx) if kk == k]
-            if not oks[-1]:
-                ctx.warnings.append(f"{k[0]} (D {'rise' if k[1] else 'fall'}): fails at "
-                                    f"{pts[-1] * 1e12:.0f} ps: not measured")
-                found[k] = False
+            width = hi[k] - lo[k]
+            if not any(oks):
+                if hi[k] >= lim - 1e-15:
+                    ctx.warnings.append(f"{name(k)}: fails up to {lim * 1e12:.0f} ps "
+                                        "(0.8 half clock periods): not measured")
+                    active.remove(k)
+                else:
+                    lo[k], hi[k] = hi[k], min(lim, hi[k] + 2 * width)
                 continue
-            if oks[0]:
-                if run == 0:
-                    ctx.warnings.append(f"{k[0]} (D {'rise' if k[1] else 'fall'}): passes at "
-                                        f"{pts[0] * 1e12:.0f} ps (upper bound reported)")
-                lo[k] = hi[k] = pts[0]
+            if all(oks):
+                if lo[k] <= -lim + 1e-15:
+                    ctx.warnings.append(f"{name(k)}: passes down to {-lim * 1e12:.0f} ps "
+                                        "(reported as the value)")
+                    value[k] = lo[k]
+                    active.remove(k)
+                else:
+                    lo[k], hi[k] = max(-lim, lo[k] - 2 * width), lo[k]
                 continue
-            # first passing point; all points from it on must pass (monotonic)
             first = next(i for i, o in enumerate(oks) if o)
             if not all(oks[first:]):
-                ctx.warnings.append(f"{k[0]} (D {'rise' if k[1] else 'fall'}): pass/fail not "
-                                    "monotonic in the offset")
+                ctx.warnings.append(f"{name(k)}: pass/fail not monotonic in the offset")
             lo[k], hi[k] = pts[first - 1], pts[first]
+            value[k] = hi[k]
+            if hi[k] - lo[k] <= CONSTRAINT_RESOLUTION:
+                active.remove(k)
+    for k in active:
+        ctx.warnings.append(f"{name(k)}: search ended at a {(hi[k] - lo[k]) * 1e12:.1f} ps window")
     cons = {}
     for (kind, e) in keys:
-        cons[f"{kind}_{'rise' if e else 'fall'}_s"] = hi[(kind, e)] if found[(kind, e)] else math.nan
-    cons["resolution_s"] = 2 * CONSTRAINT_RANGE / (SEARCH_POINTS - 1) ** SEARCH_RUNS
+        cons[f"{kind}_{'rise' if e else 'fall'}_s"] = value[(kind, e)]
+    cons["resolution_s"] = max(hi[k] - lo[k] for k in keys)
     cons["related_edge"] = "CK rising" if ctx.fn.kind == "dff" else "CK falling (closing)"
     cons["criterion"] = ("Q holds the intended value (new D for setup, the D before the "
                          "late change for hold) with the right sign beyond "
-                         f"{SETTLE_FRACTION * 100:g} % of its DC level 1.5 half clock periods "
-                         f"({1.5 * ctx.step * 1e12:.0f} ps) after the related edge (dff: after "
-                         "the slave has closed)")
+                         f"{CAPTURE_FRACTION * 100:g} % of its DC level {CHECK_AFTER:g} half clock "
+                         f"periods ({CHECK_AFTER * ctx.step * 1e12:.0f} ps) after the related edge, "
+                         "i.e. just before the next opening / capturing edge of the bench clock "
+                         f"(half period {ctx.step * 1e12:.0f} ps)")
+    cons["half_period_s"] = ctx.step
     res["constraints"] = cons
     res["setup_s"] = max(cons["setup_rise_s"], cons["setup_fall_s"])
     res["hold_s"] = max(cons["hold_rise_s"], cons["hold_fall_s"])
@@ -1023,7 +1130,7 @@ def _toggle_run(ctx: Ctx, res: dict, freqs: list, tag: str) -> list[bool]:
         lines.append(f".ic v({name}_q)={_f(ctx.vhi)} v({name}_qn)={_f(ctx.vlo)}\n")
         vecs += [f"v({name}_q)", f"v({name}_qn)"]
     t_stop = 20e-12 + TOGGLE_CYCLES / min(freqs)
-    tmax = min(TRAN_TMAX, 1 / max(freqs) / 25)
+    tmax = min(SEQ_TMAX, 1 / max(freqs) / 25)
     ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_stop)} 0 {_f(tmax)}\n"
            f"wrdata toggle.txt {' '.join(vecs)}\n")
     _ngspice(ctx.run_dir, _deck(ctx, "".join(lines), ctl), f"toggle_{tag}")
@@ -1106,7 +1213,10 @@ def run_logic_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner:
     run_dir = Path(run_dir)
     _prepare(run_dir)
     pins = pin_order(spec.function)
-    info = B.write_dut(netlist_path, subckt, run_dir / "dut.spice", spec.tail_multiple, pins)
+    inner = tuple(n for st in fn.stages if st.out not in fn.outputs
+                  for n in (st.out, comp(st.out)))
+    info = B.write_dut(netlist_path, subckt, run_dir / "dut.spice", spec.tail_multiple, pins,
+                       internal=inner)
     load_desc = _write_load(spec, run_dir / "load.spice")
     topo = _topology(info)
     geom = _stage_geometry(info, topo)

@@ -1,0 +1,229 @@
+"""Logic-cell benches on the schematic CDL (ngspice, kit models; ~45 s).
+
+mcml_and2_x1 and mcml_dff_x1 at tt, plus the netlist plumbing an extracted
+layout relies on (ports by name, renamed devices and nets, split fingers,
+labelled internal nets exported as ports).
+"""
+from __future__ import annotations
+
+import itertools
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from tuned_tally.characterize.datasheet import write_logic_datasheet
+from tuned_tally.characterize.logic_bench import (characterize_logic, de_bruijn,
+                                                  eulerian_circuit, hypercube_circuit)
+from tuned_tally.netlist import write_cdl
+from tuned_tally.spec import load_cell_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _spec(name):
+    return load_cell_spec(ROOT / "cells" / f"{name}.yaml")
+
+
+@pytest.fixture(scope="module")
+def and2(tmp_path_factory):
+    spec = _spec("mcml_and2_x1")
+    d = tmp_path_factory.mktemp("and2")
+    cdl = write_cdl(spec, d / f"{spec.name}.cdl")
+    return spec, characterize_logic(spec, cdl, spec.name, d / "sim", corners=("tt",))["tt"], d
+
+
+@pytest.fixture(scope="module")
+def dff(tmp_path_factory):
+    spec = _spec("mcml_dff_x1")
+    d = tmp_path_factory.mktemp("dff")
+    cdl = write_cdl(spec, d / f"{spec.name}.cdl")
+    return spec, characterize_logic(spec, cdl, spec.name, d / "sim", corners=("tt",))["tt"], d
+
+
+# ---- sequences (no simulation) ---------------------------------------------
+
+@pytest.mark.parametrize("n", [1, 2, 3])
+def test_eulerian_circuit_covers_every_ordered_transition_once(n):
+    seq = eulerian_circuit(n)
+    steps = list(zip(seq, seq[1:]))
+    want = {(u, v) for u, v in itertools.product(range(1 << n), repeat=2) if u != v}
+    assert len(steps) == (1 << n) * ((1 << n) - 1) and set(steps) == want
+    assert seq[0] == seq[-1] == 0
+
+
+@pytest.mark.parametrize("n", [1, 2, 3])
+def test_hypercube_circuit_toggles_each_input_under_every_condition(n):
+    seq = hypercube_circuit(n)
+    steps = list(zip(seq, seq[1:]))
+    assert all(bin(u ^ v).count("1") == 1 for u, v in steps)
+    assert len(set(steps)) == len(steps) == n * (1 << n)
+
+
+def test_de_bruijn_holds_every_window():
+    s = de_bruijn(2, 4)
+    assert len(s) == 16
+    assert {tuple((s + s[:3])[i:i + 4]) for i in range(16)} == set(itertools.product((0, 1), repeat=4))
+
+
+# ---- and2 ------------------------------------------------------------------
+
+def test_and2_function_and_transitions(and2):
+    spec, r, _ = and2
+    tr = r["transitions"]
+    assert r["function_ok"] and tr["function_ok"] and not tr["errors"], tr["errors"]
+    assert tr["n"] == 12                 # 4 * 3 ordered transitions
+    assert tr["n_output_changes"] == 6   # into and out of AB = 11
+    assert tr["n_glitches"] == 0
+    assert 5e-12 < tr["min_delay_s"] <= tr["max_delay_s"] < 200e-12
+    assert tr["spread_s"] == pytest.approx(tr["max_delay_s"] - tr["min_delay_s"])
+    assert tr["min_at"].startswith("AB ") and "->" in tr["max_at"]
+    assert not [w for w in r["warnings"] if "not settled" in w], r["warnings"]
+
+
+def test_and2_spread_within_spec_bound(and2):
+    spec, r, _ = and2
+    tr = r["transitions"]
+    assert tr["bound_s"] == spec.spread_bound_s("tt")
+    assert tr["spread_s"] <= tr["bound_s"], (
+        f"spread {tr['spread_s'] * 1e12:.1f} ps ({tr['min_at']} .. {tr['max_at']}) "
+        f"exceeds the spec bound {tr['bound_s'] * 1e12:.0f} ps")
+
+
+def test_and2_static(and2):
+    spec, r, _ = and2
+    assert r["vdd_v"] == 1.2 and r["temp_c"] == 27.0
+    # one stage: about the x1 tail current
+    assert abs(r["tail_current_a"] - spec.tail_current) < 0.1 * spec.tail_current
+    for net, sw in r["swing_per_output_v"].items():
+        assert abs(sw - spec.target_swing) < 0.15 * spec.target_swing, (net, sw)
+    assert r["swing_v"] == min(r["swing_per_output_v"].values())
+    assert r["dc_gain"] > 1.0
+    assert set(r["pin_cap_f"]) == {"A", "AN", "B", "BN", "RFN", "RFP"}
+    assert all(0.1e-15 < c < 30e-15 for c in r["pin_cap_f"].values())
+    assert r["input_cap_f"] == max(r["pin_cap_f"][p] for p in ("A", "AN", "B", "BN"))
+
+
+def test_and2_headroom(and2):
+    h = and2[1]["headroom"]
+    assert len(h["vds_levels_v"]) == 2          # the two-level path is the worst
+    assert all(v > 0 for v in h["vds_levels_v"])
+    assert h["margin_v"] > 0                    # tail saturated at tt
+    assert h["margin_v"] == pytest.approx(h["vds_tail_v"] - h["vdsat_tail_v"])
+    # VDD - swing - sum(Vds) - Vdsat is the tail's Vds - Vdsat (KVL)
+    assert abs(h["headroom_v"] - h["margin_v"]) < 5e-3
+
+
+def test_and2_arcs(and2):
+    r = and2[1]
+    arcs = {(a["pin"], a["related"]): a for a in r["arcs"]}
+    assert set(arcs) == {("Z", "A"), ("Z", "B")}
+    for a in arcs.values():
+        assert a["sense"] == "positive_unate"
+        for t in TABLES:
+            assert len(a[t]) == 3 and all(len(row) == 3 for row in a[t])
+            assert all(math.isfinite(v) and v > 0 for row in a[t] for v in row)
+            for row in a[t]:
+                assert row[-1] > row[0]          # more load, slower
+
+
+# ---- dff -------------------------------------------------------------------
+
+def test_dff_function_and_clock_to_q_spread(dff):
+    spec, r, _ = dff
+    tr = r["transitions"]
+    assert r["function_ok"] and not tr["errors"], tr["errors"] + r["errors"]
+    # every 4-cycle D history (de Bruijn B(2,4)) after a preamble edge, wrapped
+    s = de_bruijn(2, 4)
+    d = [s[-1]] + s + [s[0]]
+    assert tr["n"] == len(d) - 1 == 17
+    assert tr["n_output_changes"] == sum(a != b for a, b in zip(d, d[1:]))
+    assert tr["spread_s"] <= spec.spread_bound_s("tt")
+    for k in ("clk_to_q_rise_s", "clk_to_q_fall_s"):
+        assert 20e-12 < r[k] < 200e-12
+
+
+def test_dff_setup_hold_window(dff):
+    r = dff[1]
+    c = r["constraints"]
+    for k in ("setup_rise_s", "setup_fall_s", "hold_rise_s", "hold_fall_s"):
+        assert math.isfinite(c[k]), k
+    assert r["setup_s"] + r["hold_s"] > 0
+    assert r["setup_s"] < 200e-12 and r["hold_s"] < 200e-12
+    assert "criterion" in c
+
+
+def test_dff_toggles(dff):
+    # divide-by-two with an x1 buffer load, Q beyond 80 % of its swing
+    assert dff[1]["toggle_max_hz"] > 1.5e9
+
+
+def test_dff_static_and_headroom(dff):
+    spec, r, _ = dff
+    # two stages on the shared RFN: twice the x1 tail current
+    assert abs(r["tail_current_a"] - 2 * spec.tail_current) < 0.1 * 2 * spec.tail_current
+    assert set(r["pin_cap_f"]) == {"D", "DN", "CK", "CKN", "RFN", "RFP"}
+    h = r["headroom"]
+    assert len(h["vds_levels_v"]) == 2 and h["margin_v"] > 0
+    # every static state, both stages: an ON path was found for each
+    assert len(h["paths"]) == 2 * len(r["supply_current_by_state_a"])
+
+
+def test_dff_arc(dff):
+    arcs = dff[1]["arcs"]
+    assert [(a["pin"], a["related"], a["sense"]) for a in arcs] == [("Q", "CK", "rising_edge")]
+    for t in TABLES:
+        assert all(math.isfinite(v) and v > 0 for row in arcs[0][t] for v in row)
+
+
+def test_logic_datasheet_and_json(dff):
+    spec, r, d = dff
+    md = write_logic_datasheet(spec, None, {"tt": r}, None, d / "ds.md")
+    text = md.read_text()
+    assert "Setup (D rise)" in text and "toggle" in text.lower() and "ideal replica" in text
+    data = json.loads(md.with_suffix(".json").read_text())
+    assert data["schematic"]["tt"]["transitions"]["n"] == 17
+    assert data["extracted"] is None
+
+
+# ---- extracted-style netlist ---------------------------------------------------
+
+EXTRACTED_AND2 = """* kpex-style: layout port order, renamed devices and nets, split fingers,
+* a labelled internal net exported as a port, coupling caps
+.SUBCKT cella VDD ZN B RFP N_H VSS A Z BN AN RFN
+X$1 VSS RFN \\$7 VSS sg13_lv_nmos w=8.4e-07 l=5e-07
+X$2 \\$7 RFN VSS VSS sg13_lv_nmos w=8.4e-07 l=5e-07
+X$3 N_H A \\$7 VSS sg13_lv_nmos w=8.4e-07 l=1.3e-07
+X$4 \\$7 A N_H VSS sg13_lv_nmos w=8.4e-07 l=1.3e-07
+X$5 ZN B N_H VSS sg13_lv_nmos w=1.68e-06 l=1.3e-07
+X$6 N_H BN Z VSS sg13_lv_nmos w=1.68e-06 l=1.3e-07
+X$7 Z AN \\$7 VSS sg13_lv_nmos w=1.68e-06 l=1.3e-07
+X$8 VDD RFP ZN VDD sg13_lv_pmos w=8e-07 l=1.3e-07
+X$9 Z RFP VDD VDD sg13_lv_pmos w=8e-07 l=1.3e-07
+Cext_1 Z VSS 0.3f
+Cext_2 ZN VSS 0.3f
+Cext_3 \\$7 N_H 0.1f
+.ENDS cella
+"""
+
+
+def test_extracted_style_netlist_matches_schematic(and2, tmp_path):
+    spec, r_sch, _ = and2
+    src = tmp_path / "cella.spice"
+    src.write_text(EXTRACTED_AND2)
+    # N_H is neither a pin nor a stage output between stages: refused by name
+    from tuned_tally.errors import TallyError
+    with pytest.raises(TallyError, match="N_H"):
+        characterize_logic(spec, src, "cella", tmp_path / "bad", corners=("tt",))
+    src.write_text(EXTRACTED_AND2.replace(" N_H VSS A", " VSS A"))
+    r = characterize_logic(spec, src, "cella", tmp_path / "sim", corners=("tt",))["tt"]
+    assert r["function_ok"] and r["transitions"]["n"] == 12
+    h = r["headroom"]
+    assert len(h["vds_levels_v"]) == 2 and h["gates_on"][0] == "A"
+    # the bench's x1 bias copies follow the netlist's tail fingers (2 x 0.84 um)
+    assert [round(w, 2) for w, _l, _ng in r["bias"]["x1_copies_um"]["tail"]] == [0.84, 0.84]
+    assert r["tail_current_a"] == pytest.approx(r_sch["tail_current_a"], rel=0.03)
+    assert r["transitions"]["max_delay_s"] == pytest.approx(r_sch["transitions"]["max_delay_s"],
+                                                            rel=0.15)
