@@ -39,7 +39,7 @@ def test_swing_every_corner_and_temperature(spec, res):
         assert abs(r["swing_v"] - 0.35) <= 0.035, r
         assert r["high_v"] > r["vdd"] - 0.01, r          # the high output sits at VDD
     sw = [r["swing_v"] for r in rows]
-    assert 0.325 < min(sw) and max(sw) < 0.372            # measured 0.332 .. 0.365
+    assert 0.325 < min(sw) and max(sw) < 0.372            # measured 0.331 .. 0.364
 
 
 def test_rfp_range(res):
@@ -49,7 +49,7 @@ def test_rfp_range(res):
 
 def test_phase_margin_and_loop_gain(res):
     for r in res["corners"] + res["load"]:
-        assert r["phase_margin_deg"] >= 50.0, r              # measured 53 .. 90
+        assert r["phase_margin_deg"] >= 50.0, r              # measured 55.6 .. 89.6
         assert r["loop_gain_db"] >= 20.0, r                  # measured 24.6 .. 45
 
 
@@ -61,7 +61,7 @@ def test_many_cells(res):
 
 def test_startup(res):
     for s in res["startup"]:
-        assert 0 < s["startup_s"] < 200e-9, s               # measured 46 .. 72 ns
+        assert 0 < s["startup_s"] < 200e-9, s               # measured 52 .. 84 ns
         assert abs(s["final_swing_v"] - 0.35) <= 0.035
 
 
@@ -75,8 +75,8 @@ def test_own_current(res):
 # ---------------------------------------------------------------------------
 from tuned_tally.characterize import convert as CV  # noqa: E402
 
-C2M = Path(__file__).parent / "cases" / "mcml_c2m.yaml"
-M2C = Path(__file__).parent / "cases" / "mcml_m2c.yaml"
+C2M = Path(__file__).parents[1] / "cells" / "mcml_c2m.yaml"
+M2C = Path(__file__).parents[1] / "cells" / "mcml_m2c.yaml"
 
 
 @pytest.fixture(scope="module")
@@ -92,14 +92,15 @@ def chain(tmp_path_factory):
 def test_converter_cdl():
     c2m, m2c = cell_cdl(load_cell_spec(C2M)), cell_cdl(load_cell_spec(M2C))
     assert ".SUBCKT mcml_c2m A Z ZN RFN RFP VDD VSS" in c2m
-    assert ".SUBCKT mcml_m2c A AN Z RFN VDD VSS" in m2c
-    assert "RFP" not in m2c.split("\n", 3)[2]
+    assert ".SUBCKT mcml_m2c A AN Z RFN RFP VDD VSS" in m2c
+    devices = [ln for ln in m2c.splitlines() if ln.startswith("M")]
+    assert len(devices) == 13 and not any(" RFP " in ln for ln in devices)   # RFP only passes through
 
 
 def test_c2m_library_levels(chain):
     for r in chain.values():
         assert abs(r["c2m_high_v"] - r["vdd"]) < 0.005, r        # high at VDD
-        assert abs(r["c2m_swing_v"] - 0.35) <= 0.035, r          # measured 0.349 .. 0.361
+        assert abs(r["c2m_swing_v"] - 0.35) <= 0.035, r          # measured 0.347 .. 0.359
         assert r["c2m_delay_rise_s"] < 150e-12 and r["c2m_delay_fall_s"] < 150e-12, r
 
 
@@ -107,6 +108,53 @@ def test_m2c_rail_to_rail(chain):
     for r in chain.values():
         assert r["m2c_min_v"] < 0.1 * r["vdd"], r
         assert r["m2c_max_v"] > 0.9 * r["vdd"], r
-        assert r["m2c_delay_rise_s"] < 400e-12 and r["m2c_delay_fall_s"] < 400e-12, r  # 187 .. 322 ps
-        assert abs(r["m2c_dcd_s"]) < 60e-12, r                   # measured +17 .. +37 ps
-        assert 0.45 < r["m2c_out_duty"] < 0.56, r
+        assert r["m2c_delay_rise_s"] < 400e-12 and r["m2c_delay_fall_s"] < 400e-12, r  # 188 .. 313 ps
+        assert abs(r["m2c_dcd_s"]) < 30e-12, r                   # measured -1 .. -13 ps
+        assert 0.48 < r["m2c_out_duty"] < 0.52, r
+
+
+# ---------------------------------------------------------------------------
+# converter cells: sign-off, abutment with the buffer, views
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", ["mcml_c2m", "mcml_m2c"])
+def test_converter_signoff(cell):
+    from conftest import built
+    text = (built(cell) / "signoff.txt").read_text()
+    assert "DRC: clean" in text and "VERIFY: PASS" in text
+
+
+@pytest.mark.parametrize("name,parts", [
+    ("abut_buf_c2m_buf", ["mcml_buf_x1", "mcml_c2m", "mcml_buf_x1"]),
+    ("abut_buf_m2c_buf", ["mcml_buf_x1", "mcml_m2c", "mcml_buf_x1"]),
+    ("abut_kit_c2m_m2c_kit", ["sg13g2_inv_1", "mcml_c2m", "mcml_m2c", "sg13g2_inv_1"]),
+])
+def test_converter_abutment_drc(name, parts, tmp_path):
+    from conftest import built
+    from layout_edits import abut, kit_gds
+    from tuned_tally.verify import run_drc
+    srcs = [(kit_gds(), p) if p.startswith("sg13g2_") else (built(p) / f"{p}.gds", p) for p in parts]
+    assert abut(tmp_path / f"{name}.gds", name, srcs) > 0
+    assert run_drc(tmp_path / f"{name}.gds", name, tmp_path / "drc") == {}
+
+
+@pytest.mark.parametrize("cell", ["mcml_c2m", "mcml_m2c"])
+def test_converter_views(cell):
+    import json
+    from conftest import built
+    d = built(cell)
+    res = json.loads((d / f"{cell}.json").read_text())
+    geom = res["geometry"]
+    assert geom["height_um"] == 3.78 and abs(geom["width_um"] / 0.48 - round(geom["width_um"] / 0.48)) < 1e-6
+    lef = (d / f"{cell}.lef").read_text()
+    assert "CLASS BLOCK" in lef and "PIN A" in lef and "PIN Z" in lef
+    for lib in (f"{cell}.lib", f"{cell}_ss.lib", f"{cell}_ff.lib"):
+        assert f"cell ({cell})" in (d / lib).read_text()
+    assert f"module {cell} (" in (d / f"{cell}.v").read_text()
+    for c, r in res["corners"].items():       # extracted layout in the chain
+        if cell == "mcml_c2m":
+            assert abs(r["c2m_swing_v"] - 0.35) <= 0.035, r      # 0.346 .. 0.358
+            assert abs(r["c2m_high_v"] - r["vdd"]) < 0.005, r
+        else:
+            assert r["m2c_min_v"] < 0.1 * r["vdd"] and r["m2c_max_v"] > 0.9 * r["vdd"], r
+            assert abs(r["m2c_dcd_s"]) < 40e-12, r                # -0.7 .. -19 ps
+            assert r["m2c_delay_rise_s"] < 500e-12, r             # 279 .. 421 ps

@@ -20,7 +20,7 @@ import re
 from pathlib import Path
 
 from ..errors import TallyError
-from ..netlist.bias import mos_devices, rppd_size
+from ..netlist.bias import fingers, mos_devices, rppd_size, x1_fingers
 from .bench import CORNERS, _f, _ngspice, _prepare
 
 TEMPS = (-40.0, 27.0, 125.0)
@@ -33,23 +33,34 @@ N_CELLS = (1, 10, 100, 1000)
 
 def _cell_cards(spec) -> str:
     out = []
+    nf = fingers(spec)
     for name, d, g, s, b, model, w, l in mos_devices(spec):
         nets = [{"VDD": "vdd", "VSS": "0"}.get(n, n.lower()) for n in (d, g, s, b)]
         if name == "MRLOAD":
             nets[1] = "rfp_loop"          # the loop can be broken here
-        out.append(f"X{name} {' '.join(nets)} {model} w={_f(w)}u l={_f(l)}u")
+        out.append(_card(f"X{name}", nets, model, w, l, nf.get(name, 1)))
     w, l = rppd_size(spec)
     out.append(f"Xrref vdd vref 0 rppd w={_f(w)}u l={_f(l)}u")
     return "\n".join(out) + "\n"
 
 
-def _buffers(spec, n: int) -> str:
+def _card(name: str, nets, model: str, w: float, l: float, nf: int, n: int = 1) -> str:
+    """A device of total width w as nf fingers (m = nf x n copies of w / nf)."""
+    return f"{name} {' '.join(nets)} {model} w={_f(w / nf)}u l={_f(l)}u m={nf * n}"
+
+
+def _buffers(spec, n: int, a: str = "vddb", an: str = "0", z: str = "z", zn: str = "zn",
+             vdd: str = "vddb", tag: str = "b") -> str:
+    """n x1 buffers (their layout's fingers), inputs a / an, outputs z / zn."""
     ld, pr, tl = spec.load, spec.pair, spec.tail
-    return (f"Xbt bt rfn 0 0 sg13_lv_nmos w={_f(tl.w)}u l={_f(tl.l)}u m={n}\n"
-            f"Xba zn vddb bt 0 sg13_lv_nmos w={_f(pr.w)}u l={_f(pr.l)}u m={n}\n"
-            f"Xban z 0 bt 0 sg13_lv_nmos w={_f(pr.w)}u l={_f(pr.l)}u m={n}\n"
-            f"Xblzn zn rfp vddb vddb sg13_lv_pmos w={_f(ld.w)}u l={_f(ld.l)}u m={n}\n"
-            f"Xblz z rfp vddb vddb sg13_lv_pmos w={_f(ld.w)}u l={_f(ld.l)}u m={n}\n")
+    f = x1_fingers(spec)
+    t = f"{tag}t"
+    return "\n".join([
+        _card(f"X{tag}t", [t, "rfn", "0", "0"], "sg13_lv_nmos", tl.w, tl.l, f["tail"], n),
+        _card(f"X{tag}a", [zn, a, t, "0"], "sg13_lv_nmos", pr.w, pr.l, f["pair"], n),
+        _card(f"X{tag}an", [z, an, t, "0"], "sg13_lv_nmos", pr.w, pr.l, f["pair"], n),
+        _card(f"X{tag}lzn", [zn, "rfp", vdd, vdd], "sg13_lv_pmos", ld.w, ld.l, f["load"], n),
+        _card(f"X{tag}lz", [z, "rfp", vdd, vdd], "sg13_lv_pmos", ld.w, ld.l, f["load"], n)]) + "\n"
 
 
 def _deck(spec, corner: str, temp: float, n: int, mode: str) -> str:

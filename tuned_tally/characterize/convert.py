@@ -22,8 +22,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ..netlist.convert import c2m_devices, m2c_devices, support_pins
+from dataclasses import replace
+
+from ..netlist.convert import c2m_devices, fingers, m2c_devices, support_pins
 from .bench import CORNERS, _crossings, _f, _ngspice, _prepare, _read_wrdata
+from .bias import _buffers, _card
 from .bias import _cell_cards as replica_cards
 
 FREQ = 500e6            # Hz, input square wave
@@ -36,46 +39,50 @@ TMAX = 5e-12
 SAMPLE_BEFORE = 10e-12  # s, c2m levels sampled this long before an input edge
 
 
-def _subckt(name: str, pins, devs) -> str:
-    lines = [f".subckt {name} {' '.join(pins)}"]
+def _subckt(name: str, spec, function: str, devs) -> str:
+    """The converter from its CDL devices, split into the layout's fingers."""
+    nf = fingers(replace(spec, function=function))
+    lines = [f".subckt {name} {' '.join(support_pins(function))}"]
     for n, d, g, s, b, model, w, l in devs:
-        lines.append(f"X{n} {d} {g} {s} {b} {model} w={_f(w)}u l={_f(l)}u")
+        lines.append(_card(f"X{n}", [d, g, s, b], model, w, l, nf.get(n, 1)))
     return "\n".join(lines + [".ends"]) + "\n"
 
 
-def _deck(spec, corner: str) -> str:
+def _deck(spec, corner: str, dut: dict | None = None) -> str:
+    """dut: {"c2m" or "m2c": path of a write_dut file}: that converter comes
+    from the file (the extracted layout, wrapper tt_dut), the other from the CDL."""
+    dut = dut or {}
     c = CORNERS[corner]
     vdd = c.vdd
     per = 1 / FREQ
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    ld, pr, tl = spec.load, spec.pair, spec.tail
     return (f"* converter chain {corner}\n.lib cornerMOSlv.lib {c.lib}\n.lib cornerRES.lib res_typ\n"
             f".include {kit}\n.temp {_f(c.temp)}\n.options num_threads=1\n"
-            + _subckt("C2M", support_pins("c2m"), c2m_devices(spec))
-            + _subckt("M2C", support_pins("m2c"), m2c_devices(spec))
+            + "".join(f".include {Path(p).name}\n" for p in dut.values())
+            + ("" if "c2m" in dut else _subckt("C2M", spec, "c2m", c2m_devices(spec)))
+            + ("" if "m2c" in dut else _subckt("M2C", spec, "m2c", m2c_devices(spec)))
             + f"Vdd vdd 0 {_f(vdd)}\nVddc vddc 0 {_f(vdd)}\nVddm vddm 0 {_f(vdd)}\n"
             f"Iref vdd rfn {_f(spec.tail_current)}\n"
             + replica_cards(spec) + "Vbrk rfp rfp_loop 0\n"
             + f"Vin a 0 PULSE(0 {_f(vdd)} {_f(T0)} {_f(EDGE)} {_f(EDGE)} {_f(per / 2 - EDGE)} {_f(per)})\n"
-            "Xc2m a z1 zn1 rfn rfp vddc 0 C2M\n"
-            f"Xbt bt rfn 0 0 sg13_lv_nmos w={_f(tl.w)}u l={_f(tl.l)}u\n"
-            f"Xba zn2 z1 bt 0 sg13_lv_nmos w={_f(pr.w)}u l={_f(pr.l)}u\n"
-            f"Xban z2 zn1 bt 0 sg13_lv_nmos w={_f(pr.w)}u l={_f(pr.l)}u\n"
-            f"Xblzn zn2 rfp vdd vdd sg13_lv_pmos w={_f(ld.w)}u l={_f(ld.l)}u\n"
-            f"Xblz z2 rfp vdd vdd sg13_lv_pmos w={_f(ld.w)}u l={_f(ld.l)}u\n"
-            "Xm2c z2 zn2 zc rfn vddm 0 M2C\n"
+            f"Xc2m a z1 zn1 rfn rfp vddc 0 {'tt_dut' if 'c2m' in dut else 'C2M'}\n"
+            + _buffers(spec, 1, a="z1", an="zn1", z="z2", zn="zn2", vdd="vdd", tag="b")
+            + f"Xm2c z2 zn2 zc rfn rfp vddm 0 {'tt_dut' if 'm2c' in dut else 'M2C'}\n"
             "Xload yl zc vdd 0 sg13g2_inv_1\n"
             f"Cw zc 0 {_f(LOAD_WIRE)}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {_f(TMAX)} {_f(T0 + PERIODS * per)} {_f(T0 - 20e-9)}\n"
-            "wrdata chain.txt v(a) v(z1) v(zn1) v(z2) v(zn2) v(zc) i(vddc) i(vddm)\n"
+            "wrdata chain.txt v(a) v(z1) v(zn1) v(z2) v(zn2) v(zc) i(vddc) i(vddm) i(vin)\n"
             ".endc\n.end\n")
 
 
-def run_corner(spec, corner: str, run_dir: Path) -> dict:
+def run_corner(spec, corner: str, run_dir: Path, dut: dict | None = None) -> dict:
+    import shutil
     d = Path(run_dir) / corner
     _prepare(d)
-    _ngspice(d, _deck(spec, corner), "chain")
+    for p in (dut or {}).values():
+        shutil.copyfile(p, d / Path(p).name)
+    _ngspice(d, _deck(spec, corner, dut), "chain")
     w = _read_wrdata(d / "chain.txt")
     vdd = CORNERS[corner].vdd
     per = 1 / FREQ
@@ -121,6 +128,22 @@ def run_corner(spec, corner: str, run_dir: Path) -> dict:
     def high_times(r, f):
         return [next(y for y in f if y > x) - x for x in r if x >= t_m and any(y > x for y in f)]
 
+    def trans(y, lo, hi, direction):
+        a_ = _crossings(t, y, lo if direction > 0 else hi, direction)
+        b_ = _crossings(t, y, hi if direction > 0 else lo, direction)
+        return delays(a_, b_)
+
+    lo_c, hi_c = res["c2m_low_v"], res["c2m_high_v"]
+    sw = hi_c - lo_c
+    res["c2m_rise_transition_s"] = trans(z1, lo_c + 0.2 * sw, lo_c + 0.8 * sw, 1)
+    res["c2m_fall_transition_s"] = trans(z1, lo_c + 0.2 * sw, lo_c + 0.8 * sw, -1)
+    res["m2c_rise_transition_s"] = trans(zc, 0.2 * vdd, 0.8 * vdd, 1)
+    res["m2c_fall_transition_s"] = trans(zc, 0.2 * vdd, 0.8 * vdd, -1)
+    # input capacitance of the c2m's A: charge from the source over one rising
+    # edge (edge start to mid period) over VDD
+    te = T0 + MEASURE_FROM * per
+    k_e = (t >= te - EDGE) & (t <= te + per / 4)
+    res["c2m_a_cap_f"] = float(abs(np.trapezoid(w["i(vin)"][k_e], t[k_e])) / vdd)
     hin, hout = high_times(r_in, f_in), high_times(r_out, f_out)
     res["m2c_in_duty"] = float(np.mean(hin) / per)
     res["m2c_out_duty"] = float(np.mean(hout) / per)
@@ -132,13 +155,18 @@ def run_corner(spec, corner: str, run_dir: Path) -> dict:
     return res
 
 
-def characterize_converters(spec, run_dir: Path, corners=("ss", "tt", "ff")) -> dict:
-    return {c: run_corner(spec, c, run_dir) for c in corners}
+def characterize_converters(spec, run_dir: Path, corners=("ss", "tt", "ff"),
+                            dut: dict | None = None) -> dict:
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(len(corners)) as ex:
+        rows = list(ex.map(lambda c: run_corner(spec, c, run_dir, dut), corners))
+    return dict(zip(corners, rows))
 
 
-def write_datasheet(spec, res: dict, path: Path) -> Path:
+def write_datasheet(spec, res: dict, path: Path, sch_tt: dict | None = None,
+                    geom: dict | None = None) -> Path:
     fn = spec.function
-    L = [f"# {spec.name}: {'CMOS-to-MCML' if fn == 'c2m' else 'MCML-to-CMOS'} converter (schematic, kit models)",
+    L = [f"# {spec.name}: {'CMOS-to-MCML' if fn == 'c2m' else 'MCML-to-CMOS'} converter (kit models)",
          "", "Chain: CMOS square wave "
          f"{FREQ / 1e6:g} MHz -> c2m -> MCML buffer x1 -> m2c -> kit sg13g2_inv_1 + "
          f"{LOAD_WIRE * 1e15:g} fF; RFN/RFP from the replica bias.", ""]
@@ -156,12 +184,126 @@ def write_datasheet(spec, res: dict, path: Path) -> Path:
             L.append(f"| {r['corner']} | {r['vdd']:g} | {r['m2c_min_v']:.3f} | {r['m2c_max_v']:.3f} | "
                      f"{r['m2c_delay_rise_s'] * 1e12:.1f} | {r['m2c_delay_fall_s'] * 1e12:.1f} | "
                      f"{r['m2c_dcd_s'] * 1e12:+.1f} | {r['m2c_out_duty']:.3f} | {r['m2c_current_a'] * 1e6:.1f} |")
+    if sch_tt is not None:
+        k = "c2m_delay_rise_s" if fn == "c2m" else "m2c_delay_rise_s"
+        L += ["", f"Rows: the extracted layout (kpex 2.5D CC) in the chain; schematic at tt: "
+              f"delay rise {sch_tt[k] * 1e12:.1f} ps (extracted {res['tt'][k] * 1e12:.1f} ps)."]
+    if geom:
+        L += ["", f"Size {geom['width_um']:g} x {geom['height_um']:g} um ({geom['area_um2']:g} um2)."]
     path.write_text("\n".join(L) + "\n")
     return path
 
 
 def characterize_support(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]:
-    res = characterize_converters(spec, d / "work" / "sim")
-    (d / f"{spec.name}.json").write_text(json.dumps({"corners": res, "geometry": geom}, indent=1))
-    md = write_datasheet(spec, res, d / f"{spec.name}.md")
-    return [md, d / f"{spec.name}.json"]
+    """Extracted layout of this converter in the chain (the other converter
+    from its CDL), every corner; Liberty per corner, Verilog, datasheet."""
+    from ..verify import extract
+    from .bench import write_dut
+    name = spec.name
+    work = d / "work"
+    pex = extract(gds, cdl, name, work / "pex")
+    work.mkdir(parents=True, exist_ok=True)
+    dut_file = work / f"{name}_dut.sp"
+    write_dut(pex, name, dut_file, pins=support_pins(spec.function))
+    res = characterize_converters(spec, work / "sim_pex", dut={spec.function: dut_file})
+    res_s = characterize_converters(spec, work / "sim_sch", corners=("tt",))
+    (d / f"{name}.json").write_text(json.dumps({"corners": res, "schematic_tt": res_s["tt"],
+                                               "geometry": geom}, indent=1))
+    md = write_datasheet(spec, res, d / f"{name}.md", res_s["tt"], geom)
+    libs = write_liberty_converter(spec, res, geom["area_um2"], d)
+    v = write_verilog_converter(spec, res["tt"], d / f"{name}.v")
+    return [*libs, v, md, d / f"{name}.json"]
+
+
+# ---------------------------------------------------------------------------
+# Liberty (scalar arcs from the chain bench) and Verilog
+# ---------------------------------------------------------------------------
+LIB_CORNERS = {"tt": "tt_1p20V_27C", "ss": "ss_1p08V_125C", "ff": "ff_1p32V_m40C"}
+
+
+def _arc(related: str, sense: str, rise: float, fall: float, tr: float, tf: float) -> str:
+    ns = lambda v: f"{v * 1e9:.5g}"   # noqa: E731
+    return (f"      timing () {{\n        related_pin : \"{related}\";\n"
+            f"        timing_sense : {sense};\n        timing_type : combinational;\n"
+            f"        cell_rise (scalar) {{ values (\"{ns(rise)}\"); }}\n"
+            f"        cell_fall (scalar) {{ values (\"{ns(fall)}\"); }}\n"
+            f"        rise_transition (scalar) {{ values (\"{ns(tr)}\"); }}\n"
+            f"        fall_transition (scalar) {{ values (\"{ns(tf)}\"); }}\n      }}\n")
+
+
+def _pin(name: str, direction: str, extra: str = "", cap: float | None = None) -> str:
+    c = f"      capacitance : {cap * 1e12:.5g};\n" if cap is not None else ""
+    return (f"    pin ({name}) {{\n      direction : {direction};\n{c}"
+            f"      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";\n{extra}    }}\n")
+
+
+def liberty_text(spec, r: dict, area: float, corner: str) -> str:
+    c = CORNERS[corner]
+    lib = f"tuned_tally_{LIB_CORNERS[corner]}"
+    head = (f"library ({lib}) {{\n  comment : \"tuned_tally converter {spec.name}, corner {corner}; "
+            f"scalar arcs from the chain bench ({FREQ / 1e6:g} MHz)\";\n"
+            "  delay_model : table_lookup;\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
+            "  current_unit : \"1uA\";\n  leakage_power_unit : \"1nW\";\n"
+            "  pulling_resistance_unit : \"1kohm\";\n  capacitive_load_unit (1,pf);\n"
+            + "".join(f"  {k}_threshold_pct_{e} : 50;\n" for k in ("input", "output") for e in ("rise", "fall"))
+            + "".join(f"  slew_{k}_threshold_pct_{e} : {v};\n" for k, v in (("lower", 20), ("upper", 80))
+                      for e in ("rise", "fall"))
+            + f"  nom_process : 1;\n  nom_voltage : {c.vdd:g};\n  nom_temperature : {c.temp:g};\n"
+            f"  operating_conditions ({lib}) {{\n    process : 1;\n    voltage : {c.vdd:g};\n"
+            f"    temperature : {c.temp:g};\n  }}\n  default_operating_conditions : {lib};\n"
+            f"  voltage_map (VDD, {c.vdd:g});\n  voltage_map (VSS, 0);\n")
+    fn = spec.function
+    i_a = r["c2m_current_a"] if fn == "c2m" else r["m2c_current_a"]
+    cell = (f"  cell ({spec.name}) {{\n    area : {area:g};\n    dont_use : true;\n"
+            f"    cell_leakage_power : {i_a * c.vdd * 1e9:.6g};\n"
+            "    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n"
+            "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n")
+    bias = "".join(f"    /* {p}: analog bias, a static DC level */\n" + _pin(p, "input")
+                   for p in ("RFN", "RFP"))
+    if fn == "c2m":
+        d_r, d_f = r["c2m_delay_rise_s"], r["c2m_delay_fall_s"]
+        tr, tf = r["c2m_rise_transition_s"], r["c2m_fall_transition_s"]
+        cell += _pin("A", "input", cap=r["c2m_a_cap_f"]) + bias
+        cell += _pin("Z", "output", "      function : \"A\";\n" + _arc("A", "positive_unate", d_r, d_f, tr, tf))
+        cell += _pin("ZN", "output", "      function : \"!A\";\n" + _arc("A", "negative_unate", d_f, d_r, tf, tr))
+    else:
+        d_r, d_f = r["m2c_delay_rise_s"], r["m2c_delay_fall_s"]
+        tr, tf = r["m2c_rise_transition_s"], r["m2c_fall_transition_s"]
+        cell += _pin("A", "input") + _pin("AN", "input") + bias
+        cell += _pin("Z", "output", "      function : \"A\";\n"
+                     + _arc("A", "positive_unate", d_r, d_f, tr, tf)
+                     + _arc("AN", "negative_unate", d_r, d_f, tr, tf))
+    return head + cell + "  }\n}\n"
+
+
+def write_liberty_converter(spec, res: dict, area: float, d: Path) -> list[Path]:
+    texts = {c: liberty_text(spec, r, area, c) for c, r in res.items()}
+    out = []
+    for c, text in texts.items():
+        p = d / (f"{spec.name}.lib" if c == "tt" else f"{spec.name}_{c}.lib")
+        p.write_text(text)
+        out.append(p)
+    return out
+
+
+def write_verilog_converter(spec, r: dict, path: Path) -> Path:
+    ns = lambda v: f"{v * 1e9:.4f}"   # noqa: E731
+    if spec.function == "c2m":
+        d = (r["c2m_delay_rise_s"], r["c2m_delay_fall_s"])
+        body = ("  input A;\n  output Z, ZN;\n  inout RFN, RFP;\n  inout VDD, VSS;\n\n"
+                "  assign Z = A;\n  assign ZN = ~A;\n\n  specify\n"
+                f"    (A => Z) = ({ns(d[0])}, {ns(d[1])});\n"
+                f"    (A => ZN) = ({ns(d[1])}, {ns(d[0])});\n  endspecify\n")
+        ports = "A, Z, ZN, RFN, RFP, VDD, VSS"
+        what = "CMOS-to-MCML: Z = A, ZN = ~A (MCML levels)"
+    else:
+        d = (r["m2c_delay_rise_s"], r["m2c_delay_fall_s"])
+        body = ("  input A, AN;\n  output Z;\n  inout RFN, RFP;\n  inout VDD, VSS;\n\n"
+                "  assign Z = (A === ~AN) ? A : 1'bx;\n\n  specify\n"
+                f"    (A => Z) = ({ns(d[0])}, {ns(d[1])});\n"
+                f"    (AN => Z) = ({ns(d[0])}, {ns(d[1])});\n  endspecify\n")
+        ports = "A, AN, Z, RFN, RFP, VDD, VSS"
+        what = "MCML-to-CMOS: Z = A (rail to rail); x when A and AN agree"
+    path.write_text(f"// tuned_tally: behavioural model, {what}.\n`timescale 1ns/1ps\n`celldefine\n"
+                    f"module {spec.name} ({ports});\n{body}endmodule\n`endcelldefine\n")
+    return path

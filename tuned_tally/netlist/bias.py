@@ -35,6 +35,7 @@ Sizes: W totals in um; layout splits them into fingers.
 """
 from __future__ import annotations
 
+import math
 from typing import TYPE_CHECKING
 
 if TYPE_CHECKING:
@@ -51,7 +52,7 @@ OTA_IN = (0.50, 1.00)       # input pair, long L: matching, low gm
 OTA_LOAD = (1.00, 0.50)     # mirror and the two diodes: P1 and X sit at VDD - ~0.4 V
 STAGE2_P = (2.86, 0.50)     # 2.86 x OTA_LOAD: same Vsg at ~1.4 uA x 2.86 / 0.25 of the tail
 STAGE2_N = (0.21, 0.50)     # ~5 uA sink on RFN
-CAP = (5.00, 9.00)          # PMOS MOS capacitor on RFP, ~0.6 pF
+CAP = (5.00, 11.00)         # PMOS MOS capacitor on RFP, ~0.75 pF
 # rppd reference resistor: R = l / w x 260 Ohm/sq (+ heads).  Target swing
 # 0.35 V at 40 uA is 8.75 kOhm; l = 17.6 um centres the corner spread
 # (measured with the x1 tail's own current, which the mirror sets a few % off).
@@ -62,6 +63,27 @@ RPPD_L_PER_KOHM = 17.6 / 8.75
 def rppd_size(spec: CellSpec) -> tuple[float, float]:
     r_kohm = spec.target_swing / spec.tail_current / 1e3
     return RPPD_W, round(RPPD_L_PER_KOHM * r_kohm, 2)
+
+
+def x1_fingers(spec: CellSpec) -> dict:
+    """Fingers of the x1 buffer's devices as its layout draws them
+    (layout/buffer.py: the pair splits to fit the NMOS band, a load finger
+    over each pair finger; the tail splits to fit the band).  The replica
+    copies must see the same finger widths as the cells they bias."""
+    from ..canvas import canvas
+    cv = canvas()
+    nb = cv.nact_top - cv.nact_bottom
+    fp = max(1, math.ceil(spec.pair.w / nb - 1e-9))
+    ft = max(1, math.ceil(spec.tail.w / nb - 1e-9))
+    return {"load": fp, "pair": fp, "tail": ft}
+
+
+def fingers(spec: CellSpec) -> dict:
+    """Fingers per device (name -> n) for the benches: the copies of the x1
+    cell as the buffer draws them, every OTA device one finger."""
+    f = x1_fingers(spec)
+    return {"MDIODE": f["tail"], "MRLOAD": f["load"], "MRPAIR": f["pair"], "MRTAIL": f["tail"],
+            "MFPAIR": f["pair"], "MFTAIL": f["tail"]}
 
 
 def support_pins(function: str) -> tuple:

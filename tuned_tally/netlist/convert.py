@@ -13,10 +13,11 @@ mirror (pull-down when AN is high).  X is the drain of two current sources,
 so it swings rail to rail (a plain mirror-loaded pair would only pull X down
 to the tail node, ~0.6 V, not below a CMOS inverter's threshold).  Two
 inverters restore edges and drive the output with a kit inv_1's devices.
-Z follows A.  The m2c has no RFP pin: it has no MCML load.
+Z follows A.  RFP only passes through (the row track), no device on it.
 """
 from __future__ import annotations
 
+import math
 from typing import TYPE_CHECKING
 
 if TYPE_CHECKING:
@@ -26,7 +27,7 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 PINS = {"c2m": ("A", "Z", "ZN", "RFN", "RFP", "VDD", "VSS"),
-        "m2c": ("A", "AN", "Z", "RFN", "VDD", "VSS")}
+        "m2c": ("A", "AN", "Z", "RFN", "RFP", "VDD", "VSS")}
 
 # CMOS inverters: the kit sg13g2_inv_1's devices (0.74 / 1.12 um at L 0.13),
 # so the output drives what a kit inv_1 drives.
@@ -39,8 +40,39 @@ INV1_P = (0.45, 0.13)
 # the two devices on X (PMOS up, NMOS down) at MIR_K x their diode, so X is
 # charged and discharged by MIR_K x the tail current (1:1 measured 220-340 ps).
 MIR_P = (0.80, 0.13)
-MIR_K = 2                 # output mirror gain: X is charged by 2x the tail current
+MIR_K = 2                 # PMOS output mirror gain: X is charged by 2x the tail current
+MIR_KN = 2.5                # NMOS output mirror gain: the pull-down path has one node more (NC)
 MIR_N = (0.42, 0.13)
+
+
+def _nf(w: float, band: float) -> int:
+    return max(1, math.ceil(w / band - 1e-9))
+
+
+def fingers(spec: CellSpec) -> dict:
+    """Fingers per device as the layout draws them (layout/convert.py reads
+    this; the benches split each device the same way, so the schematic sees
+    the layout's finger widths)."""
+    from ..canvas import canvas
+    cv = canvas()
+    nb, pb = cv.nact_top - cv.nact_bottom, cv.pact_top - cv.pact_bottom
+    m = spec.tail_multiple
+    fp = _nf(spec.pair.w, nb) * m                 # pair, and loads / diodes over it
+    nt = _nf(spec.tail.w, nb) * m
+    fi = max(_nf(INV_N[0], nb), _nf(INV_P[0], pb))
+    f = {"MTAIL": nt, "MA": fp, "MAN": fp}
+    if spec.function == "c2m":
+        f.update({"MLZN": fp, "MLZ": fp, "MI1N": fi, "MI1P": fi, "MI2N": fi, "MI2P": fi})
+        return f
+    fo = max(_nf(MIR_P[0] * MIR_K, pb), _nf(MIR_N[0] * MIR_KN, nb), 2)
+    fo += fo % 2                                   # even: X columns at both ends
+    # NC mirror: as few fingers as fit: a contacted column narrower than
+    # cont_w + 2 Activ enclosures fails Cnt.c
+    fc = max(_nf(MIR_P[0], pb), _nf(MIR_N[0], nb))
+    f1 = max(_nf(INV1_N[0], nb), _nf(INV1_P[0], pb))
+    f.update({"MPA": fp, "MPB": fp, "MPC": fc, "MNC": fc, "MPO": fo, "MNO": fo,
+              "MI1N": f1, "MI1P": f1, "MI2N": fi, "MI2P": fi})
+    return f
 
 
 def support_pins(function: str) -> tuple:
@@ -73,7 +105,7 @@ def m2c_devices(spec: CellSpec):
             ("MPO", "X", "NA", "VDD", "VDD", PMOS, MIR_P[0] * MIR_K, MIR_P[1]),
             ("MPC", "NC", "NB", "VDD", "VDD", PMOS, *MIR_P),
             ("MNC", "NC", "NC", "VSS", "VSS", NMOS, *MIR_N),
-            ("MNO", "X", "NC", "VSS", "VSS", NMOS, MIR_N[0] * MIR_K, MIR_N[1]),
+            ("MNO", "X", "NC", "VSS", "VSS", NMOS, MIR_N[0] * MIR_KN, MIR_N[1]),
             *_inv("MI1", "XB", "X", INV1_N, INV1_P),
             *_inv("MI2", "Z", "XB", INV_N, INV_P)]
 
