@@ -7,17 +7,21 @@ corner headers and crossing helpers.
 
 Per corner (own folder, one thread) the decks are:
 
-- static: OP of one DUT copy per input state (supply current, output levels,
-  the operating point of every NMOS for the headroom), AC pin capacitances,
-  DC sweep of each input (gain).  Holding latches are pulled to a stated
-  state by 10 MOhm resistors from Q/QN to their expected levels (no current
-  flows at the solution; without them the OP lands on the metastable point).
-- transitions: ONE transient of one DUT driving one x1 buffer load.
+- static: one short transient of one DUT copy per input state (supply
+  current, output levels, operating point of every NMOS for the headroom,
+  read at its end); holding latches reach their state through their own
+  clock (an OP of a holding latch lands on its metastable point).  Then AC
+  pin capacitances (OP; a holding slave is held by 100 kOhm on Q/QN) and a DC
+  sweep of each sensitized input (gain).
+- transitions: ONE transient of one DUT driving one x1 buffer input.
   Combinational cells: an Eulerian circuit of the complete digraph on the
   2^N input vectors (every ordered transition once).  Latch: the same over
-  (D, CK).  DFF: a de Bruijn D sequence (every 4-cycle D history) with D
-  changing alternately while CK=1 and CK=0.
-- nldm: one DUT copy per (related pin, input slew, load capacitor).
+  (D, CK), then again with D complemented.  DFF: a de Bruijn D sequence
+  (every 4-cycle D history) with D changing alternately while CK=1 and CK=0.
+  Rerun with longer steps if an output has not settled within a step.
+- nldm: one DUT copy per (input slew, load capacitor); combinational inputs
+  follow an Eulerian circuit of the directed n-cube (every input toggles in
+  both directions under every side condition).
 - sequential: setup / hold by a parallel (k-ary) search of the D offset;
   dff toggle rate (divide-by-two, QN->D, Q->DN) by a k-ary frequency search.
 
@@ -48,7 +52,7 @@ from .bench import (CORNERS, INPUT_SLEW, NLDM_LOADS, NLDM_SLEWS, NMOS, PMOS, SLE
 HOLD_R = 100e3           # Ohm, holds a latch's Q/QN in the AC (pin capacitance) OP only
 SETTLE_FRACTION = 0.8    # a settled output is beyond 80 % of its DC differential level
 SEARCH_POINTS = 5        # offsets / frequencies per k-ary search run
-SEARCH_RUNS = 3          # runs of the k-ary toggle-frequency search (9x range -> 3.5 %)
+SEARCH_RUNS = 3          # runs of the k-ary toggle-frequency search (5x range -> 2.6 %)
 CONSTRAINT_RANGE = 100e-12   # s, stands in for clock-to-Q if the transitions gave none
 CHECK_AFTER = 1.9            # setup/hold: Q checked this many half periods after the edge
 CAPTURE_FRACTION = 0.5       # setup/hold: Q beyond this fraction of its DC level counts
@@ -184,10 +188,6 @@ def _slew(t, v, t0, t1, dlo, dhi, direction):
     if not a or not b:
         return math.nan
     return b[-1] - a[-1] if b[-1] > a[-1] else math.nan
-
-
-def _fnum(x):
-    return float(x) if x is not None else math.nan
 
 
 def _load_buffer_spec(spec: CellSpec) -> tuple[CellSpec, str]:
@@ -1156,7 +1156,8 @@ def _toggle(ctx: Ctx, res: dict) -> None:
         ctx.warnings.append("no clock-to-Q delay: toggle rate not measured")
         res["toggle_max_hz"] = math.nan
         return
-    f_lo, f_hi = 1 / (6 * tcq), 1.5 / tcq
+    # with the slow settling tails of MCML, 80 % of the swing ends near 1/(5 tcq)
+    f_lo, f_hi = 1 / (10 * tcq), 1 / (2 * tcq)
     for run in range(SEARCH_RUNS):
         fs = list(np.geomspace(f_lo, f_hi, SEARCH_POINTS))
         ok = _toggle_run(ctx, res, fs, str(run))
