@@ -190,18 +190,23 @@ def test_logic_datasheet_and_json(dff):
 
 # ---- extracted-style netlist ---------------------------------------------------
 
-EXTRACTED_AND2 = """* kpex-style: layout port order, renamed devices and nets, split fingers,
-* a labelled internal net exported as a port, coupling caps
+def extracted_and2(spec) -> str:
+    """kpex-style and2 of the spec's sizes: layout port order, renamed devices and
+    nets, tail and bottom pair split into two fingers, a labelled internal net
+    exported as a port, coupling caps."""
+    tw, pw, lw = spec.tail.w * 1e-6, spec.pair.w * 1e-6, spec.load.w * 1e-6
+    tl, pl, ll = spec.tail.l * 1e-6, spec.pair.l * 1e-6, spec.load.l * 1e-6
+    return f"""* kpex-style
 .SUBCKT cella VDD ZN B RFP N_H VSS A Z BN AN RFN
-X$1 VSS RFN \\$7 VSS sg13_lv_nmos w=8.4e-07 l=5e-07
-X$2 \\$7 RFN VSS VSS sg13_lv_nmos w=8.4e-07 l=5e-07
-X$3 N_H A \\$7 VSS sg13_lv_nmos w=8.4e-07 l=1.3e-07
-X$4 \\$7 A N_H VSS sg13_lv_nmos w=8.4e-07 l=1.3e-07
-X$5 ZN B N_H VSS sg13_lv_nmos w=1.68e-06 l=1.3e-07
-X$6 N_H BN Z VSS sg13_lv_nmos w=1.68e-06 l=1.3e-07
-X$7 Z AN \\$7 VSS sg13_lv_nmos w=1.68e-06 l=1.3e-07
-X$8 VDD RFP ZN VDD sg13_lv_pmos w=8e-07 l=1.3e-07
-X$9 Z RFP VDD VDD sg13_lv_pmos w=8e-07 l=1.3e-07
+X$1 VSS RFN \\$7 VSS sg13_lv_nmos w={tw / 2:g} l={tl:g}
+X$2 \\$7 RFN VSS VSS sg13_lv_nmos w={tw / 2:g} l={tl:g}
+X$3 N_H A \\$7 VSS sg13_lv_nmos w={pw / 2:g} l={pl:g}
+X$4 \\$7 A N_H VSS sg13_lv_nmos w={pw / 2:g} l={pl:g}
+X$5 ZN B N_H VSS sg13_lv_nmos w={pw:g} l={pl:g}
+X$6 N_H BN Z VSS sg13_lv_nmos w={pw:g} l={pl:g}
+X$7 Z AN \\$7 VSS sg13_lv_nmos w={pw:g} l={pl:g}
+X$8 VDD RFP ZN VDD sg13_lv_pmos w={lw:g} l={ll:g}
+X$9 Z RFP VDD VDD sg13_lv_pmos w={lw:g} l={ll:g}
 Cext_1 Z VSS 0.3f
 Cext_2 ZN VSS 0.3f
 Cext_3 \\$7 N_H 0.1f
@@ -212,18 +217,20 @@ Cext_3 \\$7 N_H 0.1f
 def test_extracted_style_netlist_matches_schematic(and2, tmp_path):
     spec, r_sch, _ = and2
     src = tmp_path / "cella.spice"
-    src.write_text(EXTRACTED_AND2)
+    text = extracted_and2(spec)
+    src.write_text(text)
     # N_H is neither a pin nor a stage output between stages: refused by name
     from tuned_tally.errors import TallyError
     with pytest.raises(TallyError, match="N_H"):
         characterize_logic(spec, src, "cella", tmp_path / "bad", corners=("tt",))
-    src.write_text(EXTRACTED_AND2.replace(" N_H VSS A", " VSS A"))
+    src.write_text(text.replace(" N_H VSS A", " VSS A"))
     r = characterize_logic(spec, src, "cella", tmp_path / "sim", corners=("tt",))["tt"]
     assert r["function_ok"] and r["transitions"]["n"] == 12
     h = r["headroom"]
     assert len(h["vds_levels_v"]) == 2 and h["gates_on"][0] == "A"
-    # the bench's x1 bias copies follow the netlist's tail fingers (2 x 0.84 um)
-    assert [round(w, 2) for w, _l, _ng in r["bias"]["x1_copies_um"]["tail"]] == [0.84, 0.84]
+    # the bench's x1 bias copies follow the netlist's tail fingers (two halves)
+    half = round(spec.tail.w / 2, 3)
+    assert [round(w, 3) for w, _l, _ng in r["bias"]["x1_copies_um"]["tail"]] == [half, half]
     assert r["tail_current_a"] == pytest.approx(r_sch["tail_current_a"], rel=0.03)
     assert r["transitions"]["max_delay_s"] == pytest.approx(r_sch["transitions"]["max_delay_s"],
                                                             rel=0.15)
