@@ -305,7 +305,7 @@ def _paths(topo: dict, op: dict, copy: str) -> list[dict]:
                             key=lambda kv: sum(abs(val(d, "ids")) for d in kv[1]))
             used |= {d.name for d in cands}
             levels.append(max(abs(val(d, "vds")) for d in grp))
-            gates.append(gate)
+            gates.append(gate.upper())
             node = other(grp[0], node)
             if node in topo["load_nodes"]:
                 break
