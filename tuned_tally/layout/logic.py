@@ -131,10 +131,18 @@ class McmlLogic(McmlCellFrame):
         nband, pband = cv.nact_top - cv.nact_bottom, cv.pact_top - cv.pact_bottom
         nfp = fingers_x1(spec.pair.w, nband)
         nt = fingers_x1(spec.tail.w, nband)
-        self.load_w = round(spec.load.w / nfp, 3)
-        if self.load_w > pband + 1e-9 or self.load_w < r.act_w - 1e-9:
+        # loads: an even number of fingers (so they end on the output column),
+        # as few as fit the PMOS band with a contact on each -- the buffer's
+        # 2 x 0.4 um at x1; they sit over the first fingers of their strip
+        min_w = r.cont_w + 2 * r.cont_act_enc
+        n_load = 2
+        while spec.load.w / n_load > pband + 1e-9:
+            n_load += 2
+        self.load_w = round(spec.load.w / n_load, 3)
+        self.load_fingers = n_load * spec.tail_multiple
+        if self.load_w < min_w - 1e-9 or n_load > nfp:
             raise TallyError(spec.source or spec.name, "load.w",
-                             f"{spec.load.w} um split over {nfp} fingers gives {self.load_w} um, "
+                             f"{spec.load.w} um split over {n_load} fingers gives {self.load_w} um, "
                              f"outside the PMOS band {r.act_w}..{pband:.3f} um")
         strips = []
         for k, (form, rev) in enumerate(variant):
@@ -235,16 +243,17 @@ class McmlLogic(McmlCellFrame):
             for k, gx in enumerate(gates):
                 self.mos("n", w=s.w, l=s.l, s=N(nets[k]), g=gnet, d=N(nets[k + 1]),
                          x=gx, y=yn(s.w))
-                if s.load:
+                if s.load and k < self.load_fingers:
                     pn = [s.load if j % 2 == 0 else "VDD" for j in range(len(cols))]
                     self.mos("p", w=self.load_w, l=spec.load.l, s=N(pn[k]), g=self.rfp,
                              d=N(pn[k + 1]), x=gx, y=yp(self.load_w))
             for j, (x, net) in enumerate(zip(cols, nets)):
                 through = (not s.tail) and j % 2 == 0 and net in self._outputs()
                 self._ncolumn(N(net), x, s.w, through)
-                if s.load and j % 2 == 0:
+                loaded = s.load and j <= self.load_fingers
+                if loaded and j % 2 == 0:
                     self._pcolumn(N(net), x, self.load_w, True)
-                elif s.load:
+                elif loaded:
                     self._pcolumn(self.vdd, x, self.load_w, False)
                 if through:
                     pin = net in pins and net not in pin_done
@@ -260,9 +269,10 @@ class McmlLogic(McmlCellFrame):
                     self.gate_pad(self.rfn, x, cv.y_npad, via_to_m2=True)
             if s.load:
                 ll = spec.load.l / 2
-                self._pbar(self.rfp, min(gates) - ll, max(gates) + ll, gates, ll, self.load_w)
+                lg = gates[:self.load_fingers]
+                self._pbar(self.rfp, min(lg) - ll, max(lg) + ll, lg, ll, self.load_w)
                 for j, x in enumerate(cols):
-                    if j % 2 == 1:
+                    if j % 2 == 1 and j < self.load_fingers:
                         self.gate_pad(self.rfp, x, cv.y_ppad, via_to_m2=True)
         for rs in risers:
             net = N(rs.net)
