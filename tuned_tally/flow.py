@@ -17,11 +17,20 @@ from .spec import load_cell_spec
 PKG = Path(__file__).resolve().parent
 
 
-def input_hash(spec_path: Path, characterize: bool) -> str:
+def _sources_for(function: str | None):
+    """Package sources that can shape a cell of `function`: everything but
+    the modules of the other support families (a change to the replica bias
+    must not re-run the logic cells)."""
+    from .spec.cell_spec import SUPPORT_MODULES
+    others = set(SUPPORT_MODULES.values()) - {SUPPORT_MODULES.get(function)}
+    return [f for f in sorted(PKG.rglob("*.py")) if f.stem not in others]
+
+
+def input_hash(spec_path: Path, characterize: bool, function: str | None = None) -> str:
     h = hashlib.sha256()
     h.update(spec_path.read_bytes())
     h.update(b"char" if characterize else b"nochar")
-    for f in sorted(PKG.rglob("*.py")):
+    for f in _sources_for(function):
         h.update(f.relative_to(PKG).as_posix().encode())
         h.update(f.read_bytes())
     return h.hexdigest()[:16]
@@ -33,7 +42,7 @@ def build_cell(spec_path: Path, out_dir: Path, characterize: bool = True,
     name = spec.name
     out_dir.mkdir(parents=True, exist_ok=True)
     stamp = out_dir / f"{name}.hash"
-    key = input_hash(spec_path, characterize)
+    key = input_hash(spec_path, characterize, spec.function)
     if not force and stamp.exists() and stamp.read_text().strip() == key:
         return sorted(p for p in out_dir.glob(f"{name}.*") if p.suffix != ".hash")
     tmp = out_dir / f".tmp-{name}"
