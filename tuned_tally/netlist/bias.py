@@ -51,8 +51,8 @@ OTA_TAIL = (0.30, 0.50)     # ~7 uA at RFN (x1 tail 1.68/0.5 carries 40 uA)
 OTA_IN = (0.50, 1.00)       # input pair, long L: matching, low gm
 OTA_LOAD = (1.00, 0.50)     # mirror and the two diodes: P1 and X sit at VDD - ~0.4 V
 STAGE2_P = (2.86, 0.50)     # 2.86 x OTA_LOAD: same Vsg at ~1.4 uA x 2.86 / 0.25 of the tail
-STAGE2_N = (0.21, 0.50)     # ~5 uA sink on RFN
-CAP = (5.00, 11.00)         # PMOS MOS capacitor on RFP, ~0.75 pF
+STAGE2_N = (0.21, 0.50)     # ~5 uA sink on RFN (drawn with 0.30 um contact columns: a dogbone)
+CAP = (4.80, 11.50)         # PMOS MOS capacitor on RFP, ~0.75 pF: 6 fingers of the 0.80 um PMOS band
 # rppd reference resistor: R = l / w x 260 Ohm/sq (+ heads).  Target swing
 # 0.35 V at 40 uA is 8.75 kOhm; l = 17.6 um centres the corner spread
 # (measured with the x1 tail's own current, which the mirror sets a few % off).
