@@ -296,6 +296,7 @@ class McmlReplica(McmlCellFrame):
         for lay in (p["EXTBlock"], self.psd):
             self.shape(lay, None, xv - hp - ie, yc - box_y, xr + hp + ie, yc + box_y)
         self._polyres = (b0, yc - hw, b1, yc + hw)
+        self.extra_shapes = ((POLYRES, self._polyres),)   # written by layout.gds
         ce = r.cont_w / 2 + r.cont_m1_enc_end
         # VDD head: Metal1 up into the capacitor's VDD column over it
         self.metal(self.m1, vdd, xv - r.m1_w / 2, yc - ce, xv + r.m1_w / 2,
@@ -388,18 +389,6 @@ def build_support_layout(spec: CellSpec):
 
 
 def write_support_gds(cell, path, width: float, height: float):
-    """layout.gds.write_gds plus the rppd's PolyRes marker over the body."""
-    import klayout.db as kdb
+    """layout.gds.write_gds: it writes the PolyRes marker from extra_shapes."""
     from .gds import write_gds
-    path = write_gds(cell, path, width, height)
-    body = getattr(cell, "_polyres", None)
-    if body is None:
-        return path
-    ly = kdb.Layout()
-    ly.read(str(path))
-    top = ly.cell(cell.name)
-    top.shapes(ly.layer(*POLYRES)).insert(kdb.DBox(*body))
-    tmp = path.with_name(path.name + ".tmp.gds")
-    ly.write(str(tmp))
-    tmp.replace(path)
-    return path
+    return write_gds(cell, path, width, height)

@@ -29,6 +29,10 @@ def write_gds(cell, path: Path, width: float, height: float) -> Path:
                 s.text = t
     bl = ly.layer(*PR_BOUNDARY)
     top.shapes(bl).insert(kdb.DBox(0, 0, width, height))
+    # layers PDKMaster's SG13G2 does not carry (the rppd's PolyRes marker):
+    # a family lists them as ((layer, datatype), (l, b, r, t)) in extra_shapes
+    for ld, box in getattr(cell, "extra_shapes", ()):
+        top.shapes(ly.layer(*ld)).insert(kdb.DBox(*box))
     for c in list(ly.each_cell()):
         if c.cell_index() != top.cell_index() and c.parent_cells() == 0:
             ly.delete_cell(c.cell_index())
