@@ -44,6 +44,15 @@ $(BUILD)/%/signoff.txt: $(BUILD)/%/.views
 	  --run-dir $(BUILD)/$*/verify > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
+# a device-less cell the kit LVS purges: its own DRC, kit LVS in rows of
+# buffers (tuned_tally/verify/support.py)
+IN_ROW := mcml_fill1
+$(IN_ROW:%=$(BUILD)/%/signoff.txt): $(BUILD)/%/signoff.txt: $(BUILD)/%/.views $(BUILD)/mcml_buf_x1/.views
+	$(VENV)/bin/python -m tuned_tally.verify.support --gds $(BUILD)/$*/$*.gds \
+	  --cdl $(BUILD)/$*/$*.cdl --cell $* --neighbour $(BUILD)/mcml_buf_x1 \
+	  --run-dir $(BUILD)/$*/verify > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
 lib: $(CELLS:%=$(BUILD)/%/signoff.txt)
 	$(VENV)/bin/python -m tuned_tally.release $(BUILD) $(CELLS)
 
@@ -52,8 +61,12 @@ lib: $(CELLS:%=$(BUILD)/%/signoff.txt)
 quick: venv
 	@set -e; for c in $(CELLS); do \
 	  $(TT) cell cells/$$c.yaml --out build/quick/$$c --no-char > /dev/null; \
+	  if [[ " $(IN_ROW) " == *" $$c "* ]]; then \
+	  $(VENV)/bin/python -m tuned_tally.verify.support --gds build/quick/$$c/$$c.gds \
+	    --cdl build/quick/$$c/$$c.cdl --cell $$c --neighbour build/quick/mcml_buf_x1 \
+	    --run-dir build/quick/$$c/verify | tail -2 | head -1 | sed "s/^/$$c: /"; else \
 	  $(TT) verify --gds build/quick/$$c/$$c.gds --cdl build/quick/$$c/$$c.cdl --cell $$c \
-	    --run-dir build/quick/$$c/verify | tail -1 | sed "s/^/$$c: /"; done
+	    --run-dir build/quick/$$c/verify | tail -1 | sed "s/^/$$c: /"; fi; done
 
 test: lib
 	$(VENV)/bin/python -m pytest -q tests

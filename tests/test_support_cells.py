@@ -1,4 +1,4 @@
-"""Support cells of issue 4: tap, fill, tie (sign-off, widths, tie levels, abutment)."""
+"""Support cells of issue 4: tap, fill (1, 2, 4, 8 sites), tie (sign-off, widths, tie levels, abutment)."""
 from __future__ import annotations
 
 import json
@@ -10,7 +10,7 @@ from conftest import built, results
 from layout_edits import abut
 from tuned_tally.verify import run_drc
 
-SUPPORT = {"mcml_fill2": 2, "mcml_fill4": 4, "mcml_fill8": 8, "mcml_tap": 2, "mcml_tie": 14}
+SUPPORT = {"mcml_fill1": 1, "mcml_fill2": 2, "mcml_fill4": 4, "mcml_fill8": 8, "mcml_tap": 2, "mcml_tie": 14}
 SITE = 0.48
 
 
@@ -62,7 +62,7 @@ def test_tie_views():
     assert "PIN A\n" not in lef and "PIN AN\n" not in lef
 
 
-@pytest.mark.parametrize("cell", ["mcml_fill2", "mcml_tap"])
+@pytest.mark.parametrize("cell", ["mcml_fill1", "mcml_fill2", "mcml_tap"])
 def test_physical_views(cell):
     d = built(cell)
     assert "is_physical_only : true;" in (d / f"{cell}.lib").read_text()
@@ -81,23 +81,79 @@ def test_abutted_between_buffers_is_drc_clean(cell, tmp_path):
     assert run_drc(tmp_path / f"{name}.gds", name, tmp_path / "drc") == {}
 
 
-def test_one_site_fill_drc_clean_alone_and_abutted(tmp_path):
-    """A one-site fill has no room for a device: kit DRC clean alone and between
-    buffers; the kit LVS cannot sign off a device-less cell (it purges it), so
-    it is not in cells/."""
-    from tuned_tally.layout.gds import write_gds
-    from tuned_tally.layout.support import build_support_layout
-    from tuned_tally.netlist.support import support_devices
-    from tuned_tally.spec.cell_spec import parse_cell_spec
-    spec = parse_cell_spec({"name": "mcml_fill1", "function": "fill", "sites": 1}, "test")
-    assert support_devices(spec) == []
-    cell = build_support_layout(spec)
-    assert cell.width_um == pytest.approx(SITE)
-    gds = write_gds(cell, tmp_path / "mcml_fill1.gds", cell.width_um, cell.cv.height)
-    assert run_drc(gds, "mcml_fill1", tmp_path / "drc1") == {}
-    buf = (built("mcml_buf_x1") / "mcml_buf_x1.gds", "mcml_buf_x1")
-    abut(tmp_path / "ab.gds", "ab", [buf, (gds, "mcml_fill1"), buf])
-    assert run_drc(tmp_path / "ab.gds", "ab", tmp_path / "drc2") == {}
+def test_one_site_fill_has_no_device_and_is_signed_off_in_row():
+    """A one-site fill has no room for a device (0.48 - 2 x 0.105 = 0.27 um < 0.30 um
+    for a contacted Activ); the kit LVS purges a device-less circuit, so `make`
+    signs it off with its own kit DRC and the kit LVS of buf_x1 | fill1 | buf_x1
+    rows, N and flipped (verify/support.py)."""
+    assert "\nD" not in (built("mcml_fill1") / "mcml_fill1.cdl").read_text()
+    v = json.loads((built("mcml_fill1") / "verify" / "verify.json").read_text())
+    assert v["mode"] == "in_row" and v["neighbour"] == "mcml_buf_x1"
+    assert v["drc"] == {}
+    assert set(v["rows"]) == {"N", "FS"}
+    for row in v["rows"].values():
+        assert row["lvs_pass"] is True, row["lvs"]
+        assert row["width_um"] == pytest.approx(2 * 6.72 + SITE, abs=1e-6)
+        assert "2 circuit(s) match" in row["lvs"]   # the row and mcml_buf_x1
+    assert v["ok"] is True
+
+
+def _cut_track(gds, cell, y, out):
+    """Copy of `cell` with the Metal2 track crossing y (um) removed."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    li = ly.find_layer(10, 0)
+    doomed = [s for s in c.shapes(li).each() if s.dbbox().bottom <= y <= s.dbbox().top]
+    for s in doomed:
+        c.shapes(li).erase(s)
+    ly.write(str(out))
+    return len(doomed)
+
+
+@pytest.mark.parametrize("net,y", [("RFN", 1.65), ("RFP", 2.13)])
+def test_in_row_lvs_sees_a_broken_fill_track(net, y, tmp_path):
+    """The in-row LVS is not vacuous: with a bias track cut in the fill, the right
+    buffer's RFN/RFP is a separate net and both rows mismatch."""
+    from tuned_tally.verify.support import verify_in_row
+    d = built("mcml_fill1")
+    assert _cut_track(d / "mcml_fill1.gds", "mcml_fill1", y, tmp_path / "cut.gds") >= 1
+    b = built("mcml_buf_x1")
+    ok, report = verify_in_row(tmp_path / "cut.gds", d / "mcml_fill1.cdl", "mcml_fill1",
+                               b / "mcml_buf_x1.gds", b / "mcml_buf_x1.cdl", "mcml_buf_x1",
+                               tmp_path / "v", drc=False)
+    assert ok is False
+    v = json.loads((tmp_path / "v" / "verify.json").read_text())
+    assert [r["lvs_pass"] for r in v["rows"].values()] == [False, False]
+
+
+def test_one_site_fill_rails_and_tracks_span_the_cell():
+    """Metal1 rails (0.44) and Metal2 tracks run edge to edge over 0 .. 0.48 (the wells
+    also join the rails, so LVS alone does not prove rail continuity)."""
+    ly = kdb.Layout()
+    ly.read(str(built("mcml_fill1") / "mcml_fill1.gds"))
+    c = ly.cell("mcml_fill1")
+    for lay, ys in (((8, 0), (0.0, 3.78)), ((10, 0), (1.65, 2.13))):
+        reg = kdb.Region(c.begin_shapes_rec(ly.find_layer(*lay))).merged()
+        for y in ys:
+            hit = [p.bbox() for p in reg.each() if p.bbox().bottom <= y / ly.dbu <= p.bbox().top]
+            assert len(hit) == 1
+            assert (hit[0].left * ly.dbu, hit[0].right * ly.dbu) == pytest.approx((0.0, SITE))
+
+
+@pytest.mark.parametrize("nb,orient", [("mcml_buf_x1", "FS"), ("mcml_dff_x1", "N"),
+                                       ("mcml_dff_x1", "FS")])
+def test_one_site_fill_abutted_drc_clean(nb, orient, tmp_path):
+    """Kit DRC clean between two buffers in a flipped row, and between two flip-flops
+    (a logic cell) in N and FS rows (the N row with buffers: test above)."""
+    from tuned_tally.verify.support import row_gds
+    n = (built(nb) / f"{nb}.gds", nb)
+    f = (built("mcml_fill1") / "mcml_fill1.gds", "mcml_fill1")
+    w, h = row_gds(tmp_path / "row.gds", "row", [n, f, n], orient)
+    nb_w = _width(built(nb) / f"{nb}.gds", nb)
+    assert w == pytest.approx(2 * nb_w + SITE, abs=1e-6)
+    assert h == pytest.approx(3.78, abs=1e-6)
+    assert run_drc(tmp_path / "row.gds", "row", tmp_path / "drc") == {}
 
 
 def test_antenna_diodes_in_cdl():

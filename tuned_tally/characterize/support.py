@@ -138,7 +138,13 @@ def datasheet(spec, geom: dict, levels: dict | None, signoff: str) -> str:
                 L.append(f"| {'dantenna' if kind == 'n' else 'dpantenna'} | {net} | "
                          f"{r - l:.3f} x {t - b:.3f} |")
         else:
-            L += ["", "No device: a one-site cell has no room for a contacted Activ."]
+            L += ["", "No device: a one-site cell has no room for a contacted Activ. The kit "
+                  "LVS purges a device-less circuit, so the cell is signed off in a row "
+                  "(tuned_tally/verify/support.py, run by `make`): kit DRC of the cell alone, "
+                  "kit LVS of mcml_buf_x1 | " + spec.name + " | mcml_buf_x1 in an N and a "
+                  "flipped (FS) row against the row's CDL, supplies and bias labelled over "
+                  "the left buffer only, so the right buffer reaches RFN/RFP only through "
+                  "this cell's tracks (build/lib/" + spec.name + "/verify/verify.json)."]
     if levels is not None:
         L += ["Constant differential outputs for unused MCML inputs: Z = logic 1 (VDD), "
               "ZN = logic 0 (VDD - swing). The tail (RFN) current is steered by a pair "
