@@ -278,7 +278,7 @@ def liberty_text(spec, corner: str, area: float, caps: dict, own_current: float)
          "    process : 1;", f"    voltage : {n(c.vdd)};", f"    temperature : {n(c.temp)};",
          "  }", f"  default_operating_conditions : {lib};",
          f"  voltage_map (VDD, {n(c.vdd)});", "  voltage_map (VSS, 0);",
-         f"  cell ({spec.name}) {{", f"    area : {n(area)};", "    dont_use : true;",
+         f"  cell ({spec.name}) {{", f"    area : {area:.10g};", "    dont_use : true;",
          "    dont_touch : true;",
          f"    cell_leakage_power : {n(own_current * c.vdd * 1e9)};",
          "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
