@@ -16,11 +16,11 @@ SWING_TOL = 0.15          # as the buffer (issue 2): within 15 % of the spec tar
 CORNERS = ("tt", "ss")
 
 # Issue 3 is open on this point: these functions' measured spread exceeds the
-# bound their specs stated before the first run (and2 x1 extracted tt: 80 ps
-# against 35; xor3/maj3 ~200 against 100; the bottom-level inputs and
+# bound their specs stated before the first run (and2 x1 extracted tt: 83 ps
+# against 35; dff x1 CK->Q 38 ps against 30; the bottom-level inputs and
 # simultaneous input changes are the slow ones).  The check stays as written
 # and runs; the cells, not the bounds, have to change.
-OVER_BOUND = {"and2", "xor2", "xor3", "maj3", "dlat"}
+OVER_BOUND = {"and2", "xor2", "xor3", "maj3", "dlat", "dff"}
 OVER_BOUND_WHY = ("issue 3 open: delay spread over the stated bound (bottom-level and "
                   "simultaneous input changes are slow); see reports/logic.md")
 

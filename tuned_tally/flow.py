@@ -115,8 +115,8 @@ def _characterize(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]
 
 
 def _characterize_logic(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list[Path]:
-    """Logic cells: every corner on the extracted netlist; the schematic at tt
-    beside it (the datasheet compares the two)."""
+    """Logic cells: every corner on the extracted netlist; at x1 the schematic
+    at tt beside it (the datasheet compares the two)."""
     from .verify import extract
     from .characterize.logic_bench import characterize_logic
     from .characterize.datasheet import write_logic_datasheet
@@ -126,7 +126,10 @@ def _characterize_logic(spec, d: Path, gds: Path, cdl: Path, geom: dict) -> list
     work = d / "work"
     pex = extract(gds, cdl, name, work / "pex")
     res_x = characterize_logic(spec, pex, name, work / "sim_pex")
-    res_s = characterize_logic(spec, cdl, name, work / "sim_sch", corners=("tt",))
+    # the schematic beside the extracted cell at x1 (x2/x4 repeat its fingers;
+    # CI time goes to the extracted corners)
+    res_s = (characterize_logic(spec, cdl, name, work / "sim_sch", corners=("tt",))
+             if spec.tail_multiple == 1 else {})
     libs = write_liberty(spec, res_x, geom["area_um2"], d, name)
     typ = d / f"{name}_tt.lib"
     libs = [typ.replace(d / f"{name}.lib") if p == typ else p for p in libs]
