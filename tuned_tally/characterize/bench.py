@@ -214,6 +214,68 @@ def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
     return ports, devs
 
 
+_GEOM = ("as", "ad", "ps", "pd")
+
+
+def merge_fingers(body: str) -> str:
+    """Fingers of one device (same drain, gate, source, bulk, model, W, L:
+    what a layout draws as a strip) become one instance with m = their count.
+
+    An extracted cell lists every finger; merged, ngspice evaluates one model
+    per strip (several times faster on x4 cells).  Junction areas and
+    perimeters become the fingers' mean, so m times them is their sum.
+    """
+    out: list[str] = []
+    groups: dict = {}
+    order: list = []
+
+    def flush():
+        for key in order:
+            cards = groups[key]
+            d, g, src, b, model, w, l = key
+            n = sum(c["m"] for c in cards)
+            geo = []
+            for k in _GEOM:
+                vals = [c["geo"][k] for c in cards if k in c["geo"]]
+                if len(vals) == len(cards):
+                    tot = sum(v * c["m"] for v, c in zip(vals, cards))
+                    geo.append(f"{k}={_f(tot / n)}")
+            rest = cards[0]["rest"]
+            out.append(" ".join([cards[0]["name"], d, g, src, b, model, f"w={w}", f"l={l}",
+                                 *geo, *rest] + ([f"m={n}"] if n > 1 else [])))
+        groups.clear()
+        order.clear()
+
+    for line in body.splitlines():
+        tok = line.split()
+        head = tok[0].lower() if tok else ""
+        if head.startswith(".ends"):
+            flush()
+        if head.startswith("x"):
+            nodes, model, params = _split_card(tok[1:])
+            kv = {q.split("=", 1)[0].lower(): q.split("=", 1)[1] for q in params}
+            if model.lower() in MOS_MODELS and len(nodes) == 4 and "w" in kv and "l" in kv \
+                    and spice_number(kv.get("ng", "1")) <= 1:
+                d, g, src, b = nodes
+                geo = {k: spice_number(kv[k]) for k in _GEOM if k in kv}
+                if d > src:   # orientation does not matter: one key per pair of nets
+                    d, src = src, d
+                    geo = {{"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[k]: v
+                           for k, v in geo.items()}
+                rest = [q for q in params
+                        if q.split("=", 1)[0].lower() not in ("w", "l", "m", *_GEOM)]
+                key = (d, g, src, b, model, kv["w"], kv["l"])
+                if key not in groups:
+                    groups[key] = []
+                    order.append(key)
+                groups[key].append({"name": tok[0], "geo": geo, "rest": rest,
+                                    "m": int(round(spice_number(kv.get("m", "1"))))})
+                continue
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n"
+
+
 def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1,
               pins: tuple = PIN_ORDER, internal: tuple = ()) -> dict:
     """Write the ngspice DUT file: converted netlist + `tt_dut` wrapper.
@@ -232,7 +294,7 @@ def write_dut(netlist_path, subckt: str, out_path: Path, multiple: int = 1,
         text = netlist_path.read_text()
     except OSError as e:
         raise TallyError(str(netlist_path), "(netlist)", f"cannot read: {e.strerror}") from None
-    body = to_ngspice(text, multiple)
+    body = merge_fingers(to_ngspice(text, multiple))
     ports, devs = subckt_info(body, subckt)
     by_lower = {p.lower(): p for p in ports}
     pins = tuple(p.upper() for p in pins)
