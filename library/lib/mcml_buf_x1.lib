@@ -143,24 +143,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0335289, 0.0520135, 0.127478", \
-          "0.0336161, 0.0484034, 0.122949", \
-          "0.0359206, 0.0542629, 0.120389");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0338132, 0.0523048, 0.127365", \
           "0.0336593, 0.0485072, 0.122606", \
           "0.0357523, 0.0540742, 0.120113");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0578781, 0.101873, 0.267912", \
-          "0.0550286, 0.0971497, 0.26575", \
-          "0.100358, 0.117284, 0.266373");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0335289, 0.0520135, 0.127478", \
+          "0.0336161, 0.0484034, 0.122949", \
+          "0.0359206, 0.0542629, 0.120389");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0588031, 0.102349, 0.267566", \
           "0.0562127, 0.0979681, 0.265487", \
           "0.101983, 0.118912, 0.266784");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0578781, 0.101873, 0.267912", \
+          "0.0550286, 0.0971497, 0.26575", \
+          "0.100358, 0.117284, 0.266373");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0335289, 0.0520135, 0.127478", \
-          "0.0336161, 0.0484034, 0.122949", \
-          "0.0359206, 0.0542629, 0.120389");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0338132, 0.0523048, 0.127365", \
           "0.0336593, 0.0485072, 0.122606", \
           "0.0357523, 0.0540742, 0.120113");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0578781, 0.101873, 0.267912", \
-          "0.0550286, 0.0971497, 0.26575", \
-          "0.100358, 0.117284, 0.266373");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0335289, 0.0520135, 0.127478", \
+          "0.0336161, 0.0484034, 0.122949", \
+          "0.0359206, 0.0542629, 0.120389");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0588031, 0.102349, 0.267566", \
           "0.0562127, 0.0979681, 0.265487", \
           "0.101983, 0.118912, 0.266784");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0578781, 0.101873, 0.267912", \
+          "0.0550286, 0.0971497, 0.26575", \
+          "0.100358, 0.117284, 0.266373");
         }
       }
     }

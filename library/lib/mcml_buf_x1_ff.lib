@@ -143,24 +143,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0316924, 0.0492817, 0.121255", \
-          "0.031787, 0.0459646, 0.11671", \
-          "0.0335842, 0.0512218, 0.114365");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0319367, 0.0495153, 0.121005", \
           "0.0317859, 0.0460006, 0.116262", \
           "0.0333978, 0.0510111, 0.11403");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0550817, 0.098402, 0.260524", \
-          "0.052376, 0.0935812, 0.258168", \
-          "0.0982729, 0.113238, 0.258627");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0316924, 0.0492817, 0.121255", \
+          "0.031787, 0.0459646, 0.11671", \
+          "0.0335842, 0.0512218, 0.114365");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0561522, 0.0989051, 0.260017", \
           "0.0537229, 0.0944841, 0.257741", \
           "0.0999408, 0.115029, 0.258938");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0550817, 0.098402, 0.260524", \
+          "0.052376, 0.0935812, 0.258168", \
+          "0.0982729, 0.113238, 0.258627");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0316924, 0.0492817, 0.121255", \
-          "0.031787, 0.0459646, 0.11671", \
-          "0.0335842, 0.0512218, 0.114365");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0319367, 0.0495153, 0.121005", \
           "0.0317859, 0.0460006, 0.116262", \
           "0.0333978, 0.0510111, 0.11403");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0550817, 0.098402, 0.260524", \
-          "0.052376, 0.0935812, 0.258168", \
-          "0.0982729, 0.113238, 0.258627");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0316924, 0.0492817, 0.121255", \
+          "0.031787, 0.0459646, 0.11671", \
+          "0.0335842, 0.0512218, 0.114365");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0561522, 0.0989051, 0.260017", \
           "0.0537229, 0.0944841, 0.257741", \
           "0.0999408, 0.115029, 0.258938");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0550817, 0.098402, 0.260524", \
+          "0.052376, 0.0935812, 0.258168", \
+          "0.0982729, 0.113238, 0.258627");
         }
       }
     }

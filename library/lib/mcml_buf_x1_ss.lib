@@ -143,24 +143,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0358197, 0.0552032, 0.134196", \
-          "0.0359002, 0.0521728, 0.129755", \
-          "0.0390726, 0.0583417, 0.127384");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0361329, 0.0555884, 0.134251", \
           "0.0359835, 0.0523311, 0.129575", \
           "0.0389325, 0.0581977, 0.127208");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0604781, 0.105189, 0.275551", \
-          "0.0586755, 0.101206, 0.273495", \
-          "0.105375, 0.123331, 0.27499");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0358197, 0.0552032, 0.134196", \
+          "0.0359002, 0.0521728, 0.129755", \
+          "0.0390726, 0.0583417, 0.127384");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.061379, 0.105756, 0.275381", \
           "0.059984, 0.102072, 0.273405", \
           "0.106985, 0.124967, 0.275503");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0604781, 0.105189, 0.275551", \
+          "0.0586755, 0.101206, 0.273495", \
+          "0.105375, 0.123331, 0.27499");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0358197, 0.0552032, 0.134196", \
-          "0.0359002, 0.0521728, 0.129755", \
-          "0.0390726, 0.0583417, 0.127384");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0361329, 0.0555884, 0.134251", \
           "0.0359835, 0.0523311, 0.129575", \
           "0.0389325, 0.0581977, 0.127208");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0604781, 0.105189, 0.275551", \
-          "0.0586755, 0.101206, 0.273495", \
-          "0.105375, 0.123331, 0.27499");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0358197, 0.0552032, 0.134196", \
+          "0.0359002, 0.0521728, 0.129755", \
+          "0.0390726, 0.0583417, 0.127384");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.061379, 0.105756, 0.275381", \
           "0.059984, 0.102072, 0.273405", \
           "0.106985, 0.124967, 0.275503");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0604781, 0.105189, 0.275551", \
+          "0.0586755, 0.101206, 0.273495", \
+          "0.105375, 0.123331, 0.27499");
         }
       }
     }

@@ -143,24 +143,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0264409, 0.0354989, 0.0732796", \
-          "0.0274755, 0.035025, 0.0687301", \
-          "0.0285605, 0.0383471, 0.0731191");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0267568, 0.0358718, 0.0736077", \
           "0.0276969, 0.0352063, 0.0689285", \
           "0.0287963, 0.0385562, 0.0732298");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.042615, 0.0660294, 0.15214", \
-          "0.044545, 0.0631503, 0.147559", \
-          "0.0979933, 0.103406, 0.158003");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0264409, 0.0354989, 0.0732796", \
+          "0.0274755, 0.035025, 0.0687301", \
+          "0.0285605, 0.0383471, 0.0731191");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0429161, 0.0661027, 0.151642", \
           "0.0446478, 0.063247, 0.147158", \
           "0.0975877, 0.103247, 0.15784");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.042615, 0.0660294, 0.15214", \
+          "0.044545, 0.0631503, 0.147559", \
+          "0.0979933, 0.103406, 0.158003");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0264409, 0.0354989, 0.0732796", \
-          "0.0274755, 0.035025, 0.0687301", \
-          "0.0285605, 0.0383471, 0.0731191");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0267568, 0.0358718, 0.0736077", \
           "0.0276969, 0.0352063, 0.0689285", \
           "0.0287963, 0.0385562, 0.0732298");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.042615, 0.0660294, 0.15214", \
-          "0.044545, 0.0631503, 0.147559", \
-          "0.0979933, 0.103406, 0.158003");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0264409, 0.0354989, 0.0732796", \
+          "0.0274755, 0.035025, 0.0687301", \
+          "0.0285605, 0.0383471, 0.0731191");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0429161, 0.0661027, 0.151642", \
           "0.0446478, 0.063247, 0.147158", \
           "0.0975877, 0.103247, 0.15784");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.042615, 0.0660294, 0.15214", \
+          "0.044545, 0.0631503, 0.147559", \
+          "0.0979933, 0.103406, 0.158003");
         }
       }
     }

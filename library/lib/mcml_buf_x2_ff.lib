@@ -143,24 +143,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.025216, 0.0337836, 0.0696128", \
-          "0.0258961, 0.0334644, 0.0652775", \
-          "0.0266692, 0.0360824, 0.0694709");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0255264, 0.0341489, 0.0699091", \
           "0.0260996, 0.0336353, 0.0654241", \
           "0.0269212, 0.0363035, 0.0695621");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0403568, 0.0634953, 0.148327", \
-          "0.0420721, 0.0604734, 0.143468", \
-          "0.0964242, 0.101171, 0.153044");
+        cell_fall (tt_delay_3x3) {
+          values ("0.025216, 0.0337836, 0.0696128", \
+          "0.0258961, 0.0334644, 0.0652775", \
+          "0.0266692, 0.0360824, 0.0694709");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0405968, 0.063455, 0.147654", \
           "0.0421624, 0.0605155, 0.142876", \
           "0.0958998, 0.100882, 0.152663");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0403568, 0.0634953, 0.148327", \
+          "0.0420721, 0.0604734, 0.143468", \
+          "0.0964242, 0.101171, 0.153044");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.025216, 0.0337836, 0.0696128", \
-          "0.0258961, 0.0334644, 0.0652775", \
-          "0.0266692, 0.0360824, 0.0694709");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0255264, 0.0341489, 0.0699091", \
           "0.0260996, 0.0336353, 0.0654241", \
           "0.0269212, 0.0363035, 0.0695621");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0403568, 0.0634953, 0.148327", \
-          "0.0420721, 0.0604734, 0.143468", \
-          "0.0964242, 0.101171, 0.153044");
+        cell_fall (tt_delay_3x3) {
+          values ("0.025216, 0.0337836, 0.0696128", \
+          "0.0258961, 0.0334644, 0.0652775", \
+          "0.0266692, 0.0360824, 0.0694709");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0405968, 0.063455, 0.147654", \
           "0.0421624, 0.0605155, 0.142876", \
           "0.0958998, 0.100882, 0.152663");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0403568, 0.0634953, 0.148327", \
+          "0.0420721, 0.0604734, 0.143468", \
+          "0.0964242, 0.101171, 0.153044");
         }
       }
     }

@@ -143,24 +143,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0283405, 0.03764, 0.0772137", \
-          "0.0298677, 0.0373468, 0.0730894", \
-          "0.0310999, 0.0413899, 0.0779194");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0287897, 0.0381352, 0.0775843", \
           "0.0300985, 0.0375607, 0.0733286", \
           "0.0313304, 0.0416006, 0.078055");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0450782, 0.0684329, 0.156117", \
-          "0.0471935, 0.0660778, 0.151886", \
-          "0.102687, 0.108186, 0.164524");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0283405, 0.03764, 0.0772137", \
+          "0.0298677, 0.0373468, 0.0730894", \
+          "0.0310999, 0.0413899, 0.0779194");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0454328, 0.0686095, 0.155852", \
           "0.0472944, 0.06627, 0.151688", \
           "0.102339, 0.108107, 0.164498");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0450782, 0.0684329, 0.156117", \
+          "0.0471935, 0.0660778, 0.151886", \
+          "0.102687, 0.108186, 0.164524");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0283405, 0.03764, 0.0772137", \
-          "0.0298677, 0.0373468, 0.0730894", \
-          "0.0310999, 0.0413899, 0.0779194");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0287897, 0.0381352, 0.0775843", \
           "0.0300985, 0.0375607, 0.0733286", \
           "0.0313304, 0.0416006, 0.078055");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0450782, 0.0684329, 0.156117", \
-          "0.0471935, 0.0660778, 0.151886", \
-          "0.102687, 0.108186, 0.164524");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0283405, 0.03764, 0.0772137", \
+          "0.0298677, 0.0373468, 0.0730894", \
+          "0.0310999, 0.0413899, 0.0779194");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0454328, 0.0686095, 0.155852", \
           "0.0472944, 0.06627, 0.151688", \
           "0.102339, 0.108107, 0.164498");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0450782, 0.0684329, 0.156117", \
+          "0.0471935, 0.0660778, 0.151886", \
+          "0.102687, 0.108186, 0.164524");
         }
       }
     }

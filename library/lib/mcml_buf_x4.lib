@@ -143,24 +143,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0238435, 0.0277788, 0.0463957", \
-          "0.0247224, 0.0288563, 0.0438285", \
-          "0.0252154, 0.030231, 0.0490967");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0239572, 0.0279341, 0.046498", \
           "0.0248105, 0.0289325, 0.0438609", \
           "0.0253689, 0.0303734, 0.0491641");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0352804, 0.0472184, 0.0926328", \
-          "0.040258, 0.047686, 0.0886368", \
-          "0.0971826, 0.0989684, 0.112848");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0238435, 0.0277788, 0.0463957", \
+          "0.0247224, 0.0288563, 0.0438285", \
+          "0.0252154, 0.030231, 0.0490967");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0354435, 0.0473116, 0.0924732", \
           "0.0402451, 0.0477154, 0.0885374", \
           "0.0967864, 0.0986818, 0.112849");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0352804, 0.0472184, 0.0926328", \
+          "0.040258, 0.047686, 0.0886368", \
+          "0.0971826, 0.0989684, 0.112848");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_tt_1p20V_27C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0238435, 0.0277788, 0.0463957", \
-          "0.0247224, 0.0288563, 0.0438285", \
-          "0.0252154, 0.030231, 0.0490967");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.0239572, 0.0279341, 0.046498", \
           "0.0248105, 0.0289325, 0.0438609", \
           "0.0253689, 0.0303734, 0.0491641");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0352804, 0.0472184, 0.0926328", \
-          "0.040258, 0.047686, 0.0886368", \
-          "0.0971826, 0.0989684, 0.112848");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0238435, 0.0277788, 0.0463957", \
+          "0.0247224, 0.0288563, 0.0438285", \
+          "0.0252154, 0.030231, 0.0490967");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0354435, 0.0473116, 0.0924732", \
           "0.0402451, 0.0477154, 0.0885374", \
           "0.0967864, 0.0986818, 0.112849");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0352804, 0.0472184, 0.0926328", \
+          "0.040258, 0.047686, 0.0886368", \
+          "0.0971826, 0.0989684, 0.112848");
         }
       }
     }

@@ -143,24 +143,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0226933, 0.0265128, 0.0442583", \
-          "0.0233766, 0.0272792, 0.0415848", \
-          "0.0235091, 0.0283497, 0.0464959");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.022799, 0.0266086, 0.0443344", \
           "0.023458, 0.0273497, 0.0415965", \
           "0.0236767, 0.0285003, 0.0465603");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0335518, 0.0452641, 0.0900803", \
-          "0.0390992, 0.0458592, 0.0859471", \
-          "0.0958148, 0.0972692, 0.110004");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0226933, 0.0265128, 0.0442583", \
+          "0.0233766, 0.0272792, 0.0415848", \
+          "0.0235091, 0.0283497, 0.0464959");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0336245, 0.0452848, 0.0898371", \
           "0.0390685, 0.0458589, 0.0857507", \
           "0.0953346, 0.0969424, 0.109921");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0335518, 0.0452641, 0.0900803", \
+          "0.0390992, 0.0458592, 0.0859471", \
+          "0.0958148, 0.0972692, 0.110004");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ff_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0226933, 0.0265128, 0.0442583", \
-          "0.0233766, 0.0272792, 0.0415848", \
-          "0.0235091, 0.0283497, 0.0464959");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.022799, 0.0266086, 0.0443344", \
           "0.023458, 0.0273497, 0.0415965", \
           "0.0236767, 0.0285003, 0.0465603");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0335518, 0.0452641, 0.0900803", \
-          "0.0390992, 0.0458592, 0.0859471", \
-          "0.0958148, 0.0972692, 0.110004");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0226933, 0.0265128, 0.0442583", \
+          "0.0233766, 0.0272792, 0.0415848", \
+          "0.0235091, 0.0283497, 0.0464959");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0336245, 0.0452848, 0.0898371", \
           "0.0390685, 0.0458589, 0.0857507", \
           "0.0953346, 0.0969424, 0.109921");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0335518, 0.0452641, 0.0900803", \
+          "0.0390992, 0.0458592, 0.0859471", \
+          "0.0958148, 0.0972692, 0.110004");
         }
       }
     }

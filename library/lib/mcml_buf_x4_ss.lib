@@ -143,24 +143,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0254056, 0.0299788, 0.04908", \
-          "0.0268267, 0.0311629, 0.0466629", \
-          "0.0274759, 0.0327771, 0.0526035");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.025526, 0.0301377, 0.0492302", \
           "0.0269327, 0.0312508, 0.0467197", \
           "0.0276214, 0.032919, 0.0526844");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0375379, 0.04952, 0.0949839", \
-          "0.042156, 0.0502265, 0.0915969", \
-          "0.101513, 0.103583, 0.118066");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0254056, 0.0299788, 0.04908", \
+          "0.0268267, 0.0311629, 0.0466629", \
+          "0.0274759, 0.0327771, 0.0526035");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0377162, 0.0496674, 0.0949459", \
           "0.0421642, 0.0502884, 0.0915737", \
           "0.101181, 0.103363, 0.118089");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0375379, 0.04952, 0.0949839", \
+          "0.042156, 0.0502265, 0.0915969", \
+          "0.101513, 0.103583, 0.118066");
         }
       }
       timing () {
@@ -168,24 +168,24 @@ library (tuned_tally_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (tt_delay_3x3) {
-          values ("0.0254056, 0.0299788, 0.04908", \
-          "0.0268267, 0.0311629, 0.0466629", \
-          "0.0274759, 0.0327771, 0.0526035");
-        }
-        cell_fall (tt_delay_3x3) {
           values ("0.025526, 0.0301377, 0.0492302", \
           "0.0269327, 0.0312508, 0.0467197", \
           "0.0276214, 0.032919, 0.0526844");
         }
-        rise_transition (tt_delay_3x3) {
-          values ("0.0375379, 0.04952, 0.0949839", \
-          "0.042156, 0.0502265, 0.0915969", \
-          "0.101513, 0.103583, 0.118066");
+        cell_fall (tt_delay_3x3) {
+          values ("0.0254056, 0.0299788, 0.04908", \
+          "0.0268267, 0.0311629, 0.0466629", \
+          "0.0274759, 0.0327771, 0.0526035");
         }
-        fall_transition (tt_delay_3x3) {
+        rise_transition (tt_delay_3x3) {
           values ("0.0377162, 0.0496674, 0.0949459", \
           "0.0421642, 0.0502884, 0.0915737", \
           "0.101181, 0.103363, 0.118089");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.0375379, 0.04952, 0.0949839", \
+          "0.042156, 0.0502265, 0.0915969", \
+          "0.101513, 0.103583, 0.118066");
         }
       }
     }

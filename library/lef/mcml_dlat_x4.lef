@@ -1,0 +1,796 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO mcml_dlat_x4
+  CLASS BLOCK ;
+  FOREIGN mcml_dlat_x4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 62.88 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 62.88 0.22 ;
+        RECT 46.91 0.22 47.07 1.34 ;
+        RECT 48.67 0.22 48.83 1.34 ;
+        RECT 50.43 0.22 50.59 1.34 ;
+        RECT 52.19 0.22 52.35 1.34 ;
+    END
+  END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.39 2.44 1.55 3.56 ;
+        RECT 2.41 2.44 2.57 3.56 ;
+        RECT 3.43 2.44 3.59 3.56 ;
+        RECT 4.45 2.44 4.61 3.56 ;
+        RECT 10.51 2.44 10.67 3.56 ;
+        RECT 11.53 2.44 11.69 3.56 ;
+        RECT 12.55 2.44 12.71 3.56 ;
+        RECT 13.57 2.44 13.73 3.56 ;
+        RECT 0 3.56 62.88 4 ;
+    END
+  END VDD
+  PIN QN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.88 0.44 1.04 2.85 ;
+        RECT 0.855 2.85 1.065 3.14 ;
+        RECT 0.88 3.14 1.04 3.34 ;
+      LAYER Metal2 ;
+        RECT 0.86 2.44 1.06 3.675 ;
+    END
+  END QN
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 0.44 0.585 3.34 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10 0.44 10.16 2.44 ;
+        RECT 9.975 2.44 10.185 2.73 ;
+        RECT 10 2.73 10.16 3.34 ;
+      LAYER Metal2 ;
+        RECT 9.98 2.44 10.18 3.675 ;
+    END
+  END Q
+  PIN DN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.495 0.44 9.705 3.34 ;
+    END
+  END DN
+  PIN CK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 36.855 0.44 37.065 3.34 ;
+    END
+  END CK
+  PIN CKN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 53.655 0.44 53.865 3.34 ;
+    END
+  END CKN
+  PIN RFN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 46.815 1.52 47.165 1.78 ;
+        RECT 48.575 1.52 48.925 1.78 ;
+        RECT 50.335 1.52 50.685 1.78 ;
+        RECT 52.095 1.52 52.445 1.78 ;
+      LAYER Metal2 ;
+        RECT 0 1.55 62.88 1.75 ;
+    END
+  END RFN
+  PIN RFP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 2 1.645 2.26 ;
+        RECT 2.315 2 2.665 2.26 ;
+        RECT 3.335 2 3.685 2.26 ;
+        RECT 4.355 2 4.705 2.26 ;
+        RECT 10.415 2 10.765 2.26 ;
+        RECT 11.435 2 11.785 2.26 ;
+        RECT 12.455 2 12.805 2.26 ;
+        RECT 13.475 2 13.825 2.26 ;
+      LAYER Metal2 ;
+        RECT 0 2.03 62.88 2.23 ;
+    END
+  END RFP
+  OBS
+      LAYER Metal1 ;
+        RECT 1.39 0.44 1.55 0.515 ;
+        RECT 1.9 0.44 2.06 2.85 ;
+        RECT 2.41 0.44 2.57 0.515 ;
+        RECT 2.92 0.44 3.08 2.85 ;
+        RECT 3.43 0.44 3.59 0.515 ;
+        RECT 3.94 0.44 4.1 2.85 ;
+        RECT 4.45 0.44 4.61 0.515 ;
+        RECT 4.96 0.44 5.12 2.85 ;
+        RECT 5.47 0.44 5.63 0.515 ;
+        RECT 5.98 0.44 6.14 2.85 ;
+        RECT 6.49 0.44 6.65 0.515 ;
+        RECT 7 0.44 7.16 2.85 ;
+        RECT 7.51 0.44 7.67 0.515 ;
+        RECT 8.02 0.44 8.18 2.85 ;
+        RECT 8.53 0.44 8.69 0.515 ;
+        RECT 9.04 0.44 9.2 2.85 ;
+        RECT 10.51 0.44 10.67 0.515 ;
+        RECT 11.02 0.44 11.18 2.44 ;
+        RECT 11.53 0.44 11.69 0.515 ;
+        RECT 12.04 0.44 12.2 2.44 ;
+        RECT 12.55 0.44 12.71 0.515 ;
+        RECT 13.06 0.44 13.22 2.44 ;
+        RECT 13.57 0.44 13.73 0.515 ;
+        RECT 14.08 0.44 14.24 2.44 ;
+        RECT 14.59 0.44 14.75 0.515 ;
+        RECT 15.1 0.44 15.26 2.44 ;
+        RECT 15.61 0.44 15.77 0.515 ;
+        RECT 16.12 0.44 16.28 2.44 ;
+        RECT 16.63 0.44 16.79 0.515 ;
+        RECT 17.14 0.44 17.3 2.44 ;
+        RECT 17.65 0.44 17.81 0.515 ;
+        RECT 18.16 0.44 18.32 2.44 ;
+        RECT 18.615 0.44 18.825 3.34 ;
+        RECT 19.12 0.44 19.28 2.85 ;
+        RECT 19.63 0.44 19.79 0.925 ;
+        RECT 20.14 0.44 20.3 2.85 ;
+        RECT 20.65 0.44 20.81 0.925 ;
+        RECT 21.16 0.44 21.32 2.85 ;
+        RECT 21.67 0.44 21.83 0.925 ;
+        RECT 22.18 0.44 22.34 2.85 ;
+        RECT 22.69 0.44 22.85 0.925 ;
+        RECT 23.2 0.44 23.36 2.85 ;
+        RECT 23.71 0.44 23.87 0.925 ;
+        RECT 24.22 0.44 24.38 2.85 ;
+        RECT 24.73 0.44 24.89 0.925 ;
+        RECT 25.24 0.44 25.4 2.85 ;
+        RECT 25.75 0.44 25.91 0.925 ;
+        RECT 26.26 0.44 26.42 2.85 ;
+        RECT 26.77 0.44 26.93 0.925 ;
+        RECT 27.28 0.44 27.44 2.85 ;
+        RECT 27.735 0.44 27.945 3.34 ;
+        RECT 28.24 0.44 28.4 2.44 ;
+        RECT 28.75 0.44 28.91 0.925 ;
+        RECT 29.26 0.44 29.42 2.44 ;
+        RECT 29.77 0.44 29.93 0.925 ;
+        RECT 30.28 0.44 30.44 2.44 ;
+        RECT 30.79 0.44 30.95 0.925 ;
+        RECT 31.3 0.44 31.46 2.44 ;
+        RECT 31.81 0.44 31.97 0.925 ;
+        RECT 32.32 0.44 32.48 2.44 ;
+        RECT 32.83 0.44 32.99 0.925 ;
+        RECT 33.34 0.44 33.5 2.44 ;
+        RECT 33.85 0.44 34.01 0.925 ;
+        RECT 34.36 0.44 34.52 2.44 ;
+        RECT 34.87 0.44 35.03 0.925 ;
+        RECT 35.38 0.44 35.54 2.44 ;
+        RECT 35.89 0.44 36.05 0.925 ;
+        RECT 36.4 0.44 36.56 2.44 ;
+        RECT 37.36 0.44 37.52 0.515 ;
+        RECT 37.87 0.44 38.03 0.515 ;
+        RECT 38.38 0.44 38.54 0.515 ;
+        RECT 38.89 0.44 39.05 0.515 ;
+        RECT 39.4 0.44 39.56 0.515 ;
+        RECT 39.91 0.44 40.07 0.515 ;
+        RECT 40.42 0.44 40.58 0.515 ;
+        RECT 40.93 0.44 41.09 0.515 ;
+        RECT 41.44 0.44 41.6 0.515 ;
+        RECT 41.95 0.44 42.11 0.515 ;
+        RECT 42.46 0.44 42.62 0.515 ;
+        RECT 42.97 0.44 43.13 0.515 ;
+        RECT 43.48 0.44 43.64 0.515 ;
+        RECT 43.99 0.44 44.15 0.515 ;
+        RECT 44.5 0.44 44.66 0.515 ;
+        RECT 45.01 0.44 45.17 0.515 ;
+        RECT 45.52 0.44 45.68 0.515 ;
+        RECT 46.03 0.44 46.19 0.515 ;
+        RECT 47.79 0.44 47.95 0.515 ;
+        RECT 49.55 0.44 49.71 0.515 ;
+        RECT 51.31 0.44 51.47 0.515 ;
+        RECT 53.07 0.44 53.23 0.515 ;
+        RECT 54.16 0.44 54.32 0.925 ;
+        RECT 54.67 0.44 54.83 0.515 ;
+        RECT 55.18 0.44 55.34 0.925 ;
+        RECT 55.69 0.44 55.85 0.515 ;
+        RECT 56.2 0.44 56.36 0.925 ;
+        RECT 56.71 0.44 56.87 0.515 ;
+        RECT 57.22 0.44 57.38 0.925 ;
+        RECT 57.73 0.44 57.89 0.515 ;
+        RECT 58.24 0.44 58.4 0.925 ;
+        RECT 58.75 0.44 58.91 0.515 ;
+        RECT 59.26 0.44 59.42 0.925 ;
+        RECT 59.77 0.44 59.93 0.515 ;
+        RECT 60.28 0.44 60.44 0.925 ;
+        RECT 60.79 0.44 60.95 0.515 ;
+        RECT 61.3 0.44 61.46 0.925 ;
+        RECT 61.81 0.44 61.97 0.515 ;
+        RECT 62.32 0.44 62.48 0.925 ;
+        RECT 1.365 0.515 1.575 0.805 ;
+        RECT 2.385 0.515 2.595 0.805 ;
+        RECT 3.405 0.515 3.615 0.805 ;
+        RECT 4.425 0.515 4.635 0.805 ;
+        RECT 5.445 0.515 5.655 0.805 ;
+        RECT 6.465 0.515 6.675 0.805 ;
+        RECT 7.485 0.515 7.695 0.805 ;
+        RECT 8.505 0.515 8.715 0.805 ;
+        RECT 10.485 0.515 10.695 0.805 ;
+        RECT 11.505 0.515 11.715 0.805 ;
+        RECT 12.525 0.515 12.735 0.805 ;
+        RECT 13.545 0.515 13.755 0.805 ;
+        RECT 14.565 0.515 14.775 0.805 ;
+        RECT 15.585 0.515 15.795 0.805 ;
+        RECT 16.605 0.515 16.815 0.805 ;
+        RECT 17.625 0.515 17.835 0.805 ;
+        RECT 37.335 0.515 37.545 0.805 ;
+        RECT 37.845 0.515 38.055 0.805 ;
+        RECT 38.355 0.515 38.565 0.805 ;
+        RECT 38.865 0.515 39.075 0.805 ;
+        RECT 39.375 0.515 39.585 0.805 ;
+        RECT 39.885 0.515 40.095 0.805 ;
+        RECT 40.395 0.515 40.605 0.805 ;
+        RECT 40.905 0.515 41.115 0.805 ;
+        RECT 41.415 0.515 41.625 0.805 ;
+        RECT 41.925 0.515 42.135 0.805 ;
+        RECT 42.435 0.515 42.645 0.805 ;
+        RECT 42.945 0.515 43.155 0.805 ;
+        RECT 43.455 0.515 43.665 0.805 ;
+        RECT 43.965 0.515 44.175 0.805 ;
+        RECT 44.475 0.515 44.685 0.805 ;
+        RECT 44.985 0.515 45.195 0.805 ;
+        RECT 45.495 0.515 45.705 0.805 ;
+        RECT 46.005 0.515 46.215 0.805 ;
+        RECT 47.765 0.515 47.975 0.805 ;
+        RECT 49.525 0.515 49.735 0.805 ;
+        RECT 51.285 0.515 51.495 0.805 ;
+        RECT 53.045 0.515 53.255 0.805 ;
+        RECT 54.645 0.515 54.855 0.805 ;
+        RECT 55.665 0.515 55.875 0.805 ;
+        RECT 56.685 0.515 56.895 0.805 ;
+        RECT 57.705 0.515 57.915 0.805 ;
+        RECT 58.725 0.515 58.935 0.805 ;
+        RECT 59.745 0.515 59.955 0.805 ;
+        RECT 60.765 0.515 60.975 0.805 ;
+        RECT 61.785 0.515 61.995 0.805 ;
+        RECT 1.39 0.805 1.55 1.34 ;
+        RECT 2.41 0.805 2.57 1.34 ;
+        RECT 3.43 0.805 3.59 1.34 ;
+        RECT 4.45 0.805 4.61 1.34 ;
+        RECT 5.47 0.805 5.63 1.34 ;
+        RECT 6.49 0.805 6.65 1.34 ;
+        RECT 7.51 0.805 7.67 1.34 ;
+        RECT 8.53 0.805 8.69 1.34 ;
+        RECT 10.51 0.805 10.67 1.34 ;
+        RECT 11.53 0.805 11.69 1.34 ;
+        RECT 12.55 0.805 12.71 1.34 ;
+        RECT 13.57 0.805 13.73 1.34 ;
+        RECT 14.59 0.805 14.75 1.34 ;
+        RECT 15.61 0.805 15.77 1.34 ;
+        RECT 16.63 0.805 16.79 1.34 ;
+        RECT 17.65 0.805 17.81 1.34 ;
+        RECT 37.36 0.805 37.52 1.34 ;
+        RECT 37.87 0.805 38.03 1.34 ;
+        RECT 38.38 0.805 38.54 1.34 ;
+        RECT 38.89 0.805 39.05 1.34 ;
+        RECT 39.4 0.805 39.56 1.34 ;
+        RECT 39.91 0.805 40.07 1.34 ;
+        RECT 40.42 0.805 40.58 1.34 ;
+        RECT 40.93 0.805 41.09 1.34 ;
+        RECT 41.44 0.805 41.6 1.34 ;
+        RECT 41.95 0.805 42.11 1.34 ;
+        RECT 42.46 0.805 42.62 1.34 ;
+        RECT 42.97 0.805 43.13 1.34 ;
+        RECT 43.48 0.805 43.64 1.34 ;
+        RECT 43.99 0.805 44.15 1.34 ;
+        RECT 44.5 0.805 44.66 1.34 ;
+        RECT 45.01 0.805 45.17 1.34 ;
+        RECT 45.52 0.805 45.68 1.34 ;
+        RECT 46.03 0.805 46.19 1.34 ;
+        RECT 47.79 0.805 47.95 1.34 ;
+        RECT 49.55 0.805 49.71 1.34 ;
+        RECT 51.31 0.805 51.47 1.34 ;
+        RECT 53.07 0.805 53.23 1.34 ;
+        RECT 54.67 0.805 54.83 1.34 ;
+        RECT 55.69 0.805 55.85 1.34 ;
+        RECT 56.71 0.805 56.87 1.34 ;
+        RECT 57.73 0.805 57.89 1.34 ;
+        RECT 58.75 0.805 58.91 1.34 ;
+        RECT 59.77 0.805 59.93 1.34 ;
+        RECT 60.79 0.805 60.95 1.34 ;
+        RECT 61.81 0.805 61.97 1.34 ;
+        RECT 19.605 0.925 19.815 1.215 ;
+        RECT 20.625 0.925 20.835 1.215 ;
+        RECT 21.645 0.925 21.855 1.215 ;
+        RECT 22.665 0.925 22.875 1.215 ;
+        RECT 23.685 0.925 23.895 1.215 ;
+        RECT 24.705 0.925 24.915 1.215 ;
+        RECT 25.725 0.925 25.935 1.215 ;
+        RECT 26.745 0.925 26.955 1.215 ;
+        RECT 28.725 0.925 28.935 1.215 ;
+        RECT 29.745 0.925 29.955 1.215 ;
+        RECT 30.765 0.925 30.975 1.215 ;
+        RECT 31.785 0.925 31.995 1.215 ;
+        RECT 32.805 0.925 33.015 1.215 ;
+        RECT 33.825 0.925 34.035 1.215 ;
+        RECT 34.845 0.925 35.055 1.215 ;
+        RECT 35.865 0.925 36.075 1.215 ;
+        RECT 54.135 0.925 54.345 1.215 ;
+        RECT 55.155 0.925 55.365 1.215 ;
+        RECT 56.175 0.925 56.385 1.215 ;
+        RECT 57.195 0.925 57.405 1.215 ;
+        RECT 58.215 0.925 58.425 1.215 ;
+        RECT 59.235 0.925 59.445 1.215 ;
+        RECT 60.255 0.925 60.465 1.215 ;
+        RECT 61.275 0.925 61.485 1.215 ;
+        RECT 62.295 0.925 62.505 1.215 ;
+        RECT 19.63 1.215 19.79 1.34 ;
+        RECT 20.65 1.215 20.81 1.34 ;
+        RECT 21.67 1.215 21.83 1.34 ;
+        RECT 22.69 1.215 22.85 1.34 ;
+        RECT 23.71 1.215 23.87 1.34 ;
+        RECT 24.73 1.215 24.89 1.34 ;
+        RECT 25.75 1.215 25.91 1.34 ;
+        RECT 26.77 1.215 26.93 1.34 ;
+        RECT 28.75 1.215 28.91 1.34 ;
+        RECT 29.77 1.215 29.93 1.34 ;
+        RECT 30.79 1.215 30.95 1.34 ;
+        RECT 31.81 1.215 31.97 1.34 ;
+        RECT 32.83 1.215 32.99 1.34 ;
+        RECT 33.85 1.215 34.01 1.34 ;
+        RECT 34.87 1.215 35.03 1.34 ;
+        RECT 35.89 1.215 36.05 1.34 ;
+        RECT 54.16 1.215 54.32 1.34 ;
+        RECT 55.18 1.215 55.34 1.34 ;
+        RECT 56.2 1.215 56.36 1.34 ;
+        RECT 57.22 1.215 57.38 1.34 ;
+        RECT 58.24 1.215 58.4 1.34 ;
+        RECT 59.26 1.215 59.42 1.34 ;
+        RECT 60.28 1.215 60.44 1.34 ;
+        RECT 61.3 1.215 61.46 1.34 ;
+        RECT 62.32 1.215 62.48 1.34 ;
+        RECT 10.995 2.44 11.205 2.73 ;
+        RECT 12.015 2.44 12.225 2.73 ;
+        RECT 13.035 2.44 13.245 2.73 ;
+        RECT 14.055 2.44 14.265 2.73 ;
+        RECT 15.075 2.44 15.285 2.73 ;
+        RECT 16.095 2.44 16.305 2.73 ;
+        RECT 17.115 2.44 17.325 2.73 ;
+        RECT 18.135 2.44 18.345 2.73 ;
+        RECT 28.215 2.44 28.425 2.73 ;
+        RECT 29.235 2.44 29.445 2.73 ;
+        RECT 30.255 2.44 30.465 2.73 ;
+        RECT 31.275 2.44 31.485 2.73 ;
+        RECT 32.295 2.44 32.505 2.73 ;
+        RECT 33.315 2.44 33.525 2.73 ;
+        RECT 34.335 2.44 34.545 2.73 ;
+        RECT 35.355 2.44 35.565 2.73 ;
+        RECT 36.375 2.44 36.585 2.73 ;
+        RECT 11.02 2.73 11.18 3.34 ;
+        RECT 12.04 2.73 12.2 3.34 ;
+        RECT 13.06 2.73 13.22 3.34 ;
+        RECT 14.08 2.73 14.24 3.34 ;
+        RECT 15.1 2.73 15.26 3.34 ;
+        RECT 16.12 2.73 16.28 3.34 ;
+        RECT 17.14 2.73 17.3 3.34 ;
+        RECT 18.16 2.73 18.32 3.34 ;
+        RECT 28.24 2.73 28.4 3.34 ;
+        RECT 29.26 2.73 29.42 3.34 ;
+        RECT 30.28 2.73 30.44 3.34 ;
+        RECT 31.3 2.73 31.46 3.34 ;
+        RECT 32.32 2.73 32.48 3.34 ;
+        RECT 33.34 2.73 33.5 3.34 ;
+        RECT 34.36 2.73 34.52 3.34 ;
+        RECT 35.38 2.73 35.54 3.34 ;
+        RECT 36.4 2.73 36.56 3.34 ;
+        RECT 1.875 2.85 2.085 3.14 ;
+        RECT 2.895 2.85 3.105 3.14 ;
+        RECT 3.915 2.85 4.125 3.14 ;
+        RECT 4.935 2.85 5.145 3.14 ;
+        RECT 5.955 2.85 6.165 3.14 ;
+        RECT 6.975 2.85 7.185 3.14 ;
+        RECT 7.995 2.85 8.205 3.14 ;
+        RECT 9.015 2.85 9.225 3.14 ;
+        RECT 19.095 2.85 19.305 3.14 ;
+        RECT 20.115 2.85 20.325 3.14 ;
+        RECT 21.135 2.85 21.345 3.14 ;
+        RECT 22.155 2.85 22.365 3.14 ;
+        RECT 23.175 2.85 23.385 3.14 ;
+        RECT 24.195 2.85 24.405 3.14 ;
+        RECT 25.215 2.85 25.425 3.14 ;
+        RECT 26.235 2.85 26.445 3.14 ;
+        RECT 27.255 2.85 27.465 3.14 ;
+        RECT 1.9 3.14 2.06 3.34 ;
+        RECT 2.92 3.14 3.08 3.34 ;
+        RECT 3.94 3.14 4.1 3.34 ;
+        RECT 4.96 3.14 5.12 3.34 ;
+        RECT 5.98 3.14 6.14 3.34 ;
+        RECT 7 3.14 7.16 3.34 ;
+        RECT 8.02 3.14 8.18 3.34 ;
+        RECT 9.04 3.14 9.2 3.34 ;
+        RECT 19.12 3.14 19.28 3.34 ;
+        RECT 20.14 3.14 20.3 3.34 ;
+        RECT 21.16 3.14 21.32 3.34 ;
+        RECT 22.18 3.14 22.34 3.34 ;
+        RECT 23.2 3.14 23.36 3.34 ;
+        RECT 24.22 3.14 24.38 3.34 ;
+        RECT 25.24 3.14 25.4 3.34 ;
+        RECT 26.26 3.14 26.42 3.34 ;
+        RECT 27.28 3.14 27.44 3.34 ;
+      LAYER Metal2 ;
+        RECT 1.37 0.105 1.57 1.34 ;
+        RECT 2.39 0.105 2.59 1.34 ;
+        RECT 3.41 0.105 3.61 1.34 ;
+        RECT 4.43 0.105 4.63 1.34 ;
+        RECT 5.45 0.105 5.65 1.34 ;
+        RECT 6.47 0.105 6.67 1.34 ;
+        RECT 7.49 0.105 7.69 1.34 ;
+        RECT 8.51 0.105 8.71 1.34 ;
+        RECT 10.49 0.105 10.69 1.34 ;
+        RECT 11.51 0.105 11.71 1.34 ;
+        RECT 12.53 0.105 12.73 1.34 ;
+        RECT 13.55 0.105 13.75 1.34 ;
+        RECT 14.57 0.105 14.77 1.34 ;
+        RECT 15.59 0.105 15.79 1.34 ;
+        RECT 16.61 0.105 16.81 1.34 ;
+        RECT 17.63 0.105 17.83 1.34 ;
+        RECT 19.61 0.105 19.81 1.34 ;
+        RECT 20.63 0.105 20.83 1.34 ;
+        RECT 21.65 0.105 21.85 1.34 ;
+        RECT 22.67 0.105 22.87 1.34 ;
+        RECT 23.69 0.105 23.89 1.34 ;
+        RECT 24.71 0.105 24.91 1.34 ;
+        RECT 25.73 0.105 25.93 1.34 ;
+        RECT 26.75 0.105 26.95 1.34 ;
+        RECT 28.73 0.105 28.93 1.34 ;
+        RECT 29.75 0.105 29.95 1.34 ;
+        RECT 30.77 0.105 30.97 1.34 ;
+        RECT 31.79 0.105 31.99 1.34 ;
+        RECT 32.81 0.105 33.01 1.34 ;
+        RECT 33.83 0.105 34.03 1.34 ;
+        RECT 34.85 0.105 35.05 1.34 ;
+        RECT 35.87 0.105 36.07 1.34 ;
+        RECT 37.34 0.105 37.54 1.34 ;
+        RECT 37.85 0.105 38.05 1.34 ;
+        RECT 38.36 0.105 38.56 1.34 ;
+        RECT 38.87 0.105 39.07 1.34 ;
+        RECT 39.38 0.105 39.58 1.34 ;
+        RECT 39.89 0.105 40.09 1.34 ;
+        RECT 40.4 0.105 40.6 1.34 ;
+        RECT 40.91 0.105 41.11 1.34 ;
+        RECT 41.42 0.105 41.62 1.34 ;
+        RECT 41.93 0.105 42.13 1.34 ;
+        RECT 42.44 0.105 42.64 1.34 ;
+        RECT 42.95 0.105 43.15 1.34 ;
+        RECT 43.46 0.105 43.66 1.34 ;
+        RECT 43.97 0.105 44.17 1.34 ;
+        RECT 44.48 0.105 44.68 1.34 ;
+        RECT 44.99 0.105 45.19 1.34 ;
+        RECT 45.5 0.105 45.7 1.34 ;
+        RECT 46.01 0.105 46.21 1.34 ;
+        RECT 47.77 0.105 47.97 1.34 ;
+        RECT 49.53 0.105 49.73 1.34 ;
+        RECT 51.29 0.105 51.49 1.34 ;
+        RECT 53.05 0.105 53.25 1.34 ;
+        RECT 54.14 0.105 54.34 1.34 ;
+        RECT 54.65 0.105 54.85 1.34 ;
+        RECT 55.16 0.105 55.36 1.34 ;
+        RECT 55.67 0.105 55.87 1.34 ;
+        RECT 56.18 0.105 56.38 1.34 ;
+        RECT 56.69 0.105 56.89 1.34 ;
+        RECT 57.2 0.105 57.4 1.34 ;
+        RECT 57.71 0.105 57.91 1.34 ;
+        RECT 58.22 0.105 58.42 1.34 ;
+        RECT 58.73 0.105 58.93 1.34 ;
+        RECT 59.24 0.105 59.44 1.34 ;
+        RECT 59.75 0.105 59.95 1.34 ;
+        RECT 60.26 0.105 60.46 1.34 ;
+        RECT 60.77 0.105 60.97 1.34 ;
+        RECT 61.28 0.105 61.48 1.34 ;
+        RECT 61.79 0.105 61.99 1.34 ;
+        RECT 62.3 0.105 62.5 1.34 ;
+        RECT 1.88 2.44 2.08 3.675 ;
+        RECT 2.9 2.44 3.1 3.675 ;
+        RECT 3.92 2.44 4.12 3.675 ;
+        RECT 4.94 2.44 5.14 3.675 ;
+        RECT 5.96 2.44 6.16 3.675 ;
+        RECT 6.98 2.44 7.18 3.675 ;
+        RECT 8 2.44 8.2 3.675 ;
+        RECT 9.02 2.44 9.22 3.675 ;
+        RECT 11 2.44 11.2 3.675 ;
+        RECT 12.02 2.44 12.22 3.675 ;
+        RECT 13.04 2.44 13.24 3.675 ;
+        RECT 14.06 2.44 14.26 3.675 ;
+        RECT 15.08 2.44 15.28 3.675 ;
+        RECT 16.1 2.44 16.3 3.675 ;
+        RECT 17.12 2.44 17.32 3.675 ;
+        RECT 18.14 2.44 18.34 3.675 ;
+        RECT 18.62 2.44 18.82 3.675 ;
+        RECT 19.1 2.44 19.3 3.675 ;
+        RECT 20.12 2.44 20.32 3.675 ;
+        RECT 21.14 2.44 21.34 3.675 ;
+        RECT 22.16 2.44 22.36 3.675 ;
+        RECT 23.18 2.44 23.38 3.675 ;
+        RECT 24.2 2.44 24.4 3.675 ;
+        RECT 25.22 2.44 25.42 3.675 ;
+        RECT 26.24 2.44 26.44 3.675 ;
+        RECT 27.26 2.44 27.46 3.675 ;
+        RECT 27.74 2.44 27.94 3.675 ;
+        RECT 28.22 2.44 28.42 3.675 ;
+        RECT 29.24 2.44 29.44 3.675 ;
+        RECT 30.26 2.44 30.46 3.675 ;
+        RECT 31.28 2.44 31.48 3.675 ;
+        RECT 32.3 2.44 32.5 3.675 ;
+        RECT 33.32 2.44 33.52 3.675 ;
+        RECT 34.34 2.44 34.54 3.675 ;
+        RECT 35.36 2.44 35.56 3.675 ;
+        RECT 36.38 2.44 36.58 3.675 ;
+      LAYER Metal3 ;
+        RECT 1.325 0.15 45.745 0.35 ;
+        RECT 19.565 0.56 62.545 0.76 ;
+        RECT 37.805 0.97 62.035 1.17 ;
+        RECT 0.815 2.485 27.985 2.685 ;
+        RECT 9.935 2.895 36.625 3.095 ;
+      LAYER Via1 ;
+        RECT 1.375 0.565 1.565 0.755 ;
+        RECT 2.395 0.565 2.585 0.755 ;
+        RECT 3.415 0.565 3.605 0.755 ;
+        RECT 4.435 0.565 4.625 0.755 ;
+        RECT 5.455 0.565 5.645 0.755 ;
+        RECT 6.475 0.565 6.665 0.755 ;
+        RECT 7.495 0.565 7.685 0.755 ;
+        RECT 8.515 0.565 8.705 0.755 ;
+        RECT 10.495 0.565 10.685 0.755 ;
+        RECT 11.515 0.565 11.705 0.755 ;
+        RECT 12.535 0.565 12.725 0.755 ;
+        RECT 13.555 0.565 13.745 0.755 ;
+        RECT 14.575 0.565 14.765 0.755 ;
+        RECT 15.595 0.565 15.785 0.755 ;
+        RECT 16.615 0.565 16.805 0.755 ;
+        RECT 17.635 0.565 17.825 0.755 ;
+        RECT 37.345 0.565 37.535 0.755 ;
+        RECT 37.855 0.565 38.045 0.755 ;
+        RECT 38.365 0.565 38.555 0.755 ;
+        RECT 38.875 0.565 39.065 0.755 ;
+        RECT 39.385 0.565 39.575 0.755 ;
+        RECT 39.895 0.565 40.085 0.755 ;
+        RECT 40.405 0.565 40.595 0.755 ;
+        RECT 40.915 0.565 41.105 0.755 ;
+        RECT 41.425 0.565 41.615 0.755 ;
+        RECT 41.935 0.565 42.125 0.755 ;
+        RECT 42.445 0.565 42.635 0.755 ;
+        RECT 42.955 0.565 43.145 0.755 ;
+        RECT 43.465 0.565 43.655 0.755 ;
+        RECT 43.975 0.565 44.165 0.755 ;
+        RECT 44.485 0.565 44.675 0.755 ;
+        RECT 44.995 0.565 45.185 0.755 ;
+        RECT 45.505 0.565 45.695 0.755 ;
+        RECT 46.015 0.565 46.205 0.755 ;
+        RECT 47.775 0.565 47.965 0.755 ;
+        RECT 49.535 0.565 49.725 0.755 ;
+        RECT 51.295 0.565 51.485 0.755 ;
+        RECT 53.055 0.565 53.245 0.755 ;
+        RECT 54.655 0.565 54.845 0.755 ;
+        RECT 55.675 0.565 55.865 0.755 ;
+        RECT 56.695 0.565 56.885 0.755 ;
+        RECT 57.715 0.565 57.905 0.755 ;
+        RECT 58.735 0.565 58.925 0.755 ;
+        RECT 59.755 0.565 59.945 0.755 ;
+        RECT 60.775 0.565 60.965 0.755 ;
+        RECT 61.795 0.565 61.985 0.755 ;
+        RECT 19.615 0.975 19.805 1.165 ;
+        RECT 20.635 0.975 20.825 1.165 ;
+        RECT 21.655 0.975 21.845 1.165 ;
+        RECT 22.675 0.975 22.865 1.165 ;
+        RECT 23.695 0.975 23.885 1.165 ;
+        RECT 24.715 0.975 24.905 1.165 ;
+        RECT 25.735 0.975 25.925 1.165 ;
+        RECT 26.755 0.975 26.945 1.165 ;
+        RECT 28.735 0.975 28.925 1.165 ;
+        RECT 29.755 0.975 29.945 1.165 ;
+        RECT 30.775 0.975 30.965 1.165 ;
+        RECT 31.795 0.975 31.985 1.165 ;
+        RECT 32.815 0.975 33.005 1.165 ;
+        RECT 33.835 0.975 34.025 1.165 ;
+        RECT 34.855 0.975 35.045 1.165 ;
+        RECT 35.875 0.975 36.065 1.165 ;
+        RECT 54.145 0.975 54.335 1.165 ;
+        RECT 55.165 0.975 55.355 1.165 ;
+        RECT 56.185 0.975 56.375 1.165 ;
+        RECT 57.205 0.975 57.395 1.165 ;
+        RECT 58.225 0.975 58.415 1.165 ;
+        RECT 59.245 0.975 59.435 1.165 ;
+        RECT 60.265 0.975 60.455 1.165 ;
+        RECT 61.285 0.975 61.475 1.165 ;
+        RECT 62.305 0.975 62.495 1.165 ;
+        RECT 46.895 1.555 47.085 1.745 ;
+        RECT 48.655 1.555 48.845 1.745 ;
+        RECT 50.415 1.555 50.605 1.745 ;
+        RECT 52.175 1.555 52.365 1.745 ;
+        RECT 1.375 2.035 1.565 2.225 ;
+        RECT 2.395 2.035 2.585 2.225 ;
+        RECT 3.415 2.035 3.605 2.225 ;
+        RECT 4.435 2.035 4.625 2.225 ;
+        RECT 10.495 2.035 10.685 2.225 ;
+        RECT 11.515 2.035 11.705 2.225 ;
+        RECT 12.535 2.035 12.725 2.225 ;
+        RECT 13.555 2.035 13.745 2.225 ;
+        RECT 9.985 2.49 10.175 2.68 ;
+        RECT 11.005 2.49 11.195 2.68 ;
+        RECT 12.025 2.49 12.215 2.68 ;
+        RECT 13.045 2.49 13.235 2.68 ;
+        RECT 14.065 2.49 14.255 2.68 ;
+        RECT 15.085 2.49 15.275 2.68 ;
+        RECT 16.105 2.49 16.295 2.68 ;
+        RECT 17.125 2.49 17.315 2.68 ;
+        RECT 18.145 2.49 18.335 2.68 ;
+        RECT 18.625 2.49 18.815 2.68 ;
+        RECT 28.225 2.49 28.415 2.68 ;
+        RECT 29.245 2.49 29.435 2.68 ;
+        RECT 30.265 2.49 30.455 2.68 ;
+        RECT 31.285 2.49 31.475 2.68 ;
+        RECT 32.305 2.49 32.495 2.68 ;
+        RECT 33.325 2.49 33.515 2.68 ;
+        RECT 34.345 2.49 34.535 2.68 ;
+        RECT 35.365 2.49 35.555 2.68 ;
+        RECT 36.385 2.49 36.575 2.68 ;
+        RECT 0.865 2.9 1.055 3.09 ;
+        RECT 1.885 2.9 2.075 3.09 ;
+        RECT 2.905 2.9 3.095 3.09 ;
+        RECT 3.925 2.9 4.115 3.09 ;
+        RECT 4.945 2.9 5.135 3.09 ;
+        RECT 5.965 2.9 6.155 3.09 ;
+        RECT 6.985 2.9 7.175 3.09 ;
+        RECT 8.005 2.9 8.195 3.09 ;
+        RECT 9.025 2.9 9.215 3.09 ;
+        RECT 19.105 2.9 19.295 3.09 ;
+        RECT 20.125 2.9 20.315 3.09 ;
+        RECT 21.145 2.9 21.335 3.09 ;
+        RECT 22.165 2.9 22.355 3.09 ;
+        RECT 23.185 2.9 23.375 3.09 ;
+        RECT 24.205 2.9 24.395 3.09 ;
+        RECT 25.225 2.9 25.415 3.09 ;
+        RECT 26.245 2.9 26.435 3.09 ;
+        RECT 27.265 2.9 27.455 3.09 ;
+        RECT 27.745 2.9 27.935 3.09 ;
+      LAYER Via2 ;
+        RECT 1.375 0.155 1.565 0.345 ;
+        RECT 2.395 0.155 2.585 0.345 ;
+        RECT 3.415 0.155 3.605 0.345 ;
+        RECT 4.435 0.155 4.625 0.345 ;
+        RECT 5.455 0.155 5.645 0.345 ;
+        RECT 6.475 0.155 6.665 0.345 ;
+        RECT 7.495 0.155 7.685 0.345 ;
+        RECT 8.515 0.155 8.705 0.345 ;
+        RECT 10.495 0.155 10.685 0.345 ;
+        RECT 11.515 0.155 11.705 0.345 ;
+        RECT 12.535 0.155 12.725 0.345 ;
+        RECT 13.555 0.155 13.745 0.345 ;
+        RECT 14.575 0.155 14.765 0.345 ;
+        RECT 15.595 0.155 15.785 0.345 ;
+        RECT 16.615 0.155 16.805 0.345 ;
+        RECT 17.635 0.155 17.825 0.345 ;
+        RECT 37.345 0.155 37.535 0.345 ;
+        RECT 38.365 0.155 38.555 0.345 ;
+        RECT 39.385 0.155 39.575 0.345 ;
+        RECT 40.405 0.155 40.595 0.345 ;
+        RECT 41.425 0.155 41.615 0.345 ;
+        RECT 42.445 0.155 42.635 0.345 ;
+        RECT 43.465 0.155 43.655 0.345 ;
+        RECT 44.485 0.155 44.675 0.345 ;
+        RECT 45.505 0.155 45.695 0.345 ;
+        RECT 19.615 0.565 19.805 0.755 ;
+        RECT 20.635 0.565 20.825 0.755 ;
+        RECT 21.655 0.565 21.845 0.755 ;
+        RECT 22.675 0.565 22.865 0.755 ;
+        RECT 23.695 0.565 23.885 0.755 ;
+        RECT 24.715 0.565 24.905 0.755 ;
+        RECT 25.735 0.565 25.925 0.755 ;
+        RECT 26.755 0.565 26.945 0.755 ;
+        RECT 28.735 0.565 28.925 0.755 ;
+        RECT 29.755 0.565 29.945 0.755 ;
+        RECT 30.775 0.565 30.965 0.755 ;
+        RECT 31.795 0.565 31.985 0.755 ;
+        RECT 32.815 0.565 33.005 0.755 ;
+        RECT 33.835 0.565 34.025 0.755 ;
+        RECT 34.855 0.565 35.045 0.755 ;
+        RECT 35.875 0.565 36.065 0.755 ;
+        RECT 54.145 0.565 54.335 0.755 ;
+        RECT 55.165 0.565 55.355 0.755 ;
+        RECT 56.185 0.565 56.375 0.755 ;
+        RECT 57.205 0.565 57.395 0.755 ;
+        RECT 58.225 0.565 58.415 0.755 ;
+        RECT 59.245 0.565 59.435 0.755 ;
+        RECT 60.265 0.565 60.455 0.755 ;
+        RECT 61.285 0.565 61.475 0.755 ;
+        RECT 62.305 0.565 62.495 0.755 ;
+        RECT 37.855 0.975 38.045 1.165 ;
+        RECT 38.875 0.975 39.065 1.165 ;
+        RECT 39.895 0.975 40.085 1.165 ;
+        RECT 40.915 0.975 41.105 1.165 ;
+        RECT 41.935 0.975 42.125 1.165 ;
+        RECT 42.955 0.975 43.145 1.165 ;
+        RECT 43.975 0.975 44.165 1.165 ;
+        RECT 44.995 0.975 45.185 1.165 ;
+        RECT 46.015 0.975 46.205 1.165 ;
+        RECT 47.775 0.975 47.965 1.165 ;
+        RECT 49.535 0.975 49.725 1.165 ;
+        RECT 51.295 0.975 51.485 1.165 ;
+        RECT 53.055 0.975 53.245 1.165 ;
+        RECT 54.655 0.975 54.845 1.165 ;
+        RECT 55.675 0.975 55.865 1.165 ;
+        RECT 56.695 0.975 56.885 1.165 ;
+        RECT 57.715 0.975 57.905 1.165 ;
+        RECT 58.735 0.975 58.925 1.165 ;
+        RECT 59.755 0.975 59.945 1.165 ;
+        RECT 60.775 0.975 60.965 1.165 ;
+        RECT 61.795 0.975 61.985 1.165 ;
+        RECT 0.865 2.49 1.055 2.68 ;
+        RECT 1.885 2.49 2.075 2.68 ;
+        RECT 2.905 2.49 3.095 2.68 ;
+        RECT 3.925 2.49 4.115 2.68 ;
+        RECT 4.945 2.49 5.135 2.68 ;
+        RECT 5.965 2.49 6.155 2.68 ;
+        RECT 6.985 2.49 7.175 2.68 ;
+        RECT 8.005 2.49 8.195 2.68 ;
+        RECT 9.025 2.49 9.215 2.68 ;
+        RECT 19.105 2.49 19.295 2.68 ;
+        RECT 20.125 2.49 20.315 2.68 ;
+        RECT 21.145 2.49 21.335 2.68 ;
+        RECT 22.165 2.49 22.355 2.68 ;
+        RECT 23.185 2.49 23.375 2.68 ;
+        RECT 24.205 2.49 24.395 2.68 ;
+        RECT 25.225 2.49 25.415 2.68 ;
+        RECT 26.245 2.49 26.435 2.68 ;
+        RECT 27.265 2.49 27.455 2.68 ;
+        RECT 27.745 2.49 27.935 2.68 ;
+        RECT 9.985 2.9 10.175 3.09 ;
+        RECT 11.005 2.9 11.195 3.09 ;
+        RECT 12.025 2.9 12.215 3.09 ;
+        RECT 13.045 2.9 13.235 3.09 ;
+        RECT 14.065 2.9 14.255 3.09 ;
+        RECT 15.085 2.9 15.275 3.09 ;
+        RECT 16.105 2.9 16.295 3.09 ;
+        RECT 17.125 2.9 17.315 3.09 ;
+        RECT 18.145 2.9 18.335 3.09 ;
+        RECT 18.625 2.9 18.815 3.09 ;
+        RECT 28.225 2.9 28.415 3.09 ;
+        RECT 29.245 2.9 29.435 3.09 ;
+        RECT 30.265 2.9 30.455 3.09 ;
+        RECT 31.285 2.9 31.475 3.09 ;
+        RECT 32.305 2.9 32.495 3.09 ;
+        RECT 33.325 2.9 33.515 3.09 ;
+        RECT 34.345 2.9 34.535 3.09 ;
+        RECT 35.365 2.9 35.555 3.09 ;
+        RECT 36.385 2.9 36.575 3.09 ;
+  END
+END mcml_dlat_x4
+
+END LIBRARY

@@ -1,0 +1,287 @@
+library (tuned_tally_ff_1p32V_m40C) {
+  comment : "tuned_tally MCML cells, corner ff";
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1,pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.32;
+  nom_temperature : -40;
+  operating_conditions (tuned_tally_ff_1p32V_m40C) {
+    process : 1;
+    voltage : 1.32;
+    temperature : -40;
+  }
+  default_operating_conditions : tuned_tally_ff_1p32V_m40C;
+  voltage_map (VDD, 1.32);
+  voltage_map (VSS, 0);
+  lu_table_template (tt_delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.015, 0.04, 0.12");
+    index_2 ("0.001, 0.004, 0.016");
+  }
+  cell (mcml_dff_x1) {
+    area : 157.853;
+    dont_use : true;
+    cell_leakage_power : 109182;
+    leakage_power () {
+      value : 109182;
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK & !CKN";
+      next_state : "D & !DN";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00515028;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.156471");
+        }
+        fall_constraint (scalar) {
+          values ("0.156471");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("-0.0407477");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0407477");
+        }
+      }
+      timing () {
+        related_pin : "CKN";
+        timing_type : setup_falling;
+        rise_constraint (scalar) {
+          values ("0.156471");
+        }
+        fall_constraint (scalar) {
+          values ("0.156471");
+        }
+      }
+      timing () {
+        related_pin : "CKN";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-0.0407477");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0407477");
+        }
+      }
+    }
+    pin (DN) {
+      direction : input;
+      capacitance : 0.00515028;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.156471");
+        }
+        fall_constraint (scalar) {
+          values ("0.156471");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("-0.0407477");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0407477");
+        }
+      }
+      timing () {
+        related_pin : "CKN";
+        timing_type : setup_falling;
+        rise_constraint (scalar) {
+          values ("0.156471");
+        }
+        fall_constraint (scalar) {
+          values ("0.156471");
+        }
+      }
+      timing () {
+        related_pin : "CKN";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-0.0407477");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0407477");
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      capacitance : 0.0121656;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (CKN) {
+      direction : input;
+      capacitance : 0.0121656;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
+    pin (RFN) {
+      direction : input;
+      capacitance : 0.0273776;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
+    pin (RFP) {
+      direction : input;
+      capacitance : 0.0273776;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.016;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (tt_delay_3x3) {
+          values ("0.190996, 0.208506, 0.272396", \
+          "0.185877, 0.203195, 0.267384", \
+          "0.178779, 0.196119, 0.259938");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.194307, 0.21184, 0.276166", \
+          "0.189127, 0.206325, 0.270968", \
+          "0.181087, 0.198417, 0.262577");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.291944, 0.329107, 0.480807", \
+          "0.290431, 0.327426, 0.479756", \
+          "0.285903, 0.323048, 0.476336");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.318214, 0.355863, 0.503076", \
+          "0.316295, 0.353768, 0.498861", \
+          "0.309149, 0.346805, 0.489753");
+        }
+      }
+      timing () {
+        related_pin : "CKN";
+        timing_type : falling_edge;
+        cell_rise (tt_delay_3x3) {
+          values ("0.190996, 0.208506, 0.272396", \
+          "0.185877, 0.203195, 0.267384", \
+          "0.178779, 0.196119, 0.259938");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.194307, 0.21184, 0.276166", \
+          "0.189127, 0.206325, 0.270968", \
+          "0.181087, 0.198417, 0.262577");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.291944, 0.329107, 0.480807", \
+          "0.290431, 0.327426, 0.479756", \
+          "0.285903, 0.323048, 0.476336");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.318214, 0.355863, 0.503076", \
+          "0.316295, 0.353768, 0.498861", \
+          "0.309149, 0.346805, 0.489753");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.016;
+      timing () {
+        related_pin : "CKN";
+        timing_type : falling_edge;
+        cell_rise (tt_delay_3x3) {
+          values ("0.194307, 0.21184, 0.276166", \
+          "0.189127, 0.206325, 0.270968", \
+          "0.181087, 0.198417, 0.262577");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.190996, 0.208506, 0.272396", \
+          "0.185877, 0.203195, 0.267384", \
+          "0.178779, 0.196119, 0.259938");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.318214, 0.355863, 0.503076", \
+          "0.316295, 0.353768, 0.498861", \
+          "0.309149, 0.346805, 0.489753");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.291944, 0.329107, 0.480807", \
+          "0.290431, 0.327426, 0.479756", \
+          "0.285903, 0.323048, 0.476336");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (tt_delay_3x3) {
+          values ("0.194307, 0.21184, 0.276166", \
+          "0.189127, 0.206325, 0.270968", \
+          "0.181087, 0.198417, 0.262577");
+        }
+        cell_fall (tt_delay_3x3) {
+          values ("0.190996, 0.208506, 0.272396", \
+          "0.185877, 0.203195, 0.267384", \
+          "0.178779, 0.196119, 0.259938");
+        }
+        rise_transition (tt_delay_3x3) {
+          values ("0.318214, 0.355863, 0.503076", \
+          "0.316295, 0.353768, 0.498861", \
+          "0.309149, 0.346805, 0.489753");
+        }
+        fall_transition (tt_delay_3x3) {
+          values ("0.291944, 0.329107, 0.480807", \
+          "0.290431, 0.327426, 0.479756", \
+          "0.285903, 0.323048, 0.476336");
+        }
+      }
+    }
+  }
+}

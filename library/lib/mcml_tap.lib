@@ -1,0 +1,34 @@
+library (tuned_tally_tt_1p20V_27C) {
+  comment : "tuned_tally MCML support cell, corner tt";
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1,pf);
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 27;
+  operating_conditions (tuned_tally_tt_1p20V_27C) {
+    process : 1;
+    voltage : 1.2;
+    temperature : 27;
+  }
+  default_operating_conditions : tuned_tally_tt_1p20V_27C;
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  cell (mcml_tap) {
+    area : 3.6288;
+    dont_use : true;
+    dont_touch : true;
+    is_physical_only : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+}

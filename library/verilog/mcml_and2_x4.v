@@ -1,0 +1,25 @@
+// tuned_tally: behavioural model of an MCML cell (differential).
+// function and2: Z = A & B, ZN = ~Z. RFN/RFP are analog bias, VDD/VSS supplies.
+`timescale 1ns/1ps
+`celldefine
+module mcml_and2_x4 (A, AN, B, BN, Z, ZN, RFN, RFP, VDD, VSS);
+  input A, AN, B, BN;
+  output Z, ZN;
+  inout RFN, RFP;
+  inout VDD, VSS;
+
+  assign Z = A & B;
+  assign ZN = ~Z;
+
+  specify
+    (A => Z) = (0.1212, 0.0852);
+    (AN => ZN) = (0.0852, 0.1212);
+    (A => ZN) = (0.0852, 0.1212);
+    (AN => Z) = (0.1212, 0.0852);
+    (B => Z) = (0.0631, 0.0605);
+    (BN => ZN) = (0.0605, 0.0631);
+    (B => ZN) = (0.0605, 0.0631);
+    (BN => Z) = (0.0631, 0.0605);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,35 @@
+// tuned_tally: behavioural model of an MCML cell (differential).
+// function dlat: Q follows D while CK = 1 and holds while CK = 0, QN = ~Q. RFN/RFP are analog bias, VDD/VSS supplies.
+`timescale 1ns/1ps
+`celldefine
+module mcml_dlat_x2 (D, DN, CK, CKN, Q, QN, RFN, RFP, VDD, VSS);
+  input D, DN, CK, CKN;
+  output Q, QN;
+  inout RFN, RFP;
+  inout VDD, VSS;
+
+  reg IQ;
+  always @* if (CK) IQ = D;
+  assign Q = IQ;
+  assign QN = ~IQ;
+
+  specify
+    (D => Q) = (0.1462, 0.1231);
+    (DN => QN) = (0.1231, 0.1462);
+    (D => QN) = (0.1231, 0.1462);
+    (DN => Q) = (0.1462, 0.1231);
+    (posedge CK => (Q +: D)) = (0.2088, 0.2109);
+    (negedge CKN => (QN -: D)) = (0.2109, 0.2088);
+    (posedge CK => (QN -: D)) = (0.2109, 0.2088);
+    (negedge CKN => (Q +: D)) = (0.2088, 0.2109);
+    $setup(D, negedge CK, 0.0587);
+    $hold(negedge CK, D, -0.0505);
+    $setup(DN, negedge CK, 0.0587);
+    $hold(negedge CK, DN, -0.0505);
+    $setup(D, posedge CKN, 0.0587);
+    $hold(posedge CKN, D, -0.0505);
+    $setup(DN, posedge CKN, 0.0587);
+    $hold(posedge CKN, DN, -0.0505);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,25 @@
+// tuned_tally: behavioural model of an MCML cell (differential).
+// function xor2: Z = A ^ B, ZN = ~Z. RFN/RFP are analog bias, VDD/VSS supplies.
+`timescale 1ns/1ps
+`celldefine
+module mcml_xor2_x2 (A, AN, B, BN, Z, ZN, RFN, RFP, VDD, VSS);
+  input A, AN, B, BN;
+  output Z, ZN;
+  inout RFN, RFP;
+  inout VDD, VSS;
+
+  assign Z = A ^ B;
+  assign ZN = ~Z;
+
+  specify
+    (A => Z) = (0.1955, 0.1781);
+    (AN => ZN) = (0.1781, 0.1955);
+    (A => ZN) = (0.1781, 0.1955);
+    (AN => Z) = (0.1955, 0.1781);
+    (B => Z) = (0.0746, 0.0793);
+    (BN => ZN) = (0.0793, 0.0746);
+    (B => ZN) = (0.0793, 0.0746);
+    (BN => Z) = (0.0746, 0.0793);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,60 @@
+# mcml_and2_x4
+
+MCML and2 (A & B), 1 steering stage(s) of 2 level(s), tail x4, 40 uA per x1 tail per stage, target swing 350 mV. Area: 168.74 um2.
+
+Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
+
+| Quantity | extracted tt | extracted ss | extracted ff |
+|---|---:|---:|---:|
+| Supply current, uA | 158.1 | 149.9 | 166.8 |
+| Swing Z (VDD - low), mV | 330 | 326 | 330 |
+| Swing ZN (VDD - low), mV | 325 | 315 | 328 |
+| DC gain (min over inputs) | 1.52 | 1.43 | 1.56 |
+| Transitions simulated | 12 | 12 | 12 |
+| Function correct after every step | yes | yes | yes |
+| Min delay, ps | 34.5 | 35.8 | 33.4 |
+| Max delay, ps | 100.0 | 106.4 | 95.5 |
+| Spread max - min, ps | 65.5 | 70.6 | 62.1 |
+| Spread bound (spec), ps | 35 | 50 | — |
+| Spread within bound | **NO** | **NO** | — |
+| Glitching transitions | 0 | 0 | 0 |
+| Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
+| Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
+| Pin capacitance A, fF | 19.71 | 19.14 | 20.47 |
+| Pin capacitance AN, fF | 17.99 | 17.73 | 18.40 |
+| Pin capacitance B, fF | 20.08 | 19.48 | 20.83 |
+| Pin capacitance BN, fF | 18.03 | 17.66 | 18.44 |
+| Pin capacitance RFN, fF | 44.34 | 43.40 | 46.17 |
+| Pin capacitance RFP, fF | 24.66 | 23.12 | 26.29 |
+| RFP from the replica, V | 0.359 | 0.193 | 0.538 |
+
+## Delay extremes
+
+- extracted tt: min 34.5 ps at `AB 11->00`, max 100.0 ps at `AB 00->11`
+- extracted ss: min 35.8 ps at `AB 11->00`, max 106.4 ps at `AB 00->11`
+- extracted ff: min 33.4 ps at `AB 11->00`, max 95.5 ps at `AB 00->11`
+
+## Headroom at ss (1.08 V, 125 C, extracted)
+
+Worst ON path (stage Z/ZN, state AB=10, gates A / BN): Vds of the levels [bottom, top] = [66, 311] mV, Vds(tail) 377 mV, Vdsat(tail) 318 mV, output low 0.754 V (swing 326 mV). Headroom VDD - swing - sum(Vds) - Vdsat = 59 mV; tail margin Vds - Vdsat = 59 mV.
+
+## Timing arcs at tt (extracted), input slew 40 ps
+
+| Arc | sense | rise/fall 1 fF, ps | rise/fall 4 fF, ps | rise/fall 16 fF, ps |
+|---|---|---:|---:|---:|
+| A -> Z | positive_unate | 89.2 / 57.2 | 93.8 / 61.8 | 114.2 / 79.3 |
+| B -> Z | positive_unate | 43.1 / 40.9 | 46.2 / 44.1 | 58.8 / 56.3 |
+
+Worst case over the side-input conditions that sensitize the arc; per condition and the 20-80 % transitions in the JSON.
+
+
+## Bench
+
+- Bias as for the buffer: RFN from the x1 tail current into a diode copy of one x1 tail (one stage's fingers of the netlist under test); RFP from an **ideal replica** (x1 half circuit, behavioural loop holding VDD - swing), held by an RC during transients.
+- Inputs: ideal differential sources between VDD and VDD - swing, 40 ps 20-80 %. Output load: one schematic mcml_buf_x1 input on the output pair.
+- Transitions: one transient (rerun with longer steps if an output has not settled at the end of a step). Combinational cells: every ordered transition between input vectors once (an Eulerian circuit of the complete digraph on the 2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then again with D complemented; a step where CK closes as D changes is a race, checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D history), D changing alternately while CK=1 and CK=0. Delay: the causing input's differential crossing to the output's differential crossing (the last one, if the output glitches); after every step the output must have the function's value (sign: else an error); short of 80 % of its DC level is a warning.
+- Headroom: operating point of every stage in every static input state (latches brought to their state by their own clock); the ON path (largest current) of each level; reported: the path with the smallest tail margin.
+- Setup / hold (sequential): D offset from the related clock edge (dff rising, latch falling) searched in parallel copies (5 points a run, first over [-tcq/2, 1.5 tcq] (setup) and [-tcq, tcq] (hold) with tcq the clock-to-Q delay, moved while all points pass or fail, to a 5 ps window); criterion: Q holds the intended value, right sign and beyond 50 % of its level, 1.9 half periods of the bench clock after the edge (just before the next capturing edge).
+- Toggle (dff): divide-by-two, QN->D and Q->DN by name; highest clock at which Q crosses once per period and reaches 80 % of the DC differential swing (k-ary frequency search).
+- Pin capacitance: AC at 1 GHz, mean of two input states (dff: slave held by 100 kOhm on Q/QN in that OP only).
+- NLDM (JSON, Liberty): input slews 15, 40, 120 ps x loads 1, 4, 16 fF on each output; crossing to crossing, 20-80 % transitions.

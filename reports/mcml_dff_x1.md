@@ -1,0 +1,67 @@
+# mcml_dff_x1
+
+MCML dff (Q takes D on the rising edge of CK), 2 steering stage(s) of 2 level(s), tail x1, 40 uA per x1 tail per stage, target swing 350 mV. Area: 157.85 um2.
+
+Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
+
+| Quantity | extracted tt | extracted ss | extracted ff | schematic tt |
+|---|---:|---:|---:|---:|
+| Supply current, uA | 78.3 | 74.1 | 82.7 | 79.3 |
+| Swing Q (VDD - low), mV | 333 | 326 | 332 | 336 |
+| Swing QN (VDD - low), mV | 333 | 326 | 333 | 336 |
+| DC gain (min over inputs) | — | — | — | — |
+| Transitions simulated | 17 | 17 | 17 | 17 |
+| Function correct after every step | yes | yes | yes | yes |
+| Min delay, ps | 204.8 | 216.3 | 195.3 | 156.4 |
+| Max delay, ps | 243.1 | 265.9 | 226.4 | 163.8 |
+| Spread max - min, ps | 38.2 | 49.6 | 31.2 | 7.4 |
+| Spread bound (spec), ps | 30 | 45 | — | 30 |
+| Spread within bound | **NO** | **NO** | — | yes |
+| Glitching transitions | 0 | 0 | 0 | 0 |
+| Clock to Q rise, ps | 215.8 | 230.6 | 204.2 | 158.3 |
+| Clock to Q fall, ps | 225.8 | 242.4 | 213.0 | 160.7 |
+| Setup (D rise), ps | 165.6 | 171.8 | 156.5 | 74.8 |
+| Setup (D fall), ps | 153.5 | 160.8 | 145.1 | 74.8 |
+| Hold (D rise), ps | -38.0 | -31.4 | -40.7 | -34.9 |
+| Hold (D fall), ps | -50.0 | -42.5 | -52.2 | -34.9 |
+| Max toggle rate (divide by two), GHz | 1.06 | 1.02 | 1.10 | 1.44 |
+| Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 243 | 57 | 412 | 273 |
+| Tail margin Vds - Vdsat, mV | 243 | 57 | 412 | 273 |
+| Pin capacitance D, fF | 5.01 | 4.90 | 5.14 | 4.09 |
+| Pin capacitance DN, fF | 5.02 | 4.92 | 5.15 | 4.09 |
+| Pin capacitance CK, fF | 11.92 | 11.70 | 12.17 | 7.59 |
+| Pin capacitance CKN, fF | 11.15 | 10.77 | 11.91 | 9.64 |
+| Pin capacitance RFN, fF | 26.22 | 25.72 | 27.38 | 16.93 |
+| Pin capacitance RFP, fF | 14.73 | 14.22 | 14.91 | 6.21 |
+| RFP from the replica, V | 0.359 | 0.193 | 0.538 | 0.362 |
+
+## Delay extremes
+
+- extracted tt: min 204.8 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 243.1 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- extracted ss: min 216.3 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 265.9 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- extracted ff: min 195.3 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 226.4 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- schematic tt: min 156.4 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 163.8 ps at `CK^ Q 1->0 (D before: 11, D changed while CK=0)`
+
+## Headroom at ss (1.08 V, 125 C, extracted)
+
+Worst ON path (stage Q/QN, state DCK=10 Q=0, gates CKN / QN): Vds of the levels [bottom, top] = [64, 311] mV, Vds(tail) 375 mV, Vdsat(tail) 318 mV, output low 0.750 V (swing 330 mV). Headroom VDD - swing - sum(Vds) - Vdsat = 57 mV; tail margin Vds - Vdsat = 57 mV.
+
+## Timing arcs at tt (extracted), input slew 40 ps
+
+| Arc | sense | rise/fall 1 fF, ps | rise/fall 4 fF, ps | rise/fall 16 fF, ps |
+|---|---|---:|---:|---:|
+| CK -> Q | rising_edge | 195.8 / 199.3 | 214.2 / 217.9 | 281.5 / 289.3 |
+
+Worst case over the side-input conditions that sensitize the arc; per condition and the 20-80 % transitions in the JSON.
+
+
+## Bench
+
+- Bias as for the buffer: RFN from the x1 tail current into a diode copy of one x1 tail (one stage's fingers of the netlist under test); RFP from an **ideal replica** (x1 half circuit, behavioural loop holding VDD - swing), held by an RC during transients.
+- Inputs: ideal differential sources between VDD and VDD - swing, 40 ps 20-80 %. Output load: one schematic mcml_buf_x1 input on the output pair.
+- Transitions: one transient (rerun with longer steps if an output has not settled at the end of a step). Combinational cells: every ordered transition between input vectors once (an Eulerian circuit of the complete digraph on the 2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then again with D complemented; a step where CK closes as D changes is a race, checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D history), D changing alternately while CK=1 and CK=0. Delay: the causing input's differential crossing to the output's differential crossing (the last one, if the output glitches); after every step the output must have the function's value (sign: else an error); short of 80 % of its DC level is a warning.
+- Headroom: operating point of every stage in every static input state (latches brought to their state by their own clock); the ON path (largest current) of each level; reported: the path with the smallest tail margin.
+- Setup / hold (sequential): D offset from the related clock edge (dff rising, latch falling) searched in parallel copies (5 points a run, first over [-tcq/2, 1.5 tcq] (setup) and [-tcq, tcq] (hold) with tcq the clock-to-Q delay, moved while all points pass or fail, to a 5 ps window); criterion: Q holds the intended value, right sign and beyond 50 % of its level, 1.9 half periods of the bench clock after the edge (just before the next capturing edge).
+- Toggle (dff): divide-by-two, QN->D and Q->DN by name; highest clock at which Q crosses once per period and reaches 80 % of the DC differential swing (k-ary frequency search).
+- Pin capacitance: AC at 1 GHz, mean of two input states (dff: slave held by 100 kOhm on Q/QN in that OP only).
+- NLDM (JSON, Liberty): input slews 15, 40, 120 ps x loads 1, 4, 16 fF on each output; crossing to crossing, 20-80 % transitions.

@@ -1,0 +1,66 @@
+# mcml_dff_x2
+
+MCML dff (Q takes D on the rising edge of CK), 2 steering stage(s) of 2 level(s), tail x2, 40 uA per x1 tail per stage, target swing 350 mV. Area: 259.46 um2.
+
+Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
+
+| Quantity | extracted tt | extracted ss | extracted ff |
+|---|---:|---:|---:|
+| Supply current, uA | 156.7 | 148.2 | 165.4 |
+| Swing Q (VDD - low), mV | 333 | 326 | 332 |
+| Swing QN (VDD - low), mV | 333 | 326 | 332 |
+| DC gain (min over inputs) | — | — | — |
+| Transitions simulated | 17 | 17 | 17 |
+| Function correct after every step | yes | yes | yes |
+| Min delay, ps | 184.4 | 194.8 | 175.9 |
+| Max delay, ps | 209.4 | 227.2 | 196.7 |
+| Spread max - min, ps | 25.0 | 32.4 | 20.7 |
+| Spread bound (spec), ps | 30 | 45 | — |
+| Spread within bound | yes | yes | — |
+| Glitching transitions | 0 | 0 | 0 |
+| Clock to Q rise, ps | 191.3 | 203.7 | 181.6 |
+| Clock to Q fall, ps | 199.8 | 213.3 | 189.2 |
+| Setup (D rise), ps | 140.6 | 145.0 | 134.7 |
+| Setup (D fall), ps | 131.4 | 135.2 | 124.6 |
+| Hold (D rise), ps | -39.7 | -34.2 | -39.1 |
+| Hold (D fall), ps | -50.4 | -44.0 | -49.3 |
+| Max toggle rate (divide by two), GHz | 1.23 | 1.16 | 1.27 |
+| Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 243 | 57 | 413 |
+| Tail margin Vds - Vdsat, mV | 243 | 57 | 413 |
+| Pin capacitance D, fF | 9.53 | 9.33 | 9.79 |
+| Pin capacitance DN, fF | 9.56 | 9.36 | 9.82 |
+| Pin capacitance CK, fF | 21.94 | 21.49 | 22.42 |
+| Pin capacitance CKN, fF | 21.73 | 20.97 | 23.24 |
+| Pin capacitance RFN, fF | 49.87 | 48.92 | 52.12 |
+| Pin capacitance RFP, fF | 26.90 | 25.89 | 27.21 |
+| RFP from the replica, V | 0.359 | 0.193 | 0.538 |
+
+## Delay extremes
+
+- extracted tt: min 184.4 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 209.4 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- extracted ss: min 194.8 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 227.2 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- extracted ff: min 175.9 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 196.7 ps at `CK^ Q 1->0 (D before: 11, D changed while CK=0)`
+
+## Headroom at ss (1.08 V, 125 C, extracted)
+
+Worst ON path (stage Q/QN, state DCK=10 Q=0, gates CKN / QN): Vds of the levels [bottom, top] = [64, 313] mV, Vds(tail) 375 mV, Vdsat(tail) 318 mV, output low 0.752 V (swing 328 mV). Headroom VDD - swing - sum(Vds) - Vdsat = 57 mV; tail margin Vds - Vdsat = 57 mV.
+
+## Timing arcs at tt (extracted), input slew 40 ps
+
+| Arc | sense | rise/fall 1 fF, ps | rise/fall 4 fF, ps | rise/fall 16 fF, ps |
+|---|---|---:|---:|---:|
+| CK -> Q | rising_edge | 179.2 / 182.3 | 187.9 / 191.7 | 219.6 / 227.2 |
+
+Worst case over the side-input conditions that sensitize the arc; per condition and the 20-80 % transitions in the JSON.
+
+
+## Bench
+
+- Bias as for the buffer: RFN from the x1 tail current into a diode copy of one x1 tail (one stage's fingers of the netlist under test); RFP from an **ideal replica** (x1 half circuit, behavioural loop holding VDD - swing), held by an RC during transients.
+- Inputs: ideal differential sources between VDD and VDD - swing, 40 ps 20-80 %. Output load: one schematic mcml_buf_x1 input on the output pair.
+- Transitions: one transient (rerun with longer steps if an output has not settled at the end of a step). Combinational cells: every ordered transition between input vectors once (an Eulerian circuit of the complete digraph on the 2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then again with D complemented; a step where CK closes as D changes is a race, checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D history), D changing alternately while CK=1 and CK=0. Delay: the causing input's differential crossing to the output's differential crossing (the last one, if the output glitches); after every step the output must have the function's value (sign: else an error); short of 80 % of its DC level is a warning.
+- Headroom: operating point of every stage in every static input state (latches brought to their state by their own clock); the ON path (largest current) of each level; reported: the path with the smallest tail margin.
+- Setup / hold (sequential): D offset from the related clock edge (dff rising, latch falling) searched in parallel copies (5 points a run, first over [-tcq/2, 1.5 tcq] (setup) and [-tcq, tcq] (hold) with tcq the clock-to-Q delay, moved while all points pass or fail, to a 5 ps window); criterion: Q holds the intended value, right sign and beyond 50 % of its level, 1.9 half periods of the bench clock after the edge (just before the next capturing edge).
+- Toggle (dff): divide-by-two, QN->D and Q->DN by name; highest clock at which Q crosses once per period and reaches 80 % of the DC differential swing (k-ary frequency search).
+- Pin capacitance: AC at 1 GHz, mean of two input states (dff: slave held by 100 kOhm on Q/QN in that OP only).
+- NLDM (JSON, Liberty): input slews 15, 40, 120 ps x loads 1, 4, 16 fF on each output; crossing to crossing, 20-80 % transitions.

@@ -1,0 +1,66 @@
+# mcml_dff_x4
+
+MCML dff (Q takes D on the rising edge of CK), 2 steering stage(s) of 2 level(s), tail x4, 40 uA per x1 tail per stage, target swing 350 mV. Area: 471.74 um2.
+
+Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
+
+| Quantity | extracted tt | extracted ss | extracted ff |
+|---|---:|---:|---:|
+| Supply current, uA | 313.3 | 296.5 | 330.7 |
+| Swing Q (VDD - low), mV | 332 | 326 | 331 |
+| Swing QN (VDD - low), mV | 332 | 326 | 331 |
+| DC gain (min over inputs) | — | — | — |
+| Transitions simulated | 17 | 17 | 17 |
+| Function correct after every step | yes | yes | yes |
+| Min delay, ps | 174.1 | 183.8 | 166.2 |
+| Max delay, ps | 194.6 | 210.2 | 183.6 |
+| Spread max - min, ps | 20.4 | 26.4 | 17.3 |
+| Spread bound (spec), ps | 30 | 45 | — |
+| Spread within bound | yes | yes | — |
+| Glitching transitions | 0 | 0 | 0 |
+| Clock to Q rise, ps | 179.6 | 191.0 | 170.8 |
+| Clock to Q fall, ps | 186.9 | 199.1 | 177.3 |
+| Setup (D rise), ps | 133.1 | 132.6 | 125.1 |
+| Setup (D fall), ps | 123.1 | 123.4 | 115.6 |
+| Hold (D rise), ps | -38.7 | -35.0 | -39.4 |
+| Hold (D fall), ps | -50.1 | -44.2 | -50.3 |
+| Max toggle rate (divide by two), GHz | 1.35 | 1.24 | 1.39 |
+| Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 244 | 57 | 413 |
+| Tail margin Vds - Vdsat, mV | 244 | 57 | 413 |
+| Pin capacitance D, fF | 18.47 | 18.05 | 18.99 |
+| Pin capacitance DN, fF | 18.54 | 18.12 | 19.06 |
+| Pin capacitance CK, fF | 41.89 | 41.01 | 42.83 |
+| Pin capacitance CKN, fF | 43.65 | 41.36 | 45.87 |
+| Pin capacitance RFN, fF | 97.86 | 95.64 | 101.92 |
+| Pin capacitance RFP, fF | 50.45 | 49.60 | 52.20 |
+| RFP from the replica, V | 0.359 | 0.193 | 0.538 |
+
+## Delay extremes
+
+- extracted tt: min 174.1 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 194.6 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- extracted ss: min 183.8 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 210.2 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- extracted ff: min 166.2 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 183.6 ps at `CK^ Q 1->0 (D before: 11, D changed while CK=0)`
+
+## Headroom at ss (1.08 V, 125 C, extracted)
+
+Worst ON path (stage Q/QN, state DCK=10 Q=0, gates CKN / QN): Vds of the levels [bottom, top] = [64, 313] mV, Vds(tail) 375 mV, Vdsat(tail) 318 mV, output low 0.752 V (swing 328 mV). Headroom VDD - swing - sum(Vds) - Vdsat = 57 mV; tail margin Vds - Vdsat = 57 mV.
+
+## Timing arcs at tt (extracted), input slew 40 ps
+
+| Arc | sense | rise/fall 1 fF, ps | rise/fall 4 fF, ps | rise/fall 16 fF, ps |
+|---|---|---:|---:|---:|
+| CK -> Q | rising_edge | 169.9 / 173.1 | 173.9 / 177.4 | 189.2 / 193.7 |
+
+Worst case over the side-input conditions that sensitize the arc; per condition and the 20-80 % transitions in the JSON.
+
+
+## Bench
+
+- Bias as for the buffer: RFN from the x1 tail current into a diode copy of one x1 tail (one stage's fingers of the netlist under test); RFP from an **ideal replica** (x1 half circuit, behavioural loop holding VDD - swing), held by an RC during transients.
+- Inputs: ideal differential sources between VDD and VDD - swing, 40 ps 20-80 %. Output load: one schematic mcml_buf_x1 input on the output pair.
+- Transitions: one transient (rerun with longer steps if an output has not settled at the end of a step). Combinational cells: every ordered transition between input vectors once (an Eulerian circuit of the complete digraph on the 2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then again with D complemented; a step where CK closes as D changes is a race, checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D history), D changing alternately while CK=1 and CK=0. Delay: the causing input's differential crossing to the output's differential crossing (the last one, if the output glitches); after every step the output must have the function's value (sign: else an error); short of 80 % of its DC level is a warning.
+- Headroom: operating point of every stage in every static input state (latches brought to their state by their own clock); the ON path (largest current) of each level; reported: the path with the smallest tail margin.
+- Setup / hold (sequential): D offset from the related clock edge (dff rising, latch falling) searched in parallel copies (5 points a run, first over [-tcq/2, 1.5 tcq] (setup) and [-tcq, tcq] (hold) with tcq the clock-to-Q delay, moved while all points pass or fail, to a 5 ps window); criterion: Q holds the intended value, right sign and beyond 50 % of its level, 1.9 half periods of the bench clock after the edge (just before the next capturing edge).
+- Toggle (dff): divide-by-two, QN->D and Q->DN by name; highest clock at which Q crosses once per period and reaches 80 % of the DC differential swing (k-ary frequency search).
+- Pin capacitance: AC at 1 GHz, mean of two input states (dff: slave held by 100 kOhm on Q/QN in that OP only).
+- NLDM (JSON, Liberty): input slews 15, 40, 120 ps x loads 1, 4, 16 fF on each output; crossing to crossing, 20-80 % transitions.

@@ -1,0 +1,402 @@
+# mcml_xor3_x4
+
+MCML xor3 (A ^ B ^ C), 2 steering stage(s) of 2 level(s), tail x4, 40 uA per x1 tail per stage, target swing 350 mV. Area: 469.93 um2.
+
+Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
+
+| Quantity | extracted tt | extracted ss | extracted ff |
+|---|---:|---:|---:|
+| Supply current, uA | 313.3 | 296.3 | 331.0 |
+| Swing Z (VDD - low), mV | 326 | 315 | 328 |
+| Swing ZN (VDD - low), mV | 326 | 315 | 328 |
+| DC gain (min over inputs) | 1.49 | 1.35 | 1.55 |
+| Transitions simulated | 56 | 56 | 56 |
+| Function correct after every step | yes | yes | yes |
+| Min delay, ps | 43.8 | 46.5 | 41.3 |
+| Max delay, ps | 324.2 | 344.2 | 308.3 |
+| Spread max - min, ps | 280.5 | 297.7 | 267.0 |
+| Spread bound (spec), ps | 100 | 140 | — |
+| Spread within bound | **NO** | **NO** | — |
+| Glitching transitions | 16 | 16 | 16 |
+| Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
+| Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
+| Pin capacitance A, fF | 19.84 | 19.23 | 20.64 |
+| Pin capacitance AN, fF | 19.82 | 19.19 | 20.62 |
+| Pin capacitance B, fF | 35.17 | 34.40 | 36.10 |
+| Pin capacitance BN, fF | 35.27 | 34.49 | 36.20 |
+| Pin capacitance C, fF | 35.90 | 35.06 | 36.88 |
+| Pin capacitance CN, fF | 35.89 | 35.06 | 36.86 |
+| Pin capacitance RFN, fF | 95.79 | 94.39 | 99.43 |
+| Pin capacitance RFP, fF | 51.69 | 49.56 | 53.97 |
+| RFP from the replica, V | 0.359 | 0.193 | 0.538 |
+
+## Delay extremes
+
+- extracted tt: min 43.8 ps at `ABC 010->011`, max 324.2 ps at `ABC 000->100`; worst glitch 203 mV differential at `ABC 001->100`
+- extracted ss: min 46.5 ps at `ABC 010->011`, max 344.2 ps at `ABC 000->100`; worst glitch 196 mV differential at `ABC 001->100`
+- extracted ff: min 41.3 ps at `ABC 010->011`, max 308.3 ps at `ABC 000->100`; worst glitch 205 mV differential at `ABC 001->100`
+
+## Headroom at ss (1.08 V, 125 C, extracted)
+
+Worst ON path (stage X/XN, state ABC=000, gates AN / BN): Vds of the levels [bottom, top] = [66, 317] mV, Vds(tail) 377 mV, Vdsat(tail) 318 mV, output low 0.760 V (swing 320 mV). Headroom VDD - swing - sum(Vds) - Vdsat = 59 mV; tail margin Vds - Vdsat = 59 mV.
+
+## Timing arcs at tt (extracted), input slew 40 ps
+
+| Arc | sense | rise/fall 1 fF, ps | rise/fall 4 fF, ps | rise/fall 16 fF, ps |
+|---|---|---:|---:|---:|
+| A -> Z | non_unate | 328.2 / 316.1 | 333.5 / 321.0 | 353.7 / 340.0 |
+| B -> Z | non_unate | 218.5 / 219.6 | 223.1 / 224.2 | 241.2 / 242.4 |
+| C -> Z | non_unate | 41.7 / 41.3 | 44.6 / 44.3 | 56.4 / 56.0 |
+
+Worst case over the side-input conditions that sensitize the arc; per condition and the 20-80 % transitions in the JSON.
+
+Warning (extracted tt): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 203 mV differential at ABC 001->100  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM A (B=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted tt): NLDM B (A=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 196 mV differential at ABC 001->100  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 205 mV differential at ABC 001->100  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 0 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 0 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=1) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 1 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 1 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 1 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 1 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 1 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=1) slew 1 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 2 load 0: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 2 load 0: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 2 load 1: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=1) slew 2 load 1: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM A (B=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
+Warning (extracted ff): NLDM B (A=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
+
+## Bench
+
+- Bias as for the buffer: RFN from the x1 tail current into a diode copy of one x1 tail (one stage's fingers of the netlist under test); RFP from an **ideal replica** (x1 half circuit, behavioural loop holding VDD - swing), held by an RC during transients.
+- Inputs: ideal differential sources between VDD and VDD - swing, 40 ps 20-80 %. Output load: one schematic mcml_buf_x1 input on the output pair.
+- Transitions: one transient (rerun with longer steps if an output has not settled at the end of a step). Combinational cells: every ordered transition between input vectors once (an Eulerian circuit of the complete digraph on the 2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then again with D complemented; a step where CK closes as D changes is a race, checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D history), D changing alternately while CK=1 and CK=0. Delay: the causing input's differential crossing to the output's differential crossing (the last one, if the output glitches); after every step the output must have the function's value (sign: else an error); short of 80 % of its DC level is a warning.
+- Headroom: operating point of every stage in every static input state (latches brought to their state by their own clock); the ON path (largest current) of each level; reported: the path with the smallest tail margin.
+- Setup / hold (sequential): D offset from the related clock edge (dff rising, latch falling) searched in parallel copies (5 points a run, first over [-tcq/2, 1.5 tcq] (setup) and [-tcq, tcq] (hold) with tcq the clock-to-Q delay, moved while all points pass or fail, to a 5 ps window); criterion: Q holds the intended value, right sign and beyond 50 % of its level, 1.9 half periods of the bench clock after the edge (just before the next capturing edge).
+- Toggle (dff): divide-by-two, QN->D and Q->DN by name; highest clock at which Q crosses once per period and reaches 80 % of the DC differential swing (k-ary frequency search).
+- Pin capacitance: AC at 1 GHz, mean of two input states (dff: slave held by 100 kOhm on Q/QN in that OP only).
+- NLDM (JSON, Liberty): input slews 15, 40, 120 ps x loads 1, 4, 16 fF on each output; crossing to crossing, 20-80 % transitions.
