@@ -112,18 +112,26 @@ outputs (X, M) carry a text label: the kit LVS resolves the symmetric nets
 of the xor trees by name (without it xor3 came out "NoMatch" though the
 extracted netlist was right); the LEF does not make them pins.
 
-Sizes: pair and tail 3.36 um (twice the buffer's), loads the buffer's
-2 x 0.40 um.  With the buffer's 1.68 um pair and tail, two stacked levels
+Sizes: pair 3.36 um (twice the buffer's), tail the buffer's 1.68/0.50 um
+(one shared RFN from the replica gives every stage 40 uA), loads the
+buffer's 2 x 0.40 um.  With the buffer's 1.68 um pair, two stacked levels
 left the tail in triode at ss on the extracted layout (and2 x1: Vds - Vdsat
-= -9 mV, ZN swing 284 mV); the wider tail lowers its Vdsat and the wider
-pair steers more completely.
+= -9 mV, ZN swing 284 mV); the wider pair lowers its Vgs, so the tail node
+sits higher (+59 mV at ss, swing Z/ZN 326/315 mV).
 
 Every cell's spec states `delay_spread_bound_ps` (tt, ss), set before any
 run from what the cell is for; the test compares the measured spread of
-delays over every input transition with it.  **Open point:** and2, xor2,
-xor3, maj3 and dlat exceed their bounds (the bottom-level input and
-simultaneous changes are the slow transitions); those tests are marked as
-known failures, the bounds stay as stated, and the cells have to change.
+delays over every input transition with it.  **Open point (issue 3):**
+and2, xor2, xor3, maj3, dlat and dff x1 exceed their bounds; dff x2/x4 are
+within (tt 25/20 ps, ss 32/26 ps against 30/45).  The bottom-level input
+and simultaneous changes are the slow transitions: and2 x1 (schematic, tt)
+A (bottom) 01->11 rise 92 ps, B (top) 10->11 rise 49 ps, 00->11 101 ps,
+11->00 37 ps.  Tried at schematic level and not enough: a small bleed
+current on the node between the levels (1..6 uA: spread 62..58 ps), a dummy
+always-on device stacking the direct branch (66 ps), two mirrored trees
+sharing the tail, each input on both levels (66 ps; single-input changes
+53..73 ps but 00->11 still 103 ps).  Those tests are marked as known
+failures, the bounds stay as stated, and the cells have to change.
 `reports/logic.md` has one row per cell.
 
 ## Support cells (issue 4)
@@ -135,9 +143,11 @@ known failures, the bounds stay as stated, and the cells have to change.
   AN on VSS.
 - `mcml_c2m`, `mcml_m2c`: CMOS-to-MCML and MCML-to-CMOS converters in the
   same rows as kit cells (datasheets in `reports/`).
-- Replica bias: designed and tested at schematic level
-  (`characterize/bias.py`, `tests/test_bias_convert.py`); its layout is the
-  open point of issue 4.
+- `mcml_replica`: replica bias generating RFP (and RFN from its reference
+  current), laid out and signed off like every cell; its datasheet
+  (`reports/mcml_replica.md`) gives the buffer x1 swing it holds at
+  ss/tt/ff x -40/27/125 C, loop phase margin, start-up and its own current,
+  all on the extracted layout.
 
 ## In a real block
 
