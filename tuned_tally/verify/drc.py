@@ -52,6 +52,10 @@ def parse_lyrdb(path) -> dict[str, int]:
     return dict(sorted(counts.items()))
 
 
+DRC_THREADS = 2        # KLayout threads per kit DRC run
+DRC_CRASH_RETRIES = 1  # reruns when the runner crashes without a verdict
+
+
 def run_drc(gds, cell: str, run_dir) -> dict[str, int]:
     """Run the kit DRC (--no_density) on `cell` of `gds`.
 
@@ -66,24 +70,32 @@ def run_drc(gds, cell: str, run_dir) -> dict[str, int]:
         raise TallyError(str(deck), "(drc)", "kit DRC runner missing")
     if not gds.exists():
         raise TallyError(str(gds), "(gds)", "layout file missing")
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
+    # Two threads: our layouts are a cell or a row, and KLayout's tiled DRC
+    # at 8 threads segfaulted once in a CI run (exit 11, no report).
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={cell}",
-           f"--run_dir={run_dir}", "--no_density"]
-    try:
-        proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
-    except OSError as e:
-        raise TallyError(cmd[0], "(drc)", f"cannot start: {e.strerror}") from None
-    (run_dir / "run_drc.stdout").write_text(proc.stdout + proc.stderr)
-    reports = sorted(run_dir.glob("*.lyrdb"))
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}"]
+    for _attempt in range(1 + DRC_CRASH_RETRIES):
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        try:
+            proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+        except OSError as e:
+            raise TallyError(cmd[0], "(drc)", f"cannot start: {e.strerror}") from None
+        (run_dir / "run_drc.stdout").write_text(proc.stdout + proc.stderr)
+        reports = sorted(run_dir.glob("*.lyrdb"))
+        counts: Counter[str] = Counter()
+        for r in reports:
+            counts.update(parse_lyrdb(r))
+        # a crash of the runner is not a verdict: the same deck runs again
+        crashed = not reports or proc.returncode not in (0, 1) or (
+            proc.returncode == 1 and not counts)
+        if not crashed:
+            break
     if not reports:
         tail = (proc.stdout + proc.stderr).strip().splitlines()[-3:]
         raise TallyError(str(run_dir), "(drc)",
                          f"no .lyrdb written (exit {proc.returncode}): {' | '.join(tail)}")
-    counts: Counter[str] = Counter()
-    for r in reports:
-        counts.update(parse_lyrdb(r))
-    if proc.returncode not in (0, 1) or (proc.returncode == 1 and not counts):
+    if crashed:
         raise TallyError(str(run_dir), "(drc)",
                          f"DRC exit {proc.returncode} without markers; see run_drc.stdout")
     return dict(sorted(counts.items()))
