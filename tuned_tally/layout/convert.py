@@ -139,36 +139,10 @@ class McmlConvert(McmlCellFrame):
         self._build()
 
     def _place(self, items) -> float:
-        cv, r = self.cv, self.cv.r
-        ch = cv.col_half
-        pad_poly_half = r.cont_w / 2 + r.cont_poly_enc
-        patch_half = r.via1_w / 2 + r.via1_m1_enc_side
-        stub = max(r.m2_w + r.m2_space, r.via1_w + r.via1_space, r.via2_w + r.via1_space)
-        riser_gap = cv.up(max(pad_poly_half + r.poly_act_space + ch,
-                              cv.pin_w / 2 + r.m1_space + patch_half, stub))
-        strip_gap = cv.up(max(2 * ch + r.act_space, 2 * patch_half + r.m1_space, stub))
-        edge = cv.up(max(cv.pin_w / 2 + r.m1_space / 2, pad_poly_half + r.poly_space / 2,
-                         ch + r.act_space / 2, patch_half + r.m1_space / 2,
-                         r.m2_w / 2 + r.m2_space / 2,
-                         r.via2_w / 2 + r.via2_m3_enc_end + r.m3_space / 2,
-                         cv.pad_m1_w / 2 + r.m1_space / 2))
-        prev, last = None, None
-        for it in items:
-            if isinstance(it, Riser):
-                it.x = cv.snap_pin(edge if prev is None else prev + riser_gap)
-                prev = it.x
-            else:
-                it.cp = max(cv.cpitch(it.nl), cv.cpitch(it.pl) if it.pnets else 0.0)
-                if prev is None:
-                    x0 = edge
-                elif isinstance(last, Riser):
-                    x0 = prev + riser_gap
-                else:
-                    x0 = prev + strip_gap
-                it.x0 = cv.snap_pin(x0)
-                prev = it.cols()[-1]
-            last = it
-        return cv.snap_site(prev + edge)
+        cv = self.cv
+        return self.place_row(
+            items, lambda it: isinstance(it, Riser),
+            lambda it: max(cv.cpitch(it.nl), cv.cpitch(it.pl) if it.pnets else 0.0))
 
     def _target_x(self, items, target) -> float:
         if target[0] == "riser":

@@ -185,6 +185,51 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         hw = cv.m2_track_w / 2
         self.metal(self.m2, net, min(xs) - e, y - hw, max(xs) + e, y + hw)
 
+    # ---- placement of risers and strips along the row ----------------------
+    def column_gaps(self) -> tuple[float, float, float]:
+        """(riser_gap, strip_gap, edge) in um, from the rules.
+
+        riser_gap: a riser to the nearest device column (GatPoly pad to Activ,
+        Metal1 to a column's Via1 patch, stub to stub); strip_gap: two strips
+        (Activ, patch and stub spaces); edge: from the cell edge, half of every
+        space a neighbour cell needs."""
+        cv, r = self.cv, self.cv.r
+        ch = cv.col_half
+        pad_poly_half = r.cont_w / 2 + r.cont_poly_enc
+        patch_half = r.via1_w / 2 + r.via1_m1_enc_side
+        stub = max(r.m2_w + r.m2_space, r.via1_w + r.via1_space, r.via2_w + r.via1_space)
+        riser_gap = cv.up(max(pad_poly_half + r.poly_act_space + ch,
+                              cv.pin_w / 2 + r.m1_space + patch_half, stub))
+        strip_gap = cv.up(max(2 * ch + r.act_space, 2 * patch_half + r.m1_space, stub))
+        edge = cv.up(max(cv.pin_w / 2 + r.m1_space / 2, pad_poly_half + r.poly_space / 2,
+                         ch + r.act_space / 2, patch_half + r.m1_space / 2,
+                         r.m2_w / 2 + r.m2_space / 2,
+                         r.via2_w / 2 + r.via2_m3_enc_end + r.m3_space / 2,
+                         cv.pad_m1_w / 2 + r.m1_space / 2))
+        return riser_gap, strip_gap, edge
+
+    def place_row(self, items, is_riser, pitch, on_pin_grid=lambda strip: True) -> float:
+        """Left to right: a riser gets `x`, a strip its column pitch `cp` =
+        pitch(strip) and first column `x0` (snapped to the pin grid where
+        on_pin_grid(strip)); strips expose cols().  Returns the cell width."""
+        cv = self.cv
+        riser_gap, strip_gap, edge = self.column_gaps()
+        prev, last = None, None
+        for it in items:
+            if is_riser(it):
+                it.x = cv.snap_pin(edge if prev is None else prev + riser_gap)
+                prev = it.x
+            else:
+                it.cp = pitch(it)
+                if prev is None:
+                    x0 = edge
+                else:
+                    x0 = prev + (riser_gap if is_riser(last) else strip_gap)
+                it.x0 = cv.snap_pin(x0) if on_pin_grid(it) else x0
+                prev = it.cols()[-1]
+            last = it
+        return cv.snap_site(prev + edge)
+
     # ---- the frame ---------------------------------------------------------
     def draw_frame(self, width: float):
         cv, r = self.cv, self.cv.r

@@ -173,43 +173,12 @@ class McmlLogic(McmlCellFrame):
 
     def _place(self, items) -> float:
         """x of every riser and strip column; returns the cell width."""
-        spec, cv, r = self.spec, self.cv, self.cv.r
-        ch = cv.col_half
-        pad_poly_half = r.cont_w / 2 + r.cont_poly_enc
-        patch_half = r.via1_w / 2 + r.via1_m1_enc_side
-        stub = max(r.m2_w + r.m2_space, r.via1_w + r.via1_space, r.via2_w + r.via1_space)
-        # a riser to the nearest device column (GatPoly pad to Activ, Metal1 to
-        # a column's Via1 patch, stub to stub)
-        riser_gap = cv.up(max(pad_poly_half + r.poly_act_space + ch,
-                              cv.pin_w / 2 + r.m1_space + patch_half, stub))
-        # two strips: Activ space, patch space, stub space
-        strip_gap = cv.up(max(2 * ch + r.act_space, 2 * patch_half + r.m1_space, stub))
-        # from the cell edge: half of every space a neighbour cell needs
-        edge = cv.up(max(cv.pin_w / 2 + r.m1_space / 2, pad_poly_half + r.poly_space / 2,
-                         ch + r.act_space / 2, patch_half + r.m1_space / 2,
-                         r.m2_w / 2 + r.m2_space / 2,
-                         r.via2_w / 2 + r.via2_m3_enc_end + r.m3_space / 2,
-                         cv.pad_m1_w / 2 + r.m1_space / 2))
+        spec, cv = self.spec, self.cv
         cp_pair = max(cv.cpitch(spec.pair.l), cv.cpitch(spec.load.l))
-        prev, last = None, None
-        for it in items:
-            if isinstance(it, Riser):
-                x_r = edge if prev is None else prev + riser_gap
-                it.x = cv.snap_pin(x_r)
-                prev = it.x
-            else:
-                it.cp = cv.cpitch(it.l) if it.tail else cp_pair
-                if prev is None:
-                    x0 = edge
-                elif isinstance(last, Riser):
-                    x0 = prev + riser_gap
-                else:
-                    x0 = prev + strip_gap
-                # output (drain) columns on the pin grid, as the buffer's
-                it.x0 = x0 if it.tail else cv.snap_pin(x0)
-                prev = it.cols()[-1]
-            last = it
-        return cv.snap_site(prev + edge)
+        # output (drain) columns on the pin grid, as the buffer's; tails need not
+        return self.place_row(items, lambda it: isinstance(it, Riser),
+                              lambda it: cv.cpitch(it.l) if it.tail else cp_pair,
+                              on_pin_grid=lambda it: not it.tail)
 
     # ---- build ---------------------------------------------------------------
     def _build(self):
