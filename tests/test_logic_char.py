@@ -6,28 +6,33 @@ from __future__ import annotations
 
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from conftest import LOGIC, built, results
 from tuned_tally.netlist.logic import functions
+from tuned_tally.spec import load_cell_spec
 
 SWING_TOL = 0.15          # as the buffer (issue 2): within 15 % of the spec target
 CORNERS = ("tt", "ss")
+CELLS_DIR = Path(__file__).parents[1] / "cells"
 
-# Issue 3 is open on this point: these functions' measured spread exceeds the
+# Issue 3 is open on this point: these cells' measured spread exceeds the
 # bound their specs stated before the first run (and2 x1 extracted tt: 83 ps
 # against 35; dff x1 CK->Q 38 ps against 30; the bottom-level inputs and
 # simultaneous input changes are the slow ones).  The check stays as written
-# and runs; the cells, not the bounds, have to change.
-OVER_BOUND = {"and2", "xor2", "xor3", "maj3", "dlat", "dff"}
+# and runs; the cells, not the bounds, have to change.  Strict: a cell that
+# comes within its bound fails here until it leaves this list; every cell not
+# on it (dff x2, x4) is held to its bound.
+OVER_BOUND = {f"mcml_{f}_x{d}" for f in ("and2", "xor2", "xor3", "maj3", "dlat")
+              for d in (1, 2, 4)} | {"mcml_dff_x1"}
 OVER_BOUND_WHY = ("issue 3 open: delay spread over the stated bound (bottom-level and "
                   "simultaneous input changes are slow); see reports/logic.md")
 
 
 def _spread_param(cell):
-    f = cell.split("_")[1]
-    marks = [pytest.mark.xfail(reason=OVER_BOUND_WHY, strict=False)] if f in OVER_BOUND else []
+    marks = [pytest.mark.xfail(reason=OVER_BOUND_WHY, strict=True)] if cell in OVER_BOUND else []
     return pytest.param(cell, marks=marks)
 
 
@@ -54,8 +59,10 @@ def test_function_over_every_transition(cell, corner):
 @pytest.mark.parametrize("cell", [_spread_param(c) for c in LOGIC])
 def test_delay_spread_within_the_stated_bound(cell, corner):
     tr = results(cell)["extracted"][corner]["transitions"]
-    bound = results(cell)["extracted"][corner]["transitions"]["bound_s"]
-    assert bound and bound > 0
+    bound = tr["bound_s"]
+    # the bound the bench applied is the one the spec states
+    spec = load_cell_spec(CELLS_DIR / f"{cell}.yaml")
+    assert bound == pytest.approx(spec.spread_bound_s(corner)) and bound > 0
     assert tr["min_delay_s"] > 0
     assert tr["spread_s"] == pytest.approx(tr["max_delay_s"] - tr["min_delay_s"])
     assert tr["spread_s"] <= bound, (

@@ -1,6 +1,6 @@
-"""Logic-cell benches on the schematic CDL (ngspice, kit models; ~45 s).
+"""Logic-cell benches on the schematic CDL (ngspice, kit models).
 
-mcml_and2_x1 and mcml_dff_x1 at tt, plus the netlist plumbing an extracted
+mcml_and2_x1 and mcml_dff_x1 at tt, as the library build ran them, plus the netlist plumbing an extracted
 layout relies on (ports by name, renamed devices and nets, split fingers,
 labelled internal nets exported as ports).
 """
@@ -13,10 +13,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import results
 from tuned_tally.characterize.datasheet import write_logic_datasheet
 from tuned_tally.characterize.logic_bench import (characterize_logic, de_bruijn,
                                                   eulerian_circuit, hypercube_circuit)
-from tuned_tally.netlist import write_cdl
 from tuned_tally.spec import load_cell_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,20 +27,21 @@ def _spec(name):
     return load_cell_spec(ROOT / "cells" / f"{name}.yaml")
 
 
+def _schematic_tt(name, tmp_path_factory):
+    """The build's schematic run at tt (flow.py runs it beside the extracted
+    corners at x1); not simulated again here."""
+    d = tmp_path_factory.mktemp(name)
+    return _spec(name), results(name)["schematic"]["tt"], d
+
+
 @pytest.fixture(scope="module")
 def and2(tmp_path_factory):
-    spec = _spec("mcml_and2_x1")
-    d = tmp_path_factory.mktemp("and2")
-    cdl = write_cdl(spec, d / f"{spec.name}.cdl")
-    return spec, characterize_logic(spec, cdl, spec.name, d / "sim", corners=("tt",))["tt"], d
+    return _schematic_tt("mcml_and2_x1", tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
 def dff(tmp_path_factory):
-    spec = _spec("mcml_dff_x1")
-    d = tmp_path_factory.mktemp("dff")
-    cdl = write_cdl(spec, d / f"{spec.name}.cdl")
-    return spec, characterize_logic(spec, cdl, spec.name, d / "sim", corners=("tt",))["tt"], d
+    return _schematic_tt("mcml_dff_x1", tmp_path_factory)
 
 
 # ---- sequences (no simulation) ---------------------------------------------
@@ -84,7 +85,7 @@ def test_and2_function_and_transitions(and2):
 
 
 @pytest.mark.xfail(reason="issue 3 open: and2 delay spread over its stated bound "
-                   "(schematic tt 58 ps against 35)", strict=False)
+                   "(schematic tt 64 ps against 35)", strict=True)
 def test_and2_spread_within_spec_bound(and2):
     spec, r, _ = and2
     tr = r["transitions"]

@@ -32,16 +32,20 @@ def release(build: Path, cells: list[str]) -> None:
             shutil.copyfile(f, lib / "lib" / f.name)
 
 
+def _results(build: Path, cells: list[str]):
+    """(cell, its results JSON) for every cell the build characterized."""
+    for c in cells:
+        f = build / c / f"{c}.json"
+        if f.exists():
+            yield c, json.loads(f.read_text())
+
+
 def summary(build: Path, cells: list[str]) -> str:
     """One row per cell from the extracted figures (tt and ss)."""
     rows = ["| cell | area um2 | I tt uA | swing tt/ss mV | gain tt/ss | FO1 tt/ss ps | "
             "FO4 tt/ss ps | toggle tt GHz | headroom margin ss mV |",
             "|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
-    for c in cells:
-        f = build / c / f"{c}.json"
-        if not f.exists():
-            continue
-        r = json.loads(f.read_text())
+    for c, r in _results(build, cells):
         if r.get("spec", {}).get("function") != "buf":
             continue   # logic and support cells have their own reports
         tt, ss = r["extracted"]["tt"], r["extracted"]["ss"]
@@ -68,11 +72,7 @@ def logic_summary(build: Path, cells: list[str]) -> str:
             "delay min/max ss ps | spread tt/ss ps (bound) | toggle tt/ss GHz | "
             "headroom ss mV (tail margin) |",
             "|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
-    for c in cells:
-        f = build / c / f"{c}.json"
-        if not f.exists():
-            continue
-        r = json.loads(f.read_text())
+    for c, r in _results(build, cells):
         if r.get("spec", {}).get("function") in (None, "buf") or "extracted" not in r:
             continue
         ex = r["extracted"]

@@ -183,48 +183,48 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.174761, 0.178779, 0.193634", \
-          "0.169889, 0.173897, 0.189187", \
-          "0.163593, 0.167809, 0.182834");
+          values ("0.175421, 0.179421, 0.194226", \
+          "0.170566, 0.174573, 0.189817", \
+          "0.164299, 0.168498, 0.183437");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.178515, 0.182681, 0.198731", \
-          "0.17309, 0.177395, 0.193735", \
-          "0.165458, 0.169645, 0.185126");
+          values ("0.180055, 0.18451, 0.202489", \
+          "0.17466, 0.179305, 0.197439", \
+          "0.166977, 0.171516, 0.188517");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.26638, 0.27572, 0.312427", \
-          "0.265106, 0.274103, 0.311278", \
-          "0.2622, 0.271492, 0.308022");
+          values ("0.26343, 0.272768, 0.309029", \
+          "0.26233, 0.271101, 0.30806", \
+          "0.25936, 0.268431, 0.30482");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.272301, 0.282284, 0.32341", \
-          "0.271668, 0.281803, 0.323428", \
-          "0.273913, 0.283917, 0.323275");
+          values ("0.26948, 0.279289, 0.320068", \
+          "0.268848, 0.278904, 0.319989", \
+          "0.270716, 0.280526, 0.319672");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : falling_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.174761, 0.178779, 0.193634", \
-          "0.169889, 0.173897, 0.189187", \
-          "0.163593, 0.167809, 0.182834");
+          values ("0.175421, 0.179421, 0.194226", \
+          "0.170566, 0.174573, 0.189817", \
+          "0.164299, 0.168498, 0.183437");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.178515, 0.182681, 0.198731", \
-          "0.17309, 0.177395, 0.193735", \
-          "0.165458, 0.169645, 0.185126");
+          values ("0.180055, 0.18451, 0.202489", \
+          "0.17466, 0.179305, 0.197439", \
+          "0.166977, 0.171516, 0.188517");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.26638, 0.27572, 0.312427", \
-          "0.265106, 0.274103, 0.311278", \
-          "0.2622, 0.271492, 0.308022");
+          values ("0.26343, 0.272768, 0.309029", \
+          "0.26233, 0.271101, 0.30806", \
+          "0.25936, 0.268431, 0.30482");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.272301, 0.282284, 0.32341", \
-          "0.271668, 0.281803, 0.323428", \
-          "0.273913, 0.283917, 0.323275");
+          values ("0.26948, 0.279289, 0.320068", \
+          "0.268848, 0.278904, 0.319989", \
+          "0.270716, 0.280526, 0.319672");
         }
       }
     }
@@ -238,48 +238,48 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CKN";
         timing_type : falling_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.178515, 0.182681, 0.198731", \
-          "0.17309, 0.177395, 0.193735", \
-          "0.165458, 0.169645, 0.185126");
+          values ("0.180055, 0.18451, 0.202489", \
+          "0.17466, 0.179305, 0.197439", \
+          "0.166977, 0.171516, 0.188517");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.174761, 0.178779, 0.193634", \
-          "0.169889, 0.173897, 0.189187", \
-          "0.163593, 0.167809, 0.182834");
+          values ("0.175421, 0.179421, 0.194226", \
+          "0.170566, 0.174573, 0.189817", \
+          "0.164299, 0.168498, 0.183437");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.272301, 0.282284, 0.32341", \
-          "0.271668, 0.281803, 0.323428", \
-          "0.273913, 0.283917, 0.323275");
+          values ("0.26948, 0.279289, 0.320068", \
+          "0.268848, 0.278904, 0.319989", \
+          "0.270716, 0.280526, 0.319672");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.26638, 0.27572, 0.312427", \
-          "0.265106, 0.274103, 0.311278", \
-          "0.2622, 0.271492, 0.308022");
+          values ("0.26343, 0.272768, 0.309029", \
+          "0.26233, 0.271101, 0.30806", \
+          "0.25936, 0.268431, 0.30482");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.178515, 0.182681, 0.198731", \
-          "0.17309, 0.177395, 0.193735", \
-          "0.165458, 0.169645, 0.185126");
+          values ("0.180055, 0.18451, 0.202489", \
+          "0.17466, 0.179305, 0.197439", \
+          "0.166977, 0.171516, 0.188517");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.174761, 0.178779, 0.193634", \
-          "0.169889, 0.173897, 0.189187", \
-          "0.163593, 0.167809, 0.182834");
+          values ("0.175421, 0.179421, 0.194226", \
+          "0.170566, 0.174573, 0.189817", \
+          "0.164299, 0.168498, 0.183437");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.272301, 0.282284, 0.32341", \
-          "0.271668, 0.281803, 0.323428", \
-          "0.273913, 0.283917, 0.323275");
+          values ("0.26948, 0.279289, 0.320068", \
+          "0.268848, 0.278904, 0.319989", \
+          "0.270716, 0.280526, 0.319672");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.26638, 0.27572, 0.312427", \
-          "0.265106, 0.274103, 0.311278", \
-          "0.2622, 0.271492, 0.308022");
+          values ("0.26343, 0.272768, 0.309029", \
+          "0.26233, 0.271101, 0.30806", \
+          "0.25936, 0.268431, 0.30482");
         }
       }
     }

@@ -14,10 +14,10 @@ module mcml_dff_x4 (D, DN, CK, CKN, Q, QN, RFN, RFP, VDD, VSS);
   assign QN = ~IQ;
 
   specify
-    (posedge CK => (Q +: D)) = (0.2244, 0.2314);
-    (negedge CKN => (QN -: D)) = (0.2314, 0.2244);
-    (posedge CK => (QN -: D)) = (0.2314, 0.2244);
-    (negedge CKN => (Q +: D)) = (0.2244, 0.2314);
+    (posedge CK => (Q +: D)) = (0.2249, 0.2392);
+    (negedge CKN => (QN -: D)) = (0.2392, 0.2249);
+    (posedge CK => (QN -: D)) = (0.2392, 0.2249);
+    (negedge CKN => (Q +: D)) = (0.2249, 0.2392);
     $setup(D, posedge CK, 0.1331);
     $hold(posedge CK, D, -0.0387);
     $setup(DN, posedge CK, 0.1331);

@@ -1,12 +1,10 @@
 """Characterize an MCML cell with ngspice and the kit models (see bench.py)."""
 from __future__ import annotations
 
-import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..spec import CellSpec
-from .bench import CORNERS, run_corner
+from .bench import CORNERS, run_corner, run_corners
 from .datasheet import read_results_json, write_datasheet, write_results_json
 
 __all__ = ["characterize", "CORNERS", "write_datasheet", "write_results_json",
@@ -23,14 +21,5 @@ def characterize(spec: CellSpec, netlist_path, subckt_name: str, run_dir,
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    if jobs is None:
-        jobs = int(os.environ.get("TT_JOBS", "2"))
-    jobs = max(1, min(jobs, len(corners)))
-
-    def one(c):
-        return c, run_corner(spec, netlist_path, subckt_name, run_dir / c, c)
-
-    if jobs == 1:
-        return dict(one(c) for c in corners)
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        return dict(ex.map(one, corners))
+    return run_corners(lambda c: run_corner(spec, netlist_path, subckt_name, run_dir / c, c),
+                       corners, jobs)

@@ -409,6 +409,19 @@ def _ramp(slew: float) -> float:
     return slew / (SLEW_HI - SLEW_LO)
 
 
+def run_corners(run_one, corners, jobs: int | None = None) -> dict:
+    """{corner: run_one(corner)}, corners in parallel threads (each ngspice is
+    its own process), at most `jobs` at once (env TT_JOBS, default 2)."""
+    if jobs is None:
+        jobs = int(os.environ.get("TT_JOBS", "2"))
+    jobs = max(1, min(jobs, len(corners)))
+    if jobs == 1:
+        return {c: run_one(c) for c in corners}
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(zip(corners, ex.map(run_one, corners)))
+
+
 def _ngspice(run_dir: Path, deck: str, name: str) -> str:
     deck_path = run_dir / f"{name}.cir"
     deck_path.write_text(deck)

@@ -157,10 +157,8 @@ def run_corner(spec, corner: str, run_dir: Path, dut: dict | None = None) -> dic
 
 def characterize_converters(spec, run_dir: Path, corners=("ss", "tt", "ff"),
                             dut: dict | None = None) -> dict:
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(len(corners)) as ex:
-        rows = list(ex.map(lambda c: run_corner(spec, c, run_dir, dut), corners))
-    return dict(zip(corners, rows))
+    from .bench import run_corners
+    return run_corners(lambda c: run_corner(spec, c, run_dir, dut), corners)
 
 
 def write_datasheet(spec, res: dict, path: Path, sch_tt: dict | None = None,

@@ -33,8 +33,6 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import math
-import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -78,18 +76,8 @@ def eulerian_circuit(n_bits: int) -> list[int]:
     nv = 1 << n_bits
     if nv == 1:
         return [0]
-    out = {u: [v for v in range(nv) if v != u] for u in range(nv)}
-    for u in out:
-        out[u].reverse()          # pop() takes the smallest first
-    stack, circ = [0], []
-    while stack:
-        u = stack[-1]
-        if out[u]:
-            stack.append(out[u].pop())
-        else:
-            circ.append(stack.pop())
-    circ.reverse()
-    return circ
+    out = {u: [v for v in range(nv) if v != u][::-1] for u in range(nv)}   # pop() takes the smallest first
+    return _hierholzer(out)
 
 
 def hypercube_circuit(n_bits: int) -> list[int]:
@@ -98,6 +86,12 @@ def hypercube_circuit(n_bits: int) -> list[int]:
     assignment of the other inputs, exactly once (n 2^n steps)."""
     out = {u: [u ^ (1 << (n_bits - 1 - k)) for k in range(n_bits)][::-1]
            for u in range(1 << n_bits)}
+    return _hierholzer(out)
+
+
+def _hierholzer(out: dict) -> list[int]:
+    """Eulerian circuit from vertex 0 of the digraph {u: [successors]}
+    (consumed; each list is popped from its end)."""
     stack, circ = [0], []
     while stack:
         u = stack[-1]
@@ -1249,14 +1243,5 @@ def characterize_logic(spec: CellSpec, netlist_path, subckt: str, run_dir,
     parallel (at most `jobs`, env TT_JOBS, default 2).  {corner: results}."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    if jobs is None:
-        jobs = int(os.environ.get("TT_JOBS", "2"))
-    jobs = max(1, min(jobs, len(corners)))
-
-    def one(cn):
-        return cn, run_logic_corner(spec, netlist_path, subckt, run_dir / cn, cn)
-
-    if jobs == 1:
-        return dict(one(cn) for cn in corners)
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        return dict(ex.map(one, corners))
+    return B.run_corners(
+        lambda cn: run_logic_corner(spec, netlist_path, subckt, run_dir / cn, cn), corners, jobs)

@@ -38,11 +38,10 @@ from __future__ import annotations
 import math
 from typing import TYPE_CHECKING
 
+from .cdl import NMOS, PMOS
+
 if TYPE_CHECKING:
     from ..spec import CellSpec
-
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
 
 PINS = ("RFN", "RFP", "VDD", "VSS")
 

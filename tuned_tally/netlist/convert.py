@@ -20,11 +20,10 @@ from __future__ import annotations
 import math
 from typing import TYPE_CHECKING
 
+from .cdl import NMOS, PMOS
+
 if TYPE_CHECKING:
     from ..spec import CellSpec
-
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
 
 PINS = {"c2m": ("A", "Z", "ZN", "RFN", "RFP", "VDD", "VSS"),
         "m2c": ("A", "AN", "Z", "RFN", "RFP", "VDD", "VSS")}

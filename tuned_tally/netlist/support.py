@@ -25,8 +25,6 @@ from typing import TYPE_CHECKING
 if TYPE_CHECKING:
     from ..spec import CellSpec
 
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
 
 PINS = {
     "tap": ("RFN", "RFP", "VDD", "VSS"),
@@ -84,11 +82,8 @@ def support_devices(spec: CellSpec):
         return diode_cards(spec.function, spec.sites)
     if spec.function != "tie":
         raise KeyError(spec.function)
-    m = spec.tail_multiple
-    return [
-        ("MTAIL", "T", "RFN", "VSS", "VSS", NMOS, spec.tail.w * m, spec.tail.l),
-        ("MON", "ZN", "VDD", "T", "VSS", NMOS, spec.pair.w * m, spec.pair.l),
-        ("MOFF", "Z", "VSS", "T", "VSS", NMOS, spec.pair.w * m, spec.pair.l),
-        ("MLZN", "ZN", "RFP", "VDD", "VDD", PMOS, spec.load.w * m, spec.load.l),
-        ("MLZ", "Z", "RFP", "VDD", "VDD", PMOS, spec.load.w * m, spec.load.l),
-    ]
+    # the buffer with A on VDD and AN on VSS: Z high, ZN at VDD - swing
+    from .cdl import buf_devices
+    tied = {"A": "VDD", "AN": "VSS"}
+    return [(n, d, tied.get(g, g), src, b, model, w, l)
+            for n, d, g, src, b, model, w, l in buf_devices(spec)]

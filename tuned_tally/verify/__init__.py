@@ -11,17 +11,23 @@ from .lvs import run_lvs
 __all__ = ["run_drc", "run_lvs", "extract", "verify"]
 
 
-def verify(gds, cdl, cell: str, run_dir) -> tuple[bool, str]:
-    """DRC then LVS of one cell; (ok, report text listing rules and verdict)."""
-    run_dir = Path(run_dir)
-    drc = run_drc(gds, cell, run_dir / "drc")
-    passed, summary = run_lvs(gds, cdl, cell, run_dir / "lvs")
+def drc_report_lines(cell: str, gds, drc: dict) -> list[str]:
+    """Head of a sign-off report: the cell, then DRC clean or rule -> count."""
     lines = [f"cell {cell}  ({gds})"]
     if drc:
         lines.append(f"DRC: {sum(drc.values())} violation(s) in {len(drc)} rule(s)")
         lines += [f"  {rule:24s} {n}" for rule, n in drc.items()]
     else:
         lines.append("DRC: clean (kit deck, density rules off for a lone cell)")
+    return lines
+
+
+def verify(gds, cdl, cell: str, run_dir) -> tuple[bool, str]:
+    """DRC then LVS of one cell; (ok, report text listing rules and verdict)."""
+    run_dir = Path(run_dir)
+    drc = run_drc(gds, cell, run_dir / "drc")
+    passed, summary = run_lvs(gds, cdl, cell, run_dir / "lvs")
+    lines = drc_report_lines(cell, gds, drc)
     lines.append(summary)
     ok = not drc and passed
     lines.append("VERIFY: PASS" if ok else "VERIFY: FAIL")

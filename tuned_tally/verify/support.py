@@ -30,6 +30,7 @@ from pathlib import Path
 from ..errors import TallyError
 from .drc import run_drc
 from .lvs import run_lvs
+from . import drc_report_lines
 
 # orientation of every cell in the row: N (R0) and FS (mirrored about x)
 ROWS = ("N", "FS")
@@ -136,12 +137,7 @@ def verify_in_row(gds, cdl, cell: str, nb_gds, nb_cdl, neighbour: str, run_dir,
         rows[orient] = {"row": f"{neighbour} | {cell} | {neighbour}", "width_um": w,
                         "lvs_pass": ok, "lvs": summary}
     lvs_pass = all(r["lvs_pass"] for r in rows.values())
-    lines = [f"cell {cell}  ({gds})"]
-    if drc_counts:
-        lines.append(f"DRC: {sum(drc_counts.values())} violation(s) in {len(drc_counts)} rule(s)")
-        lines += [f"  {rule:24s} {n}" for rule, n in drc_counts.items()]
-    else:
-        lines.append("DRC: clean (kit deck, density rules off for a lone cell)")
+    lines = drc_report_lines(cell, gds, drc_counts)
     lines.append("LVS in row (the kit LVS purges a device-less cell; see "
                  "tuned_tally/verify/support.py):")
     for orient, r in rows.items():

@@ -49,7 +49,7 @@ Worst ON path (stage Q/QN, state DCK=10 Q=0, gates CKN / QN): Vds of the levels 
 
 | Arc | sense | rise/fall 1 fF, ps | rise/fall 4 fF, ps | rise/fall 16 fF, ps |
 |---|---|---:|---:|---:|
-| CK -> Q | rising_edge | 169.9 / 173.1 | 173.9 / 177.4 | 189.2 / 193.7 |
+| CK -> Q | rising_edge | 170.6 / 174.7 | 174.6 / 179.3 | 189.8 / 197.4 |
 
 Worst case over the side-input conditions that sensitize the arc; per condition and the 20-80 % transitions in the JSON.
 
