@@ -309,7 +309,6 @@ class McmlReplica(McmlCellFrame):
         routes = self._assign(terms)
         yn = lambda w: round(cv.nact_bottom + w / 2, 4)   # noqa: E731
         yp = lambda w: round(cv.pact_top - w / 2, 4)      # noqa: E731
-        hb = r.cont_w / 2 + r.cont_poly_enc
 
         def gnet(name):
             return {"RFN": self.rfn, "RFP": self.rfp}.get(name) or N(name)
@@ -335,24 +334,7 @@ class McmlReplica(McmlCellFrame):
             for row, j in s.ties:
                 nets = s.nnets if row == "n" else s.pnets
                 self._tie(row, gnet(nets[j]), cols[j])
-            for row, gate, target, l, w, nets in (("n", s.ngate, s.ntarget, s.nl, s.nw, s.nnets),
-                                                  ("p", s.pgate, s.ptarget, s.pl, s.pw, s.pnets)):
-                if nets is None:
-                    continue
-                bar = self._nbar if row == "n" else self._pbar
-                y = cv.y_npad if row == "n" else cv.y_ppad
-                lh = l / 2
-                if target in ("rfn", "rfp"):
-                    sup = "VSS" if target == "rfn" else "VDD"
-                    xs = [x for j, (x, n) in enumerate(zip(cols, nets)) if n == sup and j not in s.nopad]
-                    lo, hi = min(min(gates) - lh, min(xs) - hb), max(max(gates) + lh, max(xs) + hb)
-                    bar(gnet(gate), lo, hi, gates, lh, w)
-                    for x in xs:
-                        self.gate_pad(gnet(gate), x, y, via_to_m2=True)
-                    continue
-                tx = items[target[1]].x
-                bar(N(gate), min(min(gates) - lh, tx - hb), max(max(gates) + lh, tx + hb),
-                    gates, lh, w)
+            self.gate_bars(s, gnet, lambda t: items[t[1]].x, no_pad=s.nopad)
         for it in items:
             if not isinstance(it, Riser):
                 continue

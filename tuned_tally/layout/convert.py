@@ -177,7 +177,6 @@ class McmlConvert(McmlCellFrame):
         pin_done: set = set()
         yn = lambda w: round(cv.nact_bottom + w / 2, 4)   # noqa: E731
         yp = lambda w: round(cv.pact_top - w / 2, 4)      # noqa: E731
-        hb = r.cont_w / 2 + r.cont_poly_enc
 
         def gnet(name):
             return {"RFN": self.rfn, "RFP": self.rfp}.get(name) or N(name)
@@ -207,25 +206,7 @@ class McmlConvert(McmlCellFrame):
                         pin_done.add(nn)
                     self.metal(self.m1, N(nn), x - r.m1_w / 2, cv.m1_low, x + r.m1_w / 2,
                                cv.m1_high, pin=pin)
-            # gate bars
-            for row, gate, target, l, w, nets in (("n", s.ngate, s.ntarget, s.nl, s.nw, s.nnets),
-                                                  ("p", s.pgate, s.ptarget, s.pl, s.pw, s.pnets)):
-                if nets is None:
-                    continue
-                bar = self._nbar if row == "n" else self._pbar
-                y = cv.y_npad if row == "n" else cv.y_ppad
-                lh = l / 2
-                if target in ("rfn", "rfp"):
-                    sup = "VSS" if target == "rfn" else "VDD"
-                    xs = [x for x, n in zip(cols, nets) if n == sup]
-                    lo, hi = min(min(gates) - lh, min(xs) - hb), max(max(gates) + lh, max(xs) + hb)
-                    bar(gnet(gate), lo, hi, gates, lh, w)
-                    for x in xs:
-                        self.gate_pad(gnet(gate), x, y, via_to_m2=True)
-                    continue
-                tx = self._target_x(items, target)
-                bar(N(gate), min(min(gates) - lh, tx - hb), max(max(gates) + lh, tx + hb),
-                    gates, lh, w)
+            for row, gate, target, tx in self.gate_bars(s, gnet, lambda t: self._target_x(items, t)):
                 if target[0] == "col":
                     pads[row].add((tx, gate))
         for row in ("n", "p"):

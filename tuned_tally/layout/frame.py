@@ -230,6 +230,40 @@ class McmlCellFrame(ActiveColumnsCellFrame):
             last = it
         return cv.snap_site(prev + edge)
 
+    def gate_bars(self, strip, bias_net, target_x, no_pad=()) -> list:
+        """GatPoly bars of a strip's NMOS and PMOS rows (strip: cols(), gates(),
+        ngate/pgate, ntarget/ptarget, nl/pl, nw/pw, nnets/pnets).
+
+        A target "rfn"/"rfp" joins the gate to the bias track by a Via1 pad on
+        every column on VSS/VDD (except column indices in no_pad); any other
+        target is a riser or column at target_x(target), where the caller puts
+        the pad.  Returns [(row, gate, x)] of those."""
+        cv, r = self.cv, self.cv.r
+        hb = r.cont_w / 2 + r.cont_poly_enc
+        cols, gates = strip.cols(), strip.gates()
+        to_pad = []
+        for row, gate, target, l, w, nets in (
+                ("n", strip.ngate, strip.ntarget, strip.nl, strip.nw, strip.nnets),
+                ("p", strip.pgate, strip.ptarget, strip.pl, strip.pw, strip.pnets)):
+            if nets is None:
+                continue
+            bar = self._nbar if row == "n" else self._pbar
+            lh = l / 2
+            if target in ("rfn", "rfp"):
+                sup = "VSS" if target == "rfn" else "VDD"
+                y = cv.y_npad if row == "n" else cv.y_ppad
+                xs = [x for j, (x, n) in enumerate(zip(cols, nets)) if n == sup and j not in no_pad]
+                bar(bias_net(gate), min(min(gates) - lh, min(xs) - hb),
+                    max(max(gates) + lh, max(xs) + hb), gates, lh, w)
+                for x in xs:
+                    self.gate_pad(bias_net(gate), x, y, via_to_m2=True)
+                continue
+            tx = target_x(target)
+            bar(self.net(gate), min(min(gates) - lh, tx - hb), max(max(gates) + lh, tx + hb),
+                gates, lh, w)
+            to_pad.append((row, gate, target, tx))
+        return to_pad
+
     # ---- the frame ---------------------------------------------------------
     def draw_frame(self, width: float):
         cv, r = self.cv, self.cv.r
