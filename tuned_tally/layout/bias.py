@@ -1,6 +1,6 @@
 """Layout of the replica bias (netlist/bias.py, issue 4).
 
-The converters' floor plan (layout/convert.py: strips of fingers, risers,
+The converters' floor plan (layout/strips.py: strips of fingers, risers,
 Metal3 tracks in the NMOS and PMOS routing zones), generalised so a strip
 may carry only an NMOS row, only a PMOS row, or both with the same columns:
 
@@ -26,58 +26,15 @@ the technology's rule values.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
 
 from ..errors import TallyError
 from ..netlist.bias import CAP, OTA_IN, OTA_LOAD, OTA_TAIL, STAGE2_N, STAGE2_P, rppd_size, x1_fingers
 from ..spec import CellSpec
 from .frame import McmlCellFrame
+from .strips import Riser, Strip, alternate
 from .logic import McmlLogic
 
 POLYRES = (128, 0)      # the kit's PolyRes marker layer (not in PDKMaster's SG13G2)
-
-
-@dataclass
-class Riser:
-    net: str
-    rows: str
-    x: float = 0.0
-
-
-@dataclass
-class Strip:
-    nnets: list | None
-    ngate: str | None
-    nw: float
-    nl: float
-    ntarget: object
-    pnets: list | None = None
-    pgate: str | None = None
-    pw: float = 0.0
-    pl: float = 0.0
-    ptarget: object = None
-    ties: tuple = ()          # (row, column index) dropped onto the RFN/RFP track
-    nopad: tuple = ()         # columns without an rfp/rfn pad
-    x0: float = 0.0
-    cp: float = 0.0
-
-    @property
-    def ncols(self) -> int:
-        return len(self.nnets if self.nnets is not None else self.pnets)
-
-    def cols(self) -> list:
-        return [round(self.x0 + k * self.cp, 4) for k in range(self.ncols)]
-
-    def gates(self) -> list:
-        return [round(self.x0 + (k + 0.5) * self.cp, 4) for k in range(self.ncols - 1)]
-
-    def through(self, j: int) -> bool:
-        return (self.pnets is not None and self.nnets is not None
-                and self.nnets[j] == self.pnets[j] and self.nnets[j] not in ("VDD", "VSS"))
-
-
-def _alt(a: str, b: str, fingers: int) -> list:
-    return [a if k % 2 == 0 else b for k in range(fingers + 1)]
 
 
 def _nf(w: float, band: float) -> int:
@@ -103,29 +60,29 @@ def plan(spec: CellSpec, cv) -> list:
     return [
         cap,                                                                       # 0
         Riser("VDD", "n"),                                                         # 1
-        Strip(_alt("VREF", "FT", fp), "VDD", pw, pl, ("riser", 1)),                # 2
-        Strip(_alt("FT", "VSS", ft), "RFN", tw, tl, "rfn"),                        # 3
+        Strip(alternate("VREF", "FT", fp), "VDD", pw, pl, ("riser", 1)),                # 2
+        Strip(alternate("FT", "VSS", ft), "RFN", tw, tl, "rfn"),                        # 3
         Riser("VREF", "n"),                                                        # 4
         Strip(["P1", "OT"], "VREF", OTA_IN[0], OTA_IN[1], ("riser", 4)),           # 5
         Strip(["OT", "VSS"], "RFN", OTA_TAIL[0], OTA_TAIL[1], "rfn"),              # 6
         Strip(["OT", "X"], "REP", OTA_IN[0], OTA_IN[1], ("riser", 8)),             # 7
         Riser("REP", "n"),                                                         # 8
-        Strip(_alt("REP", "RT", fp), "VDD", pw, pl, ("riser", 10),                 # 9
-              _alt("REP", "VDD", f["load"]), "RFP", lw, spec.load.l, "rfp"),
+        Strip(alternate("REP", "RT", fp), "VDD", pw, pl, ("riser", 10),                 # 9
+              alternate("REP", "VDD", f["load"]), "RFP", lw, spec.load.l, "rfp"),
         Riser("VDD", "n"),                                                         # 10
-        Strip(_alt("RT", "VSS", ft), "RFN", tw, tl, "rfn"),                        # 11
-        Strip(_alt("VSS", "RFN", ft), "RFN", tw, tl, "rfn",                        # 12
+        Strip(alternate("RT", "VSS", ft), "RFN", tw, tl, "rfn"),                        # 11
+        Strip(alternate("VSS", "RFN", ft), "RFN", tw, tl, "rfn",                        # 12
               ties=tuple(("n", j) for j in range(1, ft + 1, 2))),
         Strip(["RFP", "VSS"], "RFN", STAGE2_N[0], STAGE2_N[1], "rfn", ties=(("n", 0),)),  # 13
-        Strip(None, None, 0.0, 0.0, None, _alt("P1", "VDD", fl), "P1",             # 14
+        Strip(None, None, 0.0, 0.0, None, alternate("P1", "VDD", fl), "P1",             # 14
               round(2 * OTA_LOAD[0] / fl, 3), OTA_LOAD[1], ("riser", 15)),
         Riser("P1", "p"),                                                          # 15
-        Strip(None, None, 0.0, 0.0, None, _alt("X", "VDD", fl2), "P1",             # 16
+        Strip(None, None, 0.0, 0.0, None, alternate("X", "VDD", fl2), "P1",             # 16
               round(OTA_LOAD[0] / fl2, 3), OTA_LOAD[1], ("riser", 15)),
-        Strip(None, None, 0.0, 0.0, None, _alt("X", "VDD", fl2), "X",              # 17
+        Strip(None, None, 0.0, 0.0, None, alternate("X", "VDD", fl2), "X",              # 17
               round(OTA_LOAD[0] / fl2, 3), OTA_LOAD[1], ("riser", 18)),
         Riser("X", "p"),                                                           # 18
-        Strip(None, None, 0.0, 0.0, None, _alt("RFP", "VDD", f2), "X",             # 19
+        Strip(None, None, 0.0, 0.0, None, alternate("RFP", "VDD", f2), "X",             # 19
               round(STAGE2_P[0] / f2, 3), STAGE2_P[1], ("riser", 18),
               ties=tuple(("p", j) for j in range(0, f2 + 1, 2))),
     ]
@@ -307,21 +264,13 @@ class McmlReplica(McmlCellFrame):
         terms = self._terminals(items)
         terms.setdefault("VREF", []).append((x_vref, "N"))
         routes = self._assign(terms)
-        yn = lambda w: round(cv.nact_bottom + w / 2, 4)   # noqa: E731
-        yp = lambda w: round(cv.pact_top - w / 2, 4)      # noqa: E731
 
         def gnet(name):
             return {"RFN": self.rfn, "RFP": self.rfp}.get(name) or N(name)
 
         for s in strips:
-            cols, gates = s.cols(), s.gates()
-            for k, gx in enumerate(gates):
-                if s.nnets:
-                    self.mos("n", w=s.nw, l=s.nl, s=gnet(s.nnets[k]), g=gnet(s.ngate),
-                             d=gnet(s.nnets[k + 1]), x=gx, y=yn(s.nw))
-                if s.pnets:
-                    self.mos("p", w=s.pw, l=s.pl, s=gnet(s.pnets[k]), g=gnet(s.pgate),
-                             d=gnet(s.pnets[k + 1]), x=gx, y=yp(s.pw))
+            cols = s.cols()
+            self.strip_devices(s, gnet)
             for j, x in enumerate(cols):
                 thr = s.through(j)
                 if s.nnets:

@@ -20,55 +20,13 @@ x positions come from the canvas (logic family's gaps), never numbers here.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
 from ..errors import TallyError
 from ..netlist.convert import (INV1_N, INV1_P, INV_N, INV_P, MIR_K, MIR_KN, MIR_N, MIR_P,
                                fingers, support_pins)
 from ..spec import CellSpec
 from .frame import McmlCellFrame
+from .strips import Riser, Strip, alternate
 from .logic import McmlLogic
-
-
-@dataclass
-class Riser:
-    net: str
-    rows: str                 # "n", "p" or "np": pad rows with a contact
-    x: float = 0.0
-
-
-@dataclass
-class Strip:
-    nnets: list               # column nets, NMOS row
-    ngate: str
-    nw: float                 # per finger
-    nl: float
-    ntarget: object
-    pnets: list | None = None
-    pgate: str | None = None
-    pw: float = 0.0
-    pl: float = 0.0
-    ptarget: object = None
-    x0: float = 0.0
-    cp: float = 0.0
-
-    @property
-    def fingers(self) -> int:
-        return len(self.nnets) - 1
-
-    def cols(self) -> list:
-        return [round(self.x0 + k * self.cp, 4) for k in range(len(self.nnets))]
-
-    def gates(self) -> list:
-        return [round(self.x0 + (k + 0.5) * self.cp, 4) for k in range(self.fingers)]
-
-    def through(self, j: int) -> bool:
-        return self.pnets is not None and self.nnets[j] == self.pnets[j] \
-            and self.nnets[j] not in ("VDD", "VSS")
-
-
-def _alt(a: str, b: str, fingers: int) -> list:
-    return [a if k % 2 == 0 else b for k in range(fingers + 1)]
 
 
 def c2m_plan(spec: CellSpec, cv) -> list:
@@ -79,16 +37,16 @@ def c2m_plan(spec: CellSpec, cv) -> list:
     iw_n, iw_p = round(INV_N[0] / fi, 3), round(INV_P[0] / fi, 3)
 
     def inv(out, gate, riser):
-        return Strip(_alt(out, "VSS", fi), gate, iw_n, INV_N[1], ("riser", riser),
-                     _alt(out, "VDD", fi), gate, iw_p, INV_P[1], ("riser", riser))
+        return Strip(alternate(out, "VSS", fi), gate, iw_n, INV_N[1], ("riser", riser),
+                     alternate(out, "VDD", fi), gate, iw_p, INV_P[1], ("riser", riser))
 
     items = [Riser("A", "np"), inv("AB", "A", 0), Riser("AB", "np"), inv("AT", "AB", 2),
              Riser("AT", "n"),
-             Strip(_alt("ZN", "T", fp), "AT", pw, spec.pair.l, ("riser", 4),
-                   _alt("ZN", "VDD", fp), "RFP", lw, spec.load.l, "rfp"),
-             Strip(_alt("T", "VSS", ft), "RFN", round(spec.tail.w * m / ft, 3), spec.tail.l, "rfn"),
-             Strip(_alt("Z", "T", fp), "AB", pw, spec.pair.l, ("riser", 8),
-                   _alt("Z", "VDD", fp), "RFP", lw, spec.load.l, "rfp"),
+             Strip(alternate("ZN", "T", fp), "AT", pw, spec.pair.l, ("riser", 4),
+                   alternate("ZN", "VDD", fp), "RFP", lw, spec.load.l, "rfp"),
+             Strip(alternate("T", "VSS", ft), "RFN", round(spec.tail.w * m / ft, 3), spec.tail.l, "rfn"),
+             Strip(alternate("Z", "T", fp), "AB", pw, spec.pair.l, ("riser", 8),
+                   alternate("Z", "VDD", fp), "RFP", lw, spec.load.l, "rfp"),
              Riser("AB", "n")]
     return items
 
@@ -103,25 +61,25 @@ def m2c_plan(spec: CellSpec, cv) -> list:
     last = lambda f: f                 # noqa: E731  index of the last column
     items = [
         Riser("A", "n"),                                                        # 0
-        Strip(_alt("NA", "T", fp), "A", pw, spec.pair.l, ("riser", 0),          # 1
-              _alt("NA", "VDD", fp), "NA", dw, MIR_P[1], ("col", 1, last(fp))),
-        Strip(_alt("T", "VSS", ft), "RFN", round(spec.tail.w * m / ft, 3), spec.tail.l, "rfn"),  # 2
-        Strip(_alt("NB", "T", fp), "AN", pw, spec.pair.l, ("riser", 4),         # 3
-              _alt("NB", "VDD", fp), "NB", dw, MIR_P[1], ("col", 3, last(fp))),
+        Strip(alternate("NA", "T", fp), "A", pw, spec.pair.l, ("riser", 0),          # 1
+              alternate("NA", "VDD", fp), "NA", dw, MIR_P[1], ("col", 1, last(fp))),
+        Strip(alternate("T", "VSS", ft), "RFN", round(spec.tail.w * m / ft, 3), spec.tail.l, "rfn"),  # 2
+        Strip(alternate("NB", "T", fp), "AN", pw, spec.pair.l, ("riser", 4),         # 3
+              alternate("NB", "VDD", fp), "NB", dw, MIR_P[1], ("col", 3, last(fp))),
         Riser("AN", "n"),                                                       # 4
-        Strip(_alt("NC", "VSS", fc), "NC", round(MIR_N[0] / fc, 3), MIR_N[1], ("col", 5, 0),  # 5
-              _alt("NC", "VDD", fc), "NB", round(MIR_P[0] / fc, 3), MIR_P[1], ("col", 3, last(fp))),
+        Strip(alternate("NC", "VSS", fc), "NC", round(MIR_N[0] / fc, 3), MIR_N[1], ("col", 5, 0),  # 5
+              alternate("NC", "VDD", fc), "NB", round(MIR_P[0] / fc, 3), MIR_P[1], ("col", 3, last(fp))),
         Riser("NA", "p"),                                                       # 6
-        Strip(_alt("X", "VSS", fo), "NC", round(MIR_N[0] * MIR_KN / fo, 3), MIR_N[1],   # 7
+        Strip(alternate("X", "VSS", fo), "NC", round(MIR_N[0] * MIR_KN / fo, 3), MIR_N[1],   # 7
               ("col", 5, 0),
-              _alt("X", "VDD", fo), "NA", round(MIR_P[0] * MIR_K / fo, 3), MIR_P[1], ("riser", 6)),
+              alternate("X", "VDD", fo), "NA", round(MIR_P[0] * MIR_K / fo, 3), MIR_P[1], ("riser", 6)),
         Riser("X", "np"),                                                       # 8
-        Strip(list(reversed(_alt("XB", "VSS", f1))), "X", round(INV1_N[0] / f1, 3), INV1_N[1],  # 9
-              ("riser", 8), list(reversed(_alt("XB", "VDD", f1))), "X", round(INV1_P[0] / f1, 3),
+        Strip(list(reversed(alternate("XB", "VSS", f1))), "X", round(INV1_N[0] / f1, 3), INV1_N[1],  # 9
+              ("riser", 8), list(reversed(alternate("XB", "VDD", f1))), "X", round(INV1_P[0] / f1, 3),
               INV1_P[1], ("riser", 8)),
         Riser("XB", "np"),                                                      # 10
-        Strip(_alt("Z", "VSS", f2), "XB", round(INV_N[0] / f2, 3), INV_N[1], ("riser", 10),  # 11
-              _alt("Z", "VDD", f2), "XB", round(INV_P[0] / f2, 3), INV_P[1], ("riser", 10)),
+        Strip(alternate("Z", "VSS", f2), "XB", round(INV_N[0] / f2, 3), INV_N[1], ("riser", 10),  # 11
+              alternate("Z", "VDD", f2), "XB", round(INV_P[0] / f2, 3), INV_P[1], ("riser", 10)),
     ]
     return items
 
@@ -175,21 +133,14 @@ class McmlConvert(McmlCellFrame):
             if p not in ("VDD", "VSS", "RFN", "RFP"):
                 N(p, True)
         pin_done: set = set()
-        yn = lambda w: round(cv.nact_bottom + w / 2, 4)   # noqa: E731
-        yp = lambda w: round(cv.pact_top - w / 2, 4)      # noqa: E731
 
         def gnet(name):
             return {"RFN": self.rfn, "RFP": self.rfp}.get(name) or N(name)
 
         pads = {"n": set(), "p": set()}     # (x, net) of pads on columns
         for s in strips:
-            cols, gates = s.cols(), s.gates()
-            for k, gx in enumerate(gates):
-                self.mos("n", w=s.nw, l=s.nl, s=N(s.nnets[k]), g=gnet(s.ngate),
-                         d=N(s.nnets[k + 1]), x=gx, y=yn(s.nw))
-                if s.pnets:
-                    self.mos("p", w=s.pw, l=s.pl, s=N(s.pnets[k]), g=gnet(s.pgate),
-                             d=N(s.pnets[k + 1]), x=gx, y=yp(s.pw))
+            cols = s.cols()
+            self.strip_devices(s, gnet)
             for j, x in enumerate(cols):
                 thr = s.through(j)
                 nn = s.nnets[j]

@@ -230,6 +230,19 @@ class McmlCellFrame(ActiveColumnsCellFrame):
             last = it
         return cv.snap_site(prev + edge)
 
+    def strip_devices(self, strip, net_of) -> None:
+        """The MOSFETs of a strip: one per finger in each row it has, NMOS
+        against the bottom of the NMOS band, PMOS against the top of the PMOS
+        band (net_of: net name -> PDKMaster net)."""
+        cv, s = self.cv, strip
+        for k, gx in enumerate(s.gates()):
+            if s.nnets:
+                self.mos("n", w=s.nw, l=s.nl, s=net_of(s.nnets[k]), g=net_of(s.ngate),
+                         d=net_of(s.nnets[k + 1]), x=gx, y=round(cv.nact_bottom + s.nw / 2, 4))
+            if s.pnets:
+                self.mos("p", w=s.pw, l=s.pl, s=net_of(s.pnets[k]), g=net_of(s.pgate),
+                         d=net_of(s.pnets[k + 1]), x=gx, y=round(cv.pact_top - s.pw / 2, 4))
+
     def gate_bars(self, strip, bias_net, target_x, no_pad=()) -> list:
         """GatPoly bars of a strip's NMOS and PMOS rows (strip: cols(), gates(),
         ngate/pgate, ntarget/ptarget, nl/pl, nw/pw, nnets/pnets).
