@@ -24,3 +24,10 @@ def built(cell: str) -> Path:
 
 def results(cell: str) -> dict:
     return json.loads((built(cell) / f"{cell}.json").read_text())
+
+
+@pytest.fixture(scope="session")
+def abutment_drc(tmp_path_factory):
+    """Every abutment row of tests/abutments.py, checked in one kit DRC run."""
+    from abutments import check_all
+    return check_all(tmp_path_factory.mktemp("abutments"))

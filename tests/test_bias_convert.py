@@ -123,18 +123,11 @@ def test_converter_signoff(cell):
     assert "DRC: clean" in text and "VERIFY: PASS" in text
 
 
-@pytest.mark.parametrize("name,parts", [
-    ("abut_buf_c2m_buf", ["mcml_buf_x1", "mcml_c2m", "mcml_buf_x1"]),
-    ("abut_buf_m2c_buf", ["mcml_buf_x1", "mcml_m2c", "mcml_buf_x1"]),
-    ("abut_kit_c2m_m2c_kit", ["sg13g2_inv_1", "mcml_c2m", "mcml_m2c", "sg13g2_inv_1"]),
-])
-def test_converter_abutment_drc(name, parts, tmp_path):
-    from conftest import built
-    from layout_edits import abut, kit_gds
-    from tuned_tally.verify import run_drc
-    srcs = [(kit_gds(), p) if p.startswith("sg13g2_") else (built(p) / f"{p}.gds", p) for p in parts]
-    assert abut(tmp_path / f"{name}.gds", name, srcs) > 0
-    assert run_drc(tmp_path / f"{name}.gds", name, tmp_path / "drc") == {}
+@pytest.mark.parametrize("name", ["abut_mcml_c2m", "abut_mcml_m2c", "abut_kit_c2m_m2c_kit"])
+def test_converter_abutment_drc(name, abutment_drc):
+    """buf|c2m|buf, buf|m2c|buf and kit inv_1|c2m|m2c|kit inv_1 (tests/abutments.py)."""
+    assert abutment_drc[name]["width_um"] > 0
+    assert abutment_drc[name]["drc"] == {}
 
 
 @pytest.mark.parametrize("cell", ["mcml_c2m", "mcml_m2c"])

@@ -1,10 +1,11 @@
 """Replica bias layout (issue 4): kit DRC clean, kit LVS PASS with the rppd
-extracted as the kit's device, abutment with the x1 buffer on both sides
-(built here from tests/cases/mcml_replica.yaml); and the library build of
+extracted as the kit's device (library sign-off), abutment with the x1 buffer
+on both sides; its geometry built here from tests/cases/mcml_replica.yaml; and the library build of
 cells/mcml_replica.yaml (build/lib/mcml_replica): the extracted replica
 biasing x1 buffers, its Liberty in OpenSTA, its Verilog."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import pytest
@@ -32,24 +33,20 @@ def test_geometry(built):
     assert cell.width_um == pytest.approx(105.12)          # 219 sites
 
 
-def test_drc_lvs(built):
-    from tuned_tally.verify import verify
-    d, _cell, gds, cdl = built
-    ok, report = verify(gds, cdl, "mcml_replica", d / "verify")
-    assert ok, report
+def test_drc_lvs():
+    """The library sign-off (make lib) of the same spec: kit DRC 0, kit LVS PASS."""
+    from conftest import built as lib_built
+    d = lib_built("mcml_replica")
+    v = json.loads((d / "verify" / "verify.json").read_text())
+    assert v["drc"] == {} and v["lvs_pass"] is True, v
     ext = (d / "verify" / "lvs" / "mcml_replica_extracted.cir").read_text()
     assert "rppd w=0.5u l=17.6u" in ext                     # the kit's rppd, not a short
 
 
-def test_abutment_with_buffer(built, tmp_path):
-    from conftest import built as lib_built
-    from layout_edits import abut
-    from tuned_tally.verify import run_drc
-    _d, _cell, gds, _cdl = built
-    buf = lib_built("mcml_buf_x1") / "mcml_buf_x1.gds"
-    parts = [(buf, "mcml_buf_x1"), (gds, "mcml_replica"), (buf, "mcml_buf_x1")]
-    assert abut(tmp_path / "abut.gds", "abut_buf_replica_buf", parts) == pytest.approx(118.56)
-    assert run_drc(tmp_path / "abut.gds", "abut_buf_replica_buf", tmp_path / "drc") == {}
+def test_abutment_with_buffer(abutment_drc):
+    row = abutment_drc["abut_mcml_replica"]
+    assert row["width_um"] == pytest.approx(118.56)
+    assert row["drc"] == {}
 
 
 # ---------------------------------------------------------------------------

@@ -11,12 +11,10 @@ import klayout.db as kdb
 import pytest
 
 from conftest import LOGIC, ROOT, built
-from layout_edits import abut, kit_gds, stack_rows
 from test_buffer_layout import test_canvas_invariants as _canvas_invariants
 from tuned_tally.canvas import canvas
 from tuned_tally.netlist.logic import Leaf, Pair, depth, evaluate, functions
 from tuned_tally.spec import load_cell_spec
-from tuned_tally.verify import run_drc
 
 TRUTH = {
     "and2": lambda A, B: A & B,
@@ -106,23 +104,9 @@ def test_metal3_stays_in_the_routing_zones(cell):
     assert ys and ys <= set(cv.tracks_n) | set(cv.tracks_p)
 
 
-def _src(p):
-    return (kit_gds(), p) if p.startswith("sg13g2_") else (built(p) / f"{p}.gds", p)
-
-
-@pytest.mark.parametrize("name,parts", [
-    ("abut_logic_row", ["sg13g2_inv_1", "mcml_and2_x1", "mcml_xor2_x2", "mcml_buf_x1",
-                        "mcml_dff_x1", "mcml_maj3_x1", "sg13g2_inv_1"]),
-    ("abut_logic_x4", ["mcml_xor3_x4", "mcml_dlat_x4", "mcml_dff_x4"]),
-])
-def test_logic_row_is_drc_clean(name, parts, tmp_path):
-    abut(tmp_path / f"{name}.gds", name, [_src(p) for p in parts])
-    assert run_drc(tmp_path / f"{name}.gds", name, tmp_path / "drc") == {}
-
-
-@pytest.mark.parametrize("lower,upper", [("mcml_maj3_x1", "mcml_dff_x1"),
-                                         ("mcml_xor3_x1", "sg13g2_inv_1"),
-                                         ("mcml_buf_x1", "mcml_dlat_x1")])
-def test_logic_flipped_row_is_drc_clean(lower, upper, tmp_path):
-    stack_rows(tmp_path / "rows.gds", "rows", _src(lower), _src(upper))
-    assert run_drc(tmp_path / "rows.gds", "rows", tmp_path / "drc") == {}
+@pytest.mark.parametrize("name", ["abut_logic_row", "abut_logic_x4", "stack_maj3_x1_dff_x1",
+                                  "stack_xor3_x1_inv_1", "stack_buf_x1_dlat_x1"])
+def test_logic_rows_are_drc_clean(name, abutment_drc):
+    """Logic cells abutted with each other, the buffer and kit inv_1, and in
+    flipped rows above (rows in tests/abutments.py, one kit DRC run)."""
+    assert abutment_drc[name]["drc"] == {}

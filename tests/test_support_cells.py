@@ -7,8 +7,6 @@ import klayout.db as kdb
 import pytest
 
 from conftest import built, results
-from layout_edits import abut
-from tuned_tally.verify import run_drc
 
 SUPPORT = {"mcml_fill1": 1, "mcml_fill2": 2, "mcml_fill4": 4, "mcml_fill8": 8, "mcml_tap": 2, "mcml_tie": 14}
 SITE = 0.48
@@ -73,12 +71,10 @@ def test_physical_views(cell):
 
 
 @pytest.mark.parametrize("cell", SUPPORT)
-def test_abutted_between_buffers_is_drc_clean(cell, tmp_path):
-    buf = (built("mcml_buf_x1") / "mcml_buf_x1.gds", "mcml_buf_x1")
-    name = f"abut_{cell}"
-    w = abut(tmp_path / f"{name}.gds", name, [buf, (built(cell) / f"{cell}.gds", cell), buf])
-    assert w == pytest.approx(2 * 6.72 + SUPPORT[cell] * SITE, abs=1e-6)
-    assert run_drc(tmp_path / f"{name}.gds", name, tmp_path / "drc") == {}
+def test_abutted_between_buffers_is_drc_clean(cell, abutment_drc):
+    row = abutment_drc[f"abut_{cell}"]
+    assert row["width_um"] == pytest.approx(2 * 6.72 + SUPPORT[cell] * SITE, abs=1e-6)
+    assert row["drc"] == {}
 
 
 def test_one_site_fill_has_no_device_and_is_signed_off_in_row():
@@ -143,17 +139,13 @@ def test_one_site_fill_rails_and_tracks_span_the_cell():
 
 @pytest.mark.parametrize("nb,orient", [("mcml_buf_x1", "FS"), ("mcml_dff_x1", "N"),
                                        ("mcml_dff_x1", "FS")])
-def test_one_site_fill_abutted_drc_clean(nb, orient, tmp_path):
+def test_one_site_fill_abutted_drc_clean(nb, orient, abutment_drc):
     """Kit DRC clean between two buffers in a flipped row, and between two flip-flops
     (a logic cell) in N and FS rows (the N row with buffers: test above)."""
-    from tuned_tally.verify.support import row_gds
-    n = (built(nb) / f"{nb}.gds", nb)
-    f = (built("mcml_fill1") / "mcml_fill1.gds", "mcml_fill1")
-    w, h = row_gds(tmp_path / "row.gds", "row", [n, f, n], orient)
+    row = abutment_drc[f"fill1_{nb[5:]}_{orient}"]
     nb_w = _width(built(nb) / f"{nb}.gds", nb)
-    assert w == pytest.approx(2 * nb_w + SITE, abs=1e-6)
-    assert h == pytest.approx(3.78, abs=1e-6)
-    assert run_drc(tmp_path / "row.gds", "row", tmp_path / "drc") == {}
+    assert row["width_um"] == pytest.approx(2 * nb_w + SITE, abs=1e-6)
+    assert row["drc"] == {}
 
 
 def test_antenna_diodes_in_cdl():

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -38,30 +39,30 @@ def kpex_exe() -> Path:
 
 
 
-def parse_lyrdb(path) -> dict[str, int]:
-    """Rule name -> number of markers in a KLayout report database."""
+def lyrdb_markers(path) -> list[tuple[str, str, str]]:
+    """(rule, cell, first value text) of every marker in a KLayout report database."""
     try:
         root = ET.parse(path).getroot()
     except (OSError, ET.ParseError) as e:
         raise TallyError(str(path), "(lyrdb)", f"cannot read DRC report: {e}") from None
-    counts: Counter[str] = Counter()
     items = root.find("items")
-    for item in (items if items is not None else []):
-        cat = (item.findtext("category") or "?").strip().strip("'")
-        counts[cat] += 1
-    return dict(sorted(counts.items()))
+    return [((item.findtext("category") or "?").strip().strip("'"),
+             (item.findtext("cell") or "").strip(),
+             (item.findtext("values/value") or "").strip())
+            for item in (items if items is not None else [])]
+
+
+def parse_lyrdb(path) -> dict[str, int]:
+    """Rule name -> number of markers in a KLayout report database."""
+    return dict(sorted(Counter(rule for rule, _c, _v in lyrdb_markers(path)).items()))
 
 
 DRC_THREADS = 2        # KLayout threads per kit DRC run
 DRC_CRASH_RETRIES = 1  # reruns when the runner crashes without a verdict
 
 
-def run_drc(gds, cell: str, run_dir) -> dict[str, int]:
-    """Run the kit DRC (--no_density) on `cell` of `gds`.
-
-    Returns rule name -> violation count; an empty dict means clean.
-    Raises TallyError when the deck is missing or wrote no report.
-    """
+def _run_kit_drc(gds, cell: str, run_dir):
+    """The kit DRC (--no_density) on `cell` of `gds`: (rule -> count, markers)."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -83,9 +84,8 @@ def run_drc(gds, cell: str, run_dir) -> dict[str, int]:
             raise TallyError(cmd[0], "(drc)", f"cannot start: {e.strerror}") from None
         (run_dir / "run_drc.stdout").write_text(proc.stdout + proc.stderr)
         reports = sorted(run_dir.glob("*.lyrdb"))
-        counts: Counter[str] = Counter()
-        for r in reports:
-            counts.update(parse_lyrdb(r))
+        markers = [m for r in reports for m in lyrdb_markers(r)]
+        counts = Counter(rule for rule, _c, _v in markers)
         # a crash of the runner is not a verdict: the same deck runs again
         crashed = not reports or proc.returncode not in (0, 1) or (
             proc.returncode == 1 and not counts)
@@ -98,4 +98,72 @@ def run_drc(gds, cell: str, run_dir) -> dict[str, int]:
     if crashed:
         raise TallyError(str(run_dir), "(drc)",
                          f"DRC exit {proc.returncode} without markers; see run_drc.stdout")
-    return dict(sorted(counts.items()))
+    return dict(sorted(counts.items())), markers
+
+
+def run_drc(gds, cell: str, run_dir) -> dict[str, int]:
+    """Run the kit DRC (--no_density) on `cell` of `gds`.
+
+    Returns rule name -> violation count; an empty dict means clean.
+    Raises TallyError when the deck is missing or wrote no report.
+    """
+    return _run_kit_drc(gds, cell, run_dir)[0]
+
+
+BATCH_GAP_UM = 20.0    # between layouts of a batch: beyond every kit spacing rule
+
+
+def run_drc_batch(layouts: list[tuple[Path, str]], run_dir, top: str = "drc_batch"
+                  ) -> dict[str, dict[str, int]]:
+    """One kit DRC run over several small layouts, each `(gds, top cell)`,
+    stacked BATCH_GAP_UM apart in one GDS; rule -> count per layout.
+
+    The kit runner costs ~20 s of start-up per call whatever the layout, so
+    rows checked for abutment go through it together.  A marker is charged
+    to the layout whose cell holds it (deep mode reports it in the lowest
+    cell that contains the shapes involved); one in a shared leaf cell is
+    charged to every layout that uses that cell; one at the batch top, to
+    the layout under its first point.  Layouts must agree on the cells they
+    share by name (the first read is kept).
+    """
+    import klayout.db as kdb
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    batch = ly.create_cell(top)
+    opt = kdb.LoadLayoutOptions()
+    opt.cell_conflict_resolution = kdb.LoadLayoutOptions.CellConflictResolution.SkipNewCell
+    y, boxes, uses = 0.0, {}, {}
+    for gds, name in layouts:
+        if ly.cell(name) is not None:
+            raise TallyError(str(gds), name, "two layouts of a DRC batch share a top name")
+        ly.read(str(gds), opt)
+        c = ly.cell(name)
+        if c is None:
+            raise TallyError(str(gds), name, "cell not in GDS")
+        bb = c.dbbox()
+        t = kdb.DTrans(-bb.left, y - bb.bottom)
+        batch.insert(kdb.DCellInstArray(c.cell_index(), t))
+        boxes[name] = bb.transformed(t)
+        uses[name] = {ly.cell(i).name for i in c.called_cells()}
+        y += bb.height() + BATCH_GAP_UM
+    for extra in [c for c in ly.top_cells() if c.name != top]:
+        extra.prune_cell()      # cells a source GDS held but no layout uses
+    gds = run_dir / f"{top}.gds"
+    ly.write(str(gds))
+    _counts, markers = _run_kit_drc(gds, top, run_dir / "drc")
+    per: dict[str, Counter] = {name: Counter() for _g, name in layouts}
+    for rule, cell, value in markers:
+        if cell in per:
+            owners = [cell]
+        elif cell == top:
+            m = re.search(r"(-?[0-9.]+),(-?[0-9.]+)", value)
+            p = kdb.DPoint(float(m.group(1)), float(m.group(2))) if m else None
+            owners = [n for n, b in boxes.items() if p is not None and b.enlarged(1, 1).contains(p)]
+            owners = owners or list(per)
+        else:
+            owners = [n for n, u in uses.items() if cell in u] or list(per)
+        for n in owners:
+            per[n][rule] += 1
+    return {n: dict(sorted(c.items())) for n, c in per.items()}
