@@ -38,18 +38,25 @@ $(BUILD)/%/.views: cells/%.yaml FORCE | venv
 	$(TT) cell $< --out $(BUILD)/$* > /dev/null
 	@touch -r $(BUILD)/$*/$*.hash $@
 
-# kit DRC (no density) + kit LVS (deep) on every run's GDS
-$(BUILD)/%/signoff.txt: $(BUILD)/%/.views
+# kit DRC (no density) of every cell in ONE run of the kit deck (its
+# start-up, ~20 s, was most of a per-cell run), each marker charged to its cell
+$(BUILD)/drc.json: $(CELLS:%=$(BUILD)/%/.views)
+	$(TT) drc --lib $(BUILD) --out $@ $(CELLS)
+
+# per cell: the batch's DRC verdict + kit LVS (deep) on every run's GDS
+$(BUILD)/%/signoff.txt: $(BUILD)/%/.views $(BUILD)/drc.json
 	$(TT) verify --gds $(BUILD)/$*/$*.gds --cdl $(BUILD)/$*/$*.cdl --cell $* \
+	  --drc-json $(BUILD)/drc.json \
 	  --run-dir $(BUILD)/$*/verify > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-# a device-less cell the kit LVS purges: its own DRC, kit LVS in rows of
-# buffers (tuned_tally/verify/support.py)
+# a device-less cell the kit LVS purges: DRC from the batch, kit LVS in rows
+# of buffers (tuned_tally/verify/support.py)
 IN_ROW := mcml_fill1
-$(IN_ROW:%=$(BUILD)/%/signoff.txt): $(BUILD)/%/signoff.txt: $(BUILD)/%/.views $(BUILD)/mcml_buf_x1/.views
+$(IN_ROW:%=$(BUILD)/%/signoff.txt): $(BUILD)/%/signoff.txt: $(BUILD)/%/.views $(BUILD)/mcml_buf_x1/.views $(BUILD)/drc.json
 	$(VENV)/bin/python -m tuned_tally.verify.support --gds $(BUILD)/$*/$*.gds \
 	  --cdl $(BUILD)/$*/$*.cdl --cell $* --neighbour $(BUILD)/mcml_buf_x1 \
+	  --drc-json $(BUILD)/drc.json \
 	  --run-dir $(BUILD)/$*/verify > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 

@@ -48,3 +48,16 @@ def test_lef_reads_in_openroad_beside_kit_lef(cell, tmp_path):
     assert m.group(1) == "BLOCK" and int(m.group(3)) == 3780 and int(m.group(4)) == 8
     assert int(m.group(2)) % 480 == 0
     assert "ERROR" not in out, out
+
+
+def test_library_drc_batch_signs_off_every_cell():
+    """`make lib` runs the kit DRC once over every cell (build/lib/drc.json);
+    each cell's verdict there is empty and is the one its sign-off reports."""
+    import json
+    from conftest import BUILD, ROOT
+    cells = sorted(p.stem for p in (ROOT / "cells").glob("*.yaml"))
+    batch = json.loads((BUILD / "drc.json").read_text())["cells"]
+    assert sorted(batch) == cells
+    for c in cells:
+        v = json.loads((built(c) / "verify" / "verify.json").read_text())
+        assert batch[c] == {} == v["drc"], c

@@ -1,4 +1,4 @@
-"""Command line: tuned-tally cell | verify.
+"""Command line: tuned-tally cell | drc | verify.
 
 Bad input ends with one line on stderr naming the file and field, exit 2,
 and no half-written output (every view is written to a temporary name first).
@@ -24,9 +24,33 @@ def _cmd_cell(args) -> int:
 def _cmd_verify(args) -> int:
     from .verify import verify
     run_dir = Path(args.run_dir or Path("build") / "verify" / args.cell)
-    ok, report = verify(Path(args.gds), Path(args.cdl), args.cell, run_dir)
+    ok, report = verify(Path(args.gds), Path(args.cdl), args.cell, run_dir,
+                        drc_json=args.drc_json)
     print(report)
     return 0 if ok else 1
+
+
+def _cmd_drc(args) -> int:
+    """Kit DRC of every named cell of a build folder in one run of the deck."""
+    import json
+    import os
+    from .verify.drc import run_drc_batch
+    lib = Path(args.lib)
+    layouts = []
+    for cell in args.cells:
+        gds = lib / cell / f"{cell}.gds"
+        if not gds.exists():
+            raise TallyError(str(gds), "(gds)", "layout file missing: build the cell first")
+        layouts.append((gds, cell))
+    per = run_drc_batch(layouts, lib / "drc")
+    out = Path(args.out)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(json.dumps({"deck": "kit run_drc.py --no_density", "cells": per}, indent=1))
+    os.replace(tmp, out)
+    for c, n in per.items():
+        print(f"{c}: {'clean' if not n else n}")
+    # a dirty cell fails in its own sign-off (verify --drc-json), beside its LVS
+    return 0
 
 
 def main(argv=None) -> int:
@@ -44,7 +68,14 @@ def main(argv=None) -> int:
     v.add_argument("--cdl", required=True)
     v.add_argument("--cell", required=True)
     v.add_argument("--run-dir", default=None)
+    v.add_argument("--drc-json", default=None,
+                   help="take the DRC verdict from a library batch (tuned-tally drc)")
     v.set_defaults(func=_cmd_verify)
+    d = sub.add_parser("drc", help="kit DRC (no density) of many built cells in one run")
+    d.add_argument("--lib", required=True, help="build folder holding CELL/CELL.gds")
+    d.add_argument("--out", required=True, help="JSON: cell -> rule -> count")
+    d.add_argument("cells", nargs="+")
+    d.set_defaults(func=_cmd_drc)
     args = ap.parse_args(argv)
     try:
         return args.func(args)

@@ -17,13 +17,21 @@ from .spec import load_cell_spec
 PKG = Path(__file__).resolve().parent
 
 
+# modules that run after a cell's views are written (sign-off decks run on
+# every `make`, the release and block steps read the views): they cannot
+# change a view, so a change to them must not re-run every characterization
+AFTER_VIEWS = {"cli.py", "release.py", "verify/drc.py", "verify/lvs.py", "verify/block.py",
+               "verify/support.py"}
+
+
 def _sources_for(function: str | None):
     """Package sources that can shape a cell of `function`: everything but
     the modules of the other support families (a change to the replica bias
-    must not re-run the logic cells)."""
+    must not re-run the logic cells) and the AFTER_VIEWS steps."""
     from .spec.cell_spec import SUPPORT_MODULES
     others = set(SUPPORT_MODULES.values()) - {SUPPORT_MODULES.get(function)}
-    return [f for f in sorted(PKG.rglob("*.py")) if f.stem not in others]
+    return [f for f in sorted(PKG.rglob("*.py"))
+            if f.stem not in others and f.relative_to(PKG).as_posix() not in AFTER_VIEWS]
 
 
 def input_hash(spec_path: Path, characterize: bool, function: str | None = None) -> str:

@@ -33,6 +33,7 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import math
+import time
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,7 @@ LOAD_CELL = "mcml_buf_x1"    # output load: the input of one x1 buffer
 NLDM_TMAX = 25e-12           # s, largest time step of the NLDM transient
 STEP_RETRIES = 2             # transitions: reruns with 1.6x longer steps if not settled
 DC_STEP = 2e-3               # V, DC sweep step of the differential input (gain)
+TRANSITION_CORNERS = ("tt", "ss")   # all-transition circuit and toggle rate: the datasheet corners
 
 
 # ----------------------------------------------------------------------------
@@ -963,6 +965,19 @@ def _nldm(ctx: Ctx, res: dict) -> None:
 # sequential: setup / hold (k-ary search), toggle (dff)
 # ----------------------------------------------------------------------------
 
+def _clk_to_q(res: dict) -> float:
+    """Clock-to-Q (s) from the transitions bench, else (a corner without it)
+    from the CK arcs of the NLDM tables at the bench slew and smallest load,
+    else CONSTRAINT_RANGE."""
+    tcq = np.nanmean([res.get("clk_to_q_rise_s", math.nan), res.get("clk_to_q_fall_s", math.nan)])
+    if not tcq > 0:
+        i = NLDM_SLEWS.index(INPUT_SLEW) if INPUT_SLEW in NLDM_SLEWS else 0
+        ds = [a[t][i][0] for a in res.get("arcs") or [] if a.get("related") == "CK"
+              for t in ("cell_rise", "cell_fall") if a.get(t)]
+        tcq = float(np.nanmean(ds)) if ds else math.nan
+    return tcq if tcq > 0 else CONSTRAINT_RANGE
+
+
 def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
     """cases: [(kind, d_edge, offset)]; kind 'setup' / 'hold', d_edge 1 (D rises) or 0.
     One DUT copy per case; returns pass / fail per case.
@@ -1037,9 +1052,7 @@ def _constraints(ctx: Ctx, res: dict) -> None:
     CONSTRAINT_RESOLUTION; keys already resolved leave the later runs."""
     keys = [(k, e) for k in ("setup", "hold") for e in (1, 0)]
     lim = 0.8 * ctx.step
-    tcq = np.nanmean([res.get("clk_to_q_rise_s", math.nan), res.get("clk_to_q_fall_s", math.nan)])
-    if not (tcq > 0):
-        tcq = CONSTRAINT_RANGE
+    tcq = _clk_to_q(res)
     # first windows from the clock-to-Q delay: setup about one stage delay, hold near 0
     lo = {k: max(-lim, -0.5 * tcq if k[0] == "setup" else -tcq) for k in keys}
     hi = {k: min(lim, 1.5 * tcq if k[0] == "setup" else tcq) for k in keys}
@@ -1225,14 +1238,22 @@ def run_logic_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner:
     if len(topo["stages"]) != len(fn.stages):
         ctx.warnings.append(f"found {len(topo['stages'])} tail node(s), the function has "
                             f"{len(fn.stages)} stage(s)")
-    _static(ctx, topo, res)
-    _transitions(ctx, res)
-    _nldm(ctx, res)
+    # every corner: static levels, pin caps and the Liberty tables (+ setup /
+    # hold); the all-transition circuit and the toggle rate only at the
+    # corners the datasheet states them for (tt, ss): ff feeds Liberty only
+    full = corner in TRANSITION_CORNERS
+    steps = [_static] + ([_transitions] if full else []) + [_nldm]
     if fn.kind in ("latch", "dff"):
-        _constraints(ctx, res)
-    if fn.kind == "dff":
-        _toggle(ctx, res)
-    res["function_ok"] = not res["errors"] and res["transitions"]["function_ok"]
+        steps.append(_constraints)
+    if fn.kind == "dff" and full:
+        steps.append(_toggle)
+    # wall seconds per bench, kept with the results: CI time is a budget
+    res["runtime_s"] = {}
+    for step_fn in steps:
+        t0 = time.perf_counter()
+        step_fn(ctx, topo, res) if step_fn is _static else step_fn(ctx, res)
+        res["runtime_s"][step_fn.__name__.lstrip("_")] = round(time.perf_counter() - t0, 2)
+    res["function_ok"] = not res["errors"] and (res["transitions"]["function_ok"] if full else True)
     res["warnings"] = ctx.warnings
     return res
 

@@ -22,10 +22,26 @@ def drc_report_lines(cell: str, gds, drc: dict) -> list[str]:
     return lines
 
 
-def verify(gds, cdl, cell: str, run_dir) -> tuple[bool, str]:
-    """DRC then LVS of one cell; (ok, report text listing rules and verdict)."""
+def batch_drc_counts(drc_json, cell: str) -> dict[str, int]:
+    """The cell's rule -> count from a library DRC batch (`tuned-tally drc`)."""
+    from ..errors import TallyError
+    try:
+        per = json.loads(Path(drc_json).read_text())["cells"]
+    except (OSError, ValueError, KeyError) as e:
+        raise TallyError(str(drc_json), "cells", f"cannot read the DRC batch: {e}") from None
+    if cell not in per:
+        raise TallyError(str(drc_json), "cells", f"{cell} was not in the DRC batch")
+    return per[cell]
+
+
+def verify(gds, cdl, cell: str, run_dir, drc_json=None) -> tuple[bool, str]:
+    """DRC then LVS of one cell; (ok, report text listing rules and verdict).
+    With `drc_json` the DRC verdict is the cell's entry in a library batch
+    run of the same kit deck (verify.drc.run_drc_batch) instead of a run of
+    its own."""
     run_dir = Path(run_dir)
-    drc = run_drc(gds, cell, run_dir / "drc")
+    drc = (batch_drc_counts(drc_json, cell) if drc_json
+           else run_drc(gds, cell, run_dir / "drc"))
     passed, summary = run_lvs(gds, cdl, cell, run_dir / "lvs")
     lines = drc_report_lines(cell, gds, drc)
     lines.append(summary)

@@ -119,11 +119,14 @@ def row_cdl(out: Path, top_name: str, parts: list[tuple[Path, str]]) -> None:
 
 
 def verify_in_row(gds, cdl, cell: str, nb_gds, nb_cdl, neighbour: str, run_dir,
-                  drc: bool = True) -> tuple[bool, str]:
-    """Kit DRC of `cell` alone, kit LVS of neighbour|cell|neighbour rows (N, FS)."""
+                  drc: bool = True, drc_json=None) -> tuple[bool, str]:
+    """Kit DRC of `cell` alone (its own run, or its entry in the library batch
+    `drc_json`), kit LVS of neighbour|cell|neighbour rows (N, FS)."""
+    from . import batch_drc_counts
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    drc_counts = run_drc(gds, cell, run_dir / "drc") if drc else {}
+    drc_counts = ((batch_drc_counts(drc_json, cell) if drc_json else run_drc(gds, cell, run_dir / "drc"))
+                  if drc else {})
     rows = {}
     for orient in ROWS:
         top = f"row_{orient.lower()}_{cell}"
@@ -160,11 +163,14 @@ def main(argv=None) -> int:
     ap.add_argument("--cell", required=True)
     ap.add_argument("--neighbour", required=True, help="BUILD/NAME: folder with NAME.gds/.cdl")
     ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--drc-json", default=None,
+                    help="library DRC batch (tuned-tally drc) holding this cell's verdict")
     a = ap.parse_args(argv)
     nb = Path(a.neighbour)
     try:
         ok, report = verify_in_row(a.gds, a.cdl, a.cell, nb / f"{nb.name}.gds",
-                                   nb / f"{nb.name}.cdl", nb.name, a.run_dir)
+                                   nb / f"{nb.name}.cdl", nb.name, a.run_dir,
+                                   drc_json=a.drc_json)
     except TallyError as e:
         print(f"tuned-tally: {e}", file=sys.stderr)
         return 2
