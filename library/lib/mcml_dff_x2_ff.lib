@@ -62,40 +62,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
         fall_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
         fall_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
         fall_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
         fall_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
       }
     }
@@ -108,40 +108,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
         fall_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
         fall_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
         fall_constraint (scalar) {
-          values ("0.134717");
+          values ("0.134672");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
         fall_constraint (scalar) {
-          values ("-0.0391114");
+          values ("-0.0404017");
         }
       }
     }

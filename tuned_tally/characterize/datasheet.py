@@ -344,7 +344,9 @@ def write_logic_datasheet(spec: CellSpec, results_extracted, results_schematic,
         "differential crossing to the output's differential crossing (the last one, if "
         "the output glitches); after every step the output must have the function's value "
         f"(sign: else an error); short of {L.SETTLE_FRACTION * 100:g} % of its DC level "
-        "is a warning.",
+        "is a warning. Run at " + " and ".join(L.TRANSITION_CORNERS) + " (with the toggle "
+        "rate); the other corners run the static states, the Liberty tables and setup/hold "
+        "only (their function is checked in every static state).",
         "- Headroom: operating point of every stage in every static input state (latches "
         "brought to their state by their own clock); the ON path (largest current) of "
         "each level; reported: the path with the smallest tail margin.",

@@ -1045,7 +1045,8 @@ def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
 
 def _constraints(ctx: Ctx, res: dict) -> None:
     """Smallest passing setup and hold offset per D edge, k-ary search in parallel
-    (pass assumed monotonic: a larger offset is safer).  The window starts at
+    (pass assumed monotonic: a larger offset is safer; once bracketed, each run
+    samples only the inside of the window).  The window starts at
     [-tcq/2, 1.5 tcq] (setup) / [-tcq, tcq] (hold), tcq the clock-to-Q delay of
     the transitions bench, moves (tripling) while every point
     passes or fails, within +-0.8 half clock periods, and narrows to
@@ -1062,18 +1063,25 @@ def _constraints(ctx: Ctx, res: dict) -> None:
     def name(k):
         return f"{k[0]} (D {'rise' if k[1] else 'fall'})"
 
+    # a window found by a run has a failing lower and a passing upper end:
+    # the next run simulates SEARCH_POINTS points strictly inside it
+    bracketed = {k: False for k in keys}
     for run in range(CONSTRAINT_MAX_RUNS):
         if not active:
             break
         cases, idx = [], []
         for k in active:
-            for p in np.linspace(lo[k], hi[k], SEARCH_POINTS):
+            pts = (np.linspace(lo[k], hi[k], SEARCH_POINTS + 2)[1:-1] if bracketed[k]
+                   else np.linspace(lo[k], hi[k], SEARCH_POINTS))
+            for p in pts:
                 cases.append((k[0], k[1], float(p)))
                 idx.append(k)
         ok = _constraint_run(ctx, res, cases, str(run))
         for k in list(active):
             pts = [c[2] for c, kk in zip(cases, idx) if kk == k]
             oks = [o for o, kk in zip(ok, idx) if kk == k]
+            if bracketed[k]:
+                pts, oks = [lo[k], *pts, hi[k]], [False, *oks, True]
             width = hi[k] - lo[k]
             if not any(oks):
                 if hi[k] >= lim - 1e-15:
@@ -1096,6 +1104,7 @@ def _constraints(ctx: Ctx, res: dict) -> None:
             if not all(oks[first:]):
                 ctx.warnings.append(f"{name(k)}: pass/fail not monotonic in the offset")
             lo[k], hi[k] = pts[first - 1], pts[first]
+            bracketed[k] = True
             value[k] = hi[k]
             if hi[k] - lo[k] <= CONSTRAINT_RESOLUTION:
                 active.remove(k)

@@ -10,14 +10,14 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 330 | 326 | 330 | 333 |
 | Swing ZN (VDD - low), mV | 325 | 315 | 328 | 329 |
 | DC gain (min over inputs) | 1.52 | 1.43 | 1.56 | 1.60 |
-| Transitions simulated | 12 | 12 | 12 | 12 |
+| Transitions simulated | 12 | 12 | — | 12 |
 | Function correct after every step | yes | yes | yes | yes |
-| Min delay, ps | 44.9 | 46.5 | 43.1 | 36.6 |
-| Max delay, ps | 128.1 | 136.3 | 122.3 | 100.8 |
-| Spread max - min, ps | 83.3 | 89.8 | 79.3 | 64.2 |
+| Min delay, ps | 44.9 | 46.5 | — | 36.6 |
+| Max delay, ps | 128.1 | 136.3 | — | 100.8 |
+| Spread max - min, ps | 83.3 | 89.8 | — | 64.2 |
 | Spread bound (spec), ps | 35 | 50 | — | 35 |
 | Spread within bound | **NO** | **NO** | — | **NO** |
-| Glitching transitions | 0 | 0 | 0 | 0 |
+| Glitching transitions | 0 | 0 | — | 0 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 | 275 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 | 275 |
 | Pin capacitance A, fF | 5.29 | 5.15 | 5.48 | 4.32 |
@@ -32,7 +32,7 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 44.9 ps at `AB 11->00`, max 128.1 ps at `AB 00->11`
 - extracted ss: min 46.5 ps at `AB 11->00`, max 136.3 ps at `AB 00->11`
-- extracted ff: min 43.1 ps at `AB 11->00`, max 122.3 ps at `AB 00->11`
+- extracted ff: min — ps at `—`, max — ps at `—`
 - schematic tt: min 36.6 ps at `AB 11->00`, max 100.8 ps at `AB 00->11`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)

@@ -10,14 +10,14 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 330 | 326 | 330 |
 | Swing ZN (VDD - low), mV | 325 | 315 | 328 |
 | DC gain (min over inputs) | 1.52 | 1.43 | 1.56 |
-| Transitions simulated | 12 | 12 | 12 |
+| Transitions simulated | 12 | 12 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 37.6 | 39.0 | 36.2 |
-| Max delay, ps | 109.5 | 116.5 | 104.5 |
-| Spread max - min, ps | 71.9 | 77.5 | 68.3 |
+| Min delay, ps | 37.6 | 39.0 | — |
+| Max delay, ps | 109.5 | 116.5 | — |
+| Spread max - min, ps | 71.9 | 77.5 | — |
 | Spread bound (spec), ps | 35 | 50 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 0 | 0 | 0 |
+| Glitching transitions | 0 | 0 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 10.13 | 9.85 | 10.51 |
@@ -32,7 +32,7 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 37.6 ps at `AB 11->00`, max 109.5 ps at `AB 00->11`
 - extracted ss: min 39.0 ps at `AB 11->00`, max 116.5 ps at `AB 00->11`
-- extracted ff: min 36.2 ps at `AB 11->00`, max 104.5 ps at `AB 00->11`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

@@ -10,14 +10,14 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 330 | 326 | 330 |
 | Swing ZN (VDD - low), mV | 325 | 315 | 328 |
 | DC gain (min over inputs) | 1.52 | 1.43 | 1.56 |
-| Transitions simulated | 12 | 12 | 12 |
+| Transitions simulated | 12 | 12 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 34.5 | 35.8 | 33.4 |
-| Max delay, ps | 100.0 | 106.4 | 95.5 |
-| Spread max - min, ps | 65.5 | 70.6 | 62.1 |
+| Min delay, ps | 34.5 | 35.8 | — |
+| Max delay, ps | 100.0 | 106.4 | — |
+| Spread max - min, ps | 65.5 | 70.6 | — |
 | Spread bound (spec), ps | 35 | 50 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 0 | 0 | 0 |
+| Glitching transitions | 0 | 0 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 19.71 | 19.14 | 20.47 |
@@ -32,7 +32,7 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 34.5 ps at `AB 11->00`, max 100.0 ps at `AB 00->11`
 - extracted ss: min 35.8 ps at `AB 11->00`, max 106.4 ps at `AB 00->11`
-- extracted ff: min 33.4 ps at `AB 11->00`, max 95.5 ps at `AB 00->11`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

@@ -10,21 +10,21 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing Q (VDD - low), mV | 333 | 326 | 332 | 336 |
 | Swing QN (VDD - low), mV | 333 | 326 | 333 | 336 |
 | DC gain (min over inputs) | — | — | — | — |
-| Transitions simulated | 17 | 17 | 17 | 17 |
+| Transitions simulated | 17 | 17 | — | 17 |
 | Function correct after every step | yes | yes | yes | yes |
-| Min delay, ps | 204.8 | 216.3 | 195.3 | 156.4 |
-| Max delay, ps | 243.1 | 265.9 | 226.4 | 163.8 |
-| Spread max - min, ps | 38.2 | 49.6 | 31.2 | 7.4 |
+| Min delay, ps | 204.8 | 216.3 | — | 156.4 |
+| Max delay, ps | 243.1 | 265.9 | — | 163.8 |
+| Spread max - min, ps | 38.2 | 49.6 | — | 7.4 |
 | Spread bound (spec), ps | 30 | 45 | — | 30 |
 | Spread within bound | **NO** | **NO** | — | yes |
-| Glitching transitions | 0 | 0 | 0 | 0 |
-| Clock to Q rise, ps | 215.8 | 230.6 | 204.2 | 158.3 |
-| Clock to Q fall, ps | 225.8 | 242.4 | 213.0 | 160.7 |
-| Setup (D rise), ps | 165.6 | 171.8 | 156.5 | 74.8 |
-| Setup (D fall), ps | 153.5 | 160.8 | 145.1 | 74.8 |
-| Hold (D rise), ps | -38.0 | -31.4 | -40.7 | -34.9 |
-| Hold (D fall), ps | -50.0 | -42.5 | -52.2 | -34.9 |
-| Max toggle rate (divide by two), GHz | 1.06 | 1.02 | 1.10 | 1.44 |
+| Glitching transitions | 0 | 0 | — | 0 |
+| Clock to Q rise, ps | 215.8 | 230.6 | — | 158.3 |
+| Clock to Q fall, ps | 225.8 | 242.4 | — | 160.7 |
+| Setup (D rise), ps | 165.6 | 171.8 | 156.7 | 74.8 |
+| Setup (D fall), ps | 153.5 | 160.8 | 145.0 | 74.8 |
+| Hold (D rise), ps | -38.0 | -31.4 | -39.6 | -34.9 |
+| Hold (D fall), ps | -50.0 | -42.5 | -51.3 | -34.9 |
+| Max toggle rate (divide by two), GHz | 1.06 | 1.02 | — | 1.44 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 243 | 57 | 412 | 273 |
 | Tail margin Vds - Vdsat, mV | 243 | 57 | 412 | 273 |
 | Pin capacitance D, fF | 5.01 | 4.90 | 5.14 | 4.09 |
@@ -39,7 +39,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 204.8 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 243.1 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
 - extracted ss: min 216.3 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 265.9 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
-- extracted ff: min 195.3 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 226.4 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
+- extracted ff: min — ps at `—`, max — ps at `—`
 - schematic tt: min 156.4 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 163.8 ps at `CK^ Q 1->0 (D before: 11, D changed while CK=0)`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)

@@ -6,25 +6,25 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 | Quantity | extracted tt | extracted ss | extracted ff |
 |---|---:|---:|---:|
-| Supply current, uA | 156.7 | 148.2 | 165.4 |
-| Swing Q (VDD - low), mV | 333 | 326 | 332 |
+| Supply current, uA | 156.7 | 148.1 | 165.4 |
+| Swing Q (VDD - low), mV | 333 | 325 | 332 |
 | Swing QN (VDD - low), mV | 333 | 326 | 332 |
 | DC gain (min over inputs) | — | — | — |
-| Transitions simulated | 17 | 17 | 17 |
+| Transitions simulated | 17 | 17 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 184.4 | 194.8 | 175.9 |
-| Max delay, ps | 209.4 | 227.2 | 196.7 |
-| Spread max - min, ps | 25.0 | 32.4 | 20.7 |
+| Min delay, ps | 184.4 | 194.8 | — |
+| Max delay, ps | 209.4 | 227.2 | — |
+| Spread max - min, ps | 25.0 | 32.4 | — |
 | Spread bound (spec), ps | 30 | 45 | — |
 | Spread within bound | yes | yes | — |
-| Glitching transitions | 0 | 0 | 0 |
-| Clock to Q rise, ps | 191.3 | 203.7 | 181.6 |
-| Clock to Q fall, ps | 199.8 | 213.3 | 189.2 |
+| Glitching transitions | 0 | 0 | — |
+| Clock to Q rise, ps | 191.3 | 203.7 | — |
+| Clock to Q fall, ps | 199.8 | 213.3 | — |
 | Setup (D rise), ps | 140.6 | 145.0 | 134.7 |
-| Setup (D fall), ps | 131.4 | 135.2 | 124.6 |
-| Hold (D rise), ps | -39.7 | -34.2 | -39.1 |
-| Hold (D fall), ps | -50.4 | -44.0 | -49.3 |
-| Max toggle rate (divide by two), GHz | 1.23 | 1.16 | 1.27 |
+| Setup (D fall), ps | 131.4 | 135.2 | 123.9 |
+| Hold (D rise), ps | -39.7 | -34.2 | -40.4 |
+| Hold (D fall), ps | -50.4 | -44.0 | -49.8 |
+| Max toggle rate (divide by two), GHz | 1.23 | 1.16 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 243 | 57 | 413 |
 | Tail margin Vds - Vdsat, mV | 243 | 57 | 413 |
 | Pin capacitance D, fF | 9.53 | 9.33 | 9.79 |
@@ -39,7 +39,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 184.4 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 209.4 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
 - extracted ss: min 194.8 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 227.2 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
-- extracted ff: min 175.9 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 196.7 ps at `CK^ Q 1->0 (D before: 11, D changed while CK=0)`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

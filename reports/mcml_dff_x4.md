@@ -10,21 +10,21 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing Q (VDD - low), mV | 332 | 326 | 331 |
 | Swing QN (VDD - low), mV | 332 | 326 | 331 |
 | DC gain (min over inputs) | — | — | — |
-| Transitions simulated | 17 | 17 | 17 |
+| Transitions simulated | 17 | 17 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 174.1 | 183.8 | 166.2 |
-| Max delay, ps | 194.6 | 210.2 | 183.6 |
-| Spread max - min, ps | 20.4 | 26.4 | 17.3 |
+| Min delay, ps | 174.1 | 183.8 | — |
+| Max delay, ps | 194.6 | 210.2 | — |
+| Spread max - min, ps | 20.4 | 26.4 | — |
 | Spread bound (spec), ps | 30 | 45 | — |
 | Spread within bound | yes | yes | — |
-| Glitching transitions | 0 | 0 | 0 |
-| Clock to Q rise, ps | 179.6 | 191.0 | 170.8 |
-| Clock to Q fall, ps | 186.9 | 199.1 | 177.3 |
-| Setup (D rise), ps | 133.1 | 132.6 | 125.1 |
-| Setup (D fall), ps | 123.1 | 123.4 | 115.6 |
-| Hold (D rise), ps | -38.7 | -35.0 | -39.4 |
-| Hold (D fall), ps | -50.1 | -44.2 | -50.3 |
-| Max toggle rate (divide by two), GHz | 1.35 | 1.24 | 1.39 |
+| Glitching transitions | 0 | 0 | — |
+| Clock to Q rise, ps | 179.6 | 191.0 | — |
+| Clock to Q fall, ps | 186.9 | 199.1 | — |
+| Setup (D rise), ps | 133.1 | 132.6 | 124.9 |
+| Setup (D fall), ps | 123.1 | 123.4 | 114.7 |
+| Hold (D rise), ps | -38.7 | -35.0 | -39.5 |
+| Hold (D fall), ps | -50.1 | -44.2 | -49.7 |
+| Max toggle rate (divide by two), GHz | 1.35 | 1.24 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 244 | 57 | 413 |
 | Tail margin Vds - Vdsat, mV | 244 | 57 | 413 |
 | Pin capacitance D, fF | 18.47 | 18.05 | 18.99 |
@@ -39,7 +39,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 174.1 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 194.6 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
 - extracted ss: min 183.8 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 210.2 ps at `CK^ Q 0->1 (D before: 00, D changed while CK=0)`
-- extracted ff: min 166.2 ps at `CK^ Q 0->1 (D before: 10, D changed while CK=1)`, max 183.6 ps at `CK^ Q 1->0 (D before: 11, D changed while CK=0)`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

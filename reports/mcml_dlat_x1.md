@@ -10,22 +10,22 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing Q (VDD - low), mV | 328 | 318 | 330 | 331 |
 | Swing QN (VDD - low), mV | 328 | 318 | 330 | 331 |
 | DC gain (min over inputs) | 1.59 | 1.54 | 1.58 | 1.66 |
-| Transitions simulated | 25 | 25 | 25 | 25 |
+| Transitions simulated | 25 | 25 | — | 25 |
 | Function correct after every step | yes | yes | yes | yes |
-| Min delay, ps | 137.3 | 144.8 | 130.3 | 96.1 |
-| Max delay, ps | 227.6 | 238.6 | 217.2 | 169.7 |
-| Spread max - min, ps | 90.3 | 93.8 | 86.9 | 73.6 |
+| Min delay, ps | 137.3 | 144.8 | — | 96.1 |
+| Max delay, ps | 227.6 | 238.6 | — | 169.7 |
+| Spread max - min, ps | 90.3 | 93.8 | — | 73.6 |
 | Spread bound (spec), ps | 35 | 50 | — | 35 |
 | Spread within bound | **NO** | **NO** | — | **NO** |
-| Glitching transitions | 0 | 0 | 0 | 0 |
-| Clock to Q rise, ps | 203.1 | 212.3 | 193.6 | 150.5 |
-| Clock to Q fall, ps | 204.4 | 213.6 | 194.9 | 150.5 |
-| D to Q rise (transparent), ps | 140.0 | 147.3 | 133.0 | 98.9 |
-| D to Q fall (transparent), ps | 140.6 | 147.9 | 133.6 | 99.7 |
-| Setup (D rise), ps | 74.8 | 73.2 | 72.8 | 56.4 |
-| Setup (D fall), ps | 73.2 | 71.6 | 71.3 | 56.4 |
-| Hold (D rise), ps | -70.0 | -68.2 | -68.3 | -51.7 |
-| Hold (D fall), ps | -71.6 | -69.9 | -69.8 | -51.7 |
+| Glitching transitions | 0 | 0 | — | 0 |
+| Clock to Q rise, ps | 203.1 | 212.3 | — | 150.5 |
+| Clock to Q fall, ps | 204.4 | 213.6 | — | 150.5 |
+| D to Q rise (transparent), ps | 140.0 | 147.3 | — | 98.9 |
+| D to Q fall (transparent), ps | 140.6 | 147.9 | — | 99.7 |
+| Setup (D rise), ps | 74.8 | 73.2 | 74.9 | 56.4 |
+| Setup (D fall), ps | 73.2 | 71.6 | 71.9 | 56.4 |
+| Hold (D rise), ps | -70.0 | -68.2 | -61.6 | -51.7 |
+| Hold (D fall), ps | -71.6 | -69.9 | -64.6 | -51.7 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 244 | 58 | 413 | 274 |
 | Tail margin Vds - Vdsat, mV | 244 | 58 | 413 | 274 |
 | Pin capacitance D, fF | 5.26 | 5.14 | 5.42 | 4.22 |
@@ -40,7 +40,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 137.3 ps at `DCK 11->01 (D->Q)`, max 227.6 ps at `DCK 10->01 (D,CK->Q)`
 - extracted ss: min 144.8 ps at `DCK 11->01 (D->Q)`, max 238.6 ps at `DCK 10->01 (D,CK->Q)`
-- extracted ff: min 130.3 ps at `DCK 11->01 (D->Q)`, max 217.2 ps at `DCK 10->01 (D,CK->Q)`
+- extracted ff: min — ps at `—`, max — ps at `—`
 - schematic tt: min 96.1 ps at `DCK 01->11 (D->Q)`, max 169.7 ps at `DCK 10->01 (D,CK->Q)`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
@@ -58,7 +58,6 @@ Worst case over the side-input conditions that sensitize the arc; per condition 
 
 Warning (extracted tt): transitions: step lengthened to 1046 ps (1 rerun(s)) for the outputs to settle  
 Warning (extracted ss): transitions: step lengthened to 1046 ps (1 rerun(s)) for the outputs to settle  
-Warning (extracted ff): transitions: step lengthened to 1046 ps (1 rerun(s)) for the outputs to settle  
 
 ## Bench
 

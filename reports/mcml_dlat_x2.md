@@ -10,22 +10,22 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing Q (VDD - low), mV | 328 | 318 | 330 |
 | Swing QN (VDD - low), mV | 328 | 318 | 330 |
 | DC gain (min over inputs) | 1.59 | 1.54 | 1.58 |
-| Transitions simulated | 25 | 25 | 25 |
+| Transitions simulated | 25 | 25 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 108.1 | 114.7 | 102.4 |
-| Max delay, ps | 201.5 | 211.5 | 192.3 |
-| Spread max - min, ps | 93.3 | 96.8 | 89.9 |
+| Min delay, ps | 108.1 | 114.7 | — |
+| Max delay, ps | 201.5 | 211.5 | — |
+| Spread max - min, ps | 93.3 | 96.8 | — |
 | Spread bound (spec), ps | 35 | 50 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 0 | 0 | 0 |
-| Clock to Q rise, ps | 174.3 | 180.8 | 166.7 |
-| Clock to Q fall, ps | 175.1 | 181.5 | 167.5 |
-| D to Q rise (transparent), ps | 112.8 | 119.4 | 106.9 |
-| D to Q fall (transparent), ps | 114.0 | 120.6 | 108.0 |
-| Setup (D rise), ps | 58.7 | 58.0 | 56.1 |
-| Setup (D fall), ps | 57.3 | 56.6 | 54.8 |
-| Hold (D rise), ps | -50.5 | -48.1 | -49.6 |
-| Hold (D fall), ps | -51.9 | -49.5 | -50.9 |
+| Glitching transitions | 0 | 0 | — |
+| Clock to Q rise, ps | 174.3 | 180.8 | — |
+| Clock to Q fall, ps | 175.1 | 181.5 | — |
+| D to Q rise (transparent), ps | 112.8 | 119.4 | — |
+| D to Q fall (transparent), ps | 114.0 | 120.6 | — |
+| Setup (D rise), ps | 58.7 | 58.0 | 56.6 |
+| Setup (D fall), ps | 57.3 | 56.6 | 55.3 |
+| Hold (D rise), ps | -50.5 | -48.1 | -49.9 |
+| Hold (D fall), ps | -51.9 | -49.5 | -51.2 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 244 | 58 | 413 |
 | Tail margin Vds - Vdsat, mV | 244 | 58 | 413 |
 | Pin capacitance D, fF | 10.01 | 9.76 | 10.31 |
@@ -40,7 +40,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 108.1 ps at `DCK 01->11 (D->Q)`, max 201.5 ps at `DCK 10->01 (D,CK->Q)`
 - extracted ss: min 114.7 ps at `DCK 01->11 (D->Q)`, max 211.5 ps at `DCK 10->01 (D,CK->Q)`
-- extracted ff: min 102.4 ps at `DCK 11->01 (D->Q)`, max 192.3 ps at `DCK 10->01 (D,CK->Q)`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

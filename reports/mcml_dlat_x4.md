@@ -10,22 +10,22 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing Q (VDD - low), mV | 327 | 318 | 329 |
 | Swing QN (VDD - low), mV | 327 | 318 | 329 |
 | DC gain (min over inputs) | 1.59 | 1.54 | 1.58 |
-| Transitions simulated | 25 | 25 | 25 |
+| Transitions simulated | 25 | 25 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 101.6 | 107.8 | 96.1 |
-| Max delay, ps | 189.8 | 199.2 | 181.3 |
-| Spread max - min, ps | 88.2 | 91.4 | 85.2 |
+| Min delay, ps | 101.6 | 107.8 | — |
+| Max delay, ps | 189.8 | 199.2 | — |
+| Spread max - min, ps | 88.2 | 91.4 | — |
 | Spread bound (spec), ps | 35 | 50 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 0 | 0 | 0 |
-| Clock to Q rise, ps | 164.4 | 170.6 | 157.2 |
-| Clock to Q fall, ps | 165.0 | 171.1 | 157.7 |
-| D to Q rise (transparent), ps | 105.2 | 111.4 | 99.5 |
-| D to Q fall (transparent), ps | 106.2 | 112.4 | 100.5 |
-| Setup (D rise), ps | 50.2 | 48.1 | 49.2 |
-| Setup (D fall), ps | 48.9 | 48.1 | 49.2 |
-| Hold (D rise), ps | -43.7 | -41.4 | -39.4 |
-| Hold (D fall), ps | -45.0 | -42.7 | -39.4 |
+| Glitching transitions | 0 | 0 | — |
+| Clock to Q rise, ps | 164.4 | 170.6 | — |
+| Clock to Q fall, ps | 165.0 | 171.1 | — |
+| D to Q rise (transparent), ps | 105.2 | 111.4 | — |
+| D to Q fall (transparent), ps | 106.2 | 112.4 | — |
+| Setup (D rise), ps | 50.2 | 48.1 | 47.3 |
+| Setup (D fall), ps | 48.9 | 48.1 | 47.3 |
+| Hold (D rise), ps | -43.7 | -41.4 | -42.2 |
+| Hold (D fall), ps | -45.0 | -42.7 | -43.5 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 244 | 58 | 413 |
 | Tail margin Vds - Vdsat, mV | 244 | 58 | 413 |
 | Pin capacitance D, fF | 19.50 | 19.00 | 20.11 |
@@ -40,7 +40,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 101.6 ps at `DCK 01->11 (D->Q)`, max 189.8 ps at `DCK 10->01 (D,CK->Q)`
 - extracted ss: min 107.8 ps at `DCK 01->11 (D->Q)`, max 199.2 ps at `DCK 10->01 (D,CK->Q)`
-- extracted ff: min 96.1 ps at `DCK 01->11 (D->Q)`, max 181.3 ps at `DCK 10->01 (D,CK->Q)`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

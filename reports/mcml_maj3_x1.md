@@ -10,14 +10,14 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 326 | 315 | 328 | 330 |
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 | 330 |
 | DC gain (min over inputs) | 1.53 | 1.43 | 1.57 | 1.61 |
-| Transitions simulated | 56 | 56 | 56 | 56 |
+| Transitions simulated | 56 | 56 | — | 56 |
 | Function correct after every step | yes | yes | yes | yes |
-| Min delay, ps | 62.7 | 66.5 | 58.9 | 45.1 |
-| Max delay, ps | 398.3 | 424.3 | 378.2 | 257.2 |
-| Spread max - min, ps | 335.6 | 357.8 | 319.3 | 212.0 |
+| Min delay, ps | 62.7 | 66.5 | — | 45.1 |
+| Max delay, ps | 398.3 | 424.3 | — | 257.2 |
+| Spread max - min, ps | 335.6 | 357.8 | — | 212.0 |
 | Spread bound (spec), ps | 100 | 140 | — | 100 |
 | Spread within bound | **NO** | **NO** | — | **NO** |
-| Glitching transitions | 8 | 8 | 8 | 8 |
+| Glitching transitions | 8 | 8 | — | 8 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 | 274 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 | 274 |
 | Pin capacitance A, fF | 12.37 | 12.08 | 12.74 | 8.69 |
@@ -34,7 +34,7 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 62.7 ps at `ABC 001->110`, max 398.3 ps at `ABC 101->001`; worst glitch 174 mV differential at `ABC 001->100`
 - extracted ss: min 66.5 ps at `ABC 001->110`, max 424.3 ps at `ABC 101->001`; worst glitch 168 mV differential at `ABC 001->100`
-- extracted ff: min 58.9 ps at `ABC 001->110`, max 378.2 ps at `ABC 101->001`; worst glitch 175 mV differential at `ABC 001->100`
+- extracted ff: min — ps at `—`, max — ps at `—`
 - schematic tt: min 45.1 ps at `ABC 001->110`, max 257.2 ps at `ABC 010->110`; worst glitch 172 mV differential at `ABC 001->100`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
@@ -53,7 +53,6 @@ Worst case over the side-input conditions that sensitize the arc; per condition 
 
 Warning (extracted tt): 8 of 56 transitions glitch (the output crosses to the wrong side and back); worst 174 mV differential at ABC 001->100  
 Warning (extracted ss): 8 of 56 transitions glitch (the output crosses to the wrong side and back); worst 168 mV differential at ABC 001->100  
-Warning (extracted ff): 8 of 56 transitions glitch (the output crosses to the wrong side and back); worst 175 mV differential at ABC 001->100  
 Warning (schematic tt): 8 of 56 transitions glitch (the output crosses to the wrong side and back); worst 172 mV differential at ABC 001->100  
 
 ## Bench

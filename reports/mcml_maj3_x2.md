@@ -10,14 +10,14 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 326 | 315 | 328 |
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 |
 | DC gain (min over inputs) | 1.53 | 1.43 | 1.57 |
-| Transitions simulated | 56 | 56 | 56 |
+| Transitions simulated | 56 | 56 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 50.4 | 53.7 | 47.5 |
-| Max delay, ps | 358.2 | 381.2 | 340.5 |
-| Spread max - min, ps | 307.8 | 327.5 | 293.0 |
+| Min delay, ps | 50.4 | 53.7 | — |
+| Max delay, ps | 358.2 | 381.2 | — |
+| Spread max - min, ps | 307.8 | 327.5 | — |
 | Spread bound (spec), ps | 100 | 140 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 8 | 8 | 8 |
+| Glitching transitions | 8 | 8 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 23.05 | 22.47 | 23.78 |
@@ -34,7 +34,7 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 50.4 ps at `ABC 001->110`, max 358.2 ps at `ABC 101->001`; worst glitch 198 mV differential at `ABC 001->100`
 - extracted ss: min 53.7 ps at `ABC 001->110`, max 381.2 ps at `ABC 101->001`; worst glitch 191 mV differential at `ABC 001->100`
-- extracted ff: min 47.5 ps at `ABC 001->110`, max 340.5 ps at `ABC 101->001`; worst glitch 200 mV differential at `ABC 001->100`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 
@@ -84,7 +84,6 @@ Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output rise not within
 Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
-Warning (extracted ff): 8 of 56 transitions glitch (the output crosses to the wrong side and back); worst 200 mV differential at ABC 001->100  
 Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=1 & C=0) slew 1 load 2: output rise not within 10 % of its level at the end of the window  

@@ -10,14 +10,14 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 326 | 315 | 328 |
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 |
 | DC gain (min over inputs) | 1.53 | 1.43 | 1.57 |
-| Transitions simulated | 56 | 56 | 56 |
+| Transitions simulated | 56 | 56 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 44.6 | 47.2 | 42.1 |
-| Max delay, ps | 337.7 | 359.2 | 321.2 |
-| Spread max - min, ps | 293.1 | 311.9 | 279.0 |
+| Min delay, ps | 44.6 | 47.2 | — |
+| Max delay, ps | 337.7 | 359.2 | — |
+| Spread max - min, ps | 293.1 | 311.9 | — |
 | Spread bound (spec), ps | 100 | 140 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 8 | 8 | 8 |
+| Glitching transitions | 8 | 8 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 44.21 | 43.06 | 45.68 |
@@ -34,7 +34,7 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 44.6 ps at `ABC 001->110`, max 337.7 ps at `ABC 101->001`; worst glitch 214 mV differential at `ABC 001->100`
 - extracted ss: min 47.2 ps at `ABC 001->110`, max 359.2 ps at `ABC 101->001`; worst glitch 205 mV differential at `ABC 001->100`
-- extracted ff: min 42.1 ps at `ABC 001->110`, max 321.2 ps at `ABC 101->001`; worst glitch 216 mV differential at `ABC 001->100`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 
@@ -148,7 +148,6 @@ Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output rise not within
 Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
-Warning (extracted ff): 8 of 56 transitions glitch (the output crosses to the wrong side and back); worst 216 mV differential at ABC 001->100  
 Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=0 & C=1) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 1: output rise not within 10 % of its level at the end of the window  

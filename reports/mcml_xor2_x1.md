@@ -10,14 +10,14 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 328 | 320 | 329 | 331 |
 | Swing ZN (VDD - low), mV | 328 | 320 | 329 | 331 |
 | DC gain (min over inputs) | 1.52 | 1.40 | 1.57 | 1.60 |
-| Transitions simulated | 12 | 12 | 12 | 12 |
+| Transitions simulated | 12 | 12 | — | 12 |
 | Function correct after every step | yes | yes | yes | yes |
-| Min delay, ps | 56.0 | 60.3 | 52.5 | 41.5 |
-| Max delay, ps | 163.9 | 173.1 | 156.1 | 119.2 |
-| Spread max - min, ps | 108.0 | 112.8 | 103.6 | 77.8 |
+| Min delay, ps | 56.0 | 60.3 | — | 41.5 |
+| Max delay, ps | 163.9 | 173.1 | — | 119.2 |
+| Spread max - min, ps | 108.0 | 112.8 | — | 77.8 |
 | Spread bound (spec), ps | 35 | 50 | — | 35 |
 | Spread within bound | **NO** | **NO** | — | **NO** |
-| Glitching transitions | 0 | 0 | 0 | 0 |
+| Glitching transitions | 0 | 0 | — | 0 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 | 275 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 | 275 |
 | Pin capacitance A, fF | 5.30 | 5.15 | 5.50 | 4.32 |
@@ -32,7 +32,7 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 56.0 ps at `AB 11->10`, max 163.9 ps at `AB 00->10`
 - extracted ss: min 60.3 ps at `AB 11->10`, max 173.1 ps at `AB 00->10`
-- extracted ff: min 52.5 ps at `AB 11->10`, max 156.1 ps at `AB 00->10`
+- extracted ff: min — ps at `—`, max — ps at `—`
 - schematic tt: min 41.5 ps at `AB 11->10`, max 119.2 ps at `AB 00->10`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)

@@ -10,14 +10,14 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 328 | 320 | 329 |
 | Swing ZN (VDD - low), mV | 328 | 320 | 329 |
 | DC gain (min over inputs) | 1.52 | 1.40 | 1.57 |
-| Transitions simulated | 12 | 12 | 12 |
+| Transitions simulated | 12 | 12 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 47.1 | 50.8 | 44.3 |
-| Max delay, ps | 145.3 | 153.4 | 138.3 |
-| Spread max - min, ps | 98.2 | 102.6 | 94.1 |
+| Min delay, ps | 47.1 | 50.8 | — |
+| Max delay, ps | 145.3 | 153.4 | — |
+| Spread max - min, ps | 98.2 | 102.6 | — |
 | Spread bound (spec), ps | 35 | 50 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 0 | 0 | 0 |
+| Glitching transitions | 0 | 0 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 10.15 | 9.86 | 10.55 |
@@ -32,7 +32,7 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 47.1 ps at `AB 11->10`, max 145.3 ps at `AB 00->10`
 - extracted ss: min 50.8 ps at `AB 11->10`, max 153.4 ps at `AB 00->10`
-- extracted ff: min 44.3 ps at `AB 11->10`, max 138.3 ps at `AB 00->10`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

@@ -10,14 +10,14 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 328 | 320 | 329 |
 | Swing ZN (VDD - low), mV | 328 | 320 | 329 |
 | DC gain (min over inputs) | 1.52 | 1.40 | 1.57 |
-| Transitions simulated | 12 | 12 | 12 |
+| Transitions simulated | 12 | 12 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 42.5 | 45.7 | 39.9 |
-| Max delay, ps | 135.5 | 143.1 | 129.1 |
-| Spread max - min, ps | 93.0 | 97.3 | 89.2 |
+| Min delay, ps | 42.5 | 45.7 | — |
+| Max delay, ps | 135.5 | 143.1 | — |
+| Spread max - min, ps | 93.0 | 97.3 | — |
 | Spread bound (spec), ps | 35 | 50 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 0 | 0 | 0 |
+| Glitching transitions | 0 | 0 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 19.76 | 19.16 | 20.55 |
@@ -32,7 +32,7 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 42.5 ps at `AB 11->10`, max 135.5 ps at `AB 00->10`
 - extracted ss: min 45.7 ps at `AB 11->10`, max 143.1 ps at `AB 00->10`
-- extracted ff: min 39.9 ps at `AB 11->10`, max 129.1 ps at `AB 00->10`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 

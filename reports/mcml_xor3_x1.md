@@ -10,14 +10,14 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 326 | 315 | 328 | 330 |
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 | 330 |
 | DC gain (min over inputs) | 1.49 | 1.35 | 1.55 | 1.58 |
-| Transitions simulated | 56 | 56 | 56 | 56 |
+| Transitions simulated | 56 | 56 | — | 56 |
 | Function correct after every step | yes | yes | yes | yes |
-| Min delay, ps | 60.3 | 64.3 | 56.8 | 43.1 |
-| Max delay, ps | 377.9 | 401.6 | 359.0 | 256.7 |
-| Spread max - min, ps | 317.6 | 337.3 | 302.2 | 213.6 |
+| Min delay, ps | 60.3 | 64.3 | — | 43.1 |
+| Max delay, ps | 377.9 | 401.6 | — | 256.7 |
+| Spread max - min, ps | 317.6 | 337.3 | — | 213.6 |
 | Spread bound (spec), ps | 100 | 140 | — | 100 |
 | Spread within bound | **NO** | **NO** | — | **NO** |
-| Glitching transitions | 16 | 16 | 16 | 16 |
+| Glitching transitions | 16 | 16 | — | 16 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 | 275 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 | 275 |
 | Pin capacitance A, fF | 5.34 | 5.18 | 5.54 | 4.33 |
@@ -34,7 +34,7 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 60.3 ps at `ABC 111->110`, max 377.9 ps at `ABC 000->100`; worst glitch 166 mV differential at `ABC 001->100`
 - extracted ss: min 64.3 ps at `ABC 111->110`, max 401.6 ps at `ABC 000->100`; worst glitch 161 mV differential at `ABC 001->100`
-- extracted ff: min 56.8 ps at `ABC 111->110`, max 359.0 ps at `ABC 000->100`; worst glitch 166 mV differential at `ABC 001->100`
+- extracted ff: min — ps at `—`, max — ps at `—`
 - schematic tt: min 43.1 ps at `ABC 010->011`, max 256.7 ps at `ABC 000->100`; worst glitch 172 mV differential at `ABC 001->100`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
@@ -53,7 +53,6 @@ Worst case over the side-input conditions that sensitize the arc; per condition 
 
 Warning (extracted tt): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 166 mV differential at ABC 001->100  
 Warning (extracted ss): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 161 mV differential at ABC 001->100  
-Warning (extracted ff): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 166 mV differential at ABC 001->100  
 Warning (schematic tt): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 172 mV differential at ABC 001->100  
 
 ## Bench

@@ -10,14 +10,14 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 326 | 315 | 328 |
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 |
 | DC gain (min over inputs) | 1.49 | 1.35 | 1.55 |
-| Transitions simulated | 56 | 56 | 56 |
+| Transitions simulated | 56 | 56 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 48.9 | 52.2 | 46.2 |
-| Max delay, ps | 342.5 | 363.7 | 325.6 |
-| Spread max - min, ps | 293.6 | 311.4 | 279.4 |
+| Min delay, ps | 48.9 | 52.2 | — |
+| Max delay, ps | 342.5 | 363.7 | — |
+| Spread max - min, ps | 293.6 | 311.4 | — |
 | Spread bound (spec), ps | 100 | 140 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 16 | 16 | 16 |
+| Glitching transitions | 16 | 16 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 10.21 | 9.90 | 10.61 |
@@ -34,7 +34,7 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 48.9 ps at `ABC 010->011`, max 342.5 ps at `ABC 000->100`; worst glitch 188 mV differential at `ABC 001->100`
 - extracted ss: min 52.2 ps at `ABC 010->011`, max 363.7 ps at `ABC 000->100`; worst glitch 182 mV differential at `ABC 001->100`
-- extracted ff: min 46.2 ps at `ABC 010->011`, max 325.6 ps at `ABC 000->100`; worst glitch 190 mV differential at `ABC 001->100`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 
@@ -111,7 +111,6 @@ Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 2: output rise not within
 Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
-Warning (extracted ff): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 190 mV differential at ABC 001->100  
 Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 2: output rise not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 2: output fall not within 10 % of its level at the end of the window  

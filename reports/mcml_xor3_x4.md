@@ -10,14 +10,14 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing Z (VDD - low), mV | 326 | 315 | 328 |
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 |
 | DC gain (min over inputs) | 1.49 | 1.35 | 1.55 |
-| Transitions simulated | 56 | 56 | 56 |
+| Transitions simulated | 56 | 56 | — |
 | Function correct after every step | yes | yes | yes |
-| Min delay, ps | 43.8 | 46.5 | 41.3 |
-| Max delay, ps | 324.2 | 344.2 | 308.3 |
-| Spread max - min, ps | 280.5 | 297.7 | 267.0 |
+| Min delay, ps | 43.8 | 46.5 | — |
+| Max delay, ps | 324.2 | 344.2 | — |
+| Spread max - min, ps | 280.5 | 297.7 | — |
 | Spread bound (spec), ps | 100 | 140 | — |
 | Spread within bound | **NO** | **NO** | — |
-| Glitching transitions | 16 | 16 | 16 |
+| Glitching transitions | 16 | 16 | — |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 245 | 59 | 414 |
 | Tail margin Vds - Vdsat, mV | 245 | 59 | 414 |
 | Pin capacitance A, fF | 19.84 | 19.23 | 20.64 |
@@ -34,7 +34,7 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 
 - extracted tt: min 43.8 ps at `ABC 010->011`, max 324.2 ps at `ABC 000->100`; worst glitch 203 mV differential at `ABC 001->100`
 - extracted ss: min 46.5 ps at `ABC 010->011`, max 344.2 ps at `ABC 000->100`; worst glitch 196 mV differential at `ABC 001->100`
-- extracted ff: min 41.3 ps at `ABC 010->011`, max 308.3 ps at `ABC 000->100`; worst glitch 205 mV differential at `ABC 001->100`
+- extracted ff: min — ps at `—`, max — ps at `—`
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 
@@ -286,7 +286,6 @@ Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output rise not within
 Warning (extracted ss): NLDM B (A=1 & C=0) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM A (B=1 & C=1) slew 2 load 2: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ss): NLDM B (A=0 & C=1) slew 2 load 2: output rise not within 10 % of its level at the end of the window  
-Warning (extracted ff): 16 of 56 transitions glitch (the output crosses to the wrong side and back); worst 205 mV differential at ABC 001->100  
 Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 0: output rise not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=0 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
 Warning (extracted ff): NLDM A (B=1 & C=0) slew 0 load 0: output fall not within 10 % of its level at the end of the window  
