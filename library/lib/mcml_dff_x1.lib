@@ -72,10 +72,10 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
         fall_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
       }
       timing () {
@@ -92,10 +92,10 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
         fall_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
       }
     }
@@ -118,10 +118,10 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
         fall_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
       }
       timing () {
@@ -138,10 +138,10 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
         fall_constraint (scalar) {
-          values ("-0.03795");
+          values ("-0.0368");
         }
       }
     }

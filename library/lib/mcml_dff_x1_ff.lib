@@ -62,40 +62,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
         fall_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
         fall_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
         fall_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
         fall_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
       }
     }
@@ -108,40 +108,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
         fall_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
         fall_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
         fall_constraint (scalar) {
-          values ("0.15674");
+          values ("0.156251");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
         fall_constraint (scalar) {
-          values ("-0.0395511");
+          values ("-0.0390628");
         }
       }
     }

@@ -62,40 +62,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
         fall_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
         fall_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
         fall_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
         fall_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
       }
     }
@@ -108,40 +108,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
         fall_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
         fall_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
         fall_constraint (scalar) {
-          values ("0.132556");
+          values ("0.132725");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
         fall_constraint (scalar) {
-          values ("-0.0350435");
+          values ("-0.0325042");
         }
       }
     }

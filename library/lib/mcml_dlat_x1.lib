@@ -67,40 +67,40 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
         fall_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
         fall_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
         fall_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
         fall_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
         fall_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
         fall_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
         fall_constraint (scalar) {
-          values ("0.0748078");
+          values ("0.0763995");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
         fall_constraint (scalar) {
-          values ("-0.0700328");
+          values ("-0.0707402");
         }
       }
     }

@@ -67,40 +67,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
         fall_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
         fall_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
         fall_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
         fall_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
         fall_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
         fall_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
         fall_constraint (scalar) {
-          values ("0.0748564");
+          values ("0.0756718");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
         fall_constraint (scalar) {
-          values ("-0.0616464");
+          values ("-0.0626249");
         }
       }
     }

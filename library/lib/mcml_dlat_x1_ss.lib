@@ -67,40 +67,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
         fall_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
         fall_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
         fall_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
         fall_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
         fall_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
         fall_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
         fall_constraint (scalar) {
-          values ("0.0732175");
+          values ("0.0739571");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
         fall_constraint (scalar) {
-          values ("-0.0682254");
+          values ("-0.0680405");
         }
       }
     }

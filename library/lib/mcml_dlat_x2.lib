@@ -67,40 +67,40 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
         fall_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
         fall_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
         fall_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
         fall_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
         fall_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
         fall_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
         fall_constraint (scalar) {
-          values ("0.0586996");
+          values ("0.0582445");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
         fall_constraint (scalar) {
-          values ("-0.0505089");
+          values ("-0.050964");
         }
       }
     }

@@ -67,40 +67,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
         fall_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
         fall_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
         fall_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
         fall_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
         fall_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
         fall_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
         fall_constraint (scalar) {
-          values ("0.0566228");
+          values ("0.0575216");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
         fall_constraint (scalar) {
-          values ("-0.049882");
+          values ("-0.0479347");
         }
       }
     }

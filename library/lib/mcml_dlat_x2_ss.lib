@@ -67,40 +67,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
         fall_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
         fall_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
         fall_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
         fall_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
         fall_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
         fall_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
         fall_constraint (scalar) {
-          values ("0.0580247");
+          values ("0.0578674");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
         fall_constraint (scalar) {
-          values ("-0.048118");
+          values ("-0.0478035");
         }
       }
     }

@@ -67,40 +67,40 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
         fall_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
         fall_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
         fall_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
         fall_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
         fall_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
         fall_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
         fall_constraint (scalar) {
-          values ("0.0501816");
+          values ("0.0503246");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
         fall_constraint (scalar) {
-          values ("-0.043748");
+          values ("-0.0434621");
         }
       }
     }

@@ -67,40 +67,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
         fall_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
         fall_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
         fall_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
         fall_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
         fall_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
         fall_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
         fall_constraint (scalar) {
-          values ("0.0473447");
+          values ("0.0477712");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
         fall_constraint (scalar) {
-          values ("-0.0422263");
+          values ("-0.0432216");
         }
       }
     }

@@ -67,40 +67,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
         fall_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
         fall_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
         fall_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
         fall_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
       }
     }
@@ -113,40 +113,40 @@ library (tuned_tally_ss_1p08V_125C) {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
         fall_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
         fall_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
         fall_constraint (scalar) {
-          values ("0.0480579");
+          values ("0.0498378");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
         fall_constraint (scalar) {
-          values ("-0.0413832");
+          values ("-0.0403449");
         }
       }
     }

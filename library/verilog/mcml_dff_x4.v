@@ -18,14 +18,14 @@ module mcml_dff_x4 (D, DN, CK, CKN, Q, QN, RFN, RFP, VDD, VSS);
     (negedge CKN => (QN -: D)) = (0.2392, 0.2249);
     (posedge CK => (QN -: D)) = (0.2392, 0.2249);
     (negedge CKN => (Q +: D)) = (0.2249, 0.2392);
-    $setup(D, posedge CK, 0.1331);
-    $hold(posedge CK, D, -0.0387);
-    $setup(DN, posedge CK, 0.1331);
-    $hold(posedge CK, DN, -0.0387);
-    $setup(D, negedge CKN, 0.1331);
-    $hold(negedge CKN, D, -0.0387);
-    $setup(DN, negedge CKN, 0.1331);
-    $hold(negedge CKN, DN, -0.0387);
+    $setup(D, posedge CK, 0.1324);
+    $hold(posedge CK, D, -0.0382);
+    $setup(DN, posedge CK, 0.1324);
+    $hold(posedge CK, DN, -0.0382);
+    $setup(D, negedge CKN, 0.1324);
+    $hold(negedge CKN, D, -0.0382);
+    $setup(DN, negedge CKN, 0.1324);
+    $hold(negedge CKN, DN, -0.0382);
   endspecify
 endmodule
 `endcelldefine

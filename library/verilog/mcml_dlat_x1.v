@@ -22,14 +22,14 @@ module mcml_dlat_x1 (D, DN, CK, CKN, Q, QN, RFN, RFP, VDD, VSS);
     (negedge CKN => (QN -: D)) = (0.2289, 0.2268);
     (posedge CK => (QN -: D)) = (0.2289, 0.2268);
     (negedge CKN => (Q +: D)) = (0.2268, 0.2289);
-    $setup(D, negedge CK, 0.0748);
-    $hold(negedge CK, D, -0.0700);
-    $setup(DN, negedge CK, 0.0748);
-    $hold(negedge CK, DN, -0.0700);
-    $setup(D, posedge CKN, 0.0748);
-    $hold(posedge CKN, D, -0.0700);
-    $setup(DN, posedge CKN, 0.0748);
-    $hold(posedge CKN, DN, -0.0700);
+    $setup(D, negedge CK, 0.0764);
+    $hold(negedge CK, D, -0.0707);
+    $setup(DN, negedge CK, 0.0764);
+    $hold(negedge CK, DN, -0.0707);
+    $setup(D, posedge CKN, 0.0764);
+    $hold(posedge CKN, D, -0.0707);
+    $setup(DN, posedge CKN, 0.0764);
+    $hold(posedge CKN, DN, -0.0707);
   endspecify
 endmodule
 `endcelldefine

@@ -22,14 +22,14 @@ module mcml_dlat_x2 (D, DN, CK, CKN, Q, QN, RFN, RFP, VDD, VSS);
     (negedge CKN => (QN -: D)) = (0.2109, 0.2088);
     (posedge CK => (QN -: D)) = (0.2109, 0.2088);
     (negedge CKN => (Q +: D)) = (0.2088, 0.2109);
-    $setup(D, negedge CK, 0.0587);
-    $hold(negedge CK, D, -0.0505);
-    $setup(DN, negedge CK, 0.0587);
-    $hold(negedge CK, DN, -0.0505);
-    $setup(D, posedge CKN, 0.0587);
-    $hold(posedge CKN, D, -0.0505);
-    $setup(DN, posedge CKN, 0.0587);
-    $hold(posedge CKN, DN, -0.0505);
+    $setup(D, negedge CK, 0.0582);
+    $hold(negedge CK, D, -0.0510);
+    $setup(DN, negedge CK, 0.0582);
+    $hold(negedge CK, DN, -0.0510);
+    $setup(D, posedge CKN, 0.0582);
+    $hold(posedge CKN, D, -0.0510);
+    $setup(DN, posedge CKN, 0.0582);
+    $hold(posedge CKN, DN, -0.0510);
   endspecify
 endmodule
 `endcelldefine

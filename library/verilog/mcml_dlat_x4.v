@@ -22,14 +22,14 @@ module mcml_dlat_x4 (D, DN, CK, CKN, Q, QN, RFN, RFP, VDD, VSS);
     (negedge CKN => (QN -: D)) = (0.2056, 0.1980);
     (posedge CK => (QN -: D)) = (0.2056, 0.1980);
     (negedge CKN => (Q +: D)) = (0.1980, 0.2056);
-    $setup(D, negedge CK, 0.0502);
-    $hold(negedge CK, D, -0.0437);
-    $setup(DN, negedge CK, 0.0502);
-    $hold(negedge CK, DN, -0.0437);
-    $setup(D, posedge CKN, 0.0502);
-    $hold(posedge CKN, D, -0.0437);
-    $setup(DN, posedge CKN, 0.0502);
-    $hold(posedge CKN, DN, -0.0437);
+    $setup(D, negedge CK, 0.0503);
+    $hold(negedge CK, D, -0.0435);
+    $setup(DN, negedge CK, 0.0503);
+    $hold(negedge CK, DN, -0.0435);
+    $setup(D, posedge CKN, 0.0503);
+    $hold(posedge CKN, D, -0.0435);
+    $setup(DN, posedge CKN, 0.0503);
+    $hold(posedge CKN, DN, -0.0435);
   endspecify
 endmodule
 `endcelldefine

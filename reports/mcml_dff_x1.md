@@ -20,10 +20,10 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Glitching transitions | 0 | 0 | — | 0 |
 | Clock to Q rise, ps | 215.8 | 230.6 | — | 158.3 |
 | Clock to Q fall, ps | 225.8 | 242.4 | — | 160.7 |
-| Setup (D rise), ps | 165.6 | 171.8 | 156.7 | 74.8 |
-| Setup (D fall), ps | 153.5 | 160.8 | 145.0 | 74.8 |
-| Hold (D rise), ps | -38.0 | -31.4 | -39.6 | -34.9 |
-| Hold (D fall), ps | -50.0 | -42.5 | -51.3 | -34.9 |
+| Setup (D rise), ps | 165.6 | 174.1 | 156.3 | 73.1 |
+| Setup (D fall), ps | 153.3 | 161.0 | 145.8 | 73.1 |
+| Hold (D rise), ps | -36.8 | -29.6 | -39.1 | -35.4 |
+| Hold (D fall), ps | -49.1 | -39.4 | -52.1 | -35.4 |
 | Max toggle rate (divide by two), GHz | 1.06 | 1.02 | — | 1.44 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 243 | 57 | 412 | 273 |
 | Tail margin Vds - Vdsat, mV | 243 | 57 | 412 | 273 |
@@ -59,7 +59,7 @@ Worst case over the side-input conditions that sensitize the arc; per condition 
 
 - Bias as for the buffer: RFN from the x1 tail current into a diode copy of one x1 tail (one stage's fingers of the netlist under test); RFP from an **ideal replica** (x1 half circuit, behavioural loop holding VDD - swing), held by an RC during transients.
 - Inputs: ideal differential sources between VDD and VDD - swing, 40 ps 20-80 %. Output load: one schematic mcml_buf_x1 input on the output pair.
-- Transitions: one transient (rerun with longer steps if an output has not settled at the end of a step). Combinational cells: every ordered transition between input vectors once (an Eulerian circuit of the complete digraph on the 2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then again with D complemented; a step where CK closes as D changes is a race, checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D history), D changing alternately while CK=1 and CK=0. Delay: the causing input's differential crossing to the output's differential crossing (the last one, if the output glitches); after every step the output must have the function's value (sign: else an error); short of 80 % of its DC level is a warning.
+- Transitions: one transient (rerun with longer steps if an output has not settled at the end of a step). Combinational cells: every ordered transition between input vectors once (an Eulerian circuit of the complete digraph on the 2^N vectors, simultaneous changes included). Latch: the same over (D, CK), then again with D complemented; a step where CK closes as D changes is a race, checked for nothing and not timed. DFF: a de Bruijn D sequence (every 4-cycle D history), D changing alternately while CK=1 and CK=0. Delay: the causing input's differential crossing to the output's differential crossing (the last one, if the output glitches); after every step the output must have the function's value (sign: else an error); short of 80 % of its DC level is a warning. Run at tt and ss (with the toggle rate); the other corners run the static states, the Liberty tables and setup/hold only (their function is checked in every static state).
 - Headroom: operating point of every stage in every static input state (latches brought to their state by their own clock); the ON path (largest current) of each level; reported: the path with the smallest tail margin.
 - Setup / hold (sequential): D offset from the related clock edge (dff rising, latch falling) searched in parallel copies (5 points a run, first over [-tcq/2, 1.5 tcq] (setup) and [-tcq, tcq] (hold) with tcq the clock-to-Q delay, moved while all points pass or fail, to a 5 ps window); criterion: Q holds the intended value, right sign and beyond 50 % of its level, 1.9 half periods of the bench clock after the edge (just before the next capturing edge).
 - Toggle (dff): divide-by-two, QN->D and Q->DN by name; highest clock at which Q crosses once per period and reaches 80 % of the DC differential swing (k-ary frequency search).
