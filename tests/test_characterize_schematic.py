@@ -1,4 +1,5 @@
-"""Schematic-level characterization of mcml_buf_x1 (ngspice, kit models; ~10 s).
+"""Schematic-level characterization of mcml_buf_x1 (ngspice, kit models), as the
+library build ran it (build/lib/mcml_buf_x1: the schematic beside the extracted).
 
 Also checks the netlist plumbing the extracted netlist relies on: ports mapped
 by name, M cards turned into X cards, '$' instance names cleaned.
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from tuned_tally.characterize import characterize, write_datasheet
+from tuned_tally.characterize import write_datasheet
 from tuned_tally.characterize.bench import subckt_info, to_ngspice, write_dut
 from tuned_tally.errors import TallyError
 from tuned_tally.netlist import PIN_ORDER, write_cdl
@@ -28,9 +29,12 @@ def spec():
 
 @pytest.fixture(scope="module")
 def sch(spec, tmp_path_factory):
-    d = tmp_path_factory.mktemp("char")
-    cdl = write_cdl(spec, d / f"{spec.name}.cdl")
-    return characterize(spec, cdl, spec.name, d / "sim"), d
+    """The schematic runs the library build made of this spec (make lib)."""
+    from conftest import results
+    data = results(spec.name)
+    assert data["spec"]["target_swing_v"] == spec.target_swing
+    assert data["spec"]["tail_current_a"] == spec.tail_current
+    return data["schematic"], tmp_path_factory.mktemp("char")
 
 
 def test_corners_present(sch):

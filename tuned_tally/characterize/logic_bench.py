@@ -969,12 +969,14 @@ def _clk_to_q(res: dict) -> float:
     """Clock-to-Q (s) from the transitions bench, else (a corner without it)
     from the CK arcs of the NLDM tables at the bench slew and smallest load,
     else CONSTRAINT_RANGE."""
-    tcq = np.nanmean([res.get("clk_to_q_rise_s", math.nan), res.get("clk_to_q_fall_s", math.nan)])
+    def mean(values):
+        v = [x for x in values if x is not None and math.isfinite(x)]
+        return sum(v) / len(v) if v else math.nan
+    tcq = mean([res.get("clk_to_q_rise_s"), res.get("clk_to_q_fall_s")])
     if not tcq > 0:
         i = NLDM_SLEWS.index(INPUT_SLEW) if INPUT_SLEW in NLDM_SLEWS else 0
-        ds = [a[t][i][0] for a in res.get("arcs") or [] if a.get("related") == "CK"
-              for t in ("cell_rise", "cell_fall") if a.get(t)]
-        tcq = float(np.nanmean(ds)) if ds else math.nan
+        tcq = mean([a[t][i][0] for a in res.get("arcs") or [] if a.get("related") == "CK"
+                    for t in ("cell_rise", "cell_fall") if a.get(t)])
     return tcq if tcq > 0 else CONSTRAINT_RANGE
 
 
