@@ -12,6 +12,10 @@ KPEX := .venv-kpex
 TT := $(VENV)/bin/tuned-tally
 BUILD := build/lib
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
+# the longest characterizations first (flip-flops ~3 min, 3-input cells and
+# latches ~1.5 min a cell on one core) so that no long one starts last
+HEAVY := $(filter mcml_dff_% mcml_maj3_% mcml_xor3_% mcml_dlat_% mcml_c2m mcml_m2c,$(CELLS))
+BUILD_ORDER := $(HEAVY) $(filter-out $(HEAVY),$(CELLS))
 NPROC := $(shell nproc)
 
 .PHONY: all venv lib test quick clean FORCE
@@ -40,7 +44,7 @@ $(BUILD)/%/.views: cells/%.yaml FORCE | venv
 
 # kit DRC (no density) of every cell in ONE run of the kit deck (its
 # start-up, ~20 s, was most of a per-cell run), each marker charged to its cell
-$(BUILD)/drc.json: $(CELLS:%=$(BUILD)/%/.views)
+$(BUILD)/drc.json: $(BUILD_ORDER:%=$(BUILD)/%/.views)
 	$(TT) drc --lib $(BUILD) --out $@ $(CELLS)
 
 # per cell: the batch's DRC verdict + kit LVS (deep) on every run's GDS
@@ -60,7 +64,7 @@ $(IN_ROW:%=$(BUILD)/%/signoff.txt): $(BUILD)/%/signoff.txt: $(BUILD)/%/.views $(
 	  --run-dir $(BUILD)/$*/verify > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-lib: $(CELLS:%=$(BUILD)/%/signoff.txt)
+lib: $(BUILD_ORDER:%=$(BUILD)/%/signoff.txt)
 	$(VENV)/bin/python -m tuned_tally.release $(BUILD) $(CELLS)
 
 # your own loop only (layout + kit DRC/LVS, no extraction/characterization);

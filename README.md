@@ -21,8 +21,15 @@ Build output goes to `build/` (git-ignored); datasheets are copied to
     .venv/bin/tuned-tally cell cells/mcml_buf_x1.yaml --out DIR   # NAME.cdl .gds .lef .lib (+_ss/_ff) .v .md .json
     .venv/bin/tuned-tally verify --gds G --cdl C --cell NAME       # kit DRC (no density) + kit LVS (deep)
 
+    .venv/bin/tuned-tally drc --lib build/lib --out drc.json NAME...  # kit DRC of many built cells in ONE run
+
 `verify` exits 0 only when DRC has no violation and LVS says PASS, and
-otherwise prints the rule names with their counts.  Bad input (malformed
+otherwise prints the rule names with their counts.  `make` signs every cell
+off with `drc` (one run of the kit deck over all cells, 20 um apart, each
+marker charged to the cell that holds it: the runner's ~20 s start-up was
+most of a per-cell run) and `verify --drc-json build/lib/drc.json` (that
+verdict beside the cell's own kit LVS).  The tests check their 24 abutment
+rows the same way, in one run.  Bad input (malformed
 spec, impossible size, missing tool or `PDK_ROOT`) ends with one line naming
 the file and field, exit 2, and nothing half-written.
 
