@@ -36,9 +36,9 @@ library (tuned_tally_ff_1p32V_m40C) {
   cell (mcml_dff_x1) {
     area : 157.853;
     dont_use : true;
-    cell_leakage_power : 109182;
+    cell_leakage_power : 109157;
     leakage_power () {
-      value : 109182;
+      value : 109157;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -193,14 +193,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.181087, 0.198417, 0.262577");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.291944, 0.329107, 0.480807", \
-          "0.290431, 0.327426, 0.479756", \
-          "0.285903, 0.323048, 0.476336");
+          values ("0.291264, 0.328283, 0.479488", \
+          "0.289717, 0.326666, 0.478512", \
+          "0.285228, 0.322228, 0.475016");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.318214, 0.355863, 0.503076", \
-          "0.316295, 0.353768, 0.498861", \
-          "0.309149, 0.346805, 0.489753");
+          values ("0.318343, 0.356028, 0.503254", \
+          "0.316433, 0.353912, 0.499002", \
+          "0.309267, 0.34696, 0.490004");
         }
       }
       timing () {
@@ -217,14 +217,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.181087, 0.198417, 0.262577");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.291944, 0.329107, 0.480807", \
-          "0.290431, 0.327426, 0.479756", \
-          "0.285903, 0.323048, 0.476336");
+          values ("0.291264, 0.328283, 0.479488", \
+          "0.289717, 0.326666, 0.478512", \
+          "0.285228, 0.322228, 0.475016");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.318214, 0.355863, 0.503076", \
-          "0.316295, 0.353768, 0.498861", \
-          "0.309149, 0.346805, 0.489753");
+          values ("0.318343, 0.356028, 0.503254", \
+          "0.316433, 0.353912, 0.499002", \
+          "0.309267, 0.34696, 0.490004");
         }
       }
     }
@@ -248,14 +248,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.178779, 0.196119, 0.259938");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.318214, 0.355863, 0.503076", \
-          "0.316295, 0.353768, 0.498861", \
-          "0.309149, 0.346805, 0.489753");
+          values ("0.318343, 0.356028, 0.503254", \
+          "0.316433, 0.353912, 0.499002", \
+          "0.309267, 0.34696, 0.490004");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.291944, 0.329107, 0.480807", \
-          "0.290431, 0.327426, 0.479756", \
-          "0.285903, 0.323048, 0.476336");
+          values ("0.291264, 0.328283, 0.479488", \
+          "0.289717, 0.326666, 0.478512", \
+          "0.285228, 0.322228, 0.475016");
         }
       }
       timing () {
@@ -272,14 +272,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.178779, 0.196119, 0.259938");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.318214, 0.355863, 0.503076", \
-          "0.316295, 0.353768, 0.498861", \
-          "0.309149, 0.346805, 0.489753");
+          values ("0.318343, 0.356028, 0.503254", \
+          "0.316433, 0.353912, 0.499002", \
+          "0.309267, 0.34696, 0.490004");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.291944, 0.329107, 0.480807", \
-          "0.290431, 0.327426, 0.479756", \
-          "0.285903, 0.323048, 0.476336");
+          values ("0.291264, 0.328283, 0.479488", \
+          "0.289717, 0.326666, 0.478512", \
+          "0.285228, 0.322228, 0.475016");
         }
       }
     }

@@ -36,9 +36,9 @@ library (tuned_tally_ss_1p08V_125C) {
   cell (mcml_dff_x1) {
     area : 157.853;
     dont_use : true;
-    cell_leakage_power : 80017.9;
+    cell_leakage_power : 79998.9;
     leakage_power () {
-      value : 80017.9;
+      value : 79998.9;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -193,14 +193,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.202288, 0.221172, 0.292609");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.308335, 0.345587, 0.49916", \
-          "0.307345, 0.344589, 0.498495", \
-          "0.305617, 0.342587, 0.49712");
+          values ("0.307765, 0.344933, 0.498219", \
+          "0.306765, 0.343965, 0.497542", \
+          "0.30502, 0.341926, 0.496181");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.33069, 0.368255, 0.513849", \
-          "0.329112, 0.366968, 0.511779", \
-          "0.32476, 0.362114, 0.508444");
+          values ("0.329487, 0.366865, 0.512209", \
+          "0.327864, 0.365662, 0.510014", \
+          "0.323551, 0.360742, 0.506524");
         }
       }
       timing () {
@@ -217,14 +217,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.202288, 0.221172, 0.292609");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.308335, 0.345587, 0.49916", \
-          "0.307345, 0.344589, 0.498495", \
-          "0.305617, 0.342587, 0.49712");
+          values ("0.307765, 0.344933, 0.498219", \
+          "0.306765, 0.343965, 0.497542", \
+          "0.30502, 0.341926, 0.496181");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.33069, 0.368255, 0.513849", \
-          "0.329112, 0.366968, 0.511779", \
-          "0.32476, 0.362114, 0.508444");
+          values ("0.329487, 0.366865, 0.512209", \
+          "0.327864, 0.365662, 0.510014", \
+          "0.323551, 0.360742, 0.506524");
         }
       }
     }
@@ -248,14 +248,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.199724, 0.218601, 0.289101");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.33069, 0.368255, 0.513849", \
-          "0.329112, 0.366968, 0.511779", \
-          "0.32476, 0.362114, 0.508444");
+          values ("0.329487, 0.366865, 0.512209", \
+          "0.327864, 0.365662, 0.510014", \
+          "0.323551, 0.360742, 0.506524");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.308335, 0.345587, 0.49916", \
-          "0.307345, 0.344589, 0.498495", \
-          "0.305617, 0.342587, 0.49712");
+          values ("0.307765, 0.344933, 0.498219", \
+          "0.306765, 0.343965, 0.497542", \
+          "0.30502, 0.341926, 0.496181");
         }
       }
       timing () {
@@ -272,14 +272,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.199724, 0.218601, 0.289101");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.33069, 0.368255, 0.513849", \
-          "0.329112, 0.366968, 0.511779", \
-          "0.32476, 0.362114, 0.508444");
+          values ("0.329487, 0.366865, 0.512209", \
+          "0.327864, 0.365662, 0.510014", \
+          "0.323551, 0.360742, 0.506524");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.308335, 0.345587, 0.49916", \
-          "0.307345, 0.344589, 0.498495", \
-          "0.305617, 0.342587, 0.49712");
+          values ("0.307765, 0.344933, 0.498219", \
+          "0.306765, 0.343965, 0.497542", \
+          "0.30502, 0.341926, 0.496181");
         }
       }
     }

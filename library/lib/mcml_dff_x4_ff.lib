@@ -36,9 +36,9 @@ library (tuned_tally_ff_1p32V_m40C) {
   cell (mcml_dff_x4) {
     area : 471.744;
     dont_use : true;
-    cell_leakage_power : 436435;
+    cell_leakage_power : 436536;
     leakage_power () {
-      value : 436435;
+      value : 436536;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -193,14 +193,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.156674, 0.160674, 0.175513");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.256591, 0.265172, 0.301833", \
-          "0.254751, 0.263864, 0.30011", \
-          "0.251558, 0.260362, 0.296741");
+          values ("0.256584, 0.265161, 0.301823", \
+          "0.254743, 0.263857, 0.300098", \
+          "0.251557, 0.260363, 0.296739");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.263994, 0.273807, 0.314962", \
-          "0.26255, 0.273044, 0.314487", \
-          "0.264912, 0.275051, 0.314467");
+          values ("0.264118, 0.27393, 0.315122", \
+          "0.262664, 0.273181, 0.314654", \
+          "0.265041, 0.275177, 0.314615");
         }
       }
       timing () {
@@ -217,14 +217,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.156674, 0.160674, 0.175513");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.256591, 0.265172, 0.301833", \
-          "0.254751, 0.263864, 0.30011", \
-          "0.251558, 0.260362, 0.296741");
+          values ("0.256584, 0.265161, 0.301823", \
+          "0.254743, 0.263857, 0.300098", \
+          "0.251557, 0.260363, 0.296739");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.263994, 0.273807, 0.314962", \
-          "0.26255, 0.273044, 0.314487", \
-          "0.264912, 0.275051, 0.314467");
+          values ("0.264118, 0.27393, 0.315122", \
+          "0.262664, 0.273181, 0.314654", \
+          "0.265041, 0.275177, 0.314615");
         }
       }
     }
@@ -248,14 +248,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.155789, 0.159377, 0.173763");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.263994, 0.273807, 0.314962", \
-          "0.26255, 0.273044, 0.314487", \
-          "0.264912, 0.275051, 0.314467");
+          values ("0.264118, 0.27393, 0.315122", \
+          "0.262664, 0.273181, 0.314654", \
+          "0.265041, 0.275177, 0.314615");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.256591, 0.265172, 0.301833", \
-          "0.254751, 0.263864, 0.30011", \
-          "0.251558, 0.260362, 0.296741");
+          values ("0.256584, 0.265161, 0.301823", \
+          "0.254743, 0.263857, 0.300098", \
+          "0.251557, 0.260363, 0.296739");
         }
       }
       timing () {
@@ -272,14 +272,14 @@ library (tuned_tally_ff_1p32V_m40C) {
           "0.155789, 0.159377, 0.173763");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.263994, 0.273807, 0.314962", \
-          "0.26255, 0.273044, 0.314487", \
-          "0.264912, 0.275051, 0.314467");
+          values ("0.264118, 0.27393, 0.315122", \
+          "0.262664, 0.273181, 0.314654", \
+          "0.265041, 0.275177, 0.314615");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.256591, 0.265172, 0.301833", \
-          "0.254751, 0.263864, 0.30011", \
-          "0.251558, 0.260362, 0.296741");
+          values ("0.256584, 0.265161, 0.301823", \
+          "0.254743, 0.263857, 0.300098", \
+          "0.251557, 0.260363, 0.296739");
         }
       }
     }

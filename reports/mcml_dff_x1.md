@@ -44,7 +44,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 ## Headroom at ss (1.08 V, 125 C, extracted)
 
-Worst ON path (stage Q/QN, state DCK=10 Q=0, gates CKN / QN): Vds of the levels [bottom, top] = [64, 311] mV, Vds(tail) 375 mV, Vdsat(tail) 318 mV, output low 0.750 V (swing 330 mV). Headroom VDD - swing - sum(Vds) - Vdsat = 57 mV; tail margin Vds - Vdsat = 57 mV.
+Worst ON path (stage Q/QN, state DCK=10 Q=0, gates CKN / QN): Vds of the levels [bottom, top] = [64, 312] mV, Vds(tail) 375 mV, Vdsat(tail) 318 mV, output low 0.751 V (swing 329 mV). Headroom VDD - swing - sum(Vds) - Vdsat = 57 mV; tail margin Vds - Vdsat = 57 mV.
 
 ## Timing arcs at tt (extracted), input slew 40 ps
 

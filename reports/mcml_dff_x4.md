@@ -6,7 +6,7 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 | Quantity | extracted tt | extracted ss | extracted ff |
 |---|---:|---:|---:|
-| Supply current, uA | 313.3 | 296.5 | 330.6 |
+| Supply current, uA | 313.3 | 296.5 | 330.7 |
 | Swing Q (VDD - low), mV | 332 | 326 | 331 |
 | Swing QN (VDD - low), mV | 332 | 326 | 331 |
 | DC gain (min over inputs) | — | — | — |
