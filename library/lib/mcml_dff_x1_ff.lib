@@ -62,40 +62,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
         fall_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
         fall_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
         fall_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
         fall_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
       }
     }
@@ -108,40 +108,40 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
         fall_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
         fall_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
         fall_constraint (scalar) {
-          values ("0.156251");
+          values ("0.156563");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : hold_falling;
         rise_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
         fall_constraint (scalar) {
-          values ("-0.0390628");
+          values ("-0.0391408");
         }
       }
     }
@@ -183,48 +183,48 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.190996, 0.208506, 0.272396", \
-          "0.185877, 0.203195, 0.267384", \
-          "0.178779, 0.196119, 0.259938");
+          values ("0.191173, 0.208725, 0.272665", \
+          "0.186067, 0.203401, 0.267667", \
+          "0.178951, 0.196334, 0.26021");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.194307, 0.21184, 0.276166", \
-          "0.189127, 0.206325, 0.270968", \
-          "0.181087, 0.198417, 0.262577");
+          values ("0.194832, 0.212624, 0.280466", \
+          "0.189685, 0.207148, 0.274999", \
+          "0.181599, 0.199185, 0.266726");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.291264, 0.328283, 0.479488", \
-          "0.289717, 0.326666, 0.478512", \
-          "0.285228, 0.322228, 0.475016");
+          values ("0.290582, 0.327503, 0.478361", \
+          "0.289014, 0.325923, 0.477429", \
+          "0.284557, 0.321459, 0.473929");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.318343, 0.356028, 0.503254", \
-          "0.316433, 0.353912, 0.499002", \
-          "0.309267, 0.34696, 0.490004");
+          values ("0.316842, 0.354312, 0.500321", \
+          "0.314902, 0.352265, 0.496011", \
+          "0.307805, 0.345286, 0.487768");
         }
       }
       timing () {
         related_pin : "CKN";
         timing_type : falling_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.190996, 0.208506, 0.272396", \
-          "0.185877, 0.203195, 0.267384", \
-          "0.178779, 0.196119, 0.259938");
+          values ("0.191173, 0.208725, 0.272665", \
+          "0.186067, 0.203401, 0.267667", \
+          "0.178951, 0.196334, 0.26021");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.194307, 0.21184, 0.276166", \
-          "0.189127, 0.206325, 0.270968", \
-          "0.181087, 0.198417, 0.262577");
+          values ("0.194832, 0.212624, 0.280466", \
+          "0.189685, 0.207148, 0.274999", \
+          "0.181599, 0.199185, 0.266726");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.291264, 0.328283, 0.479488", \
-          "0.289717, 0.326666, 0.478512", \
-          "0.285228, 0.322228, 0.475016");
+          values ("0.290582, 0.327503, 0.478361", \
+          "0.289014, 0.325923, 0.477429", \
+          "0.284557, 0.321459, 0.473929");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.318343, 0.356028, 0.503254", \
-          "0.316433, 0.353912, 0.499002", \
-          "0.309267, 0.34696, 0.490004");
+          values ("0.316842, 0.354312, 0.500321", \
+          "0.314902, 0.352265, 0.496011", \
+          "0.307805, 0.345286, 0.487768");
         }
       }
     }
@@ -238,48 +238,48 @@ library (tuned_tally_ff_1p32V_m40C) {
         related_pin : "CKN";
         timing_type : falling_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.194307, 0.21184, 0.276166", \
-          "0.189127, 0.206325, 0.270968", \
-          "0.181087, 0.198417, 0.262577");
+          values ("0.194832, 0.212624, 0.280466", \
+          "0.189685, 0.207148, 0.274999", \
+          "0.181599, 0.199185, 0.266726");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.190996, 0.208506, 0.272396", \
-          "0.185877, 0.203195, 0.267384", \
-          "0.178779, 0.196119, 0.259938");
+          values ("0.191173, 0.208725, 0.272665", \
+          "0.186067, 0.203401, 0.267667", \
+          "0.178951, 0.196334, 0.26021");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.318343, 0.356028, 0.503254", \
-          "0.316433, 0.353912, 0.499002", \
-          "0.309267, 0.34696, 0.490004");
+          values ("0.316842, 0.354312, 0.500321", \
+          "0.314902, 0.352265, 0.496011", \
+          "0.307805, 0.345286, 0.487768");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.291264, 0.328283, 0.479488", \
-          "0.289717, 0.326666, 0.478512", \
-          "0.285228, 0.322228, 0.475016");
+          values ("0.290582, 0.327503, 0.478361", \
+          "0.289014, 0.325923, 0.477429", \
+          "0.284557, 0.321459, 0.473929");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (tt_delay_3x3) {
-          values ("0.194307, 0.21184, 0.276166", \
-          "0.189127, 0.206325, 0.270968", \
-          "0.181087, 0.198417, 0.262577");
+          values ("0.194832, 0.212624, 0.280466", \
+          "0.189685, 0.207148, 0.274999", \
+          "0.181599, 0.199185, 0.266726");
         }
         cell_fall (tt_delay_3x3) {
-          values ("0.190996, 0.208506, 0.272396", \
-          "0.185877, 0.203195, 0.267384", \
-          "0.178779, 0.196119, 0.259938");
+          values ("0.191173, 0.208725, 0.272665", \
+          "0.186067, 0.203401, 0.267667", \
+          "0.178951, 0.196334, 0.26021");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.318343, 0.356028, 0.503254", \
-          "0.316433, 0.353912, 0.499002", \
-          "0.309267, 0.34696, 0.490004");
+          values ("0.316842, 0.354312, 0.500321", \
+          "0.314902, 0.352265, 0.496011", \
+          "0.307805, 0.345286, 0.487768");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.291264, 0.328283, 0.479488", \
-          "0.289717, 0.326666, 0.478512", \
-          "0.285228, 0.322228, 0.475016");
+          values ("0.290582, 0.327503, 0.478361", \
+          "0.289014, 0.325923, 0.477429", \
+          "0.284557, 0.321459, 0.473929");
         }
       }
     }

@@ -36,9 +36,9 @@ library (tuned_tally_ss_1p08V_125C) {
   cell (mcml_dff_x2) {
     area : 259.459;
     dont_use : true;
-    cell_leakage_power : 159952;
+    cell_leakage_power : 160043;
     leakage_power () {
-      value : 159952;
+      value : 160043;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -193,14 +193,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.184419, 0.193799, 0.228577");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.284651, 0.302999, 0.378488", \
-          "0.283599, 0.302134, 0.37748", \
-          "0.282339, 0.300605, 0.376216");
+          values ("0.285085, 0.303472, 0.379071", \
+          "0.284004, 0.302574, 0.378081", \
+          "0.282772, 0.301078, 0.376801");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.295703, 0.310201, 0.386772", \
-          "0.2912, 0.30763, 0.386796", \
-          "0.285332, 0.305554, 0.387637");
+          values ("0.295986, 0.310497, 0.387216", \
+          "0.291483, 0.307943, 0.38725", \
+          "0.285677, 0.305896, 0.388079");
         }
       }
       timing () {
@@ -217,14 +217,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.184419, 0.193799, 0.228577");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.284651, 0.302999, 0.378488", \
-          "0.283599, 0.302134, 0.37748", \
-          "0.282339, 0.300605, 0.376216");
+          values ("0.285085, 0.303472, 0.379071", \
+          "0.284004, 0.302574, 0.378081", \
+          "0.282772, 0.301078, 0.376801");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.295703, 0.310201, 0.386772", \
-          "0.2912, 0.30763, 0.386796", \
-          "0.285332, 0.305554, 0.387637");
+          values ("0.295986, 0.310497, 0.387216", \
+          "0.291483, 0.307943, 0.38725", \
+          "0.285677, 0.305896, 0.388079");
         }
       }
     }
@@ -248,14 +248,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.18284, 0.191841, 0.225225");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.295703, 0.310201, 0.386772", \
-          "0.2912, 0.30763, 0.386796", \
-          "0.285332, 0.305554, 0.387637");
+          values ("0.295986, 0.310497, 0.387216", \
+          "0.291483, 0.307943, 0.38725", \
+          "0.285677, 0.305896, 0.388079");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.284651, 0.302999, 0.378488", \
-          "0.283599, 0.302134, 0.37748", \
-          "0.282339, 0.300605, 0.376216");
+          values ("0.285085, 0.303472, 0.379071", \
+          "0.284004, 0.302574, 0.378081", \
+          "0.282772, 0.301078, 0.376801");
         }
       }
       timing () {
@@ -272,14 +272,14 @@ library (tuned_tally_ss_1p08V_125C) {
           "0.18284, 0.191841, 0.225225");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.295703, 0.310201, 0.386772", \
-          "0.2912, 0.30763, 0.386796", \
-          "0.285332, 0.305554, 0.387637");
+          values ("0.295986, 0.310497, 0.387216", \
+          "0.291483, 0.307943, 0.38725", \
+          "0.285677, 0.305896, 0.388079");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.284651, 0.302999, 0.378488", \
-          "0.283599, 0.302134, 0.37748", \
-          "0.282339, 0.300605, 0.376216");
+          values ("0.285085, 0.303472, 0.379071", \
+          "0.284004, 0.302574, 0.378081", \
+          "0.282772, 0.301078, 0.376801");
         }
       }
     }

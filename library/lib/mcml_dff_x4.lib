@@ -36,9 +36,9 @@ library (tuned_tally_tt_1p20V_27C) {
   cell (mcml_dff_x4) {
     area : 471.744;
     dont_use : true;
-    cell_leakage_power : 375966;
+    cell_leakage_power : 376184;
     leakage_power () {
-      value : 375966;
+      value : 376184;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -55,17 +55,17 @@ library (tuned_tally_tt_1p20V_27C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.018538;
+      capacitance : 0.018535;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
         fall_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
       }
       timing () {
@@ -82,10 +82,10 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
         fall_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
       }
       timing () {
@@ -101,17 +101,17 @@ library (tuned_tally_tt_1p20V_27C) {
     }
     pin (DN) {
       direction : input;
-      capacitance : 0.018538;
+      capacitance : 0.018535;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
         fall_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
       }
       timing () {
@@ -128,10 +128,10 @@ library (tuned_tally_tt_1p20V_27C) {
         related_pin : "CKN";
         timing_type : setup_falling;
         rise_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
         fall_constraint (scalar) {
-          values ("0.132354");
+          values ("0.129809");
         }
       }
       timing () {
@@ -147,14 +147,14 @@ library (tuned_tally_tt_1p20V_27C) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.0436522;
+      capacitance : 0.0428788;
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin (CKN) {
       direction : input;
-      capacitance : 0.0436522;
+      capacitance : 0.0428788;
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
@@ -162,14 +162,14 @@ library (tuned_tally_tt_1p20V_27C) {
     /* RFN: analog bias input (tail current bias), a static DC level: not a logic signal. */
     pin (RFN) {
       direction : input;
-      capacitance : 0.0978623;
+      capacitance : 0.0974866;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     /* RFP: analog bias input (load bias from the replica), a static DC level: not a logic signal. */
     pin (RFP) {
       direction : input;
-      capacitance : 0.0978623;
+      capacitance : 0.0974866;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -193,14 +193,14 @@ library (tuned_tally_tt_1p20V_27C) {
           "0.166977, 0.171516, 0.188517");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.26343, 0.272768, 0.309029", \
-          "0.26233, 0.271101, 0.30806", \
-          "0.25936, 0.268431, 0.30482");
+          values ("0.265069, 0.274406, 0.31099", \
+          "0.26386, 0.272794, 0.309914", \
+          "0.260893, 0.27013, 0.306616");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.26948, 0.279289, 0.320068", \
-          "0.268848, 0.278904, 0.319989", \
-          "0.270716, 0.280526, 0.319672");
+          values ("0.271354, 0.28145, 0.322631", \
+          "0.270888, 0.280919, 0.322393", \
+          "0.272736, 0.282716, 0.321973");
         }
       }
       timing () {
@@ -217,14 +217,14 @@ library (tuned_tally_tt_1p20V_27C) {
           "0.166977, 0.171516, 0.188517");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.26343, 0.272768, 0.309029", \
-          "0.26233, 0.271101, 0.30806", \
-          "0.25936, 0.268431, 0.30482");
+          values ("0.265069, 0.274406, 0.31099", \
+          "0.26386, 0.272794, 0.309914", \
+          "0.260893, 0.27013, 0.306616");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.26948, 0.279289, 0.320068", \
-          "0.268848, 0.278904, 0.319989", \
-          "0.270716, 0.280526, 0.319672");
+          values ("0.271354, 0.28145, 0.322631", \
+          "0.270888, 0.280919, 0.322393", \
+          "0.272736, 0.282716, 0.321973");
         }
       }
     }
@@ -248,14 +248,14 @@ library (tuned_tally_tt_1p20V_27C) {
           "0.164299, 0.168498, 0.183437");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.26948, 0.279289, 0.320068", \
-          "0.268848, 0.278904, 0.319989", \
-          "0.270716, 0.280526, 0.319672");
+          values ("0.271354, 0.28145, 0.322631", \
+          "0.270888, 0.280919, 0.322393", \
+          "0.272736, 0.282716, 0.321973");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.26343, 0.272768, 0.309029", \
-          "0.26233, 0.271101, 0.30806", \
-          "0.25936, 0.268431, 0.30482");
+          values ("0.265069, 0.274406, 0.31099", \
+          "0.26386, 0.272794, 0.309914", \
+          "0.260893, 0.27013, 0.306616");
         }
       }
       timing () {
@@ -272,14 +272,14 @@ library (tuned_tally_tt_1p20V_27C) {
           "0.164299, 0.168498, 0.183437");
         }
         rise_transition (tt_delay_3x3) {
-          values ("0.26948, 0.279289, 0.320068", \
-          "0.268848, 0.278904, 0.319989", \
-          "0.270716, 0.280526, 0.319672");
+          values ("0.271354, 0.28145, 0.322631", \
+          "0.270888, 0.280919, 0.322393", \
+          "0.272736, 0.282716, 0.321973");
         }
         fall_transition (tt_delay_3x3) {
-          values ("0.26343, 0.272768, 0.309029", \
-          "0.26233, 0.271101, 0.30806", \
-          "0.25936, 0.268431, 0.30482");
+          values ("0.265069, 0.274406, 0.31099", \
+          "0.26386, 0.272794, 0.309914", \
+          "0.260893, 0.27013, 0.306616");
         }
       }
     }

@@ -20,10 +20,10 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Glitching transitions | 0 | 0 | — | 0 |
 | Clock to Q rise, ps | 215.8 | 230.6 | — | 158.3 |
 | Clock to Q fall, ps | 225.8 | 242.4 | — | 160.7 |
-| Setup (D rise), ps | 165.6 | 174.1 | 156.3 | 73.1 |
-| Setup (D fall), ps | 153.3 | 161.0 | 145.8 | 73.1 |
+| Setup (D rise), ps | 165.6 | 174.1 | 156.6 | 73.1 |
+| Setup (D fall), ps | 153.3 | 161.0 | 146.1 | 73.1 |
 | Hold (D rise), ps | -36.8 | -29.6 | -39.1 | -35.4 |
-| Hold (D fall), ps | -49.1 | -39.4 | -52.1 | -35.4 |
+| Hold (D fall), ps | -49.1 | -39.4 | -52.2 | -35.4 |
 | Max toggle rate (divide by two), GHz | 1.06 | 1.02 | — | 1.44 |
 | Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 243 | 57 | 412 | 273 |
 | Tail margin Vds - Vdsat, mV | 243 | 57 | 412 | 273 |

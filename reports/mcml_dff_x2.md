@@ -6,8 +6,8 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 | Quantity | extracted tt | extracted ss | extracted ff |
 |---|---:|---:|---:|
-| Supply current, uA | 156.7 | 148.1 | 165.4 |
-| Swing Q (VDD - low), mV | 333 | 325 | 332 |
+| Supply current, uA | 156.7 | 148.2 | 165.4 |
+| Swing Q (VDD - low), mV | 333 | 326 | 332 |
 | Swing QN (VDD - low), mV | 333 | 326 | 332 |
 | DC gain (min over inputs) | — | — | — |
 | Transitions simulated | 17 | 17 | — |

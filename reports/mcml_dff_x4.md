@@ -6,9 +6,9 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 
 | Quantity | extracted tt | extracted ss | extracted ff |
 |---|---:|---:|---:|
-| Supply current, uA | 313.3 | 296.5 | 330.7 |
-| Swing Q (VDD - low), mV | 332 | 326 | 331 |
-| Swing QN (VDD - low), mV | 332 | 326 | 331 |
+| Supply current, uA | 313.5 | 296.5 | 330.7 |
+| Swing Q (VDD - low), mV | 333 | 326 | 331 |
+| Swing QN (VDD - low), mV | 333 | 326 | 331 |
 | DC gain (min over inputs) | — | — | — |
 | Transitions simulated | 17 | 17 | — |
 | Function correct after every step | yes | yes | yes |
@@ -20,19 +20,19 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Glitching transitions | 0 | 0 | — |
 | Clock to Q rise, ps | 179.6 | 191.0 | — |
 | Clock to Q fall, ps | 186.9 | 199.1 | — |
-| Setup (D rise), ps | 132.4 | 132.7 | 126.9 |
+| Setup (D rise), ps | 129.8 | 132.7 | 126.9 |
 | Setup (D fall), ps | 122.2 | 124.6 | 115.6 |
 | Hold (D rise), ps | -38.2 | -32.5 | -38.5 |
 | Hold (D fall), ps | -48.4 | -43.3 | -49.9 |
 | Max toggle rate (divide by two), GHz | 1.35 | 1.24 | — |
-| Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 244 | 57 | 413 |
-| Tail margin Vds - Vdsat, mV | 244 | 57 | 413 |
-| Pin capacitance D, fF | 18.47 | 18.05 | 18.99 |
+| Headroom VDD-swing-sum(Vds)-Vdsat(tail), mV | 243 | 57 | 413 |
+| Tail margin Vds - Vdsat, mV | 243 | 57 | 413 |
+| Pin capacitance D, fF | 18.46 | 18.05 | 18.99 |
 | Pin capacitance DN, fF | 18.54 | 18.12 | 19.06 |
-| Pin capacitance CK, fF | 41.89 | 41.01 | 42.83 |
-| Pin capacitance CKN, fF | 43.65 | 41.36 | 45.87 |
-| Pin capacitance RFN, fF | 97.86 | 95.64 | 101.92 |
-| Pin capacitance RFP, fF | 50.45 | 49.60 | 52.20 |
+| Pin capacitance CK, fF | 41.88 | 41.01 | 42.83 |
+| Pin capacitance CKN, fF | 42.88 | 41.36 | 45.87 |
+| Pin capacitance RFN, fF | 97.49 | 95.64 | 101.92 |
+| Pin capacitance RFP, fF | 51.63 | 49.60 | 52.20 |
 | RFP from the replica, V | 0.359 | 0.193 | 0.538 |
 
 ## Delay extremes
@@ -53,6 +53,7 @@ Worst ON path (stage Q/QN, state DCK=10 Q=0, gates CKN / QN): Vds of the levels 
 
 Worst case over the side-input conditions that sensitize the arc; per condition and the 20-80 % transitions in the JSON.
 
+Warning (extracted tt): toggle: passes at 1.35 GHz, the highest tried (lower bound)  
 
 ## Bench
 
