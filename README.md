@@ -60,6 +60,15 @@ family (`layout/buffer.py`) places MOSFETs with PDKMaster's
 `CircuitLayouter`.  klayout.db only adds the prBoundary (189/0).  Drives x2
 and x4 multiply the fingers of tail, pair and load (same swing).
 
+## Extraction
+
+kpex 2.5D (CC mode) on every characterized cell.  kpex numbers internal nets,
+orders devices and ports and names drain/source differently from run to run
+(same capacitor values); ngspice follows the text, so figures moved by up to
+3 % between builds of one GDS.  `verify/extract.py` writes the netlist in one
+canonical order (internal nets named by a Weisfeiler-Lehman label over the
+device graph): two builds of one layout now give identical datasheets.
+
 ## Sizing (buffer, x1; figures from `reports/`)
 
 The thesis's 0.18 um numbers were only the start.  At 1.2 V with `sg13_lv`:
