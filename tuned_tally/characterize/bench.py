@@ -185,10 +185,11 @@ def card_param(card: MosCard, key: str, default: float) -> float:
     return default
 
 
-def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
-    """Ports and top-level kit MOS devices of `subckt` in a netlist text."""
+def subckt_cards(text: str, subckt: str) -> tuple[list[str], list[list[str]]]:
+    """Ports and the cards (token lists, '+' continuations joined) of
+    `subckt` in a netlist text; TallyError when it is absent."""
     ports: list[str] | None = None
-    devs: list[MosCard] = []
+    cards: list[list[str]] = []
     inside = False
     for line in _logical_lines(text):
         tok = line.split()
@@ -201,7 +202,20 @@ def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
         if head == ".ends":
             inside = False
             continue
-        if inside and head[0] in "mx":
+        if inside:
+            cards.append(tok)
+    if ports is None:
+        raise TallyError(subckt, "(netlist)", "subckt not found in the netlist")
+    return ports, cards
+
+
+def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
+    """Ports and top-level kit MOS devices of `subckt` in a netlist text."""
+    ports, cards = subckt_cards(text, subckt)
+    devs: list[MosCard] = []
+    for tok in cards:
+        head = tok[0].lower()
+        if head[0] in "mx":
             nodes, model, _ = _split_card(tok[1:])
             if model.lower() in MOS_MODELS and len(nodes) == 4:
                 name = _clean_name(tok[0])
@@ -209,8 +223,6 @@ def subckt_info(text: str, subckt: str) -> tuple[list[str], list[MosCard]]:
                     name = "X" + name
                 params = tuple(t for t in tok[1:] if "=" in t)
                 devs.append(MosCard(name, *nodes, model.lower(), params))
-    if ports is None:
-        raise TallyError(subckt, "(netlist)", "subckt not found in the netlist")
     return ports, devs
 
 

@@ -94,22 +94,11 @@ def canonical_subckt(text: str, cell: str) -> str:
     parameters, terminal role, the ports' names; drain and source as one
     role); nodes still tied after WL_ROUNDS are interchangeable as far as the
     circuit shows.  A MOS is written with the lower-named side as drain."""
-    from ..characterize.bench import _logical_lines, _split_card
-    ports, elems, inside = None, [], False
-    for line in _logical_lines(text):
-        tok = line.split()
-        head = tok[0].lower()
-        if head == ".subckt":
-            inside = len(tok) > 1 and tok[1].lower() == cell.lower()
-            if inside:
-                ports = [t for t in tok[2:] if "=" not in t]
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        kind = head[0]
+    from ..characterize.bench import _split_card, subckt_cards
+    ports, raw = subckt_cards(text, cell)
+    elems = []
+    for tok in raw:
+        kind = tok[0][0].lower()
         if kind in "xm":
             nodes, model, params = _split_card(tok[1:])
             mos = _mos_sides(nodes, tuple(params))
@@ -120,8 +109,6 @@ def canonical_subckt(text: str, cell: str) -> str:
                 elems.append(("card", kind, model, tuple(params), nodes))
         else:   # two-terminal R / C / L: orientation carries no meaning
             elems.append(("two", kind, tuple(tok[3:]), sorted(tok[1:3])))
-    if ports is None:
-        raise TallyError(cell, "(netlist)", "subckt not found in the extracted netlist")
     port_set = set(ports)
 
     def terminals(e):
