@@ -4,8 +4,6 @@ from __future__ import annotations
 
 import pytest
 
-from abutments import CASES
-
 BUF_X1_W, BUF_X2_W, BUF_X4_W, INV_1_W = 6.72, 10.56, 18.24, 1.44   # um, LEF SIZE
 
 
@@ -22,7 +20,6 @@ def test_abutted_row_is_drc_clean(name, width, abutment_drc):
 @pytest.mark.parametrize("name", ["stack_buf_x1_buf_x2", "stack_buf_x1_inv_1"])
 def test_flipped_row_above_is_drc_clean(name, abutment_drc):
     """Rows alternate N / FS: rails, taps and NWells shared across the row edge."""
-    assert CASES[name][0] == "stack"
     assert abutment_drc[name]["drc"] == {}
 
 

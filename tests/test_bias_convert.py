@@ -11,7 +11,7 @@ from tuned_tally.characterize import bias as B
 from tuned_tally.netlist.cdl import cell_cdl
 from tuned_tally.spec import load_cell_spec
 
-SPEC = Path(__file__).parent / "cases" / "mcml_replica.yaml"
+SPEC = Path(__file__).parents[1] / "cells" / "mcml_replica.yaml"
 
 
 @pytest.fixture(scope="module")
@@ -123,10 +123,15 @@ def test_converter_signoff(cell):
     assert "DRC: clean" in text and "VERIFY: PASS" in text
 
 
-@pytest.mark.parametrize("name", ["abut_mcml_c2m", "abut_mcml_m2c", "abut_kit_c2m_m2c_kit"])
-def test_converter_abutment_drc(name, abutment_drc):
+BUF_X1_W, C2M_W, M2C_W, INV_1_W = 6.72, 11.04, 13.44, 1.44   # um, LEF SIZE
+
+
+@pytest.mark.parametrize("name,width", [("abut_mcml_c2m", 2 * BUF_X1_W + C2M_W),
+                                        ("abut_mcml_m2c", 2 * BUF_X1_W + M2C_W),
+                                        ("abut_kit_c2m_m2c_kit", 2 * INV_1_W + C2M_W + M2C_W)])
+def test_converter_abutment_drc(name, width, abutment_drc):
     """buf|c2m|buf, buf|m2c|buf and kit inv_1|c2m|m2c|kit inv_1 (tests/abutments.py)."""
-    assert abutment_drc[name]["width_um"] > 0
+    assert abutment_drc[name]["width_um"] == pytest.approx(width, abs=1e-6)
     assert abutment_drc[name]["drc"] == {}
 
 

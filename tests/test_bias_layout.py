@@ -1,6 +1,6 @@
 """Replica bias layout (issue 4): kit DRC clean, kit LVS PASS with the rppd
 extracted as the kit's device (library sign-off), abutment with the x1 buffer
-on both sides; its geometry built here from tests/cases/mcml_replica.yaml; and the library build of
+on both sides; its geometry built here from the library spec; and the library build of
 cells/mcml_replica.yaml (build/lib/mcml_replica): the extracted replica
 biasing x1 buffers, its Liberty in OpenSTA, its Verilog."""
 from __future__ import annotations
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-SPEC = Path(__file__).parent / "cases" / "mcml_replica.yaml"
+SPEC = Path(__file__).parents[1] / "cells" / "mcml_replica.yaml"
 
 
 @pytest.fixture(scope="module")

@@ -250,7 +250,10 @@ def write_logic_datasheet(spec: CellSpec, results_extracted, results_schematic,
         row("DC gain (min over inputs)", lambda r: r.get("dc_gain"), 1, 2)
         row("Transitions simulated", lambda r: _g(r, "transitions", "n"), 1, 0)
         txt("Function correct after every step",
-            lambda r: {True: "yes", False: "**NO**"}.get(r.get("function_ok")))
+            lambda r: {True: "yes", False: "**NO**"}.get(
+                r.get("function_ok") if "transitions" in r else None))
+        txt("Function correct in every static state",
+            lambda r: "yes" if not r.get("errors") else "**NO**")
         row("Min delay, ps", lambda r: _g(r, "transitions", "min_delay_s"), 1e12, 1)
         row("Max delay, ps", lambda r: _g(r, "transitions", "max_delay_s"), 1e12, 1)
         row("Spread max - min, ps", lambda r: _g(r, "transitions", "spread_s"), 1e12, 1)

@@ -1253,17 +1253,17 @@ def run_logic_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner:
     # hold); the all-transition circuit and the toggle rate only at the
     # corners the datasheet states them for (tt, ss): ff feeds Liberty only
     full = corner in TRANSITION_CORNERS
-    steps = [_static] + ([_transitions] if full else []) + [_nldm]
-    if fn.kind in ("latch", "dff"):
-        steps.append(_constraints)
-    if fn.kind == "dff" and full:
-        steps.append(_toggle)
+    steps = [("static", lambda: _static(ctx, topo, res))]
+    steps += [("transitions", lambda: _transitions(ctx, res))] if full else []
+    steps += [("nldm", lambda: _nldm(ctx, res))]
+    steps += [("constraints", lambda: _constraints(ctx, res))] if fn.kind in ("latch", "dff") else []
+    steps += [("toggle", lambda: _toggle(ctx, res))] if fn.kind == "dff" and full else []
     # wall seconds per bench, kept with the results: CI time is a budget
     res["runtime_s"] = {}
-    for step_fn in steps:
+    for name, run in steps:
         t0 = time.perf_counter()
-        step_fn(ctx, topo, res) if step_fn is _static else step_fn(ctx, res)
-        res["runtime_s"][step_fn.__name__.lstrip("_")] = round(time.perf_counter() - t0, 2)
+        run()
+        res["runtime_s"][name] = round(time.perf_counter() - t0, 2)
     res["function_ok"] = not res["errors"] and (res["transitions"]["function_ok"] if full else True)
     res["warnings"] = ctx.warnings
     return res

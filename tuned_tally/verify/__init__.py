@@ -34,14 +34,19 @@ def batch_drc_counts(drc_json, cell: str) -> dict[str, int]:
     return per[cell]
 
 
+def cell_drc(gds, cell: str, run_dir, drc_json=None) -> dict[str, int]:
+    """The cell's kit DRC verdict: its entry in the library batch `drc_json`
+    (verify.drc.run_drc_batch, the same deck) or a run of its own."""
+    return batch_drc_counts(drc_json, cell) if drc_json else run_drc(gds, cell, Path(run_dir) / "drc")
+
+
 def verify(gds, cdl, cell: str, run_dir, drc_json=None) -> tuple[bool, str]:
     """DRC then LVS of one cell; (ok, report text listing rules and verdict).
     With `drc_json` the DRC verdict is the cell's entry in a library batch
     run of the same kit deck (verify.drc.run_drc_batch) instead of a run of
     its own."""
     run_dir = Path(run_dir)
-    drc = (batch_drc_counts(drc_json, cell) if drc_json
-           else run_drc(gds, cell, run_dir / "drc"))
+    drc = cell_drc(gds, cell, run_dir, drc_json)
     passed, summary = run_lvs(gds, cdl, cell, run_dir / "lvs")
     lines = drc_report_lines(cell, gds, drc)
     lines.append(summary)

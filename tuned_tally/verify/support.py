@@ -28,7 +28,6 @@ import sys
 from pathlib import Path
 
 from ..errors import TallyError
-from .drc import run_drc
 from .lvs import run_lvs
 from . import drc_report_lines
 
@@ -122,11 +121,10 @@ def verify_in_row(gds, cdl, cell: str, nb_gds, nb_cdl, neighbour: str, run_dir,
                   drc: bool = True, drc_json=None) -> tuple[bool, str]:
     """Kit DRC of `cell` alone (its own run, or its entry in the library batch
     `drc_json`), kit LVS of neighbour|cell|neighbour rows (N, FS)."""
-    from . import batch_drc_counts
+    from . import cell_drc
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    drc_counts = ((batch_drc_counts(drc_json, cell) if drc_json else run_drc(gds, cell, run_dir / "drc"))
-                  if drc else {})
+    drc_counts = cell_drc(gds, cell, run_dir, drc_json) if drc else {}
     rows = {}
     for orient in ROWS:
         top = f"row_{orient.lower()}_{cell}"

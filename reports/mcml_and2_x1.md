@@ -11,7 +11,8 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 325 | 315 | 328 | 329 |
 | DC gain (min over inputs) | 1.52 | 1.43 | 1.56 | 1.60 |
 | Transitions simulated | 12 | 12 | — | 12 |
-| Function correct after every step | yes | yes | yes | yes |
+| Function correct after every step | yes | yes | — | yes |
+| Function correct in every static state | yes | yes | yes | yes |
 | Min delay, ps | 44.9 | 46.5 | — | 36.6 |
 | Max delay, ps | 128.1 | 136.3 | — | 100.8 |
 | Spread max - min, ps | 83.3 | 89.8 | — | 64.2 |

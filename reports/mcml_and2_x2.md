@@ -11,7 +11,8 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 325 | 315 | 328 |
 | DC gain (min over inputs) | 1.52 | 1.43 | 1.56 |
 | Transitions simulated | 12 | 12 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 37.6 | 39.0 | — |
 | Max delay, ps | 109.5 | 116.5 | — |
 | Spread max - min, ps | 71.9 | 77.5 | — |

@@ -11,7 +11,8 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing QN (VDD - low), mV | 333 | 326 | 333 | 336 |
 | DC gain (min over inputs) | — | — | — | — |
 | Transitions simulated | 17 | 17 | — | 17 |
-| Function correct after every step | yes | yes | yes | yes |
+| Function correct after every step | yes | yes | — | yes |
+| Function correct in every static state | yes | yes | yes | yes |
 | Min delay, ps | 204.8 | 216.3 | — | 156.4 |
 | Max delay, ps | 243.1 | 265.9 | — | 163.8 |
 | Spread max - min, ps | 38.2 | 49.6 | — | 7.4 |

@@ -11,7 +11,8 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing QN (VDD - low), mV | 333 | 326 | 332 |
 | DC gain (min over inputs) | — | — | — |
 | Transitions simulated | 17 | 17 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 184.4 | 194.8 | — |
 | Max delay, ps | 209.4 | 227.2 | — |
 | Spread max - min, ps | 25.0 | 32.4 | — |

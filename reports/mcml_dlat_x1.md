@@ -11,7 +11,8 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing QN (VDD - low), mV | 328 | 318 | 330 | 331 |
 | DC gain (min over inputs) | 1.59 | 1.54 | 1.58 | 1.66 |
 | Transitions simulated | 25 | 25 | — | 25 |
-| Function correct after every step | yes | yes | yes | yes |
+| Function correct after every step | yes | yes | — | yes |
+| Function correct in every static state | yes | yes | yes | yes |
 | Min delay, ps | 137.3 | 144.8 | — | 96.1 |
 | Max delay, ps | 227.6 | 238.6 | — | 169.7 |
 | Spread max - min, ps | 90.3 | 93.8 | — | 73.6 |

@@ -11,7 +11,8 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing QN (VDD - low), mV | 328 | 318 | 330 |
 | DC gain (min over inputs) | 1.59 | 1.54 | 1.58 |
 | Transitions simulated | 25 | 25 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 108.1 | 114.7 | — |
 | Max delay, ps | 201.5 | 211.5 | — |
 | Spread max - min, ps | 93.3 | 96.8 | — |

@@ -11,7 +11,8 @@ Pins: D DN CK CKN Q QN RFN RFP VDD VSS (every signal differential).
 | Swing QN (VDD - low), mV | 327 | 318 | 329 |
 | DC gain (min over inputs) | 1.59 | 1.54 | 1.58 |
 | Transitions simulated | 25 | 25 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 101.6 | 107.8 | — |
 | Max delay, ps | 189.8 | 199.2 | — |
 | Spread max - min, ps | 88.2 | 91.4 | — |

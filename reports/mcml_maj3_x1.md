@@ -11,7 +11,8 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 | 330 |
 | DC gain (min over inputs) | 1.53 | 1.43 | 1.57 | 1.61 |
 | Transitions simulated | 56 | 56 | — | 56 |
-| Function correct after every step | yes | yes | yes | yes |
+| Function correct after every step | yes | yes | — | yes |
+| Function correct in every static state | yes | yes | yes | yes |
 | Min delay, ps | 62.7 | 66.5 | — | 45.1 |
 | Max delay, ps | 398.3 | 424.3 | — | 257.2 |
 | Spread max - min, ps | 335.6 | 357.8 | — | 212.0 |

@@ -11,7 +11,8 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 |
 | DC gain (min over inputs) | 1.53 | 1.43 | 1.57 |
 | Transitions simulated | 56 | 56 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 44.6 | 47.2 | — |
 | Max delay, ps | 337.7 | 359.2 | — |
 | Spread max - min, ps | 293.1 | 311.9 | — |

@@ -11,7 +11,8 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 328 | 320 | 329 | 331 |
 | DC gain (min over inputs) | 1.52 | 1.40 | 1.57 | 1.60 |
 | Transitions simulated | 12 | 12 | — | 12 |
-| Function correct after every step | yes | yes | yes | yes |
+| Function correct after every step | yes | yes | — | yes |
+| Function correct in every static state | yes | yes | yes | yes |
 | Min delay, ps | 56.0 | 60.3 | — | 41.5 |
 | Max delay, ps | 163.9 | 173.1 | — | 119.2 |
 | Spread max - min, ps | 108.0 | 112.8 | — | 77.8 |

@@ -11,7 +11,8 @@ Pins: A AN B BN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 328 | 320 | 329 |
 | DC gain (min over inputs) | 1.52 | 1.40 | 1.57 |
 | Transitions simulated | 12 | 12 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 47.1 | 50.8 | — |
 | Max delay, ps | 145.3 | 153.4 | — |
 | Spread max - min, ps | 98.2 | 102.6 | — |

@@ -11,7 +11,8 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 | 330 |
 | DC gain (min over inputs) | 1.49 | 1.35 | 1.55 | 1.58 |
 | Transitions simulated | 56 | 56 | — | 56 |
-| Function correct after every step | yes | yes | yes | yes |
+| Function correct after every step | yes | yes | — | yes |
+| Function correct in every static state | yes | yes | yes | yes |
 | Min delay, ps | 60.3 | 64.3 | — | 43.1 |
 | Max delay, ps | 377.9 | 401.6 | — | 256.7 |
 | Spread max - min, ps | 317.6 | 337.3 | — | 213.6 |

@@ -11,7 +11,8 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 |
 | DC gain (min over inputs) | 1.49 | 1.35 | 1.55 |
 | Transitions simulated | 56 | 56 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 48.9 | 52.2 | — |
 | Max delay, ps | 342.5 | 363.7 | — |
 | Spread max - min, ps | 293.6 | 311.4 | — |

@@ -11,7 +11,8 @@ Pins: A AN B BN C CN Z ZN RFN RFP VDD VSS (every signal differential).
 | Swing ZN (VDD - low), mV | 326 | 315 | 328 |
 | DC gain (min over inputs) | 1.49 | 1.35 | 1.55 |
 | Transitions simulated | 56 | 56 | — |
-| Function correct after every step | yes | yes | yes |
+| Function correct after every step | yes | yes | — |
+| Function correct in every static state | yes | yes | yes |
 | Min delay, ps | 43.8 | 46.5 | — |
 | Max delay, ps | 324.2 | 344.2 | — |
 | Spread max - min, ps | 280.5 | 297.7 | — |
