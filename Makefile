@@ -1,12 +1,17 @@
 # tuned-tally: `make` builds the venvs and the library with sign-off and
-# datasheets; `make test` runs the tests (building what they need first).
-# Parallel per cell: make -j$(nproc).  Cells are cached by input hash.
+# datasheets and writes the committed views (library/, reports/); `make test`
+# builds the same into build/ and runs the tests, which compare the committed
+# views with the regenerated ones.  Parallel per cell: make -j$(nproc).  Cells
+# are cached by input hash.  `make release VERSION=V` cuts a release folder
+# (refused while unmet.yaml holds a row).
 SHELL := /bin/bash
-comma := ,
-# the first candidate that really runs as that version (pyenv shims may not)
-find_py = $(firstword $(foreach p,$(2),$(if $(shell $(p) -c 'import sys; assert sys.version_info[:2] == ($(1))' 2>/dev/null && echo y),$(p))))
-PY311 ?= $(call find_py,3$(comma)11,python3.11 python3 $(wildcard $(HOME)/.pyenv/versions/3.11*/bin/python))
-PY312 ?= $(call find_py,3$(comma)12,python3.12 $(wildcard $(HOME)/.pyenv/versions/3.12*/bin/python))
+# Python 3.11 (the package) and 3.12 (klayout-pex), found without $HOME
+ifndef PY311
+PY311 := $(shell tools/find-python 3.11)
+endif
+ifndef PY312
+PY312 := $(shell tools/find-python 3.12)
+endif
 VENV := .venv
 KPEX := .venv-kpex
 TT := $(VENV)/bin/tuned-tally
@@ -18,23 +23,29 @@ HEAVY := $(filter mcml_dff_% mcml_maj3_% mcml_xor3_% mcml_dlat_% mcml_c2m mcml_m
 BUILD_ORDER := $(HEAVY) $(filter-out $(HEAVY),$(CELLS))
 NPROC := $(shell nproc)
 
-.PHONY: all venv lib test quick clean FORCE
-all: lib
+.PHONY: all venv lib publish test release check-tools quick clean FORCE
+all: publish
+
+# every outside tool the build and the tests call, before anything runs
+check-tools:
+	@tools/check-tools
 
 venv: $(VENV)/.done $(KPEX)/.done
 
-$(VENV)/.done: pyproject.toml
+# every package pinned at what it resolved to (requirements/*.txt)
+$(VENV)/.done: pyproject.toml requirements/venv.txt | check-tools
 	@test -n "$(PY311)" || { echo "Makefile: PY311: no Python 3.11 found" >&2; exit 2; }
 	test -x $(VENV)/bin/python || $(PY311) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e .
+	$(VENV)/bin/pip install -q -c requirements/venv.txt -e .
 	touch $@
 
 # klayout-pex needs Python 3.12; uv installs it in seconds where pip takes minutes
-$(KPEX)/.done:
+UV_VERSION := 0.13.15
+$(KPEX)/.done: requirements/kpex.txt | check-tools
 	@test -n "$(PY312)" || { echo "Makefile: PY312: no Python 3.12 found (klayout-pex needs it)" >&2; exit 2; }
 	test -x $(KPEX)/bin/python || $(PY312) -m venv $(KPEX)
-	$(KPEX)/bin/pip install -q uv
-	$(KPEX)/bin/uv pip install -q -p $(KPEX)/bin/python klayout-pex==0.6.12
+	$(KPEX)/bin/pip install -q uv==$(UV_VERSION)
+	$(KPEX)/bin/uv pip install -q -p $(KPEX)/bin/python -r requirements/kpex.txt
 	touch $@
 
 # views + extraction + characterization (cached inside by input hash)
@@ -64,8 +75,21 @@ $(IN_ROW:%=$(BUILD)/%/signoff.txt): $(BUILD)/%/signoff.txt: $(BUILD)/%/.views $(
 	  --run-dir $(BUILD)/$*/verify > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-lib: $(BUILD_ORDER:%=$(BUILD)/%/signoff.txt)
-	$(VENV)/bin/python -m tuned_tally.release $(BUILD) $(CELLS)
+# no built cell equals a kit cell (KLayout XOR of Activ, GatPoly, Metal1
+# against every sg13g2_stdcell cell in every orientation)
+$(BUILD)/kit_xor.md: $(BUILD_ORDER:%=$(BUILD)/%/.views)
+	$(VENV)/bin/python -m tuned_tally.verify.kit_xor --lib $(BUILD) --out $(BUILD)/kit_xor.json \
+	  --report $@ $(CELLS)
+
+lib: $(BUILD_ORDER:%=$(BUILD)/%/signoff.txt) $(BUILD)/kit_xor.md
+
+# the committed views (library/, reports/) from this build
+publish: lib
+	$(VENV)/bin/python -m tuned_tally.release publish $(BUILD) $(CELLS)
+
+release: lib
+	@test -n "$(VERSION)" || { echo "Makefile: VERSION: not set (make release VERSION=0.1.0)" >&2; exit 2; }
+	$(VENV)/bin/python -m tuned_tally.release cut $(VERSION) $(BUILD) build/release $(CELLS)
 
 # your own loop only (layout + kit DRC/LVS, no extraction/characterization);
 # CI and `make` always run the full flow

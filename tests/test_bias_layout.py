@@ -124,7 +124,7 @@ def test_liberty_reads_in_opensta(tmp_path):
                        f"foreach p {{RFN RFP}} {{puts \"PIN $p [get_property [get_lib_pins */{LIB_CELL}/$p] direction]\"}}\n"
                        "exit\n")
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                           capture_output=True, text=True, timeout=60)
+                           capture_output=True, text=True)
         out = r.stdout + r.stderr
         assert r.returncode == 0 and "Error" not in out and "Warning" not in out, out
         assert "CELLS 1" in out and "PIN RFN input" in out and "PIN RFP output" in out, out

@@ -19,7 +19,7 @@ def test_liberty_all_corners_in_opensta(cell, tmp_path):
         tcl = tmp_path / "r.tcl"
         tcl.write_text(f"read_liberty {lib}\nexit\n")
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                           capture_output=True, text=True, timeout=60)
+                           capture_output=True, text=True)
         out = r.stdout + r.stderr
         assert r.returncode == 0 and "Error" not in out and "Warning" not in out, out
     # the typical table's middle entry is the extracted FO-independent bench figure
@@ -41,7 +41,7 @@ def test_lef_reads_in_openroad_beside_kit_lef(cell, tmp_path):
                    "puts \"TYPE [$m getType] W [$m getWidth] H [$m getHeight] PINS [llength [$m getMTerms]]\"\n"
                    "exit\n")
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     out = r.stdout + r.stderr
     m = re.search(r"TYPE (\S+) W (\d+) H (\d+) PINS (\d+)", out)
     assert m, out

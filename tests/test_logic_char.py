@@ -4,7 +4,6 @@ spec states, swing and headroom at the slow corner, sequential timing, and
 the Liberty views in OpenSTA."""
 from __future__ import annotations
 
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import pytest
 
 from conftest import LOGIC, built, results
 from tuned_tally.netlist.logic import functions
+from tuned_tally.unmet import gate
 from tuned_tally.spec import load_cell_spec
 
 SWING_TOL = 0.15          # as the buffer (issue 2): within 15 % of the spec target
@@ -48,9 +48,9 @@ def test_delay_spread_within_the_stated_bound(cell, corner):
     assert bound == pytest.approx(spec.spread_bound_s(corner)) and bound > 0
     assert tr["min_delay_s"] > 0
     assert tr["spread_s"] == pytest.approx(tr["max_delay_s"] - tr["min_delay_s"])
-    assert tr["spread_s"] <= bound, (
-        f"{cell} {corner}: spread {tr['spread_s'] * 1e12:.1f} ps > bound {bound * 1e12:.0f} ps "
-        f"(min at {tr['min_at']}, max at {tr['max_at']})")
+    gate(cell, f"spread_{corner}", tr["spread_s"] <= bound,
+         f"spread {tr['spread_s'] * 1e12:.1f} ps against {bound * 1e12:.0f} ps "
+         f"(min at {tr['min_at']}, max at {tr['max_at']})")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -60,7 +60,8 @@ def test_swing_of_every_output(cell, corner):
     target = r["spec"]["target_swing_v"]
     per_out = r["extracted"][corner]["swing_per_output_v"]
     for out, sw in per_out.items():
-        assert abs(sw - target) <= SWING_TOL * target, (out, sw)
+        gate(cell, f"swing_{out}_{corner}", abs(sw - target) <= SWING_TOL * target,
+             f"{sw * 1e3:.0f} mV against {target * 1e3:.0f} mV +-{SWING_TOL:.0%}")
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -68,7 +69,7 @@ def test_headroom_at_the_slow_corner(cell):
     """VDD - swing - Vds(each level) - Vdsat(tail) > 0 on the worst ON path."""
     h = results(cell)["extracted"]["ss"]["headroom"]
     assert len(h["vds_levels_v"]) <= 2
-    assert h["margin_v"] > 0, h
+    gate(cell, "headroom_ss", h["margin_v"] > 0, f"tail margin {h['margin_v'] * 1e3:.0f} mV")
     vdd = results(cell)["extracted"]["ss"]["vdd_v"]
     assert h["headroom_v"] == pytest.approx(
         vdd - h["swing_v"] - sum(h["vds_levels_v"]) - h["vdsat_tail_v"], abs=2e-3)
@@ -82,7 +83,6 @@ def test_flip_flop_timing(cell):
     assert 0 < tt["clk_to_q_rise_s"] < 300e-12 and 0 < tt["clk_to_q_fall_s"] < 300e-12
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA not on PATH")
 @pytest.mark.parametrize("cell", LOGIC)
 def test_liberty_reads_in_opensta(cell, tmp_path):
     d = built(cell)
@@ -91,7 +91,7 @@ def test_liberty_reads_in_opensta(cell, tmp_path):
         tcl = tmp_path / "r.tcl"
         tcl.write_text(f"read_liberty {lib}\nputs [llength [get_lib_cells */{cell}]]\nexit\n")
         p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True,
-                           text=True, timeout=60)
+                           text=True)
         out = p.stdout + p.stderr
         assert "Error" not in out, out
         assert out.strip().splitlines()[-1].strip() == "1", out

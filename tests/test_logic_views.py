@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import itertools
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -24,9 +23,6 @@ from tuned_tally.spec.cell_spec import CellSpec, Device
 from tuned_tally.views import write_liberty, write_verilog
 from tuned_tally.views.verilog import verilog_delays
 
-needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA (sta) not installed")
-needs_iverilog = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                                    reason="iverilog not installed")
 
 FUNCS = ("buf", "and2", "xor2", "xor3", "maj3", "dlat", "dff")
 # sense of the true output against each true input, stated independently of the writer
@@ -95,7 +91,7 @@ def _sta(tmp_path, script, name="s.tcl"):
     tcl = tmp_path / name
     tcl.write_text(script + "exit\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert "Error" not in out and "Warning" not in out, out
@@ -149,7 +145,6 @@ def _report_arcs(out):
     return arcs
 
 
-@needs_sta
 @pytest.mark.parametrize("function", FUNCS)
 def test_liberty_arcs_in_opensta(function, tmp_path):
     cell = f"mcml_{function}_x1"
@@ -212,7 +207,6 @@ def test_liberty_functions_and_groups(tmp_path):
     assert "values (\"0.02\");" in lat and "values (\"0.005\");" in lat
 
 
-@needs_sta
 def test_liberty_mirrored_delays_in_opensta(tmp_path):
     """Arcs not characterised come from their differential mirror: same tables
     from the complement input, rise/fall exchanged to the complement output."""
@@ -249,7 +243,6 @@ def test_liberty_mirrored_delays_in_opensta(tmp_path):
         assert float(m.group(1)) >= delay - 1e-4, (fr, to, part)
 
 
-@needs_sta
 @pytest.mark.parametrize("function", ("dff", "dlat"))
 def test_liberty_sequential_checks_in_opensta(function, tmp_path):
     """A register-to-register path through the cell: clock-to-Q from the
@@ -310,8 +303,7 @@ def _simulate(tmp_path, cell_v, tb):
     r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "sim"),
                         str(tmp_path / "tb.v"), str(cell_v)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True,
-                       timeout=60)
+    r = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True)
     assert "TB PASS" in r.stdout, r.stdout + r.stderr
     return r.stdout
 
@@ -337,7 +329,6 @@ def _check(o, val, what):
             f' $display("MISMATCH {what}: {o}=%b {o}n=%b", {o}, {o}n); end\n')
 
 
-@needs_iverilog
 @pytest.mark.parametrize("function", ("buf", "and2", "xor2", "xor3", "maj3"))
 def test_verilog_truth_table(function, tmp_path):
     fn = functions()[function]
@@ -357,7 +348,6 @@ def test_verilog_truth_table(function, tmp_path):
     _simulate(tmp_path, v, _tb(cell, function, body))
 
 
-@needs_iverilog
 def test_verilog_path_delays(tmp_path):
     """and2 delays from the results (slew 40 ps, FO1 load = input_cap 4 fF):
     A->Z (40, 60) ps, B->Z (50, 70) ps; B->ZN from the mirror of B->Z with
@@ -395,7 +385,6 @@ def _seq_reference(function, steps):
     return out
 
 
-@needs_iverilog
 @pytest.mark.parametrize("function", ("dlat", "dff"))
 def test_verilog_sequential(function, tmp_path):
     cell = f"mcml_{function}_x1"

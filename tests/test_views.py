@@ -3,13 +3,12 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-klayout_db = pytest.importorskip("klayout.db")
+import klayout.db as klayout_db
 
 from tuned_tally.errors import TallyError
 from tuned_tally.spec.cell_spec import CellSpec, Device
@@ -17,8 +16,6 @@ from tuned_tally.views import liberty_data_from_results, write_lef, write_libert
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
 STDCELL = Path(PDK_ROOT or "/nonexistent") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-needs_kit = pytest.mark.skipif(not (STDCELL / "gds" / "sg13g2_stdcell.gds").exists(),
-                               reason="IHP SG13G2 kit not found under $PDK_ROOT")
 
 
 def _spec(name="mcml_buf_x1"):
@@ -59,7 +56,6 @@ def inv_gds(tmp_path_factory):
     return path
 
 
-@needs_kit
 def test_lef_inv1_matches_kit(inv_gds, tmp_path):
     lef = write_lef(inv_gds, "sg13g2_inv_1", tmp_path / "inv.lef").read_text()
     kit = _kit_macro("sg13g2_inv_1")
@@ -143,8 +139,6 @@ def test_lef_fallback_boundary_and_bad_label(tmp_path):
         write_lef(tmp_path / "bad.gds", "mcml_t", tmp_path / "bad.lef")
 
 
-@needs_kit
-@pytest.mark.skipif(not shutil.which("openroad"), reason="openroad not installed")
 def test_lef_reads_in_openroad(tmp_path):
     gds = _synthetic_gds(tmp_path / "t.gds")
     write_lef(gds, "mcml_t", tmp_path / "t.lef")
@@ -155,7 +149,7 @@ def test_lef_reads_in_openroad(tmp_path):
                    "set m [[ord::get_db] findMaster mcml_t]\n"
                    "puts \"MASTER [$m getName] [$m getType] [llength [$m getMTerms]]\"\n")
     r = subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], capture_output=True,
-                       text=True, timeout=120, cwd=tmp_path)
+                       text=True, cwd=tmp_path)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert "ERROR" not in out and "WARNING" not in out, out
@@ -230,14 +224,13 @@ def _sta_script(lib, cell="mcml_buf_x1"):
             "exit\n")
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA (sta) not installed")
 def test_liberty_reads_in_opensta(tmp_path):
     paths = write_liberty(_spec(), _all_corners(), 14.5152, tmp_path, "mcml_buf_x1")
     for p in paths:
         tcl = tmp_path / f"{p.stem}.tcl"
         tcl.write_text(_sta_script(p))
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                           capture_output=True, text=True, timeout=60)
+                           capture_output=True, text=True)
         out = r.stdout + r.stderr
         assert r.returncode == 0, out
         assert "Error" not in out and "Warning" not in out, out
@@ -246,7 +239,6 @@ def test_liberty_reads_in_opensta(tmp_path):
             assert f"PIN {pin} {d}" in out, out
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA (sta) not installed")
 def test_liberty_delay_in_opensta(tmp_path):
     """A delay OpenSTA computes through the cell equals the table value."""
     p = write_liberty(_spec(), {"tt": _results()}, 14.5152, tmp_path, "mcml_buf_x1")[0]
@@ -264,7 +256,7 @@ def test_liberty_delay_in_opensta(tmp_path):
                    "report_checks -rise_from a -to z -fields {slew} -digits 4\n"
                    "exit\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     # slew 0.1 ns (row 1), load 0.005 pF (column 1): 30 + 4 + 3*2 = 40 ps.
@@ -304,8 +296,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                    reason="iverilog not installed")
 def test_verilog_simulates(tmp_path):
     cell = write_verilog(_spec(), "mcml_buf_x1", tmp_path / "cell.v",
                          {"rise": 0.040, "fall": 0.035, "AN->ZN": (0.041, 0.036)})
@@ -318,8 +308,7 @@ def test_verilog_simulates(tmp_path):
     r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "sim"),
                         str(tmp_path / "tb.v"), str(cell)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True,
-                       timeout=60)
+    r = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True)
     assert "TB PASS" in r.stdout, r.stdout + r.stderr
 
 

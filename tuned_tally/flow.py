@@ -1,14 +1,23 @@
 """One cell from spec to every view, cached by a hash of its inputs.
 
-The hash covers the spec text, the package sources and the pinned tool
-versions: an unchanged cell is not rebuilt.  Views are written into a
+The hash covers the spec text, the package sources, the versions of the
+tools a view comes from (ngspice, klayout.db, kpex and its klayout,
+PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2, numpy, Python) and a digest of
+the kit files a view depends on (ngspice models and .spiceinit, the KLayout
+tech folder with the DRC/LVS decks): an unchanged cell is not rebuilt, and
+a new tool or kit rebuilds every cell.  Views are written into a
 temporary folder and moved into place only when every step has succeeded.
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
+import os
+import platform
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 from .errors import TallyError
@@ -20,8 +29,9 @@ PKG = Path(__file__).resolve().parent
 # modules that run after a cell's views are written (sign-off decks run on
 # every `make`, the release and block steps read the views): they cannot
 # change a view, so a change to them must not re-run every characterization
-AFTER_VIEWS = {"cli.py", "release.py", "verify/drc.py", "verify/lvs.py", "verify/block.py",
-               "verify/support.py"}
+AFTER_VIEWS = {"cli.py", "release.py", "unmet.py", "verify/drc.py", "verify/lvs.py",
+               "verify/block.py", "verify/support.py", "verify/kit_xor.py",
+               "verify/verilog_vs_spice.py"}
 
 
 def _sources_for(function: str | None):
@@ -34,10 +44,79 @@ def _sources_for(function: str | None):
             if f.stem not in others and f.relative_to(PKG).as_posix() not in AFTER_VIEWS]
 
 
+# Python distributions whose code makes a view (read with importlib.metadata)
+VIEW_DISTS = ("PDKMaster", "c4m-flexcell", "c4m-pdk-ihpsg13g2", "klayout", "numpy")
+# kit folders (under $PDK_ROOT/ihp-sg13g2) whose files a view depends on
+KIT_PARTS = ("libs.tech/ngspice/models", "libs.tech/ngspice/.spiceinit", "libs.tech/klayout/tech")
+
+
+@functools.lru_cache(maxsize=None)
+def _tool_versions() -> tuple[str, ...]:
+    """Version strings of the tools behind the views, read once per process
+    (a missing tool reads as absent: the step that needs it says so)."""
+    from importlib import metadata
+    out = [f"python {platform.python_version()}"]
+    for dist in VIEW_DISTS:
+        try:
+            out.append(f"{dist} {metadata.version(dist)}")
+        except metadata.PackageNotFoundError:
+            out.append(f"{dist} absent")
+    exe = shutil.which("ngspice")
+    line = "absent"
+    if exe:
+        from .characterize import slots   # every ngspice launch takes a slot
+        proc = slots.run([exe, "--version"], capture_output=True, text=True)
+        m = re.search(r"ngspice-\S+.*", proc.stdout + proc.stderr)
+        line = m.group(0).strip() if m else "unknown"
+    out.append(f"ngspice {line}")
+    out.append(f"kpex {_kpex_version()}")
+    return tuple(out)
+
+
+def _kpex_version() -> str:
+    """klayout-pex and the klayout it runs on, from the dist-info folders of
+    its venv (.venv-kpex, or the venv of env TT_KPEX), without starting it."""
+    env = os.environ.get("TT_KPEX")
+    exe = Path(env) if env else PKG.parent / ".venv-kpex" / "bin" / "kpex"
+    dists = sorted(p.name for p in exe.parent.parent.glob("lib/python3*/site-packages/*.dist-info")
+                   if p.name.startswith(("klayout_pex-", "klayout-")))
+    if any(d.startswith("klayout_pex-") for d in dists):
+        return " ".join(dists)
+    if exe.exists():   # not a venv layout: ask it once
+        proc = subprocess.run([str(exe), "--version"], capture_output=True, text=True)
+        return (proc.stdout + proc.stderr).strip() or "unknown"
+    return "absent"
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_digest(root: str) -> str:
+    """sha256 over the names and contents of the kit files in KIT_PARTS
+    under `root`/ihp-sg13g2, once per process and kit."""
+    kit = Path(root) / "ihp-sg13g2"
+    h = hashlib.sha256()
+    for part in KIT_PARTS:
+        p = kit / part
+        files = [p] if p.is_file() else sorted(f for f in p.rglob("*") if f.is_file())
+        if not files:
+            h.update(f"{part}: absent\n".encode())
+        for f in files:
+            h.update(f.relative_to(kit).as_posix().encode() + b"\0")
+            h.update(hashlib.sha256(f.read_bytes()).digest())
+    return h.hexdigest()
+
+
+def environment_key() -> str:
+    """The tools' versions and the kit's digest, as hashed into every cell."""
+    root = os.environ.get("PDK_ROOT") or ""
+    kit = _kit_digest(str(Path(root).resolve())) if root else "absent"
+    return "\n".join(_tool_versions() + (f"kit {kit}",))
+
+
 def input_hash(spec_path: Path, characterize: bool, function: str | None = None) -> str:
     h = hashlib.sha256()
     h.update(spec_path.read_bytes())
     h.update(b"char" if characterize else b"nochar")
+    h.update(environment_key().encode())
     for f in _sources_for(function):
         h.update(f.relative_to(PKG).as_posix().encode())
         h.update(f.read_bytes())

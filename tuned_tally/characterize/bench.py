@@ -14,7 +14,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +22,7 @@ import numpy as np
 from ..errors import TallyError
 from ..netlist.cdl import PIN_ORDER
 from ..spec import CellSpec
+from . import slots
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -423,7 +423,9 @@ def _ramp(slew: float) -> float:
 
 def run_corners(run_one, corners, jobs: int | None = None) -> dict:
     """{corner: run_one(corner)}, corners in parallel threads (each ngspice is
-    its own process), at most `jobs` at once (env TT_JOBS, default 2)."""
+    its own process), at most `jobs` at once (env TT_JOBS, default 2); the
+    ngspice runs of every process together hold at most one slot per core
+    (slots.py)."""
     if jobs is None:
         jobs = int(os.environ.get("TT_JOBS", "2"))
     jobs = max(1, min(jobs, len(corners)))
@@ -441,8 +443,10 @@ def _ngspice(run_dir: Path, deck: str, name: str) -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         raise TallyError("environment", "ngspice", "not found on PATH")
-    proc = subprocess.run([exe, "-b", deck_path.name], cwd=run_dir, env=env,
-                          capture_output=True, text=True, timeout=600)
+    # one slot of the machine-wide limit (slots.py) for the whole run; no
+    # time limit: every deck is bounded by its time points and steps
+    proc = slots.run([exe, "-b", deck_path.name], cwd=run_dir, env=env,
+                     capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / f"{name}.log").write_text(log)
     if proc.returncode != 0 or re.search(r"^\s*(Error|.*fatal)", log, re.M | re.I):
@@ -748,6 +752,19 @@ quit
             res[f"slew_fo{fo}_{kind}_s"] = s
     res["nldm"] = {"input_slew_s": list(NLDM_SLEWS), "load_f": list(NLDM_LOADS),
                    "slew_thresholds": [SLEW_LO, SLEW_HI], "delay_threshold": 0.5, **nl}
+    # the FO1 copy's transient as a step sequence (A from the OP, 0->1, 1->0):
+    # the stimulus and the measured output at the end of each step, which
+    # verify/verilog_vs_spice replays on the built Verilog model
+    vfo1 = tr["v(z_fo1)"] - tr["v(zn_fo1)"]
+    bit = lambda when: int(float(np.interp(when, t, vfo1)) > 0)  # noqa: E731
+    res["transitions"] = {
+        "n": 2,
+        "stimulus": {"ramp_s": _ramp(INPUT_SLEW), "t_stop_s": t_stop,
+                     "inputs": {"A": {"init": 0, "edges": [(t_rise, 1), (t_fall, 0)]}}},
+        "initial": {"t_sample_s": t_rise - 1e-12, "out_measured": bit(t_rise - 1e-12)},
+        "per_transition": [
+            {"at": "A 0->1", "t_sample_s": t_fall - 1e-12, "out_measured": bit(t_fall - 1e-12)},
+            {"at": "A 1->0", "t_sample_s": t_stop - 1e-12, "out_measured": bit(t_stop - 1e-12)}]}
 
     # ---- maximum toggle rate (bisection) -----------------------------------
     d_fo1 = np.nanmean([res["delay_fo1_rise_s"], res["delay_fo1_fall_s"]])

@@ -151,6 +151,17 @@ def _diff_src(name: str, pos: str, neg: str, vhi: float, vlo: float, init: int,
     return f"V{name}p {pos} 0 PWL({fp})\nV{name}n {neg} 0 PWL({fn})\n"
 
 
+def _applied(init: int, edges: list) -> dict:
+    """The edges _diff_src applies (state changes only; ramp start times as the
+    deck writes them): {"init": bit, "edges": [(time_s, bit)]}."""
+    out, state = [], init
+    for t0, new in sorted(edges):
+        if new != state:
+            out.append((float(_f(t0)), int(new)))
+            state = new
+    return {"init": int(init), "edges": out}
+
+
 def _xings(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> list[tuple[float, int]]:
     """Differential zero crossings in [t0, t1): [(time, +1 rising / -1 falling)]."""
     sel = (t >= t0) & (t < t1)
@@ -630,7 +641,7 @@ def _window_check(t, vz, t0, t1, t_in, expect_change: bool, expect_val, dhi, dlo
     """Check one step's window; append an entry (with the delay if the output changed)."""
     xs = _xings(t, vz, t0, t1)
     end = _at(t, vz, t1 - 1e-12)
-    e = {"at": at, "n_crossings": len(xs)}
+    e = {"at": at, "n_crossings": len(xs), "t_sample_s": t1 - 1e-12, "out_measured": int(end > 0)}
     if expect_val is not None:
         e["out"] = int(expect_val)
         if (end > 0) != bool(expect_val):
@@ -712,6 +723,8 @@ def _transitions_once(ctx: Ctx, res: dict) -> None:
         t_stop = t_start + (len(vecs) - 1) * step
         src = "".join(_diff_src(f"in_{s.lower()}", nodes[s], nodes[s + "N"], ctx.vhi, ctx.vlo,
                                 vecs[0][j], edges[s], ramp) for j, s in enumerate(fn.inputs))
+        stim = {s: _applied(vecs[0][j], edges[s]) for j, s in enumerate(fn.inputs)}
+        t_init = t_start - 1e-12     # the initial state (from the OP), before the first step
     else:   # dff
         dseq = de_bruijn(2, 4)
         dseq = [dseq[-1]] + dseq + [dseq[0]]   # preamble edge sets Q; history wraps
@@ -734,6 +747,8 @@ def _transitions_once(ctx: Ctx, res: dict) -> None:
         t_stop = t_edges[-1] + period
         src = (_diff_src("in_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo, 0, ck_edges, ramp)
                + _diff_src("in_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo, dseq[0], d_edges, ramp))
+        stim = {"D": _applied(dseq[0], d_edges), "CK": _applied(0, ck_edges)}
+        t_init = t_edges[1] - 1e-12  # the end of the preamble cycle (its edge set Q)
 
     body = src + _inst(ctx, "t", nodes) + _load(ctx, "t", nodes[ctx.out], nodes[ctx.out + "N"])
     ctl = (f"save v(t_{o}) v(t_{o}n)\ntran 1p {_f(t_stop)} 0 {_f(TRAN_TMAX)}\n"
@@ -800,6 +815,10 @@ def _transitions_once(ctx: Ctx, res: dict) -> None:
             f"{rep['max_glitch_at']}")
     rep["step_s"] = step
     rep["load"] = res["load"]
+    # the stimulus as applied (input crossings at edge + ramp / 2) and the
+    # measured output before the first step: a replay (verify/verilog_vs_spice)
+    rep["stimulus"] = {"ramp_s": ramp, "t_stop_s": t_stop, "inputs": stim}
+    rep["initial"] = {"t_sample_s": t_init, "out_measured": int(_at(t, vz, t_init) > 0)}
     res["transitions"] = rep
     if fn.kind in ("latch", "dff"):
         for kind in ("rise", "fall"):

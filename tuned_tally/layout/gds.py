@@ -13,6 +13,13 @@ PR_BOUNDARY = (189, 0)
 PIN_RENAME = {"vdd": "VDD", "vss": "VSS"}
 
 
+def save_options() -> kdb.SaveLayoutOptions:
+    """GDS without the clock time in its header: one layout, one file."""
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    return opt
+
+
 def write_gds(cell, path: Path, width: float, height: float) -> Path:
     from pdkmaster.io.klayout import export2db
     from .frame import tech_objects
@@ -38,6 +45,6 @@ def write_gds(cell, path: Path, width: float, height: float) -> Path:
             ly.delete_cell(c.cell_index())
     path = Path(path)
     tmp = path.with_name(path.name + ".tmp.gds")
-    ly.write(str(tmp))
+    ly.write(str(tmp), save_options())
     tmp.replace(path)
     return path

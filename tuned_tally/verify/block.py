@@ -43,7 +43,6 @@ KIT_INV = ("k0", "sg13g2_inv_1")
 ROW_X0 = 16 * SITE_W          # first cell's x (um)
 CORE_MARGIN_SITES = 6         # sites between core edge and the first cell
 DIE_MARGIN_ROWS = 2           # empty rows' height of die above the one core row
-TIMEOUT_S = 600
 
 
 def flow_platform() -> Path:
@@ -207,6 +206,11 @@ def write_tcl(path: Path, out_dir: Path, lefs_ours: list[Path], cells, kit, plac
     for inst, cell, x in placement:
         L.append(f"place_inst -name {inst} -origin {{{x:.3f} {row_y:.3f}}} "
                  f"-orientation R0 -status FIRM")
+    # nothing random below: the cells are placed by hand (no global_placement),
+    # place_pins assigns by matching (its -random/-random_seed are obsolete in
+    # this OpenROAD), global_route perturbs only after set_global_routing_random
+    # (not called), detailed_route's -or_seed stays at its default (-1, no
+    # seeded reordering); detailed_route stops after a count of iterations
     L += ["place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -corner_avoidance 2",
           "set_global_routing_layer_adjustment Metal2-Metal5 0.05"]
     L += ["set_routing_layers -signal Metal2-Metal5",
@@ -235,12 +239,11 @@ def _run_openroad(tcl: Path, out_dir: Path) -> str:
     if not exe:
         raise TallyError("PATH", "openroad", "OpenROAD not found")
     log_path = out_dir / "openroad.log"
-    try:
-        with log_path.open("w") as fh:
-            proc = subprocess.run([exe, "-no_init", "-exit", str(tcl)], cwd=out_dir,
-                                  stdout=fh, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise TallyError(str(log_path), "(openroad)", f"timed out after {TIMEOUT_S} s") from None
+    # no time limit: detailed_route stops after a count of iterations (its
+    # default, or droute_end_iter)
+    with log_path.open("w") as fh:
+        proc = subprocess.run([exe, "-no_init", "-exit", str(tcl)], cwd=out_dir,
+                              stdout=fh, stderr=subprocess.STDOUT)
     log = log_path.read_text(errors="replace")
     if proc.returncode != 0 or "TT_NETS" not in log:
         tail = " | ".join(log.strip().splitlines()[-4:])
@@ -273,6 +276,7 @@ def stream_gds(def_path: Path, gds_out: Path, lefs_ours: list[Path], cells, kit,
                row_y: float) -> None:
     """DEF -> GDS with klayout.db; LEF macros replaced by their real GDS."""
     import klayout.db as kdb
+    from ..layout.gds import save_options
     opt = kdb.LoadLayoutOptions()
     cfg = opt.lefdef_config
     cfg.map_file = str(kit["map"])
@@ -306,7 +310,7 @@ def stream_gds(def_path: Path, gds_out: Path, lefs_ours: list[Path], cells, kit,
     lbl = out.layer(8, 25)
     new_top.shapes(lbl).insert(kdb.DText("VSS", kdb.DTrans(x_mid, row_y)))
     new_top.shapes(lbl).insert(kdb.DText("VDD", kdb.DTrans(x_mid, row_y + ROW_H)))
-    out.write(str(gds_out))
+    out.write(str(gds_out), save_options())
 
 
 # ---------------------------------------------------------------- driver

@@ -58,11 +58,43 @@ def parse_lyrdb(path) -> dict[str, int]:
 
 
 DRC_THREADS = 2        # KLayout threads per kit DRC run
-DRC_CRASH_RETRIES = 1  # reruns when the runner crashes without a verdict
+DRC_CRASH_RETRIES = 2  # reruns when a run did not finish every deck
+
+# the runner's last word (check_drc_results), after every deck has run
+_VERDICT = re.compile(r"KLayout DRC Check (Passed|Failed)")
+# a deck that did not finish: its exception logged (parallel mode merges the
+# other reports as if complete), raised (single mode), or the process killed
+_CRASH = re.compile(r"generated an exception|Traceback \(most recent call last\)|"
+                    r"Segmentation fault|core dumped|SIGSEGV|died with <Signals|"
+                    r"Fatal Python error|Error parsing '", re.I)
+
+
+def _unfinished(returncode: int, log: str, reports: list[Path], n_markers: int) -> str | None:
+    """Why a kit DRC run is not a verdict, or None when it finished every deck:
+    the final Passed/Failed line present, no crash text, the exit code and
+    the report's markers consistent with that line, a .lyrdb written."""
+    m = _CRASH.search(log)
+    if m:
+        return f"crash text {m.group(0)!r} in the log"
+    verdicts = _VERDICT.findall(log)
+    if not verdicts:
+        return f"exit {returncode} without a final Passed/Failed line"
+    final = verdicts[-1]
+    if returncode != (0 if final == "Passed" else 1):
+        return f"exit {returncode} after 'Check {final}'"
+    if not reports:
+        return f"'Check {final}' without a .lyrdb"
+    if (final == "Failed") != (n_markers > 0):
+        return f"'Check {final}' with {n_markers} markers in the .lyrdb"
+    return None
 
 
 def _run_kit_drc(gds, cell: str, run_dir):
-    """The kit DRC (--no_density) on `cell` of `gds`: (rule -> count, markers)."""
+    """The kit DRC (--no_density) on `cell` of `gds`: (rule -> count, markers).
+
+    A run is read only when it finished every deck (`_unfinished`); one that
+    did not is run again, DRC_CRASH_RETRIES times, and then raises TallyError:
+    a crash is an error, never a verdict."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -75,30 +107,31 @@ def _run_kit_drc(gds, cell: str, run_dir):
     # at 8 threads segfaulted once in a CI run (exit 11, no report).
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={cell}",
            f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}"]
-    for _attempt in range(1 + DRC_CRASH_RETRIES):
+    why = None
+    for old in run_dir.glob("run_drc.unfinished*.stdout"):
+        old.unlink()
+    for attempt in range(1 + DRC_CRASH_RETRIES):
         for old in run_dir.glob("*.lyrdb"):
             old.unlink()
         try:
             proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
         except OSError as e:
             raise TallyError(cmd[0], "(drc)", f"cannot start: {e.strerror}") from None
-        (run_dir / "run_drc.stdout").write_text(proc.stdout + proc.stderr)
+        log = proc.stdout + proc.stderr
+        (run_dir / "run_drc.stdout").write_text(log)
         reports = sorted(run_dir.glob("*.lyrdb"))
-        markers = [m for r in reports for m in lyrdb_markers(r)]
-        counts = Counter(rule for rule, _c, _v in markers)
-        # a crash of the runner is not a verdict: the same deck runs again
-        crashed = not reports or proc.returncode not in (0, 1) or (
-            proc.returncode == 1 and not counts)
-        if not crashed:
-            break
-    if not reports:
-        tail = (proc.stdout + proc.stderr).strip().splitlines()[-3:]
-        raise TallyError(str(run_dir), "(drc)",
-                         f"no .lyrdb written (exit {proc.returncode}): {' | '.join(tail)}")
-    if crashed:
-        raise TallyError(str(run_dir), "(drc)",
-                         f"DRC exit {proc.returncode} without markers; see run_drc.stdout")
-    return dict(sorted(counts.items())), markers
+        try:
+            markers = [m for r in reports for m in lyrdb_markers(r)]
+        except TallyError as e:
+            why = f"unreadable .lyrdb ({e})"
+        else:
+            why = _unfinished(proc.returncode, log, reports, len(markers))
+        if why is None:
+            return dict(sorted(Counter(rule for rule, _c, _v in markers).items())), markers
+        (run_dir / f"run_drc.unfinished{attempt + 1}.stdout").write_text(log)
+    raise TallyError(str(run_dir), "(drc)",
+                     f"kit DRC did not finish every deck in {1 + DRC_CRASH_RETRIES} runs "
+                     f"(last: {why}); see run_drc.unfinished*.stdout")
 
 
 def run_drc(gds, cell: str, run_dir) -> dict[str, int]:
@@ -127,6 +160,7 @@ def run_drc_batch(layouts: list[tuple[Path, str]], run_dir, top: str = "drc_batc
     share by name (the first read is kept).
     """
     import klayout.db as kdb
+    from ..layout.gds import save_options
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()
@@ -151,7 +185,7 @@ def run_drc_batch(layouts: list[tuple[Path, str]], run_dir, top: str = "drc_batc
     for extra in [c for c in ly.top_cells() if c.name != top]:
         extra.prune_cell()      # cells a source GDS held but no layout uses
     gds = run_dir / f"{top}.gds"
-    ly.write(str(gds))
+    ly.write(str(gds), save_options())
     _counts, markers = _run_kit_drc(gds, top, run_dir / "drc")
     per: dict[str, Counter] = {name: Counter() for _g, name in layouts}
     for rule, cell, value in markers:

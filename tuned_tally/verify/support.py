@@ -50,6 +50,7 @@ def row_gds(out: Path, top_name: str, parts: list[tuple[Path, str]], orient: str
     top-level labels of LABELS over part `label_part` (from that cell's own
     pin texts).  Returns (row width, cell height) in um."""
     import klayout.db as kdb
+    from ..layout.gds import save_options
     if orient not in ROWS:
         raise TallyError("row_gds", "orient", f"{orient!r}: use N or FS")
     ly = kdb.Layout()
@@ -88,7 +89,7 @@ def row_gds(out: Path, top_name: str, parts: list[tuple[Path, str]], orient: str
     if got != set(SUPPLIES):
         raise TallyError(str(parts[label_part][0]), "labels",
                          f"top labels {sorted(got)}, want {list(SUPPLIES)}")
-    ly.write(str(out))
+    ly.write(str(out), save_options())
     return round(x, 4), height
 
 

@@ -1,0 +1,2 @@
+unmet:
+  subject: mcml_and2_x1

@@ -8,13 +8,39 @@ datasheet from ngspice on the kpex-extracted layout.
 
 ## Set-up (fresh machine with the EDA tools and `$PDK_ROOT`)
 
-    make -j$(nproc)          # venvs, then every cell in cells/: views, kit DRC + LVS, datasheets
-    make -j$(nproc) test     # the tests (builds what they need first)
+    make -j$(nproc)          # venvs, then every cell in cells/: views, kit DRC + LVS, datasheets; writes library/ and reports/
+    make -j$(nproc) test     # the same build into build/, then the tests (they compare library/ and reports/ with it)
+
+`.ci/run` is what CI runs on a clean clone: it installs the Debian packages
+the project calls (`apt-get update` first; an EDA tool from Debian only
+where the machine has none), checks every outside tool (`tools/check-tools`:
+ngspice, klayout, sta, openroad, iverilog, vvp, `$PDK_ROOT/ihp-sg13g2`,
+`$FLOW_HOME`, `$PYTHON_EXE`; the first one missing ends the run with one
+line naming it), runs `make -j$(nproc) test`, and prints the list of unmet
+figures and its wall time at the end, whatever the outcome.  It needs
+nothing from `$HOME`: `tools/find-python` finds Python 3.11 and 3.12 on
+PATH, under `$PYENV_ROOT` or under the pyenv root of the user's home as the
+password database gives it, and never downloads an interpreter.
 
 `make` creates `.venv` (Python 3.11: PDKMaster 0.12.1, c4m-flexcell 0.4.7,
-c4m-pdk-ihpsg13g2 0.1.3) and `.venv-kpex` (Python 3.12: klayout-pex 0.6.12).
-Build output goes to `build/` (git-ignored); datasheets are copied to
-`reports/`, LEF/Liberty/Verilog to `library/`.
+c4m-pdk-ihpsg13g2 0.1.3) and `.venv-kpex` (Python 3.12: klayout-pex 0.6.12),
+every package pinned at what it resolved to in `requirements/venv.txt` and
+`requirements/kpex.txt`.  Build output goes to `build/` (git-ignored); `make`
+(not `make test`) copies datasheets and sign-off records to `reports/` and
+LEF/Liberty/Verilog to `library/`.
+
+**Unmet figures.**  `unmet.yaml` is the one list of figures the project
+states and does not meet yet (a row each: cell or counter, figure, target,
+measured, why).  A test of a figure passes an unmet one only through
+`tuned_tally.unmet.gate`, which also fails a row whose figure is met;
+nothing is skipped or xfailed (a test scans the sources, and a session that
+skipped anything fails).  `make release VERSION=V` writes
+`build/release/tuned-tally-V/` and is refused while the list holds a row.
+
+**Committed views.**  `tests/test_ci.py` compares every file under
+`library/` and `reports/` with what the build regenerated, byte for byte
+(`python -m tuned_tally.release check build/lib CELL...` does the same from
+the shell); a changed, missing or stale file fails.
 
 ## Commands
 
