@@ -153,15 +153,15 @@ def test_two_levels_at_most_above_each_tail(cell):
     assert worst - 1 == load_cell_spec(ROOT / "cells" / f"{cell}.yaml").stack_depth
 
 
-@pytest.mark.parametrize("cell", LOGIC)
-def test_metal3_stays_on_the_canvas_tracks(cell):
+def _metal3_jogs(gds, cell) -> int:
     """Metal3 runs only on the canvas's tracks: the zones' and the middle
     ones; a vertical Metal3 shape is a jog, one track wide, from a middle
-    track to the slot track of its zone (never crossing another track)."""
+    track to the slot track of its zone (never crossing another track).
+    Returns the number of jogs."""
     cv = canvas()
     w = cv.r.m3_w
     ly = kdb.Layout()
-    ly.read(str(built(cell) / f"{cell}.gds"))
+    ly.read(str(gds))
     reg = kdb.Region(ly.cell(cell).begin_shapes_rec(ly.find_layer(30, 0)))
     tracks = set(cv.tracks_n) | set(cv.tracks_p) | {y for y, _z, _s in cv.tracks_mid}
     jogs = {(round(min(y, s) - w / 2, 3), round(max(y, s) + w / 2, 3))
@@ -177,8 +177,15 @@ def test_metal3_stays_on_the_canvas_tracks(cell):
             assert round(b.width() * ly.dbu, 3) == w
             assert any(a - 1e-3 <= lo and hi <= z + 1e-3 for a, z in jogs), (lo, hi)
             seen_jog += 1
-    # the middle tracks open only where the zones' six tracks do not route:
-    # maj3 needs them, every other cell routes without a jog
+    return seen_jog
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_metal3_stays_on_the_canvas_tracks(cell):
+    """_metal3_jogs on every library logic cell; the middle tracks open only
+    where the zones' six tracks do not route: maj3 needs them, every other
+    cell routes without a jog."""
+    seen_jog = _metal3_jogs(built(cell) / f"{cell}.gds", cell)
     assert (seen_jog > 0) == cell.startswith("mcml_maj3_"), seen_jog
 
 
@@ -202,3 +209,135 @@ def test_logic_rows_are_drc_clean(name, abutment_drc):
     """Logic cells abutted with each other, the buffer and kit inv_1, and in
     flipped rows above (rows in tests/abutments.py, one kit DRC run)."""
     assert abutment_drc[name]["drc"] == {}
+
+
+# ---- the counter bit and the Metal4 tracks ----------------------------------
+
+CBIT = "mcml_cbit_x1"
+METAL4, VIA3, VIA2 = (50, 0), (49, 0), (29, 0)
+
+
+@pytest.fixture(scope="module")
+def cbit(tmp_path_factory):
+    """The counter bit's layout object, GDS and LEF, built here as the
+    `cell --no-char` flow builds them (the library build does not hold it)."""
+    from tuned_tally.layout.gds import write_gds
+    from tuned_tally.layout.logic import McmlLogic
+    from tuned_tally.netlist import pin_order
+    from tuned_tally.views import write_lef
+    d = tmp_path_factory.mktemp("cbit")
+    lay = McmlLogic(load_cell_spec(ROOT / "cells" / f"{CBIT}.yaml"))
+    gds = write_gds(lay, d / f"{CBIT}.gds", lay.width_um, lay.cv.height)
+    lef = write_lef(gds, CBIT, d / f"{CBIT}.lef", pin_names=pin_order("cbit"))
+    return lay, gds, lef
+
+
+def _merged(gds, cell, layer) -> tuple:
+    """(merged region of one layer, dbu)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(*layer)
+    reg = kdb.Region() if li is None else kdb.Region(ly.cell(cell).begin_shapes_rec(li))
+    return reg.merged(), ly.dbu
+
+
+def _boxes(gds, cell, layer) -> list:
+    """The merged shapes of one layer, as um boxes (each must be a rectangle)."""
+    reg, dbu = _merged(gds, cell, layer)
+    assert all(p.is_box() for p in reg.each()), layer
+    return [p.bbox().to_dtype(dbu) for p in reg.each()]
+
+
+def test_metal4_tracks_sit_over_the_zone_tracks():
+    """Metal4 (SG13G2: as Metal3, and Via3 as Via2) keeps its pitch over
+    every zone track; a Metal3 pad under a Via3 is track wide and long enough
+    for Metal3's minimum area (it joins no other Metal3)."""
+    cv = canvas()
+    r = cv.r
+    assert cv.m4_pitch == pytest.approx(0.41)
+    zone_ys = list(cv.tracks_n) + list(cv.tracks_p)
+    assert [y for y, _z in cv.tracks_m4] == zone_ys and len(zone_ys) == 6
+    for ys in (cv.tracks_n, cv.tracks_p):
+        assert min(b - a for a, b in zip(ys, ys[1:])) >= cv.m4_pitch - 1e-9
+    assert cv.m4_pad_half == pytest.approx(0.36)
+    assert 2 * cv.m4_pad_half * r.m3_w >= r.m3_area - 1e-9
+    assert cv.m4_end == pytest.approx(0.145)
+    assert cv.m4_span(1.0, 1.2) == pytest.approx((0.74, 1.46))   # grown to 0.144 um2
+    assert cv.m4_span(1.0, 2.0) == pytest.approx((0.855, 2.145))
+
+
+def test_cbit_layout_builds(cbit):
+    """Four stages, eight nets over one x in every floor plan: the zones'
+    and the middle tracks route none, the Metal4 phase routes the plan with
+    the shortest wires between stages.  Its internal stage outputs carry a
+    text label, and the LEF makes none of them a pin."""
+    lay, gds, lef = cbit
+    assert lay.width_um == pytest.approx(83.52)          # 174 sites
+    m4 = {n: rt for n, rt in lay.routes.items() if rt.metal4}
+    mid = {n: rt for n, rt in lay.routes.items() if rt.slot is not None}
+    assert len(m4) == 3 and len(mid) == 1
+    assert sum(len(rt.xs) for rt in m4.values()) == 18
+    assert len(_boxes(gds, CBIT, METAL4)) == 3
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    texts = {s.text_string for s in ly.cell(CBIT).shapes(ly.find_layer(8, 25)).each()
+             if s.is_text()}
+    inner = {"K", "KN", "DM", "DMN", "M", "MN"}
+    assert inner <= texts
+    text = lef.read_text()
+    pins = set(re.findall(r"^  PIN (\S+)", text, re.M))
+    assert pins == set(functions()["cbit"].pins()) | {"RFN", "RFP", "VDD", "VSS"}
+    assert len(pins) == 14 and not pins & inner
+    obs = text[text.index("  OBS"):]
+    sections = dict(re.findall(r"LAYER (\S+) ;\n((?:        RECT .*\n)+)", obs))
+    assert sections["Metal4"].count("RECT") == 3
+    assert sections["Via3"].count("RECT") == 18
+
+
+def test_cbit_metal3_stays_on_the_canvas_tracks(cbit):
+    """The Metal3 pads under its Via3s lie on zone tracks; its one middle
+    net climbs by a jog at each of its two terminals."""
+    _lay, gds, _lef = cbit
+    assert _metal3_jogs(gds, CBIT) == 2
+
+
+def test_cbit_metal4_is_tracks_over_via_landings(cbit):
+    """Every Metal4 shape is a track segment (Metal4 wide, at a Metal4 track
+    y) from its first Via3 to its last, each by the via's end enclosure; every
+    Via3 lands on one, on a track-wide Metal3 pad at the same y reaching the
+    canvas's pad length either side, and on the stub's Via2 beneath."""
+    cv = canvas()
+    r = cv.r
+    _lay, gds, _lef = cbit
+    tracks = {round(y, 3) for y, _z in cv.tracks_m4}
+    segs = _boxes(gds, CBIT, METAL4)
+    vias = _boxes(gds, CBIT, VIA3)
+    m3, dbu = _merged(gds, CBIT, (30, 0))
+    via2 = {(round(b.center().x, 3), round(b.center().y, 3)) for b in _boxes(gds, CBIT, VIA2)}
+    assert len(segs) == 3 and len(vias) == 18
+    for b in segs:
+        assert b.height() == pytest.approx(r.m4_w)
+        assert round(b.center().y, 3) in tracks
+        on = sorted(v.center().x for v in vias if b.contains(v.center()))
+        assert len(on) >= 2
+        assert (b.left, b.right) == pytest.approx(cv.m4_span(on[0], on[-1]))
+    for v in vias:
+        c = v.center()
+        assert v.width() == pytest.approx(r.via3_w) and v.height() == pytest.approx(r.via3_w)
+        seg = [b for b in segs if b.contains(c)]
+        assert len(seg) == 1 and seg[0].center().y == pytest.approx(c.y)
+        half = kdb.DBox(c.x - cv.m4_pad_half, c.y - r.m3_w / 2,
+                        c.x + cv.m4_pad_half, c.y + r.m3_w / 2).to_itype(dbu)
+        assert (kdb.Region(half) - m3).is_empty()
+        pad = m3.interacting(kdb.Region(half))
+        assert pad.count() == 1 and pad.bbox().height() * dbu == pytest.approx(r.m3_w)
+        assert (round(c.x, 3), round(c.y, 3)) in via2
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_metal4_only_where_the_metal3_tracks_do_not_route(cell):
+    """The Metal4 tracks open after the zones' and the middle ones: every
+    library logic cell routes before, so none has a Metal4 shape or a Via3
+    (the counter bit has 3 and 18, test_cbit_layout_builds)."""
+    gds = built(cell) / f"{cell}.gds"
+    assert _boxes(gds, cell, METAL4) == [] and _boxes(gds, cell, VIA3) == []

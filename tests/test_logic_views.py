@@ -417,3 +417,161 @@ def test_verilog_sequential(function, tmp_path):
 def test_verilog_sequential_needs_setup_hold(tmp_path):
     with pytest.raises(TallyError, match="setup"):
         write_verilog(_spec("dff"), "x", tmp_path / "x.v", {"rise": 0.04, "fall": 0.05})
+
+
+# ------------------------------------------------------------ counter bit (cbit)
+
+# synthetic constraints in the bench's naming (seconds): the data's value at
+# the edge; S's setups against both clocks, one negative (the Liberty floors
+# it at 0: the protocol), its hold only for the mode the edge clocks
+CBIT_CONS = {"SI/SCK": {"setup_rise_s": 20e-12, "setup_fall_s": 24e-12,
+                        "hold_rise_s": 5e-12, "hold_fall_s": 3e-12},
+             "S/SCK": {"setup_rise_s": 50e-12, "setup_fall_s": -100e-12, "hold_rise_s": 200e-12},
+             "S/CK": {"setup_fall_s": 110e-12, "setup_rise_s": -130e-12, "hold_fall_s": 240e-12}}
+
+
+def _cbit_results(scale=1.0, vdd=1.2, temp=27.0):
+    """CK->Q and SCK->Q arcs (rise 30 / 40 ps, fall 50 / 60 ps at the origin),
+    the cbit's constraints."""
+    res = _results("dff", scale, vdd, temp)
+    fn = functions()["cbit"]
+    res["arcs"] = []
+    for k, i in enumerate(("CK", "SCK")):
+        r, f = _tab((30e-12 + 10e-12 * k) * scale), _tab((50e-12 + 10e-12 * k) * scale)
+        res["arcs"].append({"pin": "Q", "related": i, "sense": "rising_edge", "cell_rise": r,
+                            "cell_fall": f, "rise_transition": r, "fall_transition": f})
+    ins = [x for s in fn.inputs for x in (s, s + "N")]
+    res["pin_cap_f"] = {p: 2e-15 + 0.1e-15 * n for n, p in enumerate(ins)} | {"RFN": 8e-15,
+                                                                              "RFP": 6e-15}
+    res["tail_current_a"] = 160e-6
+    res["constraints"] = {k: dict(v) for k, v in CBIT_CONS.items()}
+    return res
+
+
+def _cbit_lib_report(out):
+    """{(from, to, role, when): transitions} of report_lib_cell (arcs with a `when` line)."""
+    text = out.split("Timing arcs")[1]
+    arcs = {}
+    for m in re.finditer(r"^ (\S+) -> (\S+)\n  (.+)\n(?:  when (.+)\n)?((?:  [v^] -> [v^]\n)+)",
+                         text, re.M):
+        key = (m.group(1), m.group(2), m.group(3).strip(), m.group(4) or "")
+        assert key not in arcs, key
+        arcs[key] = {t.strip() for t in m.group(5).splitlines()}
+    return arcs
+
+
+def _cbit_expected_report():
+    exp = {}
+    for op in ("Q", "QN"):
+        for ck, when in (("CK", "!S*SN"), ("SCK", "S*!SN")):
+            exp[(ck, op, "Reg Clk to Q", when)] = RISE_CK
+            exp[(ck + "N", op, "Reg Clk to Q", when)] = FALL_CK
+    # (data pin, clock): Liberty edges of the data that are checked,
+    # setup / hold ("^" data rising, "v" falling)
+    checks = {("SI", "SCK"): ({"^", "v"}, {"^", "v"}),
+              ("S", "SCK"): ({"^", "v"}, {"v"}),      # S may rise after SCK only when it fell
+              ("S", "CK"): ({"^", "v"}, {"^"})}       # S may fall after CK only when it fell
+    flip = {"^": "v", "v": "^"}
+    for (pin, ck), (su, ho) in checks.items():
+        for dp, inv in ((pin, False), (pin + "N", True)):
+            for cp, e in ((ck, "^"), (ck + "N", "v")):
+                for role, edges in (("setup", su), ("hold", ho)):
+                    exp[(cp, dp, role, "")] = {f"{e} -> {flip[x] if inv else x}" for x in edges}
+    return exp
+
+
+def test_cbit_liberty_in_opensta(tmp_path):
+    cell = "mcml_cbit_x1"
+    corners = {"tt": _cbit_results(), "ss": _cbit_results(1.5, 1.08, 125.0),
+               "ff": _cbit_results(0.8, 1.32, -40.0)}
+    paths = write_liberty(_spec("cbit"), corners, 10.0, tmp_path, cell)
+    for p in paths:
+        out = _sta(tmp_path, f"read_liberty {p}\n"
+                   f"set c [lindex [get_lib_cells */{cell}] 0]\n"
+                   f"report_lib_cell [get_full_name $c]\n")
+        got = _cbit_lib_report(out)
+        exp = _cbit_expected_report()
+        assert got == exp, (set(got) ^ set(exp), out)
+        assert re.search(r"^ Q output function=IQ$", out, re.M), out
+        assert re.search(r"^ QN output function=IQN$", out, re.M), out
+    tt = paths[0].read_text()
+    assert 'clocked_on : "(S & !SN & SCK & !SCKN) | (!S & SN & CK & !CKN)";' in tt
+    assert 'next_state : "(S & !SN & SI & !SIN) | (!S & SN & IQN)";' in tt
+    for ck in ("CK", "CKN", "SCK", "SCKN"):
+        assert re.search(rf"pin \({ck}\) \{{\n(?:.*\n)*?\s*clock : true;", tt), ck
+    assert tt.count('when : "!S & SN";') == 4 and tt.count('when : "S & !SN";') == 4
+    # constraints in ns: S's negative setups floored at 0 (the protocol); the
+    # bench's hold_rise (data 1 at the edge, falls after) is Liberty's fall_constraint
+    s_pin = tt.split("    pin (S) {")[1].split("\n    }\n")[0]
+    blocks = re.findall(r'related_pin : "(\w+)";\n\s*timing_type : (\w+);\n'
+                        r'((?:.*\n)*?)\s*\}\n\s*\}', s_pin)
+    value = r'(rise|fall)_constraint \(scalar\) \{\n\s*values \("([-\d.e]+)"\)'
+    vals = {(ck, tt_): dict(re.findall(value, body)) for ck, tt_, body in blocks}
+    assert vals[("SCK", "setup_rising")] == {"rise": "0.05", "fall": "0"}
+    assert vals[("SCK", "hold_rising")] == {"fall": "0.2"}
+    assert vals[("CK", "setup_rising")] == {"rise": "0", "fall": "0.11"}
+    assert vals[("CK", "hold_rising")] == {"rise": "0.24"}
+    si_pin = tt.split("    pin (SIN) {")[1].split("\n    }\n")[0]
+    assert 'values ("0.024");' in si_pin and 'values ("0.003");' in si_pin
+    # SIN rising is SI falling: its setup rise_constraint is SI's fall (24 ps)
+    m = re.search(r'related_pin : "SCK";\n\s*timing_type : setup_rising;\n\s*rise_constraint '
+                  r'\(scalar\) \{\n\s*values \("([\d.]+)"\)', si_pin)
+    assert m and m.group(1) == "0.024", si_pin
+
+
+def test_cbit_liberty_needs_its_constraints():
+    from tuned_tally.views.liberty import liberty_data_from_results, liberty_text
+    bad = _cbit_results()
+    del bad["constraints"]["S/CK"]
+    with pytest.raises(TallyError, match="S/CK"):
+        liberty_text(_spec("cbit"), "tt", liberty_data_from_results("tt", bad), 1.0, "x")
+
+
+def _cbit_reference(steps):
+    """(CK, SCK, S, SI) per step -> Q after each step, from the four steering
+    stages of tuned_tally.netlist.logic (settled; None until a clock edge
+    has set Q)."""
+    from tuned_tally.netlist.logic import evaluate
+    fn = functions()["cbit"]
+    state = {st.out: 0 for st in fn.stages}
+    known, out = False, []
+    for ck, sck, s, si in steps:
+        for _ in range(3):
+            v = evaluate(fn, {"CK": ck, "SCK": sck, "S": s, "SI": si, **state})
+            new = {st.out: v[st.out] for st in fn.stages}
+            if new == state:
+                break
+            state = new
+        known |= state["K"] == 1 and bool(out)
+        out.append(state["Q"] if known else None)
+    return out
+
+
+def test_cbit_verilog(tmp_path):
+    cell = "mcml_cbit_x1"
+    d = verilog_delays(_spec("cbit"), _cbit_results())
+    assert d["setup:SI/SCK"] == pytest.approx(0.024) and d["hold:SI/SCK"] == pytest.approx(0.005)
+    assert d["setup:S/SCK"] == pytest.approx(0.05) and d["setup:S/CK"] == pytest.approx(0.11)
+    assert d["hold:S/SCK"] == pytest.approx(0.2) and d["hold:S/CK"] == pytest.approx(0.24)
+    v = write_verilog(_spec("cbit"), cell, tmp_path / "cell.v", d)
+    text = v.read_text()
+    assert "wire K = S ? SCK : CK;" in text and "always @(posedge K) IQ <= S ? SI : ~IQ;" in text
+    assert "if (!S && SN) (posedge CK => (Q -: Q))" in text
+    assert "if (S && !SN) (posedge SCK => (Q +: SI))" in text
+    assert "if (S && !SN) (negedge SCKN => (QN -: SI))" in text
+    assert "$setup(SI, posedge SCK, 0.0240);" in text and "$hold(posedge CK, S, 0.2400);" in text
+    assert text.count(" => ") == 8
+    # S changes only while CK = SCK = 0; one input changes per step, 1 ns apart
+    steps = [(0, 0, 1, 1), (0, 1, 1, 1), (0, 0, 1, 1), (0, 0, 1, 0), (0, 1, 1, 0), (0, 0, 1, 0),
+             (1, 0, 1, 0), (0, 0, 1, 0), (0, 0, 0, 0), (1, 0, 0, 0), (0, 0, 0, 0), (1, 0, 0, 0),
+             (0, 0, 0, 0), (0, 1, 0, 0), (0, 0, 0, 0), (0, 0, 0, 1), (1, 0, 0, 1), (0, 0, 0, 1),
+             (0, 0, 1, 1), (0, 1, 1, 1), (0, 0, 1, 1), (0, 0, 0, 1), (1, 0, 0, 1)]
+    ref = _cbit_reference(steps)
+    assert ref[:1] == [None] and None not in ref[1:] and len(set(ref[1:])) == 2
+    body = ""
+    for k, ((ck, sck, s, si), q) in enumerate(zip(steps, ref)):
+        body += (f"    ck = {ck}; ckn = {1 - ck}; sck = {sck}; sckn = {1 - sck}; "
+                 f"s = {s}; sn = {1 - s}; si = {si}; sin = {1 - si}; #1;\n")
+        if q is not None:
+            body += _check("q", q, f"step {k} ck={ck} sck={sck} s={s} si={si}")
+    _simulate(tmp_path, v, _tb(cell, "cbit", body))

@@ -30,6 +30,11 @@ def _expected_steps(fn) -> tuple[int, int]:
         # time) and the step joining the two; a race is (d, 1) -> (~d, 0):
         # two per circuit
         return 1 + 2 * nv * (nv - 1) + 1, 4
+    if fn.kind == "cbit":
+        # the dff's sequence in shift mode, then 5 shift-mode steps (CK pulses,
+        # captures after them), S 1->0, 19 count-mode steps (B(3, 2) over
+        # {CK, SCK, SI} twice and one CK) and 7 across mode switches
+        return 1 + (1 << 4) + 1 + 5 + 1 + 19 + 7, 0
     # dff: de Bruijn B(2, 4) (every 4-cycle D history) and the wrapped edge
     # after the preamble edge
     return 1 + (1 << 4) + 1, 0
@@ -57,6 +62,23 @@ def test_model_agrees_with_spice_at_every_step(cell, corner):
     assert {s.verilog for s in c.steps} == {"0", "1"}
 
 
+CBIT = "mcml_cbit_x1"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cbit_model_agrees_with_spice_at_every_step(corner):
+    """The counter bit (not among conftest's LOGIC): count and shift mode,
+    the clock the mux does not select, SI in count mode, mode switches."""
+    v, _ = _cell_files(CBIT)
+    res = results(CBIT)
+    c = vvs.compare(v, res, corner)
+    assert len(c.steps) == _expected_steps(functions()["cbit"])[0] == 50
+    assert len(c.steps) == 1 + res["extracted"][corner]["transitions"]["n"]
+    assert c.steps[0].label == "preamble edge (Q from SI, shift mode)"
+    assert c.disagreements == []
+    assert {s.verilog for s in c.steps} == {"0", "1"}
+
+
 def _damaged(tmp_path, cell, old, new):
     """A copy of the cell's build folder (.v and .json) with `old` -> `new` in the .v."""
     v, j = _cell_files(cell)
@@ -79,6 +101,12 @@ def _damaged(tmp_path, cell, old, new):
     ("mcml_dlat_x1", "if (CK) IQ = D;", "if (!CK) IQ = D;", 1),
     # xor3 read as xnor3
     ("mcml_xor3_x1", "assign Z = A ^ B ^ C;", "assign Z = ~(A ^ B ^ C);", 57),
+    # counter bit, count mode not toggling: the 13 steps of the sequence where
+    # Q differs from the value the last shift capture left
+    ("mcml_cbit_x1", "IQ <= S ? SI : ~IQ;", "IQ <= S ? SI : IQ;", 13),
+    # counter bit, the clock mux's select inverted (SCK counts, CK shifts): the
+    # shift captures never come and count mode toggles on SCK pulses: 31 steps
+    ("mcml_cbit_x1", "wire K = S ? SCK : CK;", "wire K = S ? CK : SCK;", 31),
 ])
 def test_damaged_model_disagrees(tmp_path, cell, old, new, at_least, corner):
     v, j = _damaged(tmp_path, cell, old, new)

@@ -60,6 +60,15 @@ class RuleDeck:
     m3_w: float
     m3_space: float
     m3_area: float
+    via3_w: float
+    via3_space: float
+    via3_m3_enc_side: float
+    via3_m3_enc_end: float
+    via3_m4_enc_side: float
+    via3_m4_enc_end: float
+    m4_w: float
+    m4_space: float
+    m4_area: float
     pact_nwell_enc: float
     nact_nwell_space: float
     ntap_nwell_enc: float
@@ -79,6 +88,8 @@ def rules() -> RuleDeck:
     m1, m2, nwell, psd = p["Metal1"], p["Metal2"], p["NWell"], p["pSD"]
     m3, via2 = p["Metal3"], p["Via2"]
     v2_m2, v2_m3 = via2.min_bottom_enclosure[0], via2.min_top_enclosure[0]
+    m4, via3 = p["Metal4"], p["Via3"]
+    v3_m3, v3_m4 = via3.min_bottom_enclosure[0], via3.min_top_enclosure[0]
     nmos, pmos = p["sg13g2_lv_nmos"], p["sg13g2_lv_pmos"]
     c_m1 = cont.min_top_enclosure[0]
     v_m1 = via1.min_bottom_enclosure[0]
@@ -109,6 +120,10 @@ def rules() -> RuleDeck:
         via2_m2_enc_side=v2_m2.min(), via2_m2_enc_end=v2_m2.max(),
         via2_m3_enc_side=v2_m3.min(), via2_m3_enc_end=v2_m3.max(),
         m3_w=m3.min_width, m3_space=m3.min_space, m3_area=m3.min_area,
+        via3_w=via3.width, via3_space=via3.min_space,
+        via3_m3_enc_side=v3_m3.min(), via3_m3_enc_end=v3_m3.max(),
+        via3_m4_enc_side=v3_m4.min(), via3_m4_enc_end=v3_m4.max(),
+        m4_w=m4.min_width, m4_space=m4.min_space, m4_area=m4.min_area,
         pact_nwell_enc=pmos.computed.min_active_well_enclosure.max(),
         nact_nwell_space=nmos.computed.min_active_substrate_enclosure.max(),
         ntap_nwell_enc=act.min_well_enclosure[0].max(),
@@ -267,6 +282,62 @@ class Canvas:
             if i == len(ys) - 1:
                 out.append((y, "P", hi))
         return tuple(out)
+
+    # ---- Metal4 over the zone tracks ------------------------------------------
+    # The third routing resource of the logic families: a horizontal Metal4
+    # track over each zone track (same y).  At every terminal the column's
+    # stub lands its Via2 on a Metal3 pad at that y and a Via3 on the pad
+    # lifts the net to Metal4, so the net holds the zone's Metal3 track only
+    # round its terminals.  None over the middle tracks: no stub reaches
+    # them, so a terminal there would take a slot pad and a jog as well.
+    @property
+    def m4_pitch(self) -> float:
+        return self.up(max(self.r.m4_w + self.r.m4_space, self.r.via3_w + self.r.via3_space))
+
+    @property
+    def tracks_m4(self) -> tuple:
+        """Metal4 tracks: ((y, zone), ...), over the zone tracks that keep
+        Metal4's pitch from the track below and half its space from the cell
+        edges (flipped rows abut there).  With SG13G2's rules (Metal4 as
+        Metal3, Via3 as Via2) every zone track carries one."""
+        r = self.r
+        out = []
+        for zone, ys in (("N", self.tracks_n), ("P", self.tracks_p)):
+            last = None
+            for y in ys:
+                if (y - r.m4_w / 2 < r.m4_space / 2 - 1e-9
+                        or y + r.m4_w / 2 > self.height - r.m4_space / 2 + 1e-9):
+                    continue
+                if last is not None and y - last < self.m4_pitch - 1e-9:
+                    continue
+                out.append((y, zone))
+                last = y
+        return tuple(out)
+
+    @property
+    def m4_pad_half(self) -> float:
+        """Half length of the Metal3 pad under a Via3 (the stub's Via2 lands on
+        it too): the two vias' end enclosures, and Metal3's minimum area on a
+        track-wide pad (it joins no other Metal3, so that rule binds)."""
+        r = self.r
+        return self.up(max(r.via2_w / 2 + r.via2_m3_enc_end, r.via3_w / 2 + r.via3_m3_enc_end,
+                           r.m3_area / r.m3_w / 2))
+
+    @property
+    def m4_end(self) -> float:
+        """A Metal4 track's reach past its outer Via3 (the via's end enclosure)."""
+        return self.r.via3_w / 2 + self.r.via3_m4_enc_end
+
+    def m4_span(self, x_lo: float, x_hi: float) -> tuple:
+        """(left, right) of a Metal4 track from Via3 x_lo to x_hi: past each by
+        m4_end, grown evenly to Metal4's minimum area where the vias are close."""
+        r = self.r
+        lo, hi = x_lo - self.m4_end, x_hi + self.m4_end
+        short = r.m4_area / r.m4_w - (hi - lo)
+        if short > 1e-9:
+            grow = self.up(short / 2)
+            lo, hi = lo - grow, hi + grow
+        return round(lo, 4), round(hi, 4)
 
     def via1_rows(self, zone: str) -> tuple:
         """Track y where a Via1 with its Metal1 patch fits on a column of the zone:

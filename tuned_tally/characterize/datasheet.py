@@ -170,8 +170,19 @@ def write_datasheet(spec: CellSpec, results_extracted, results_schematic,
 # logic cells (results of logic_bench.characterize_logic)
 # ---------------------------------------------------------------------------
 
-def logic_bench_settings() -> dict:
+def logic_bench_settings(kind: str | None = None) -> dict:
     from . import logic_bench as L
+    extra = {}
+    if kind == "cbit":
+        extra = {
+            "transitions_cbit": "shift mode (S = 1): the dff's de Bruijn sequence with D = SI, "
+                                "CK = SCK; then CK pulses in shift mode, count mode (S = 0) over a "
+                                "de Bruijn sequence B(3, 2) of {CK, SCK pulse, SI toggle} twice, "
+                                "mode switches with either Q; S changes only while CK = SCK = 0",
+            "constraints_cbit": "SI against SCK as the dff's D; S against SCK and CK: setup of "
+                                "both S edges, hold of the mode the edge clocks in",
+            "toggle_cbit": "count mode (S = 0): Q toggles on CK through its own data mux",
+        }
     return {
         **bench_settings(),
         "output_load": f"one schematic {L.LOAD_CELL} input on each output pair "
@@ -190,6 +201,7 @@ def logic_bench_settings() -> dict:
         "toggle": "dff as divide-by-two (QN->D, Q->DN by name), Q crosses once per "
                   f"clock period and reaches {B.TOGGLE_FRACTION * 100:g} % of the DC "
                   "differential swing",
+        **extra,
     }
 
 
@@ -237,7 +249,7 @@ def write_logic_datasheet(spec: CellSpec, results_extracted, results_schematic,
     rs = results_schematic or {}
     fn = functions()[spec.function]
     cols = _cols(rx, rs)
-    seq = fn.kind in ("latch", "dff")
+    seq = fn.kind in ("latch", "dff")      # the cbit has rows of its own
     o = fn.outputs[0]
     out = [f"# {spec.name}", "",
            f"MCML {spec.function} ({fn.expr}), {len(fn.stages)} steering stage(s) of "
@@ -247,6 +259,8 @@ def write_logic_datasheet(spec: CellSpec, results_extracted, results_schematic,
            + (f"{area_um2:.2f} um2." if area_um2 is not None else "— (no layout yet)."),
            "", f"Pins: {' '.join(pin_order(spec.function))} (every signal differential).",
            "", _logic_sizes(spec, fn), ""]
+    if fn.kind == "cbit":
+        out += _cbit_design(spec, fn, rx, rs)
     if not cols:
         out.append("No characterization results.")
     else:
@@ -281,6 +295,14 @@ def write_logic_datasheet(spec: CellSpec, results_extracted, results_schematic,
                 _g(r, "transitions", "bound_s") or math.nan)
                 else "yes" if _g(r, "transitions", "within_bound") else "**NO**"))
         row("Glitching transitions", lambda r: _g(r, "transitions", "n_glitches"), 1, 0)
+        if fn.kind == "cbit":
+            for stem, what in (("ck_to_q", "CK to Q (count mode, S = 0)"),
+                               ("sck_to_q", "SCK to Q (shift mode, S = 1)")):
+                for edge in ("rise", "fall"):
+                    row(f"{what} {edge}, ps", lambda r, k=f"{stem}_{edge}_s": r.get(k), 1e12, 1)
+            for key, field, label in CBIT_CHECK_ROWS:
+                row(f"{label}, ps", lambda r, k=key, f=field: _g(r, "constraints", k, f), 1e12, 1)
+            row("Max toggle rate (count mode), GHz", lambda r: r.get("toggle_max_hz"), 1e-9, 2)
         if seq:
             row("Clock to Q rise, ps", lambda r: r.get("clk_to_q_rise_s"), 1e12, 1)
             row("Clock to Q fall, ps", lambda r: r.get("clk_to_q_fall_s"), 1e12, 1)
@@ -390,7 +412,79 @@ def write_logic_datasheet(spec: CellSpec, results_extracted, results_schematic,
         "crossing to crossing, 20-80 % transitions.",
         "",
     ]
+    if fn.kind == "cbit":
+        out[-1:-1] = [
+            "- Counter bit: the transitions run in shift mode (S = 1) as the dff's with D = SI "
+            "and CK = SCK, then with CK pulsing while not selected, then in count mode (S = 0) "
+            "over every ordered pair of {CK edge, SCK pulse, SI toggle} (a de Bruijn sequence "
+            "B(3, 2), twice: with either Q), then through mode switches with either Q; every "
+            "S change falls where CK = SCK = 0. The spread is over every timed CK->Q and "
+            "SCK->Q. Setup / hold: SI against SCK as the dff's D (S = 1); S against SCK and "
+            "against CK (see the protocol above). Toggle: count mode, Q toggles on CK by "
+            "itself (S = 0, SCK = SI = 0).",
+        ]
     path.write_text("\n".join(out))
     write_results_json(spec, results_extracted, results_schematic, area_um2,
-                       path.with_suffix(".json"), bench=logic_bench_settings())
+                       path.with_suffix(".json"), bench=logic_bench_settings(fn.kind))
     return path
+
+
+# the cbit's constraints as measured: (results key, field, datasheet label)
+CBIT_CHECK_ROWS = (
+    ("SI/SCK", "setup_rise_s", "Setup SI rise against SCK"),
+    ("SI/SCK", "setup_fall_s", "Setup SI fall against SCK"),
+    ("SI/SCK", "hold_rise_s", "Hold SI = 1 after SCK rises"),
+    ("SI/SCK", "hold_fall_s", "Hold SI = 0 after SCK rises"),
+    ("S/SCK", "setup_rise_s", "Setup S rise (enter shift) against SCK"),
+    ("S/SCK", "setup_fall_s", "Setup S fall (leave shift) against SCK"),
+    ("S/SCK", "hold_rise_s", "Hold S = 1 after SCK rises"),
+    ("S/CK", "setup_fall_s", "Setup S fall (enter count) against CK"),
+    ("S/CK", "setup_rise_s", "Setup S rise (leave count) against CK"),
+    ("S/CK", "hold_fall_s", "Hold S = 0 after CK rises"),
+)
+
+
+def _cbit_design(spec: CellSpec, fn, rx: dict, rs: dict) -> list:
+    """The counter bit's design statement: what the muxes steer, why they
+    are stages of their own, what that costs, and the protocol for S."""
+    src, res = ("extracted", rx) if rx else ("schematic", rs)
+    r = (res.get("tt") or next(iter(res.values()), {})) if res else {}
+    cur = r.get("tail_current_a") if r else None
+    per = spec.tail_current * spec.tail_multiple
+    cost = (f"{len(fn.stages)} tails of {per * 1e6:g} uA, {len(fn.stages) * per * 1e6:g} uA "
+            f"nominal ({_fmt(cur, 1e6, 1)} uA measured, {src} tt), twice the dff's two tails")
+    return [
+        "## Design",
+        "",
+        "Two 2:1 muxes in front of the dff, each a steering stage of its own with S on the "
+        "bottom level: the clock mux K = S ? SCK : CK steers the tail into the SCK pair "
+        "(S = 1) or the CK pair (S = 0); the data mux DM = S ? SI : ~Q into the SI pair or "
+        "the Q pair taken crossed (~Q, no inverter: a differential signal inverts by swapping "
+        "its wires). The dff's master (K at the bottom, DM on top, transparent while K = 0) "
+        "and slave (K at the bottom, M on top, transparent while K = 1) follow unchanged. "
+        "S = 0 counts: K = CK and the master takes ~Q, so Q toggles on every rising CK. "
+        "S = 1 shifts: K = SCK and the master takes SI.",
+        "",
+        "Why two stages more than the dff: under the two-level rule a stage is one tail "
+        "under at most two levels of pairs, and each latch already uses both (its clock "
+        "pair at the bottom, data and hold pairs on top). A select under the latches' clock "
+        "and data pairs would be a third level (S, then CK / SCK, then the data), so each "
+        "mux becomes a stage of its own whose output drives the latches like a cell input "
+        "(the same levels, no level shift). "
+        f"Cost: {cost}; the clock mux adds one stage to every clock-to-Q (see the table).",
+        "",
+        "Protocol for S: **S changes only while CK = SCK = 0.** The clock mux passes "
+        "whichever clock S selects, so S changing while the selected or the newly selected "
+        "clock is high would cut or make an edge of K. In timing terms: S must have switched "
+        "before the next rising edge of either clock (its setup against SCK and against CK; "
+        "the Liberty carries max(measured, 0)), and may change only after the clock of the "
+        "last edge has fallen, which covers its measured hold (S held in the edge's mode "
+        "after the edge). Against SCK the edges of S are entering shift mode (the next SCK "
+        "edge must take SI) and leaving it (the next SCK edge must clock nothing); against "
+        "CK the same for count mode. S turning, after a rising clock, to the mode of the "
+        "clock that is high would itself make an edge of K: that is what the protocol "
+        "forbids, and it has no hold time. The setup values below come from the capture "
+        f"criterion of the bench; where a late S still captures correctly (the mux "
+        "makes the edge when S arrives) the search reports the value at its limit.",
+        "",
+    ]

@@ -1,4 +1,4 @@
-"""ngspice benches for the MCML logic cells (and2, xor2, xor3, maj3, dlat, dff).
+"""ngspice benches for the MCML logic cells (and2, xor2, xor3, maj3, dlat, dff, cbit).
 
 Reuses bench.py's DUT wrapper (ports connected BY NAME, so the schematic CDL
 and a kpex-extracted netlist run the same decks), its bias section (RFN from
@@ -18,12 +18,18 @@ Per corner (own folder, one thread) the decks are:
   2^N input vectors (every ordered transition once).  Latch: the same over
   (D, CK), then again with D complemented.  DFF: a de Bruijn D sequence
   (every 4-cycle D history) with D changing alternately while CK=1 and CK=0.
+  Counter bit (cbit): the dff's sequence in shift mode, then the clock the
+  mux does not select, count mode over every ordered pair of count-mode
+  events with either Q, and the mode switches (clocked_sequence).
   Rerun with longer steps if an output has not settled within a step.
 - nldm: one DUT copy per (input slew, load capacitor); combinational inputs
   follow an Eulerian circuit of the directed n-cube (every input toggles in
   both directions under every side condition).
 - sequential: setup / hold by a parallel (k-ary) search of the D offset;
   dff toggle rate (divide-by-two, QN->D, Q->DN) by a k-ary frequency search.
+  The cbit runs the same benches through a mode adapter (Mode): shift mode
+  is a dff with D = SI, CK = SCK and S tied 1, count mode a toggle on CK with
+  S tied 0; S has setup / hold against both clocks (constraint_keys).
 
 Every delay is from the input's differential crossing (V(X)=V(XN)) to the
 output's differential crossing (V(Z)=V(ZN)).  Units: SI.
@@ -66,6 +72,51 @@ STEP_RETRIES = 2             # transitions: reruns with 1.6x longer steps if not
 DC_STEP = 2e-3               # V, DC sweep step of the differential input (gain)
 TRANSITION_CORNERS = ("tt", "ss")   # all-transition circuit and toggle rate: the datasheet corners
 D_AFTER_FALL = 0.25          # dff transitions: D changes this many half periods after CK falls
+CBIT_S_GAP = 4               # cbit S constraints: half periods from the setting edge to the tested one
+# cbit S constraints: Q is read this many clock-to-Q delays after the edge.
+# S switches the clock mux and the data mux at once: when it comes late, the
+# master closes as its data changes and sits near its metastable point
+# (schematic tt: M within 30 mV of 0 for 500 ps) and Q settles late, either
+# way.  Read 1.9 half periods after the edge, such a capture passed or failed
+# by chance; two clock-to-Q delays pass only a capture at the normal pace.
+S_CHECK_TCQ = 2.0
+
+
+# ----------------------------------------------------------------------------
+# clocked cells as flip-flops (the sequential benches' adapter)
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Mode:
+    """A clocked cell seen as a flip-flop: its clock, its data pin (None: the
+    cell feeds its own ~Q back, a toggle) and the pins tied while it runs.
+    The latch and the dff are their own single mode; the counter bit's shift
+    mode is a dff with D = SI, CK = SCK and S tied 1 (CK 0), its count mode a
+    toggle on CK with S tied 0 (SCK, SI 0)."""
+    name: str                  # "" (latch, dff), "count", "shift"
+    clock: str
+    data: str | None
+    tied: tuple = ()           # ((pin, bit), ...)
+
+
+def modes(fn: LogicFunction) -> tuple:
+    """The clocked modes of a sequential cell (none for a combinational one)."""
+    if fn.kind == "cbit":
+        return (Mode("count", "CK", None, (("S", 0), ("SCK", 0), ("SI", 0))),
+                Mode("shift", "SCK", "SI", (("S", 1), ("CK", 0))))
+    if fn.kind in ("latch", "dff"):
+        return (Mode("", "CK", "D"),)
+    return ()
+
+
+def mode_of(fn: LogicFunction, clock: str) -> Mode:
+    return next(m for m in modes(fn) if m.clock == clock)
+
+
+def tcq_key(fn: LogicFunction, clock: str) -> str:
+    """Results key stem of a clock's clock-to-Q (`<stem>_rise_s`, `<stem>_fall_s`):
+    clk_to_q for the latch and the dff, ck_to_q / sck_to_q for the cbit's modes."""
+    return "clk_to_q" if fn.kind != "cbit" else f"{clock.lower()}_to_q"
 
 
 # ----------------------------------------------------------------------------
@@ -388,6 +439,17 @@ def _static_states(fn: LogicFunction) -> list[dict]:
             out.append({"in": {"D": d, "CK": 0}, "hold": {"Q": q}, "init": {"D": q, "CK": 1},
                         "set": [(0.0, "CK", 0), (1.0, "D", d)]})
         return out
+    if fn.kind == "cbit":
+        # clocks low (the cell protocol's rest state), both modes: capture q in
+        # shift mode (SCK with SI = q), SCK falls, then S and SI take their values
+        for s in (0, 1):
+            for si in (0, 1):
+                for q in (0, 1):
+                    out.append({"in": {"CK": 0, "SCK": 0, "S": s, "SI": si}, "hold": {"Q": q},
+                                "init": {"CK": 0, "SCK": 0, "S": 1, "SI": q},
+                                "set": [(0.0, "SCK", 1), (1.0, "SCK", 0), (1.25, "S", s),
+                                        (1.5, "SI", si)]})
+        return out
     for d in (0, 1):
         for q in (0, 1):
             # CK = 0: capture q, CK falls, D changes (master follows, slave holds q)
@@ -409,6 +471,9 @@ def _expected(fn: LogicFunction, st: dict) -> int:
 
 
 def _label(st: dict) -> str:
+    if "SCK" in st["in"]:       # cbit: names of more than one letter
+        return " ".join(f"{k}={v}" for k, v in st["in"].items() if k in ("S", "SI")) + (
+            f" Q={st['hold']['Q']}" if st["hold"] else "")
     return ("".join(st["in"]) + "=" + _vec(st["in"].values())
             + (f" Q={st['hold']['Q']}" if st["hold"] else ""))
 
@@ -457,7 +522,9 @@ def _static(ctx: Ctx, topo: dict, res: dict) -> None:
     state_lines, lines = lines, [lines[0]]
     # AC pin capacitance: one copy per (pin, state); two states
     cap_states = ([states[0], states[(1 << len(fn.inputs)) - 1]] if fn.kind == "comb"
-                  else states[:2] if fn.kind == "latch" else [states[0], states[3]])
+                  else states[:2] if fn.kind == "latch"
+                  else [states[0], states[-1]] if fn.kind == "cbit"   # S SI Q = 000, 111
+                  else [states[0], states[3]])
     cap_pins = list(ctx.pins[:2 * len(fn.inputs)]) + ["RFN", "RFP"]
     lines.append("Ecrfn crfn 0 rfn 0 1\nEcrfp crfp 0 rfp 0 1\n")
     cap_vecs = []
@@ -614,6 +681,117 @@ def _static(ctx: Ctx, topo: dict, res: dict) -> None:
 # transitions bench (one transient, one DUT with an x1 buffer load)
 # ----------------------------------------------------------------------------
 
+def _captures(mode: Mode, dseq: list) -> list[dict]:
+    """The flip-flop's steps in `mode`: one capturing pulse of the clock per
+    bit of dseq (the first a preamble whose edge sets Q).  The data of pulse k
+    changes in window k-1: while the clock is 1 (k odd) or D_AFTER_FALL half
+    periods after it falls (k even).  While CK=0 it changes a quarter half
+    period after the falling edge, three quarters before the capturing edge:
+    at half way it came 40 ps outside the setup time of the extracted dff x4
+    (setup 130 ps, half period 341 ps), and clock-to-Q measured the setup
+    push-out (+50 ps), not the flip-flop's CK->Q."""
+    clk, dp = mode.clock, mode.data
+    out = []
+    for k, d in enumerate(dseq):
+        st = {"ev": "pulse", "sig": clk, "q": d, "desc": f"{clk}^",
+              "data": (dp, d, 0.5 if k % 2 else 1 + D_AFTER_FALL) if k else None}
+        if k:
+            old, older = dseq[k - 1], dseq[k - 2] if k >= 2 else dseq[-2]
+            when = f"{clk}=1" if k % 2 else f"{clk}=0"
+            st["label"] = (f"{clk}^ Q {old}->{d} ({dp} before: {older}{old}, "
+                           f"{dp} changed while {when})")
+        out.append(st)
+    return out
+
+
+def cbit_plan() -> list[tuple]:
+    """The cbit's steps after its shift-mode de Bruijn captures, [(event, arg)]:
+    a clock pulse ("CK" / "SCK"; arg the SI bit a shift-mode SCK captures) or
+    an input that changes at the step's start ("S" to arg, "SI" toggles).
+
+    - shift mode: CK pulses (not selected) with Q = 0 and 1, SCK captures
+      after them (Q 0->1, 1->0); then S 1->0 with Q = 0;
+    - count mode: a de Bruijn sequence B(3, 2) over {CK, SCK, SI} (every
+      ordered pair of count-mode events) twice: it holds three CK edges, so
+      the second pass sees every pair with the other Q; one more CK closes
+      the pair SI -> CK;
+    - mode switches with the other Q: S 0->1 (Q = 1), SCK capture after it
+      (1->0), S 1->0 (Q = 1), CK after it (1->0), S 0->1 (Q = 0), SCK capture
+      after it (0->1).
+    Every S change falls in a step whose clocks are both low (the protocol)."""
+    walk = [("CK", "SCK", "SI")[i] for i in de_bruijn(3, 2)]
+    return ([("CK", None), ("SCK", 1), ("CK", None), ("SCK", 0), ("CK", None), ("S", 0)]
+            + [(e, None) for e in walk * 2 + ["CK"]]
+            + [("S", 1), ("SCK", 0), ("SCK", 1), ("S", 0), ("CK", None), ("S", 1), ("SCK", 1)])
+
+
+def clocked_sequence(fn: LogicFunction) -> tuple[dict, list[dict]]:
+    """(initial input bits, steps) of a clocked cell's transitions bench.
+
+    dff: the captures of a de Bruijn D sequence B(2, 4) (every 4-cycle D
+    history), a preamble edge first and the history wrapped.  cbit: the same
+    in shift mode (D = SI, CK = SCK, S = 1), then cbit_plan().  A step is one
+    window of a clock period: {"ev": "pulse" (the clock `sig` rises at its
+    start, falls half way) | "set" (input `sig` takes `value` at its start),
+    "data": (pin, bit, half periods into the previous window) or None, "q":
+    Q after the step, "label", "desc" (the event, for the next label)}."""
+    dseq = de_bruijn(2, 4)
+    dseq = [dseq[-1]] + dseq + [dseq[0]]   # preamble edge sets Q; history wraps
+    m = modes(fn)[-1]
+    seq = _captures(m, dseq)
+    init = {s: 0 for s in fn.inputs}
+    init[m.data] = dseq[0]
+    init.update(m.tied)
+    if fn.kind != "cbit":
+        return init, seq
+    s, si, q = 1, dseq[-1], dseq[-1]
+    for ev, arg in cbit_plan():
+        prev = seq[-1]["desc"]
+        st = {"ev": "pulse", "sig": ev, "data": None}
+        if ev in ("CK", "SCK"):
+            if (ev == "SCK") != bool(s):          # the clock the mux does not select
+                desc, label = f"{ev} pulse", f"{ev} pulse (S={s}): Q={q} holds"
+            elif s:                               # shift capture of SI
+                if arg != si:
+                    st["data"] = ("SI", arg, 1 + D_AFTER_FALL)
+                    si = arg
+                desc, label = "SCK^", f"SCK^ (S=1, SI={si}) Q {q}->{si}"
+                q = si
+            else:                                 # count: Q toggles
+                desc, label = "CK^", f"CK^ (S=0) Q {q}->{1 - q}"
+                q = 1 - q
+        else:
+            old = s if ev == "S" else si
+            new = arg if ev == "S" else 1 - si
+            if ev == "S":
+                s = new
+            else:
+                si = new
+            st.update(ev="set", value=new)
+            desc = f"{ev} {old}->{new}"
+            label = f"{desc} ({'CK=SCK=0' if ev == 'S' else f'S={s}'}): Q={q} holds"
+        st.update(q=q, desc=desc, label=f"{label}, after {prev}")
+        seq.append(st)
+    return init, seq
+
+
+def _sequence_edges(seq: list[dict], init: dict, t_start: float, half: float):
+    """(window start times, {input: [(ramp start, bit)]}, stop time) of a
+    clocked sequence: window k starts at t_start + half + k clock periods."""
+    period = 2 * half
+    t_w = [t_start + half + k * period for k in range(len(seq))]
+    edges: dict = {s: [] for s in init}
+    for k, st in enumerate(seq):
+        if st["ev"] == "pulse":
+            edges[st["sig"]] += [(t_w[k], 1), (t_w[k] + half, 0)]
+        else:
+            edges[st["sig"]].append((t_w[k], st["value"]))
+        if st["data"] and k:
+            pin, bit, at = st["data"]
+            edges[pin].append((t_w[k - 1] + at * half, bit))
+    return t_w, {s: sorted(e) for s, e in edges.items()}, t_w[-1] + period
+
+
 def _step_report(res: dict, entries: list, bound, errors: list) -> dict:
     timed = [e for e in entries if e.get("delay_s") is not None and math.isfinite(e["delay_s"])]
     out = {"n": res["n"], "n_output_changes": len(timed), "function_ok": not errors,
@@ -725,29 +903,14 @@ def _transitions_once(ctx: Ctx, res: dict) -> None:
                                 vecs[0][j], edges[s], ramp) for j, s in enumerate(fn.inputs))
         stim = {s: _applied(vecs[0][j], edges[s]) for j, s in enumerate(fn.inputs)}
         t_init = t_start - 1e-12     # the initial state (from the OP), before the first step
-    else:   # dff
-        dseq = de_bruijn(2, 4)
-        dseq = [dseq[-1]] + dseq + [dseq[0]]   # preamble edge sets Q; history wraps
-        half = step
-        period = 2 * half
-        t_edges = [t_start + half + k * period for k in range(len(dseq))]
-        ck_edges = []
-        for te in t_edges:
-            ck_edges += [(te, 1), (te + half, 0)]
-        d_edges = []
-        for k in range(1, len(dseq)):
-            # D for edge k changes in cycle k-1: while CK=1 (k odd) or CK=0 (k
-            # even).  While CK=0 it changes a quarter half-period after the
-            # falling edge, three quarters before the capturing edge: at half
-            # way it came 40 ps outside the setup time of the extracted dff x4
-            # (setup 130 ps, half period 341 ps), and clock-to-Q measured the
-            # setup push-out (+50 ps), not the flip-flop's CK->Q
-            tc = t_edges[k - 1] + (0.5 * half if k % 2 else (1 + D_AFTER_FALL) * half)
-            d_edges.append((tc, dseq[k]))
-        t_stop = t_edges[-1] + period
-        src = (_diff_src("in_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo, 0, ck_edges, ramp)
-               + _diff_src("in_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo, dseq[0], d_edges, ramp))
-        stim = {"D": _applied(dseq[0], d_edges), "CK": _applied(0, ck_edges)}
+    else:   # clocked sequences: dff, cbit
+        init, seq = clocked_sequence(fn)
+        t_edges, edges, t_stop = _sequence_edges(seq, init, t_start, step)
+        clocks = [m.clock for m in modes(fn)]
+        order = clocks + [s for s in fn.inputs if s not in clocks]
+        src = "".join(_diff_src(f"in_{s.lower()}", nodes[s], nodes[s + "N"], ctx.vhi, ctx.vlo,
+                                init[s], edges[s], ramp) for s in order)
+        stim = {s: _applied(init[s], edges[s]) for s in fn.inputs}
         t_init = t_edges[1] - 1e-12  # the end of the preamble cycle (its edge set Q)
 
     body = src + _inst(ctx, "t", nodes) + _load(ctx, "t", nodes[ctx.out], nodes[ctx.out + "N"])
@@ -791,21 +954,19 @@ def _transitions_once(ctx: Ctx, res: dict) -> None:
                           f"{at} ({cause}->Q)", entries, errors, ctx.warnings)
             q = exp
     else:
-        res["n"] = len(dseq) - 1
-        for k in range(len(dseq)):
+        res["n"] = len(seq) - 1
+        for k, st in enumerate(seq):
             te = t_edges[k]
-            t1 = t_edges[k + 1] if k + 1 < len(dseq) else t_stop
+            t1 = t_edges[k + 1] if k + 1 < len(seq) else t_stop
             if k == 0:
                 end = _at(t, vz, t1 - 1e-12)
-                if (end > 0) != bool(dseq[0]):
-                    errors.append("preamble edge: Q did not take D")
+                if (end > 0) != bool(st["q"]):
+                    errors.append(f"preamble edge: Q did not take {modes(fn)[-1].data}")
                 continue
-            old, new = dseq[k - 1], dseq[k]
-            older = dseq[k - 2] if k >= 2 else dseq[-2]
-            when = "CK=1" if k % 2 else "CK=0"
-            at = f"CK^ Q {old}->{new} (D before: {older}{old}, D changed while {when})"
-            _window_check(t, vz, te, t1, te + ramp / 2, old != new, new, dhi, dlo, at,
-                          entries, errors, ctx.warnings)
+            _window_check(t, vz, te, t1, te + ramp / 2, seq[k - 1]["q"] != st["q"], st["q"],
+                          dhi, dlo, st["label"], entries, errors, ctx.warnings)
+            if fn.kind == "cbit":
+                entries[-1]["event"] = st["sig"]
     bound = ctx.spec.spread_bound_s(c.name)
     rep = _step_report(res, entries, bound, errors)
     if rep["n_glitches"]:
@@ -820,6 +981,13 @@ def _transitions_once(ctx: Ctx, res: dict) -> None:
     rep["stimulus"] = {"ramp_s": ramp, "t_stop_s": t_stop, "inputs": stim}
     rep["initial"] = {"t_sample_s": t_init, "out_measured": int(_at(t, vz, t_init) > 0)}
     res["transitions"] = rep
+    if fn.kind == "cbit":
+        # clock-to-Q per mode: count (CK) and shift (SCK)
+        for m in modes(fn):
+            for kind in ("rise", "fall"):
+                ds = [e["delay_s"] for e in entries if e.get("event") == m.clock
+                      and e.get("dir") == kind and math.isfinite(e.get("delay_s", math.nan))]
+                res[f"{tcq_key(fn, m.clock)}_{kind}_s"] = float(np.mean(ds)) if ds else math.nan
     if fn.kind in ("latch", "dff"):
         for kind in ("rise", "fall"):
             if fn.kind == "dff":
@@ -844,7 +1012,8 @@ def _nldm(ctx: Ctx, res: dict) -> None:
     t_start = 0.2e-9
     dhi, dlo = res["diff_high_v"], res["diff_low_v"]
     lines, vecs, plans = [], [], []
-    groups = ["ALL"] if fn.kind == "comb" else (["D", "CK"] if fn.kind == "latch" else ["CK"])
+    clocks = [m.clock for m in modes(fn)]
+    groups = ["ALL"] if fn.kind == "comb" else (["D", "CK"] if fn.kind == "latch" else clocks)
     for x in groups:
         for i, s in enumerate(NLDM_SLEWS):
             ramp = _ramp(s)
@@ -878,9 +1047,11 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                 for y in fn.inputs:
                     lines.append(_diff_src(f"{tag}_{y.lower()}", nodes[y], nodes[y + "N"],
                                            ctx.vhi, ctx.vlo, 0, edges[y], ramp))
-            elif x == "CK":
+            elif x in clocks:
                 # clock edges with D alternating: Q rises and falls (dff: rising
-                # edge captures; latch: opening edge passes D set while closed)
+                # edge captures; latch: opening edge passes D set while closed;
+                # cbit: shift mode as the dff, count mode toggles from Q = 0)
+                m = mode_of(fn, x)
                 half = step
                 dpat = [1, 0, 1]
                 ck, d = [], []
@@ -888,19 +1059,25 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                 for k, dv in enumerate(dpat):
                     te = t + half
                     ck += [(te, 1), (te + half, 0)]
-                    d.append((te + (0.5 * half if fn.kind == "dff" else 1.5 * half) - 2 * half, dv)
-                             if k else (0.0, dv))
+                    late = 1.5 * half if fn.kind == "latch" else 0.5 * half
+                    d.append((te + late - 2 * half, dv) if k else (0.0, dv))
                     if k:
-                        events.append((te + ramp / 2, +1 if dv else -1, "", te + 2 * half, "CK"))
+                        when = m.name and f"S={dict(m.tied)['S']}"
+                        events.append((te + ramp / 2, +1 if dv else -1, when, te + 2 * half, x))
                     t += 2 * half
                 d = [(max(tt, 0.0), v) for tt, v in d]
                 t_stop = t + half
-                lines.append(_diff_src(f"{tag}_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo,
-                                       0, ck, ramp))
-                lines.append(_diff_src(f"{tag}_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo,
-                                       1, d[1:], _ramp(INPUT_SLEW)))
-                # first edge sets Q = 1 from the initial D=1; measured edges then
-                # alternate: D=0 -> fall, D=1 -> rise
+                lines.append(_diff_src(f"{tag}_{x.lower()}", nodes[x], nodes[x + "N"], ctx.vhi,
+                                       ctx.vlo, 0, ck, ramp))
+                if m.data:
+                    lines.append(_diff_src(f"{tag}_{m.data.lower()}", nodes[m.data],
+                                           nodes[m.data + "N"], ctx.vhi, ctx.vlo, 1, d[1:],
+                                           _ramp(INPUT_SLEW)))
+                for pin, bit in m.tied:
+                    lines.append(_diff_src(f"{tag}_{pin.lower()}", nodes[pin], nodes[pin + "N"],
+                                           ctx.vhi, ctx.vlo, bit, [], ramp))
+                # first edge sets Q = 1 from the initial D=1 (a toggle: from Q = 0,
+                # set below); measured edges then alternate: D=0 -> fall, D=1 -> rise
             else:   # latch D -> Q, CK = 1
                 t = t_start
                 d = []
@@ -919,6 +1096,9 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                 nn[o], nn[o + "N"] = f"{name}_z", f"{name}_zn"
                 lines.append(_inst(ctx, name, nn)
                              + f"C{name}a {name}_z 0 {_f(cl)}\nC{name}b {name}_zn 0 {_f(cl)}\n")
+                if x in clocks and mode_of(fn, x).data is None:
+                    # a toggle's OP is metastable: start it from Q = 0
+                    lines.append(f".ic v({name}_z)={_f(ctx.vlo)} v({name}_zn)={_f(ctx.vhi)}\n")
                 vecs += [f"v({name}_z)", f"v({name}_zn)"]
                 plans.append((x, i, j, name, events, t_stop))
     t_end = max(p[-1] for p in plans)
@@ -967,7 +1147,7 @@ def _nldm(ctx: Ctx, res: dict) -> None:
                 senses.add("positive_unate" if evaluate(fn, {**w, x: 1})["Z"] else "negative_unate")
             sense = senses.pop() if len(senses) == 1 else "non_unate"
         else:
-            sense = "rising_edge" if x == "CK" else "positive_unate"
+            sense = "rising_edge" if x in clocks else "positive_unate"
         # worst case over the side conditions, and each condition on its own
         merged = {k: [[[] for _ in range(nl)] for _ in range(ns)] for k in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
@@ -997,72 +1177,132 @@ def _nldm(ctx: Ctx, res: dict) -> None:
 # sequential: setup / hold (k-ary search), toggle (dff)
 # ----------------------------------------------------------------------------
 
-def _clk_to_q(res: dict) -> float:
-    """Clock-to-Q (s) from the transitions bench, else (a corner without it)
-    from the CK arcs of the NLDM tables at the bench slew and smallest load,
-    else CONSTRAINT_RANGE."""
+def _clk_to_q(res: dict, fn: LogicFunction | None = None, clock: str = "CK") -> float:
+    """Clock-to-Q (s) of `clock` from the transitions bench, else (a corner
+    without it) from the clock's arcs of the NLDM tables at the bench slew and
+    smallest load, else CONSTRAINT_RANGE."""
     def mean(values):
         v = [x for x in values if x is not None and math.isfinite(x)]
         return sum(v) / len(v) if v else math.nan
-    tcq = mean([res.get("clk_to_q_rise_s"), res.get("clk_to_q_fall_s")])
+    stem = tcq_key(fn, clock) if fn is not None else "clk_to_q"
+    tcq = mean([res.get(f"{stem}_rise_s"), res.get(f"{stem}_fall_s")])
     if not tcq > 0:
         i = NLDM_SLEWS.index(INPUT_SLEW) if INPUT_SLEW in NLDM_SLEWS else 0
-        tcq = mean([a[t][i][0] for a in res.get("arcs") or [] if a.get("related") == "CK"
+        tcq = mean([a[t][i][0] for a in res.get("arcs") or [] if a.get("related") == clock
                     for t in ("cell_rise", "cell_fall") if a.get(t)])
     return tcq if tcq > 0 else CONSTRAINT_RANGE
 
 
-def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
-    """cases: [(kind, d_edge, offset)]; kind 'setup' / 'hold', d_edge 1 (D rises) or 0.
-    One DUT copy per case; returns pass / fail per case.
+def constraint_keys(fn: LogicFunction) -> list[tuple]:
+    """(pin, related clock, 'setup' / 'hold', new bit) of every constraint the
+    bench measures.  The cbit: SI against SCK as the dff's D against CK; S
+    against SCK and against CK for the edges the protocol leaves to the cell:
+    setup of both S edges before either clock's rising edge, and hold of the
+    mode the edge clocks in (S = 1 after SCK rises, S = 0 after CK rises).
+    The other S edge after a rising clock (S turning to the mode of the clock
+    that is high) makes a clock edge: the protocol forbids it until that clock
+    has fallen, so it has no hold time of its own."""
+    if fn.kind == "cbit":
+        return ([("SI", "SCK", k, e) for k in ("setup", "hold") for e in (1, 0)]
+                + [("S", "SCK", "setup", 1), ("S", "SCK", "setup", 0), ("S", "SCK", "hold", 1),
+                   ("S", "CK", "setup", 0), ("S", "CK", "setup", 1), ("S", "CK", "hold", 0)])
+    return [("D", "CK", k, e) for k in ("setup", "hold") for e in (1, 0)]
 
-    dff: the first rising edge t1 captures `old`; the tested rising edge is t2.
-    latch: transparent until CK falls at t2 (the closing edge).
-    Setup: D goes old -> new at t2 - offset; pass if Q = new at the check time.
-    Hold: D = new until t2 + offset, then goes to old; pass if Q = new.
+
+def _constraint_case(ctx: Ctx, key: tuple, off: float, tcq: float) -> tuple[dict, float, int]:
+    """({input: (initial bit, [(ramp start, bit)])} in deck order, check time,
+    Q expected there) of one constraint copy.
+
+    dff (and the cbit's SI in shift mode): the first rising edge t1 captures
+    `old`; the tested rising edge is t2.  latch: transparent until CK falls at
+    t2 (the closing edge).  Setup: D goes old -> new at t2 - offset; pass if
+    Q = new.  Hold: D = new until t2 + offset, then goes to old; pass if Q = new.
+
+    cbit S: t1 captures Q = 1 in shift mode (SI = 1); the tested edge t2 is
+    CBIT_S_GAP half periods later.  Against SCK: S enters shift mode before t2
+    with SI = Q (pass: Q = 1; a late S makes the clock mux's edge while the
+    data mux still gives ~Q, and Q toggles), S leaves it before t2 with SI = 0
+    (pass: Q = 1, no capture), S stays 1 after t2 with SI = 0 (pass: Q = 0).
+    Against CK the same with the modes exchanged and SI = Q: S enters count
+    mode (pass: Q = 0), leaves it (pass: Q = 1), stays 0 (pass: Q = 0).
+    S is checked S_CHECK_TCQ clock-to-Q delays (`tcq`, of the related clock)
+    after the edge's input crossing."""
+    pin, clock, kind, dnew = key
+    fn, half = ctx.fn, ctx.step
+    ramp = _ramp(INPUT_SLEW)
+    t1 = 50e-12                 # dff: the OP leaves the master transparent on `old`
+    old = 1 - dnew
+    if fn.kind == "latch":
+        t2 = t1 + 2 * half          # closing (falling) edge; CK = 1 before
+        ck = [(t2, 0), (t2 + 2 * half, 1)]
+        t_check = t2 + CHECK_AFTER * half   # still closed (opens at t2 + 2 half)
+        if kind == "setup":
+            d = [(t2 + ramp / 2 - off - ramp / 2, dnew)]
+        else:
+            d = [(t1, dnew), (t2 + ramp / 2 + off - ramp / 2, old)]
+        return {"CK": (1, ck), "D": (old, d)}, t_check, dnew
+    if pin != "S":
+        m = mode_of(fn, clock)
+        t2 = t1 + 2 * half          # tested rising edge
+        ck = [(t1, 1), (t1 + half, 0), (t2, 1), (t2 + half, 0)]
+        t_check = t2 + CHECK_AFTER * half   # CK fell at t2 + half: the slave holds
+        if kind == "setup":
+            d = [(t2 + ramp / 2 - off - ramp / 2, dnew)]
+        else:
+            # Q holds `old` from t1 (D = old then); D = new before t2, back to old after
+            d = [(t1 + half, dnew), (t2 + ramp / 2 + off - ramp / 2, old)]
+        return ({clock: (0, ck), pin: (old, d), **{p: (b, []) for p, b in m.tied}},
+                t_check, dnew)
+    # cbit: S against SCK or CK (see above)
+    t2 = t1 + CBIT_S_GAP * half
+    t_check = t2 + ramp / 2 + S_CHECK_TCQ * tcq
+    t_rest = t1 + (1 + D_AFTER_FALL) * half       # clocks low after the first capture
+    sck = [(t1, 1), (t1 + half, 0)]
+    ck = []
+    pulse = [(t2, 1), (t2 + half, 0)]
+    if clock == "SCK":
+        sck += pulse
+    else:
+        ck += pulse
+    # S starts at 1 (the capture at t1); S = 0 from t_rest where the tested
+    # change is to 1 (setup) or S must be 0 at the edge (hold)
+    to_count = (kind == "setup") == bool(dnew)
+    s_edges = ([(t_rest, 0)] if to_count else []) + (
+        [(t2 - off, dnew)] if kind == "setup" else [(t2 + off, old)])
+    # SI = Q = 1 where a late S would let the edge clock the data mux's choice
+    # of the other mode; SI = 0 where a shift capture must show (or must not)
+    si_edge = 1 if (clock == "CK" or (kind == "setup" and dnew == 1)) else 0
+    si = [] if si_edge else [(t_rest, 0)]
+    selects = (clock == "SCK") == bool(dnew)   # S's new value selects `clock`: the edge clocks
+    q_exp = (si_edge if clock == "SCK" else 0) if selects else 1
+    return ({"SCK": (0, sck), "CK": (0, ck), "S": (1, s_edges), "SI": (1, si)},
+            t_check, q_exp)
+
+
+def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
+    """cases: [(key, offset)] with key (pin, clock, 'setup' / 'hold', new bit):
+    one DUT copy per case (_constraint_case); returns pass / fail per case.
     Check: CHECK_AFTER half periods after the tested edge (just before the
     next capturing / opening edge; dff: the slave closed at t2 + half), Q of the
     right sign beyond CAPTURE_FRACTION of its DC level.  Marginal captures
     regenerate slowly (the holding loop's gain is ~1.3), so both numbers are
     part of the criterion.
     """
-    fn = ctx.fn
-    half = ctx.step
     ramp = _ramp(INPUT_SLEW)
-    t1 = 50e-12                 # dff: the OP leaves the master transparent on `old`
     lines, vecs, checks = [], [], []
-    dff = fn.kind == "dff"
-    for n, (kind, dnew, off) in enumerate(cases):
-        old = 1 - dnew
+    for n, (key, off) in enumerate(cases):
         name = f"k{n}"
-        nodes = {"D": f"{name}_d", "DN": f"{name}_dn", "CK": f"{name}_ck", "CKN": f"{name}_ckn",
-                 "Q": f"{name}_q", "QN": f"{name}_qn"}
-        if dff:
-            t2 = t1 + 2 * half          # tested rising edge
-            ck = [(t1, 1), (t1 + half, 0), (t2, 1), (t2 + half, 0)]
-            ck_init = 0
-            t_check = t2 + CHECK_AFTER * half   # CK fell at t2 + half: the slave holds
-            if kind == "setup":
-                d_init, d = old, [(t2 + ramp / 2 - off - ramp / 2, dnew)]
-            else:
-                # Q holds `old` from t1 (D = old then); D = new before t2, back to old after
-                d_init, d = old, [(t1 + half, dnew), (t2 + ramp / 2 + off - ramp / 2, old)]
-        else:
-            t2 = t1 + 2 * half          # closing (falling) edge; CK = 1 before
-            ck = [(t2, 0), (t2 + 2 * half, 1)]
-            ck_init = 1
-            t_check = t2 + CHECK_AFTER * half   # still closed (opens at t2 + 2 half)
-            if kind == "setup":
-                d_init, d = old, [(t2 + ramp / 2 - off - ramp / 2, dnew)]
-            else:
-                d_init, d = old, [(t1, dnew), (t2 + ramp / 2 + off - ramp / 2, old)]
-        lines.append(_diff_src(f"{name}_ck", nodes["CK"], nodes["CKN"], ctx.vhi, ctx.vlo,
-                               ck_init, ck, ramp))
-        lines.append(_diff_src(f"{name}_d", nodes["D"], nodes["DN"], ctx.vhi, ctx.vlo,
-                               d_init, d, ramp))
+        srcs, t_check, q_exp = _constraint_case(ctx, key, off, _clk_to_q(res, ctx.fn, key[1]))
+        nodes = {}
+        for sig in ctx.fn.inputs:
+            nodes[sig], nodes[sig + "N"] = f"{name}_{sig.lower()}", f"{name}_{sig.lower()}n"
+        nodes["Q"], nodes["QN"] = f"{name}_q", f"{name}_qn"
+        for sig, (init, edges) in srcs.items():
+            lines.append(_diff_src(f"{name}_{sig.lower()}", nodes[sig], nodes[sig + "N"],
+                                   ctx.vhi, ctx.vlo, init, edges, ramp))
         lines.append(_inst(ctx, name, nodes) + _load(ctx, name, nodes["Q"], nodes["QN"]))
         vecs += [f"v({name}_q)", f"v({name}_qn)"]
-        checks.append((name, dnew, t_check))
+        checks.append((name, q_exp, t_check))
     t_stop = max(tc for *_, tc in checks) + 4e-12
     ctl = (f"save {' '.join(vecs)}\ntran 1p {_f(t_stop)} 0 {_f(SEQ_TMAX)}\n"
            f"wrdata cons.txt {' '.join(vecs)}\n")
@@ -1070,32 +1310,35 @@ def _constraint_run(ctx: Ctx, res: dict, cases: list, tag: str) -> list[bool]:
     tr = _read_wrdata(ctx.run_dir / "cons.txt")
     t = tr["time"]
     out = []
-    for name, dnew, tc in checks:
+    for name, q_exp, tc in checks:
         v = _at(t, tr[f"v({name}_q)"] - tr[f"v({name}_qn)"], tc)
-        lvl = res["diff_high_v"] if dnew else res["diff_low_v"]
-        out.append((v > 0) == bool(dnew) and abs(v) >= CAPTURE_FRACTION * abs(lvl))
+        lvl = res["diff_high_v"] if q_exp else res["diff_low_v"]
+        out.append((v > 0) == bool(q_exp) and abs(v) >= CAPTURE_FRACTION * abs(lvl))
     return out
 
 
 def _constraints(ctx: Ctx, res: dict) -> None:
-    """Smallest passing setup and hold offset per D edge, k-ary search in parallel
-    (pass assumed monotonic: a larger offset is safer; once bracketed, each run
-    samples only the inside of the window).  The window starts at
+    """Smallest passing setup and hold offset per data edge, k-ary search in
+    parallel (pass assumed monotonic: a larger offset is safer; once bracketed,
+    each run samples only the inside of the window).  The window starts at
     [-tcq/2, 1.5 tcq] (setup) / [-tcq, tcq] (hold), tcq the clock-to-Q delay of
-    the transitions bench, moves (tripling) while every point
-    passes or fails, within +-0.8 half clock periods, and narrows to
+    the related clock in the transitions bench, moves (tripling) while every
+    point passes or fails, within +-0.8 half clock periods, and narrows to
     CONSTRAINT_RESOLUTION; keys already resolved leave the later runs."""
-    keys = [(k, e) for k in ("setup", "hold") for e in (1, 0)]
+    fn = ctx.fn
+    cbit = fn.kind == "cbit"
+    keys = constraint_keys(fn)
     lim = 0.8 * ctx.step
-    tcq = _clk_to_q(res)
+    tcq = {c: _clk_to_q(res, fn, c) for c in {k[1] for k in keys}}
     # first windows from the clock-to-Q delay: setup about one stage delay, hold near 0
-    lo = {k: max(-lim, -0.5 * tcq if k[0] == "setup" else -tcq) for k in keys}
-    hi = {k: min(lim, 1.5 * tcq if k[0] == "setup" else tcq) for k in keys}
+    lo = {k: max(-lim, -0.5 * tcq[k[1]] if k[2] == "setup" else -tcq[k[1]]) for k in keys}
+    hi = {k: min(lim, 1.5 * tcq[k[1]] if k[2] == "setup" else tcq[k[1]]) for k in keys}
     value = {k: math.nan for k in keys}
     active = list(keys)
 
     def name(k):
-        return f"{k[0]} (D {'rise' if k[1] else 'fall'})"
+        return (f"{k[2]} ({k[0]} {'rise' if k[3] else 'fall'}"
+                + (f" against {k[1]})" if cbit else ")"))
 
     # a window found by a run has a failing lower and a passing upper end:
     # the next run simulates SEARCH_POINTS points strictly inside it
@@ -1108,11 +1351,11 @@ def _constraints(ctx: Ctx, res: dict) -> None:
             pts = (np.linspace(lo[k], hi[k], SEARCH_POINTS + 2)[1:-1] if bracketed[k]
                    else np.linspace(lo[k], hi[k], SEARCH_POINTS))
             for p in pts:
-                cases.append((k[0], k[1], float(p)))
+                cases.append((k, float(p)))
                 idx.append(k)
         ok = _constraint_run(ctx, res, cases, str(run))
         for k in list(active):
-            pts = [c[2] for c, kk in zip(cases, idx) if kk == k]
+            pts = [c[1] for c, kk in zip(cases, idx) if kk == k]
             oks = [o for o, kk in zip(ok, idx) if kk == k]
             if bracketed[k]:
                 pts, oks = [lo[k], *pts, hi[k]], [False, *oks, True]
@@ -1145,20 +1388,39 @@ def _constraints(ctx: Ctx, res: dict) -> None:
     for k in active:
         ctx.warnings.append(f"{name(k)}: search ended at a {(hi[k] - lo[k]) * 1e12:.1f} ps window")
     cons = {}
-    for (kind, e) in keys:
-        cons[f"{kind}_{'rise' if e else 'fall'}_s"] = value[(kind, e)]
+    for k in keys:
+        pin, clock, kind, e = k
+        field = f"{kind}_{'rise' if e else 'fall'}_s"
+        if cbit:
+            cons.setdefault(f"{pin}/{clock}", {})[field] = value[k]
+        else:
+            cons[field] = value[k]
     cons["resolution_s"] = max(hi[k] - lo[k] for k in keys)
-    cons["related_edge"] = "CK rising" if ctx.fn.kind == "dff" else "CK falling (closing)"
+    cons["related_edge"] = ("SCK rising (SI, S), CK rising (S)" if cbit
+                            else "CK rising" if fn.kind == "dff" else "CK falling (closing)")
     cons["criterion"] = ("Q holds the intended value (new D for setup, the D before the "
                          "late change for hold) with the right sign beyond "
                          f"{CAPTURE_FRACTION * 100:g} % of its DC level {CHECK_AFTER:g} half clock "
                          f"periods ({CHECK_AFTER * ctx.step * 1e12:.0f} ps) after the related edge, "
                          "i.e. just before the next opening / capturing edge of the bench clock "
                          f"(half period {ctx.step * 1e12:.0f} ps)")
+    if cbit:
+        cons["criterion"] += (
+            "; S: the edge after S entered a mode clocks that mode's data (SI in shift "
+            "mode with SI = Q, ~Q in count mode with SI = Q: a late S lets the clock mux "
+            "make the edge before the data mux has switched), the edge after S left a "
+            "mode clocks nothing, and S held after the edge leaves the edge's capture "
+            f"complete; Q read {S_CHECK_TCQ:g} clock-to-Q delays after the edge (a late S "
+            "leaves the master near its metastable point)")
     cons["half_period_s"] = ctx.step
     res["constraints"] = cons
-    res["setup_s"] = max(cons["setup_rise_s"], cons["setup_fall_s"])
-    res["hold_s"] = max(cons["hold_rise_s"], cons["hold_fall_s"])
+    if cbit:
+        si = cons["SI/SCK"]
+        res["setup_s"] = max(si["setup_rise_s"], si["setup_fall_s"])
+        res["hold_s"] = max(si["hold_rise_s"], si["hold_fall_s"])
+    else:
+        res["setup_s"] = max(cons["setup_rise_s"], cons["setup_fall_s"])
+        res["hold_s"] = max(cons["hold_rise_s"], cons["hold_fall_s"])
 
 
 def _toggle_run(ctx: Ctx, res: dict, freqs: list, tag: str) -> list[bool]:
@@ -1167,14 +1429,20 @@ def _toggle_run(ctx: Ctx, res: dict, freqs: list, tag: str) -> list[bool]:
         period = 1.0 / f
         ramp = min(_ramp(INPUT_SLEW), period / 4)
         name = f"g{n}"
+        m = modes(ctx.fn)[0]        # dff: D fed back; cbit: count mode
+        c = f"{name}_{m.clock.lower()}"
         ck = []
         for k in range(TOGGLE_CYCLES):
             ck += [(20e-12 + k * period, 1), (20e-12 + k * period + period / 2, 0)]
-        lines.append(_diff_src(f"{name}_ck", f"{name}_ck", f"{name}_ckn", ctx.vhi, ctx.vlo, 0,
-                               ck, ramp))
-        # divide by two: QN -> D, Q -> DN (by name)
-        nodes = {"D": f"{name}_qn", "DN": f"{name}_q", "CK": f"{name}_ck", "CKN": f"{name}_ckn",
-                 "Q": f"{name}_q", "QN": f"{name}_qn"}
+        lines.append(_diff_src(c, c, c + "n", ctx.vhi, ctx.vlo, 0, ck, ramp))
+        nodes = {m.clock: c, m.clock + "N": c + "n", "Q": f"{name}_q", "QN": f"{name}_qn"}
+        if m.data:
+            # divide by two: QN -> D, Q -> DN (by name)
+            nodes.update({m.data: f"{name}_qn", m.data + "N": f"{name}_q"})
+        for pin, bit in m.tied:
+            p = f"{name}_{pin.lower()}"
+            nodes[pin], nodes[pin + "N"] = p, p + "n"
+            lines.append(_diff_src(p, p, p + "n", ctx.vhi, ctx.vlo, bit, [], ramp))
         lines.append(_inst(ctx, name, nodes) + _load(ctx, name, f"{name}_q", f"{name}_qn"))
         # the loop's OP is metastable (D = QN, DN = Q): start it from Q = 1
         lines.append(f".ic v({name}_q)={_f(ctx.vhi)} v({name}_qn)={_f(ctx.vlo)}\n")
@@ -1201,7 +1469,8 @@ def _toggle_run(ctx: Ctx, res: dict, freqs: list, tag: str) -> list[bool]:
 
 
 def _toggle(ctx: Ctx, res: dict) -> None:
-    tcq = np.nanmean([res.get("clk_to_q_rise_s", math.nan), res.get("clk_to_q_fall_s", math.nan)])
+    stem = tcq_key(ctx.fn, modes(ctx.fn)[0].clock)
+    tcq = np.nanmean([res.get(f"{stem}_rise_s", math.nan), res.get(f"{stem}_fall_s", math.nan)])
     if not (tcq > 0):
         ctx.warnings.append("no clock-to-Q delay: toggle rate not measured")
         res["toggle_max_hz"] = math.nan
@@ -1225,7 +1494,9 @@ def _toggle(ctx: Ctx, res: dict) -> None:
             ctx.warnings.append("toggle: pass/fail not monotonic in frequency")
         f_lo, f_hi = fs[last], fs[last + 1]
     res["toggle_max_hz"] = f_lo
-    res["toggle_criterion"] = (f"divide-by-two (QN->D, Q->DN), x1 buffer load on Q: over the "
+    how = ("count mode (S = 0, SCK = SI = 0: Q toggles on CK through the data mux)"
+           if ctx.fn.kind == "cbit" else "divide-by-two (QN->D, Q->DN)")
+    res["toggle_criterion"] = (f"{how}, x1 buffer load on Q: over the "
                                f"last {TOGGLE_CHECK_PERIODS} clock periods Q crosses once per "
                                f"period and its differential peak-to-peak reaches "
                                f"{TOGGLE_FRACTION * 100:g} % of the DC full swing")
@@ -1244,7 +1515,9 @@ def _steps(spec: CellSpec, fn: LogicFunction) -> tuple[float, float]:
     and one more x1-loaded stage delay per inner stage."""
     r = spec.target_swing / (spec.tail_current * spec.tail_multiple)
     tau_fo = B._est_tau(spec, 0.0) / 4     # about one x1 input load
-    ns = len(fn.stages) if fn.kind == "comb" else 1
+    # stages in the slowest path: every stage of a combinational cell; the
+    # cbit's clock mux before its slave; the latch or the dff's slave alone
+    ns = len(fn.stages) if fn.kind == "comb" else 2 if fn.kind == "cbit" else 1
     step = max(0.3e-9, 8 * tau_fo * ns)
     nstep = (_ramp(max(NLDM_SLEWS)) + 5 * r * (max(NLDM_LOADS) + 6e-15)
              + (ns - 1) * 2 * tau_fo)
@@ -1288,8 +1561,8 @@ def run_logic_corner(spec: CellSpec, netlist_path, subckt: str, run_dir, corner:
     steps = [("static", lambda: _static(ctx, topo, res))]
     steps += [("transitions", lambda: _transitions(ctx, res))] if full else []
     steps += [("nldm", lambda: _nldm(ctx, res))]
-    steps += [("constraints", lambda: _constraints(ctx, res))] if fn.kind in ("latch", "dff") else []
-    steps += [("toggle", lambda: _toggle(ctx, res))] if fn.kind == "dff" and full else []
+    steps += [("constraints", lambda: _constraints(ctx, res))] if modes(fn) else []
+    steps += [("toggle", lambda: _toggle(ctx, res))] if fn.kind in ("dff", "cbit") and full else []
     # wall seconds per bench, kept with the results: CI time is a budget
     res["runtime_s"] = {}
     for name, run in steps:

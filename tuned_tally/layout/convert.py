@@ -177,8 +177,8 @@ class McmlConvert(McmlCellFrame):
         missing = {p for p in self.pins if p not in ("VDD", "VSS", "RFN", "RFP")} - pin_done
         if missing:
             raise TallyError(spec.source or spec.name, "layout", f"pins {sorted(missing)} have no column")
-        for net, (xs, zone, y, slot) in plan.items():
-            self._route_net(N(net), xs, zone, y, slot)
+        for net, route in plan.items():
+            self._route_net(N(net), *route)
 
     def _terminals(self, items) -> dict:
         terms: dict = {}

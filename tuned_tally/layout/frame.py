@@ -54,6 +54,7 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         self.active, self.poly, self.cont = p["Activ"], p["GatPoly"], p["Cont"]
         self.m1, self.m2, self.via1 = p["Metal1"], p["Metal2"], p["Via1"]
         self.m3, self.via2 = p["Metal3"], p["Via2"]
+        self.m4, self.via3 = p["Metal4"], p["Via3"]
         self.nwell, self.psd = p["NWell"], p["pSD"]
         ckt = self.circuit
         self.rfn = ckt.new_net(name="RFN", external=True)
@@ -92,8 +93,10 @@ class McmlCellFrame(ActiveColumnsCellFrame):
         self.layouter.layout.add_shape(layer=layer, net=net, shape=R(left=l, bottom=b, right=r, top=t))
 
     def cut(self, layer, net, x, y):
-        # Via1 and Via2 cuts are both via1_w (0.19 um) in SG13G2
-        h = (self.cv.r.cont_w if layer is self.cont else self.cv.r.via1_w) / 2
+        r = self.cv.r
+        w = {self.cont: r.cont_w, self.via1: r.via1_w, self.via2: r.via2_w,
+             self.via3: r.via3_w}[layer]
+        h = w / 2
         self.shape(layer, net, x - h, y - h, x + h, y + h)
 
     def cont_column(self, net, x, y_lo, y_hi):
@@ -205,6 +208,7 @@ class McmlCellFrame(ActiveColumnsCellFrame):
                          ch + r.act_space / 2, patch_half + r.m1_space / 2,
                          r.m2_w / 2 + r.m2_space / 2,
                          r.via2_w / 2 + r.via2_m3_enc_end + r.m3_space / 2,
+                         cv.m4_end + r.m4_space / 2,
                          cv.pad_m1_w / 2 + r.m1_space / 2))
         return riser_gap, strip_gap, edge
 

@@ -25,13 +25,19 @@ buffer, so output columns run straight from NMOS to PMOS.
   routes on the zones' six tracks, two middle tracks over the bias tracks
   open (canvas.tracks_mid): a net there climbs from its zone's slot track
   by a Metal3 jog at each terminal, and a depth-first search assigns the
-  tracks (maj3: three stages, eight nets over its outer stage).
+  tracks (maj3: three stages, eight nets over its outer stage).  Where
+  those eight do not route either, a Metal4 track over each zone track
+  opens (canvas.tracks_m4): a net there lands every terminal's Via2 on a
+  Metal3 pad under a Via3 (cbit: four stages, eight nets over one x in
+  every plan).  A plan with more nets over one x than a phase has tracks
+  is skipped in that phase.
 """
 from __future__ import annotations
 
 import itertools
 import math
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 from ..errors import TallyError
 from ..netlist.cdl import stage_nets
@@ -42,6 +48,16 @@ from .frame import McmlCellFrame
 
 # a net with at most this many terminals tries the middle tracks first
 MID_TERMINALS = 4
+
+
+class Route(NamedTuple):
+    """Where a net runs: its terminals' x, the zone whose stubs reach them,
+    the track's y, and how the terminals get there."""
+    xs: list                    # terminal x, left to right
+    zone: str                   # "N" or "P"
+    y: float                    # the track's y
+    slot: float | None = None   # on a middle track: the zone track its jogs climb from
+    metal4: bool = False        # on the Metal4 track over the zone track y
 
 
 def fingers_x1(w: float, band: float) -> int:
@@ -226,7 +242,8 @@ class McmlLogic(McmlCellFrame):
         # stage's gates: its wire is on the cell's slow path; xor3 x1
         # extracted tt: X/XN 50/41 um -> 14/17 um, spread 180 -> 97 ps);
         # ties keep the earlier plan.  Only if no plan routes on the zones'
-        # tracks do the middle tracks (jogs over the bias tracks) open
+        # tracks do the middle tracks (jogs over the bias tracks) open, and
+        # only if none routes there either the Metal4 tracks
         inner = self._inner_outputs()
         plans = []
         for i, variant in enumerate(floorplan_variants(len(self.fn.stages))):
@@ -237,21 +254,37 @@ class McmlLogic(McmlCellFrame):
                        for net, ts in terms.items() if net in inner)
             plans.append((round(cost, 4), i, variant, items, width, terms))
         plans.sort(key=lambda p: p[:2])
+        density = {p[1]: self._density(p[5]) for p in plans}
 
-        def first_routed(mid: bool):
-            for _cost, _i, variant, items, width, terms in plans:
-                plan = self._assign(terms, mid)
+        def first_routed(mid: bool, m4: bool):
+            # a plan whose nets overlap at one x more than the phase has
+            # tracks cannot route there (every net over that x needs a track
+            # of its own): skipped, which changes no phase's outcome
+            n_tracks = len(cv.tracks_n) + len(cv.tracks_p)
+            n_tracks += len(cv.tracks_mid) if mid else 0
+            n_tracks += len(cv.tracks_m4) if m4 else 0
+            tried = False
+            for _cost, i, variant, items, width, terms in plans:
+                if density[i] > n_tracks:
+                    continue
+                tried = True
+                plan = self._assign(terms, mid, m4)
                 if plan is not None:
                     return variant, items, width, plan
+            if not tried:
+                self._unrouted = f"every plan has more than {n_tracks} nets over one x"
             return None
 
-        best = first_routed(False) or first_routed(True)
+        # the zones' tracks, then the middle ones, then Metal4 over the zone
+        # tracks: a cell that routes in an earlier phase never reaches a later
+        best = (first_routed(False, False) or first_routed(True, False)
+                or first_routed(True, True))
         if best is None:
             raise TallyError(spec.source or spec.name, "layout",
                              f"no floor plan routes: {self._unrouted}")
         variant, items, width, plan = best
         self.variant = variant
-        self.routes = plan      # net -> (terminal xs, zone, track y, slot y or None)
+        self.routes = plan      # net -> Route
         self.draw_frame(width)
         self.width_um = width
         N = self.net
@@ -319,8 +352,8 @@ class McmlLogic(McmlCellFrame):
         if missing:
             raise TallyError(spec.source or spec.name, "function",
                              f"pins {sorted(missing)} have no column")
-        for net, (xs, zone, y, slot) in plan.items():
-            self._route_net(N(net), xs, zone, y, slot)
+        for net, route in plan.items():
+            self._route_net(N(net), *route)
 
     def _terminals(self, items) -> dict:
         """net -> [(x, reach)]: 'N' for a column that reaches only the NMOS zone,
@@ -338,6 +371,22 @@ class McmlLogic(McmlCellFrame):
                 terms.setdefault(net, []).append((x, "NP" if through else "N"))
         return terms
 
+    @staticmethod
+    def _density(terminals: dict) -> int:
+        """Most nets (of two terminal x or more) whose terminal spans share one x."""
+        spans = []
+        for ts in terminals.values():
+            xs = [x for x, _ in ts]
+            if max(xs) - min(xs) > 1e-9:
+                spans.append((min(xs), max(xs)))
+        # at equal x a span opens before another closes: closed spans
+        events = sorted([(round(a, 4), 0) for a, _ in spans] + [(round(b, 4), 1) for _, b in spans])
+        most = now = 0
+        for _x, closes in events:
+            now += -1 if closes else 1
+            most = max(most, now)
+        return most
+
     def _inner_outputs(self) -> set:
         """Outputs of the stages that feed other stages (X, Y, M and complements)."""
         return {n for st in self.fn.stages if st.out not in self.fn.outputs
@@ -350,19 +399,21 @@ class McmlLogic(McmlCellFrame):
         return out
 
     # ---- routing ------------------------------------------------------------
-    def _assign(self, terminals: dict, mid: bool = False):
-        """Left-edge track assignment: {net: (xs, zone, y, slot)} or None.
+    def _assign(self, terminals: dict, mid: bool = False, m4: bool = False):
+        """Left-edge track assignment: {net: Route} or None.
 
         Nets that touch an NMOS-only column go in the NMOS zone; the others
         take whichever zone has more free tracks over their span.  Longest
         spans first (slot None: on a zone track).  With `mid` the middle
         tracks (canvas tracks_mid) open as well and _assign_search places
         every net: a net on a middle track holds its zone's slot track only
-        where its jogs climb, at its terminals."""
+        where its jogs climb, at its terminals.  With `m4` (and `mid`) the
+        Metal4 tracks over the zone tracks open too: a net there holds the
+        Metal3 track under it only at its terminals' pads."""
         cv, r = self.cv, self.cv.r
         tracks = {"N": list(cv.tracks_n), "P": list(cv.tracks_p)}
         ext = r.via2_w / 2 + r.via2_m3_enc_end
-        busy: dict = {}   # (zone, y) -> [(lo, hi)]; middle tracks as ("M", y)
+        busy: dict = {}   # (zone, y) -> [(lo, hi)]
 
         def free(zone, y, lo, hi):
             return all(hi + r.m3_space <= a or lo >= b + r.m3_space
@@ -377,7 +428,7 @@ class McmlLogic(McmlCellFrame):
             nets.append((len(zones), -(xs[-1] - xs[0]), net, xs, zones))
         nets.sort()
         if mid:
-            return self._assign_search(nets, tracks, busy, free, ext)
+            return self._assign_search(nets, tracks, ext, m4)
         plan = {}
         for _nz, _span, net, xs, zones in nets:
             lo, hi = xs[0] - ext, xs[-1] + ext
@@ -388,62 +439,124 @@ class McmlLogic(McmlCellFrame):
                 self._unrouted = f"net {net} over {xs[0]:.2f}..{xs[-1]:.2f} um"
                 return None
             busy.setdefault(choice, []).append((lo, hi))
-            plan[net] = (xs, *choice, None)
+            plan[net] = Route(xs, *choice)
         return plan
 
     SEARCH_BUDGET = 20000   # track choices tried per floor plan before giving up
 
-    def _assign_search(self, nets, tracks, busy, free, ext):
+    def _options(self, xs, zones, tracks, ext, m4):
+        """The tracks a net may take, in the order the search tries them:
+        [(choice, holds)], choice as Route's fields after xs, holds
+        [(track key, (lo, hi))] of Metal3/Metal4 the net occupies there."""
+        cv = self.cv
+        lo, hi = xs[0] - ext, xs[-1] + ext
+        mids = [((zone, y, slot), [(("M", y), (lo, hi))] + [
+                    ((zone, slot), (x - ext, x + ext)) for x in xs])
+                for y, zone, slot in cv.tracks_mid if zone in zones]
+        own = [((z, y, None), [((z, y), (lo, hi))]) for z in zones for y in tracks[z]]
+        # a jog holds its slot at every terminal: middle tracks suit
+        # long nets with few terminals (cell inputs), zone tracks the rest
+        if not m4:
+            return mids + own if len(xs) <= MID_TERMINALS else own + mids
+        # a Metal4 net holds the Metal3 track under it at its terminals'
+        # pads, as a jog holds its slot: the same nets suit it
+        pad = cv.m4_pad_half
+        lo4, hi4 = cv.m4_span(xs[0], xs[-1])
+        m4s = [((zone, y, None, True), [(("M4", y), (lo4, hi4))] + [
+                    ((zone, y), (x - pad, x + pad)) for x in xs])
+               for y, zone in cv.tracks_m4 if zone in zones]
+        return mids + m4s + own if len(xs) <= MID_TERMINALS else own + mids + m4s
+
+    def _conflicts(self, opts) -> list:
+        """For each option (net index, Route, holds), the options of other nets
+        it excludes: a hold on the same track closer than the layer's space."""
+        r = self.cv.r
+        by_key: dict = {}
+        for o, (k, _route, holds) in enumerate(opts):
+            for key, (lo, hi) in holds:
+                by_key.setdefault(key, []).append((lo, hi, o, k))
+        out = [set() for _ in opts]
+        for key, ivs in by_key.items():
+            space = r.m4_space if key[0] == "M4" else r.m3_space
+            ivs.sort()
+            for i, (lo, hi, o, k) in enumerate(ivs):
+                for lo2, hi2, o2, k2 in ivs[i + 1:]:
+                    if lo2 >= hi + space + 1e-6:      # sorted by lo: none further
+                        break
+                    if k2 != k and not (hi2 + space <= lo or lo2 >= hi + space):
+                        out[o].add(o2)
+                        out[o2].add(o)
+        return [sorted(c) for c in out]
+
+    def _assign_search(self, nets, tracks, ext, m4=False):
         """Depth-first track assignment over zone and middle tracks, longest
         nets first and middle tracks first: left-edge alone strands nets once
-        jogs hold slots.  Gives up after SEARCH_BUDGET choices."""
-        cv = self.cv
+        jogs hold slots.  Gives up after SEARCH_BUDGET choices.
+
+        With `m4` the Metal4 tracks open too and the search looks ahead: it
+        takes next the net with the fewest tracks left and backs out of a
+        choice that leaves some net none (the middle phase keeps its plain
+        order, which every cell routed so far was built with).  Options and
+        the pairs that exclude each other are listed once per plan; a choice
+        then only counts, for every option, the placed ones that exclude it."""
         order = sorted(nets, key=lambda n: n[1])
-        plan: dict = {}
+        opts, of_net = [], []
+        for k, (_nz, _span, _net, xs, zones) in enumerate(order):
+            of_net.append([])
+            for choice, holds in self._options(xs, zones, tracks, ext, m4):
+                of_net[k].append(len(opts))
+                opts.append((k, Route(xs, *choice), holds))
+        excludes = self._conflicts(opts)
+        blocked = [0] * len(opts)             # placed options that exclude each option
+        left = [len(o) for o in of_net]       # options of each net not blocked
+        placed: dict = {}                     # net index -> option
+        dead = [left.count(0)]                # unplaced nets with no option left
         budget = [self.SEARCH_BUDGET]
-        deepest = [0]
+        deepest = [(0, 0)]                    # (depth, net index) reached
 
-        def options(xs, zones):
-            lo, hi = xs[0] - ext, xs[-1] + ext
-            mids = [((zone, y, slot), [(("M", y), (lo, hi))] + [
-                        ((zone, slot), (x - ext, x + ext)) for x in xs])
-                    for y, zone, slot in cv.tracks_mid
-                    if zone in zones and free("M", y, lo, hi)
-                    and all(free(zone, slot, x - ext, x + ext) for x in xs)]
-            own = [((z, y, None), [((z, y), (lo, hi))])
-                   for z in zones for y in tracks[z] if free(z, y, lo, hi)]
-            # a jog holds its slot at every terminal: middle tracks suit
-            # long nets with few terminals (cell inputs), zone tracks the rest
-            return mids + own if len(xs) <= MID_TERMINALS else own + mids
+        def take(o, sign):
+            for c in excludes[o]:
+                was = blocked[c]
+                blocked[c] += sign
+                if (was == 0) != (blocked[c] == 0):
+                    kc = opts[c][0]
+                    left[kc] -= sign
+                    if kc not in placed and (left[kc] == 0) != (left[kc] + sign == 0):
+                        dead[0] += sign
 
-        def place(i):
-            if i == len(order):
+        def place(depth):
+            if depth == len(order):
                 return True
-            deepest[0] = max(deepest[0], i)
-            _nz, _span, net, xs, zones = order[i]
-            for choice, holds in options(xs, zones):
+            if m4:
+                k = min((left[k], k) for k in range(len(order)) if k not in placed)[1]
+            else:
+                k = depth
+            deepest[0] = max(deepest[0], (depth, k))
+            for o in of_net[k]:
+                if blocked[o]:
+                    continue
                 budget[0] -= 1
                 if budget[0] < 0:
                     return False
-                for key, iv in holds:
-                    busy.setdefault(key, []).append(iv)
-                plan[net] = (xs, *choice)
-                if place(i + 1):
+                placed[k] = o
+                take(o, 1)
+                if not (m4 and dead[0]) and place(depth + 1):
                     return True
-                del plan[net]
-                for key, _iv in holds:
-                    busy[key].pop()
+                take(o, -1)
+                del placed[k]
             return False
 
         if place(0):
-            return plan
-        _nz, _span, net, xs, _z = order[deepest[0]]
+            return {order[k][2]: opts[o][1] for k, o in placed.items()}
+        _nz, _span, net, xs, _z = order[deepest[0][1]]
         self._unrouted = f"net {net} over {xs[0]:.2f}..{xs[-1]:.2f} um (track search)"
         return None
 
-    def _route_net(self, net, xs, zone, y, slot=None):
+    def _route_net(self, net, xs, zone, y, slot=None, metal4=False):
         """Stubs from the columns to the track y (on a middle track: to the
-        zone's slot track, then a Metal3 jog up or down to y)."""
+        zone's slot track, then a Metal3 jog up or down to y; on Metal4: a
+        Metal3 pad and a Via3 at y, then the Metal4 track).  Takes a Route's
+        fields (the converters and the replica route with this too)."""
         cv, r = self.cv, self.cv.r
         b, t = cv.stub_n if zone == "N" else cv.stub_p
         rows = cv.via1_rows(zone)
@@ -462,4 +575,14 @@ class McmlLogic(McmlCellFrame):
                 lo, hi = sorted((slot, y))
                 self.metal(self.m3, net, x - r.m3_w / 2, lo - r.m3_w / 2, x + r.m3_w / 2,
                            hi + r.m3_w / 2)
-        self.metal(self.m3, net, xs[0] - ext, y - r.m3_w / 2, xs[-1] + ext, y + r.m3_w / 2)
+            if metal4:
+                # the pad takes both vias' end enclosures along the track
+                # and Metal3's minimum area; the Via3 sits on the Via2
+                pad = cv.m4_pad_half
+                self.metal(self.m3, net, x - pad, y - r.m3_w / 2, x + pad, y + r.m3_w / 2)
+                self.cut(self.via3, net, x, y)
+        if metal4:
+            lo4, hi4 = cv.m4_span(xs[0], xs[-1])
+            self.metal(self.m4, net, lo4, y - r.m4_w / 2, hi4, y + r.m4_w / 2)
+        else:
+            self.metal(self.m3, net, xs[0] - ext, y - r.m3_w / 2, xs[-1] + ext, y + r.m3_w / 2)

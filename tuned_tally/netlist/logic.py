@@ -31,7 +31,8 @@ def comp(net: str) -> str:
 
 
 # names of true-polarity signals, so that comp("ZN") == "Z" and comp("AN") == "A"
-_TRUE_NAMES = {"A", "B", "C", "D", "CK", "Z", "Q", "X", "Y", "M"}
+_TRUE_NAMES = {"A", "B", "C", "D", "CK", "Z", "Q", "X", "Y", "M",
+               "SCK", "S", "SI", "K", "DM"}
 
 
 @dataclass(frozen=True)
@@ -67,7 +68,7 @@ class LogicFunction:
     name: str
     inputs: tuple            # differential inputs (true names), pin order
     outputs: tuple           # differential outputs (true names)
-    kind: str                # "comb", "latch", "dff"
+    kind: str                # "comb", "latch", "dff", "cbit"
     stages: tuple            # Stage, in signal-flow order
     expr: str                # Verilog expression of the true output (comb) or note
 
@@ -256,6 +257,20 @@ def functions() -> dict:
     slv = _holding("Q", ("CK", "M", "Q"), lambda CK, M, Q: M if CK else Q)
     f["dff"] = LogicFunction("dff", ("D", "CK"), ("Q",), "dff", (mst, slv),
                              "Q takes D on the rising edge of CK")
+    # counter bit: a flip-flop whose clock and data each come through a 2:1
+    # mux (select S at the bottom level, the two choices on top), so that a
+    # column counts (S = 0: K = CK, D = QN, Q toggles on every rising CK) and
+    # shifts (S = 1: K = SCK, D = SI).  The two-level rule leaves no room to
+    # put a select under the latches' clock and data pairs: each mux is a
+    # stage of its own, and the latches are the dff's, clocked by K
+    kmux = _holding("K", ("S", "SCK", "CK"), lambda S, SCK, CK: SCK if S else CK)
+    dmux = _holding("DM", ("S", "SI", "Q"), lambda S, SI, Q: SI if S else 1 - Q)
+    cmst = _holding("M", ("K", "DM", "M"), lambda K, DM, M: M if K else DM)
+    cslv = _holding("Q", ("K", "M", "Q"), lambda K, M, Q: M if K else Q)
+    f["cbit"] = LogicFunction("cbit", ("CK", "SCK", "S", "SI"), ("Q",), "cbit",
+                              (kmux, dmux, cmst, cslv),
+                              "S = 0: Q toggles on the rising edge of CK; "
+                              "S = 1: Q takes SI on the rising edge of SCK")
     return f
 
 

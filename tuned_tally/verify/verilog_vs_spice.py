@@ -7,7 +7,8 @@ time, bit), and the ramp time) and, for every step window, the sample time
 (end of the window - 1 ps) and the output bit the simulation MEASURED there
 (sign of V(Z) - V(ZN), or Q/QN), plus one sample of the state before the
 first step ("initial": the OP state of a combinational cell or latch; the end
-of the flip-flop's preamble cycle, whose clock edge sets Q).
+of the flip-flop's preamble cycle, whose clock edge sets Q; the counter
+bit's likewise, an SCK edge in shift mode).
 
 Here an iverilog testbench replays that stimulus on the cell's .v file:
 
@@ -17,8 +18,9 @@ Here an iverilog testbench replays that stimulus on the cell's .v file:
   events) the inputs take their initial bits: the ngspice run starts from
   a DC operating point, the model from x, and its path delays must pass
   before the first sample;
-- edges at the same instant are applied clock first (CK, then the other
-  signals in pin order; see below);
+- edges at the same instant are applied clock first (CK, SCK, then the
+  other signals in pin order; see below; the counter bit's sequence has no
+  two edges at one instant: S changes a half period after the clocks fell);
 - the model's output pair is strobed at each recorded sample time; the
   model's bit is 1 for (O, ON) = (1, 0), 0 for (0, 1), and anything else
   ("x", "z", O = ON) is reported as it is, and disagrees.
@@ -56,7 +58,7 @@ from pathlib import Path
 from ..errors import TallyError
 
 SETTLE_S = 10e-9          # s of initial inputs before the replay starts (model from x)
-CLOCKS = ("CK",)          # applied first among edges of one instant
+CLOCKS = ("CK", "SCK")    # applied first among edges of one instant
 FS = 1e-15
 
 
@@ -126,7 +128,8 @@ def _transitions(res: dict, corner: str, source: str) -> dict:
 
 def steps_of(tr: dict, kind: str | None = None) -> list[Step]:
     """The compared steps: the initial state, then every step window."""
-    first = "preamble edge (Q from D)" if kind == "dff" else "initial state"
+    first = {"dff": "preamble edge (Q from D)",
+             "cbit": "preamble edge (Q from SI, shift mode)"}.get(kind, "initial state")
     out = [Step(first, tr["initial"]["t_sample_s"], int(tr["initial"]["out_measured"]))]
     for e in tr["per_transition"]:
         if "out_measured" not in e:

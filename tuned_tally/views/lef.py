@@ -4,7 +4,7 @@ SIZE comes from the prBoundary (189/0, or 189/4 as the kit cells carry it).
 A pin is the text label's name; its geometry is the connected Metal1/Metal2
 drawing polygon under the label point, together with any pin-purpose shapes
 (8/2, 10/2) under that point, decomposed into rectangles.  Every other
-Metal1/Metal2 drawing shape goes to OBS.
+Metal1..Metal4 drawing shape goes to OBS, and so does every Via1..Via3 cut.
 """
 from __future__ import annotations
 
@@ -19,8 +19,10 @@ METALS = (
     ("Metal1", (8, 0), (8, 2), (8, 25)),
     ("Metal2", (10, 0), (10, 2), (10, 25)),
     ("Metal3", (30, 0), (30, 2), (30, 25)),
+    ("Metal4", (50, 0), (50, 2), (50, 25)),
 )
 VIA2 = (29, 0)
+VIA3 = (49, 0)
 BOUNDARY_LAYERS = ((189, 0), (189, 4))
 VIA1 = (19, 0)
 GRID = 0.005  # um, manufacturing grid
@@ -36,7 +38,7 @@ PIN_KINDS = {
     "VDD": ("INOUT", "POWER"),
     "VSS": ("INOUT", "GROUND"),
 }
-for _p in ("B", "BN", "C", "CN", "D", "DN", "CK", "CKN"):
+for _p in ("B", "BN", "C", "CN", "D", "DN", "CK", "CKN", "SCK", "SCKN", "S", "SN", "SI", "SIN"):
     PIN_KINDS[_p] = ("INPUT", "SIGNAL")
 for _p in ("Q", "QN"):
     PIN_KINDS[_p] = ("OUTPUT", "SIGNAL")
@@ -199,10 +201,11 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite",
     if not via1.is_empty():
         obs_lines.append("      LAYER Via1 ;")
         obs_lines += [rect_line(b) for b in _rects(via1.merged())]
-    via2 = _region(cell, layout, VIA2)
-    if not via2.is_empty():
-        obs_lines.append("      LAYER Via2 ;")
-        obs_lines += [rect_line(b) for b in _rects(via2.merged())]
+    for name, ld in (("Via2", VIA2), ("Via3", VIA3)):
+        cuts = _region(cell, layout, ld)
+        if not cuts.is_empty():
+            obs_lines.append(f"      LAYER {name} ;")
+            obs_lines += [rect_line(b) for b in _rects(cuts.merged())]
     if obs_lines:
         out += ["  OBS"] + obs_lines + ["  END"]
     out.append(f"END {cell_name}")

@@ -14,6 +14,11 @@ input pins carry timing arcs with the opposite sense and the same tables
 (an edge on XN is the same event as the opposite edge on X), and an arc to
 a complement output ZN / QN carries the tables of the arc to Z / Q with rise
 and fall exchanged (ZN rises when Z falls).
+
+The counter bit (cbit) is an ff clocked on "(S & SCK) | (!S & CK)" with
+next state "(S & SI) | (!S & IQN)" (each pin of a pair named), its CK arcs
+`when` S = 0 and its SCK arcs `when` S = 1, and per-pin checks: SI against
+SCK, S against SCK and CK (S's setup at least 0: its protocol).
 """
 from __future__ import annotations
 
@@ -82,6 +87,9 @@ class CornerData:
     pin_cap_pf: dict = field(default_factory=dict)
     setup_ns: float | None = None
     hold_ns: float | None = None
+    # per (pin, clock) checks of the cbit, Liberty sense: ((pin, clock,
+    # {"setup": (rise, fall), "hold": (rise, fall)}), ...), ns or None (none)
+    checks: tuple = ()
 
 
 def _table(src, what, rows, slews, loads):
@@ -102,7 +110,8 @@ def liberty_data_from_results(corner: str, res: dict) -> CornerData:
                  "sense": positive_unate|negative_unate|non_unate|rising_edge|falling_edge,
                  "cell_rise": [[s]], "cell_fall": [[s]],
                  "rise_transition": [[s]], "fall_transition": [[s]]}, ...],
-       "setup_s": s, "hold_s": s  (sequential cells)}
+       "setup_s": s, "hold_s": s  (sequential cells),
+       "constraints": {"PIN/CLOCK": {"setup_rise_s": s, ...}} (the cbit's checks)}
     Table rows follow slews, columns follow loads.  Without "arcs" (the
     buffer's bench), the four tables sit in "nldm" and are the A -> Z arc.
     """
@@ -136,6 +145,7 @@ def liberty_data_from_results(corner: str, res: dict) -> CornerData:
         hold = res.get("hold_s")
         setup = None if setup is None else float(setup) * 1e9
         hold = None if hold is None else float(hold) * 1e9
+        checks = _checks(res.get("constraints") or {})
     except KeyError as e:
         raise TallyError(src, str(e.args[0]), "missing") from None
     except (TypeError, ValueError) as e:
@@ -149,7 +159,38 @@ def liberty_data_from_results(corner: str, res: dict) -> CornerData:
     return CornerData(vdd=vdd, temp=temp, leakage_nw=vdd * itail * 1e9,
                       input_cap_pf=cin * 1e12, bias_cap_pf=cbias * 1e12,
                       slews_ns=slews, loads_pf=loads, tables_ns=arcs[0].tables,
-                      arcs=tuple(arcs), pin_cap_pf=pin_cap, setup_ns=setup, hold_ns=hold)
+                      arcs=tuple(arcs), pin_cap_pf=pin_cap, setup_ns=setup, hold_ns=hold,
+                      checks=checks)
+
+
+# S may change only while both clocks are low (the cbit's protocol): in the
+# Liberty its setup against a rising clock is never below 0, whatever less
+# the cell itself needs (the datasheet gives the measured values)
+PROTOCOL_SETUP_MIN = {"S": 0.0}
+
+
+def _checks(cons: dict) -> tuple:
+    """The cbit's constraints "PIN/CLOCK" of the results -> CornerData.checks.
+    The bench names a check by the data's value at the edge (setup_rise: the
+    data rose before it; hold_rise: the data is 1 at the edge and falls after
+    it); Liberty by the data's transition: hold rise_constraint is the bench's
+    hold_fall and hold fall_constraint its hold_rise."""
+    out = []
+    for key, c in cons.items():
+        if "/" not in key or not isinstance(c, dict):
+            continue
+        pin, clock = key.split("/")
+
+        def ns(k, floor=None):
+            v = c.get(k)
+            if v is None:
+                return None
+            v = float(v) * 1e9
+            return v if floor is None else max(v, floor)
+        fl = PROTOCOL_SETUP_MIN.get(pin)
+        out.append((pin, clock, {"setup": (ns("setup_rise_s", fl), ns("setup_fall_s", fl)),
+                                 "hold": (ns("hold_fall_s"), ns("hold_rise_s"))}))
+    return tuple(out)
 
 
 # ---------------------------------------------------------------------------
@@ -177,6 +218,22 @@ def _unateness(fn, inp: str) -> str:
     raise ValueError(f"{fn.name}: output does not depend on {inp}")
 
 
+def clock_pins(fn) -> tuple:
+    """True clock inputs of a sequential cell: CK; the cbit's CK (count
+    mode) and SCK (shift mode), selected by S."""
+    return ("CK", "SCK") if fn.kind == "cbit" else ("CK",)
+
+
+# the cbit's arcs hold in one mode each: Liberty `when` over both S pins
+WHEN = {("cbit", "CK"): "!S & SN", ("cbit", "SCK"): "S & !SN"}
+
+
+def arc_when(fn, related: str) -> str | None:
+    """The `when` condition of an arc from `related` (either pin of a pair), or None."""
+    true = related[:-1] if related.endswith("N") and related[:-1] in fn.inputs else related
+    return WHEN.get((fn.kind, true))
+
+
 def expected_arcs(function: str) -> tuple:
     """((out_pin, related_pin, sense), ...) of a cell function, in file order:
     per output pin (true, complement), the related pins in pin order, the
@@ -192,7 +249,8 @@ def expected_arcs(function: str) -> tuple:
             # through an open latch, Q follows D
             if fn.kind == "latch":
                 base[(o, "D")] = "positive_unate"
-            base[(o, "CK")] = "rising_edge"
+            for ck in clock_pins(fn):
+                base[(o, ck)] = "rising_edge"
     arcs = []
     for o in fn.outputs:
         for opin, oflip in ((o, False), (o + "N", True)):
@@ -280,8 +338,14 @@ def liberty_text(spec: CellSpec, corner: str, d: CornerData, area_um2: float,
     except KeyError:
         raise TallyError(src, "function", f"no Liberty function for {spec.function!r}") from None
     arcs = resolve_arcs(spec.function, d, f"results[{corner!r}]")
-    seq = fn.kind in ("latch", "dff")
-    if seq and (d.setup_ns is None or d.hold_ns is None):
+    seq = fn.kind in ("latch", "dff", "cbit")
+    if fn.kind == "cbit":
+        have = {(p, c) for p, c, _ in d.checks}
+        for need in (("SI", "SCK"), ("S", "SCK"), ("S", "CK")):
+            if need not in have:
+                raise TallyError(f"results[{corner!r}]", f"constraints.{need[0]}/{need[1]}",
+                                 "missing (cbit cell)")
+    elif seq and (d.setup_ns is None or d.hold_ns is None):
         raise TallyError(f"results[{corner!r}]", "setup_s" if d.setup_ns is None else "hold_s",
                          f"missing ({fn.kind} cell)")
     lib = library_name(corner, d)
@@ -354,6 +418,13 @@ def liberty_text(spec: CellSpec, corner: str, d: CornerData, area_um2: float,
         a('      clocked_on : "CK & !CKN";')
         a('      next_state : "D & !DN";')
         a("    }")
+    elif fn.kind == "cbit":
+        a("    /* K = S ? SCK : CK clocks the flip-flop; S = 0 counts (Q toggles), S = 1 shifts")
+        a("       (Q takes SI).  Protocol: S changes only while CK = SCK = 0. */")
+        a("    ff (IQ, IQN) {")
+        a('      clocked_on : "(S & !SN & SCK & !SCKN) | (!S & SN & CK & !CKN)";')
+        a('      next_state : "(S & !SN & SI & !SIN) | (!S & SN & IQN)";')
+        a("    }")
     # setup / hold: the latch closes on the falling CK edge, the ff samples
     # on the rising one; CKN checks the opposite edge of the same event
     close = "falling" if fn.kind == "latch" else "rising"
@@ -363,7 +434,7 @@ def liberty_text(spec: CellSpec, corner: str, d: CornerData, area_um2: float,
             a(f"    pin ({p}) {{")
             a("      direction : input;")
             a(f"      capacitance : {_n(_pin_cap(d, sig))};")
-            if seq and sig == "CK":
+            if seq and sig in clock_pins(fn):
                 a("      clock : true;")
             a('      related_power_pin : "VDD";')
             a('      related_ground_pin : "VSS";')
@@ -379,6 +450,25 @@ def liberty_text(spec: CellSpec, corner: str, d: CornerData, area_um2: float,
                         a('        fall_constraint (scalar) {')
                         a(f'          values ("{_n(v)}");')
                         a("        }")
+                        a("      }")
+            for csig, ck, vals in d.checks:
+                if csig != sig:
+                    continue
+                for cp, edge in ((ck, "rising"), (ck + "N", "falling")):
+                    for kind in ("setup", "hold"):
+                        rise, fall = vals[kind]
+                        if p != sig:       # the complement pin: its rise is the pin's fall
+                            rise, fall = fall, rise
+                        if rise is None and fall is None:
+                            continue
+                        a("      timing () {")
+                        a(f'        related_pin : "{cp}";')
+                        a(f"        timing_type : {kind}_{edge};")
+                        for t, v in (("rise", rise), ("fall", fall)):
+                            if v is not None:
+                                a(f"        {t}_constraint (scalar) {{")
+                                a(f'          values ("{_n(v)}");')
+                                a("        }")
                         a("      }")
             a("    }")
     for p, what in BIAS:
@@ -410,6 +500,8 @@ def liberty_text(spec: CellSpec, corner: str, d: CornerData, area_um2: float,
                     continue
                 a("      timing () {")
                 a(f'        related_pin : "{i}";')
+                if arc_when(fn, i):
+                    a(f'        when : "{arc_when(fn, i)}";')
                 if sense in UNATE:
                     a(f"        timing_sense : {sense};")
                     a("        timing_type : combinational;")

@@ -3,7 +3,10 @@
 Generated from the function registry (tuned_tally.netlist.logic): a
 combinational cell assigns Z from its expression over the true input pins,
 a latch (transparent while CK = 1) is an `always @*`, a flip-flop an
-`always @(posedge CK)`; every complement output is `~` of its true output.
+`always @(posedge CK)`, the counter bit an `always @(posedge K)` with
+K = S ? SCK : CK (Q takes SI when S = 1, toggles when S = 0; its paths are
+conditional on S, its $setup / $hold are SI and S against SCK and S against
+CK); every complement output is `~` of its true output.
 The complement input pins (XN) appear in the specify block only: one path
 per timing arc of the Liberty view (tuned_tally.views.liberty.expected_arcs),
 edge-sensitive from CK / CKN, and $setup / $hold of D against the edge that
@@ -15,8 +18,12 @@ from pathlib import Path
 
 from ..errors import TallyError
 from ..spec import CellSpec
-from .liberty import (UNATE, expected_arcs, liberty_data_from_results,
+from .liberty import (UNATE, arc_when, expected_arcs, liberty_data_from_results,
                       resolve_arcs)
+
+# the cbit's timing checks: (data pin, related clock); $setup / $hold limits
+# ns under the keys "setup:PIN/CLOCK" and "hold:PIN/CLOCK" of the delays dict
+CBIT_CHECKS = (("SI", "SCK"), ("S", "SCK"), ("S", "CK"))
 
 
 def _fn(function: str):
@@ -67,6 +74,11 @@ def verilog_text(spec: CellSpec, cell_name: str, delays: dict) -> str:
         o = fn.outputs[0]
         note = f"Z = {fn.expr}, ZN = ~Z"
         body = [f"  assign {o} = {fn.expr};", f"  assign {o}N = ~{o};"]
+    elif fn.kind == "cbit":
+        note = ("K = S ? SCK : CK; on the rising edge of K, Q takes SI (S = 1, shift) or "
+                "toggles (S = 0, count), QN = ~Q; S changes only while CK = SCK = 0")
+        body = ["  reg IQ;", "  wire K = S ? SCK : CK;",
+                "  always @(posedge K) IQ <= S ? SI : ~IQ;", "  assign Q = IQ;", "  assign QN = ~IQ;"]
     else:
         note = ("Q follows D while CK = 1 and holds while CK = 0, QN = ~Q" if fn.kind == "latch"
                 else "Q takes D on the rising edge of CK, QN = ~Q")
@@ -92,8 +104,23 @@ def verilog_text(spec: CellSpec, cell_name: str, delays: dict) -> str:
             L.append(f"    ({inp} => {out}) = ({r:.4f}, {f:.4f});")
         else:
             edge = "posedge" if sense == "rising_edge" else "negedge"
-            pol = "+" if out == "Q" else "-"
-            L.append(f"    ({edge} {inp} => ({out} {pol}: D)) = ({r:.4f}, {f:.4f});")
+            when = arc_when(fn, inp)
+            if fn.kind == "cbit" and inp.startswith("CK"):
+                pol, data = "-", out         # count mode: the output toggles
+            else:
+                pol, data = ("+" if out == "Q" else "-"), ("SI" if fn.kind == "cbit" else "D")
+            cond = f"if ({when.replace(' & ', ' && ')}) " if when else ""
+            L.append(f"    {cond}({edge} {inp} => ({out} {pol}: {data})) = ({r:.4f}, {f:.4f});")
+    if fn.kind == "cbit":
+        for pin, clock in CBIT_CHECKS:
+            try:
+                su, ho = float(delays[f"setup:{pin}/{clock}"]), float(delays[f"hold:{pin}/{clock}"])
+            except KeyError as e:
+                raise TallyError("delays", str(e.args[0]), "missing (ns)") from None
+            for ck, e in ((clock, "posedge"), (clock + "N", "negedge")):
+                for dp in (pin, pin + "N"):
+                    L.append(f"    $setup({dp}, {e} {ck}, {su:.4f});")
+                    L.append(f"    $hold({e} {ck}, {dp}, {ho:.4f});")
     if fn.kind in ("latch", "dff"):
         try:
             su, ho = float(delays["setup"]), float(delays["hold"])
@@ -140,9 +167,16 @@ def verilog_delays(spec: CellSpec, res: dict, corner: str = "tt",
         r = _interp(d.slews_ns, d.loads_pf, tables["cell_rise"], x, y)
         f = _interp(d.slews_ns, d.loads_pf, tables["cell_fall"], x, y)
         out[f"{i}->{o}"] = (r, f)
-    if d.setup_ns is not None:
+    if d.checks:
+        # one limit per check: the larger of the data's rise and fall
+        for pin, clock, vals in d.checks:
+            for kind in ("setup", "hold"):
+                v = [x for x in vals[kind] if x is not None]
+                if v:
+                    out[f"{kind}:{pin}/{clock}"] = max(v)
+    elif d.setup_ns is not None:
         out["setup"] = d.setup_ns
-    if d.hold_ns is not None:
+    if not d.checks and d.hold_ns is not None:
         out["hold"] = d.hold_ns
     return out
 

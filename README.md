@@ -171,9 +171,34 @@ side by side (X/XN/Y/YN 58 um of Metal3 at x1; spread x2 87 ps, x4 82 ps
 at tt).  The flip-flop's two latches share their CKN riser;
 its master output takes its shortest plan too (first level split around
 the master's tail).  Internal stage
-outputs (X, Y, M) carry a text label: the kit LVS resolves the symmetric nets
+outputs (X, Y, M; the counter bit's K, DM, M) carry a text label: the kit LVS resolves the symmetric nets
 of the xor trees by name (without it xor3 came out "NoMatch" though the
 extracted netlist was right); the LEF does not make them pins.
+
+Where the middle tracks do not route either, a third resource opens:
+horizontal Metal4 tracks over the six zone tracks (`canvas.tracks_m4`, same
+y; Metal4 and Via3 have Metal3's and Via2's rules in SG13G2, so the 0.41 um
+pitch holds).  A net there takes the column's usual stub and Via2 onto a
+Metal3 pad at the track's y, 0.72 um long (Metal3's minimum area: the pad
+joins no other Metal3), and a Via3 on the pad up to the Metal4 track, so it
+holds the Metal3 track under it only at its terminals, as a jog holds its
+slot.  None over the middle tracks (a terminal there would need the slot
+pad and a jog as well; the zones' six are enough).  The phases stay in that
+order, zones (left edge), middle, Metal4 (depth-first search that takes the
+net with the fewest tracks left next): no cell that routed before reaches
+Metal4, and every earlier cell's GDS and LEF are unchanged.  A plan with
+more nets over one x than a phase has tracks is skipped in it, and the
+search lists each plan's options and the pairs that exclude each other
+once (the same choices in the same order): maj3 x2/x4 layout 53/55 s ->
+5 s.  The Metal4 tracks and Via3 cuts go to the LEF's OBS.
+
+The counter bit (`cbit`: K = S ? SCK : CK, DM = S ? SI : ~Q, master M and
+slave Q clocked by K) has eight nets over one x in its best floor plans and
+more in the rest (6144 plans: 4! orders x 4^4 forms), so neither the zones
+nor the middle tracks route it; the Metal4 phase routes its plan with the
+shortest wires between stages (DM mux, master, slave, K mux; 149 um between
+stages, K/KN 42/44 um), SN, Q and MN on Metal4.  x1: 83.52 x 3.78 um
+(315.7 um2), layout 15-20 s, kit DRC clean and LVS match.
 
 Sizes: tail the buffer's 1.68/0.50 um (one shared RFN from the replica
 gives every stage 40 uA), loads the buffer's 2 x 0.40 um, bottom pair the
