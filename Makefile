@@ -19,7 +19,7 @@ BUILD := build/lib
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 # the longest characterizations first (flip-flops ~3 min, 3-input cells and
 # latches ~1.5 min a cell on one core) so that no long one starts last
-HEAVY := $(filter mcml_dff_% mcml_maj3_% mcml_xor3_% mcml_dlat_% mcml_c2m mcml_m2c,$(CELLS))
+HEAVY := $(filter mcml_cbit_% mcml_dff_% mcml_maj3_% mcml_xor3_% mcml_dlat_% mcml_c2m mcml_m2c,$(CELLS))
 BUILD_ORDER := $(HEAVY) $(filter-out $(HEAVY),$(CELLS))
 NPROC := $(shell nproc)
 

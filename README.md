@@ -258,6 +258,35 @@ slowest transitions are now the two-stage ones (A or B through X/Y) and
 the fastest C alone at the outer root: the spread is about one stage.
 `reports/logic.md` has one row per cell.
 
+## The counter bit (mcml_cbit_x1)
+
+A flip-flop with a count/shift mux: with S = 0, Q toggles on every rising
+CK; with S = 1, Q takes SI on every rising SCK (pins `CK CKN SCK SCKN S SN
+SI SIN Q QN RFN RFP VDD VSS`).  Two 2:1 muxes sit in front of the dff's two
+latches, each a steering stage of its own with S at the bottom level: the
+clock mux K = S ? SCK : CK and the data mux DM = S ? SI : ~Q (~Q is Q's pair
+taken crossed).  Under the two-level rule a select under the latches' clock
+and data pairs would be a third level, so the cell has four tails (160 uA
+nominal, 156 uA extracted at tt) against the dff's two.  Protocol: S changes
+only while CK = SCK = 0 (the clock mux would otherwise cut or make an edge
+of K).  The datasheet (`reports/mcml_cbit_x1.md`) gives count-mode CK->Q,
+shift-mode SCK->Q, setup/hold of SI and S, the count-mode toggle rate and
+the spread over 49 (state, input) steps (shift over a de Bruijn SI history,
+the unselected clock toggling, SI toggling while counting, mode switches);
+the Liberty is an ff clocked on `(S & SCK) | (!S & CK)` with the CK arcs
+`when !S` and the SCK arcs `when S`.
+
+Extracted at tt/ss: CK->Q 481/500 ps (rise, tt/ss), SCK->Q 456/473 ps,
+toggle 0.56/0.55 GHz, swing 319/305 mV, headroom margin at ss 58 mV.  The
+spread, 68/75 ps, is over the 30/45 ps the spec states (the dff's) and is a
+row of `unmet.yaml`: K is an MCML net driving both latches' bottom pairs
+over 42 um of wire, and its falling side settles slowly (1.3 ns after an
+edge it is 40 mV short of its level), so a capture one period after the last
+edge is 30-40 ps faster than one after an idle step (schematic: 17 ps).
+Measured, not adopted yet: the K stage at twice its fingers takes the
+spread to 42/45 ps and CK->Q to 404 ps (+40 uA); with Q/QN and M/MN also
+routed in one zone, 35/38 ps and 0.76 GHz.
+
 ## Support cells (issue 4)
 
 - `mcml_tap` (2 sites), `mcml_fill2/4/8`: rails, taps and the RFN/RFP tracks
