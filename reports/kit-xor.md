@@ -13,6 +13,7 @@ No cell equals a kit cell: every smallest XOR area is above 0.
 | mcml_buf_x2 | 31.5387 | sg13g2_buf_8 | M0 |
 | mcml_buf_x4 | 60.1058 | sg13g2_dfrbp_2 | R180 |
 | mcml_c2m | 35.0104 | sg13g2_dlhq_1 | R0 |
+| mcml_cbit_x1 | 275.7030 | sg13g2_fill_8 | R0 |
 | mcml_dff_x1 | 134.4664 | sg13g2_inv_16 | M90 |
 | mcml_dff_x2 | 228.0269 | sg13g2_buf_16 | R0 |
 | mcml_dff_x4 | 428.5953 | sg13g2_buf_16 | M90 |
