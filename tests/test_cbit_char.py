@@ -11,12 +11,12 @@ from __future__ import annotations
 
 import itertools
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import built, results
+from test_logic_views import _sta
 from tuned_tally.characterize.logic_bench import (D_AFTER_FALL, _sequence_edges,
                                                   clocked_sequence, constraint_keys)
 from tuned_tally.netlist.logic import functions
@@ -264,17 +264,6 @@ def test_setup_and_hold(corner):
         assert m, (ck, s_pin)
         for got, key in zip(m.groups(), ("setup_rise_s", "setup_fall_s")):
             assert float(got) == pytest.approx(max(c[f"S/{ck}"][key] * 1e9, 0.0), abs=1e-5)
-
-
-def _sta(tmp_path, script):
-    tcl = tmp_path / "s.tcl"
-    tcl.write_text(script + "exit\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0, out
-    assert "Error" not in out and "Warning" not in out, out
-    return out
 
 
 @pytest.mark.parametrize("lib", ["", "_ss", "_ff"])
