@@ -31,7 +31,10 @@ PKG = Path(__file__).resolve().parent
 # change a view, so a change to them must not re-run every characterization
 AFTER_VIEWS = {"cli.py", "release.py", "unmet.py", "verify/drc.py", "verify/lvs.py",
                "verify/block.py", "verify/support.py", "verify/kit_xor.py",
-               "verify/verilog_vs_spice.py"}
+               "verify/verilog_vs_spice.py", "spec/counter_spec.py"}
+# folders of later steps that read built cells and never shape one (the column
+# counters tile the library's cells)
+AFTER_VIEW_DIRS = ("counter/",)
 
 
 def _sources_for(function: str | None):
@@ -41,7 +44,8 @@ def _sources_for(function: str | None):
     from .spec.cell_spec import SUPPORT_MODULES
     others = set(SUPPORT_MODULES.values()) - {SUPPORT_MODULES.get(function)}
     return [f for f in sorted(PKG.rglob("*.py"))
-            if f.stem not in others and f.relative_to(PKG).as_posix() not in AFTER_VIEWS]
+            if f.stem not in others and f.relative_to(PKG).as_posix() not in AFTER_VIEWS
+            and not f.relative_to(PKG).as_posix().startswith(AFTER_VIEW_DIRS)]
 
 
 # Python distributions whose code makes a view (read with importlib.metadata)

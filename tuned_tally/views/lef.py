@@ -4,7 +4,7 @@ SIZE comes from the prBoundary (189/0, or 189/4 as the kit cells carry it).
 A pin is the text label's name; its geometry is the connected Metal1/Metal2
 drawing polygon under the label point, together with any pin-purpose shapes
 (8/2, 10/2) under that point, decomposed into rectangles.  Every other
-Metal1..Metal4 drawing shape goes to OBS, and so does every Via1..Via3 cut.
+Metal1..Metal5 drawing shape goes to OBS, and so does every Via1..Via4 cut.
 """
 from __future__ import annotations
 
@@ -20,9 +20,11 @@ METALS = (
     ("Metal2", (10, 0), (10, 2), (10, 25)),
     ("Metal3", (30, 0), (30, 2), (30, 25)),
     ("Metal4", (50, 0), (50, 2), (50, 25)),
+    ("Metal5", (67, 0), (67, 2), (67, 25)),
 )
 VIA2 = (29, 0)
 VIA3 = (49, 0)
+VIA4 = (66, 0)
 BOUNDARY_LAYERS = ((189, 0), (189, 4))
 VIA1 = (19, 0)
 GRID = 0.005  # um, manufacturing grid
@@ -84,8 +86,10 @@ def _rects(region: db.Region) -> list[db.Box]:
     return out
 
 
-def _labels(cell: db.Cell, layout: db.Layout):
-    """(name, point, metal index) for every text on a metal's text/pin/drawing layer."""
+def _labels(cell: db.Cell, layout: db.Layout, top_only: bool = False):
+    """(name, point, metal index) for every text on a metal's text/pin/drawing
+    layer; `top_only`: the cell's own texts, not those of its instances (a
+    block of library cells: each instance labels its own pins)."""
     found = []
     for mi, (_, drw, pin, txt) in enumerate(METALS):
         for ld in (txt, pin, drw):
@@ -93,6 +97,8 @@ def _labels(cell: db.Cell, layout: db.Layout):
             if idx is None:
                 continue
             it = cell.begin_shapes_rec(idx)
+            if top_only:
+                it.max_depth = 0
             while not it.at_end():
                 sh = it.shape()
                 if sh.is_text():
@@ -115,9 +121,11 @@ def _boundary(cell: db.Cell, layout: db.Layout) -> db.Box:
 
 
 def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite",
-             pin_names: tuple | None = None) -> str:
+             pin_names: tuple | None = None, block: bool = False) -> str:
     """pin_names: the cell's pin names; other labels (an internal net named for
-    LVS) are not pins and their metal stays OBS.  None takes every label."""
+    LVS) are not pins and their metal stays OBS.  None takes every label.
+    block: a block of placed library cells (a column counter): only its own
+    top-level labels are pins."""
     layout = db.Layout()
     layout.read(str(gds_path))
     if not layout.has_cell(cell_name):
@@ -133,7 +141,7 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite",
 
     pins: dict[str, list[db.Region]] = {}
     order: list[str] = []
-    for name, pt, mi in _labels(cell, layout):
+    for name, pt, mi in _labels(cell, layout, top_only=block):
         if pin_names is not None and name not in pin_names:
             continue
         probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
@@ -201,7 +209,7 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite",
     if not via1.is_empty():
         obs_lines.append("      LAYER Via1 ;")
         obs_lines += [rect_line(b) for b in _rects(via1.merged())]
-    for name, ld in (("Via2", VIA2), ("Via3", VIA3)):
+    for name, ld in (("Via2", VIA2), ("Via3", VIA3), ("Via4", VIA4)):
         cuts = _region(cell, layout, ld)
         if not cuts.is_empty():
             obs_lines.append(f"      LAYER {name} ;")
@@ -214,14 +222,14 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite",
 
 
 def write_lef(gds_path, cell_name: str, out_path, site: str | None = "CoreSite",
-              pin_names: tuple | None = None) -> Path:
+              pin_names: tuple | None = None, block: bool = False) -> Path:
     """Write the LEF abstract of cell_name in gds_path to out_path; returns out_path.
 
     site=None leaves out the SITE statement (CoreSite is defined in the kit's
     sg13g2_stdcell.lef, not in the tech LEF: read that first when SITE is set).
     """
     out_path = Path(out_path)
-    text = lef_text(gds_path, cell_name, site, pin_names)
+    text = lef_text(gds_path, cell_name, site, pin_names, block)
     tmp = out_path.with_suffix(out_path.suffix + ".tmp")
     tmp.write_text(text)
     tmp.replace(out_path)

@@ -1,0 +1,1 @@
+"""Column counters: library cells tiled into a signed-off, simulated column."""
