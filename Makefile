@@ -22,8 +22,16 @@ CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 HEAVY := $(filter mcml_cbit_% mcml_dff_% mcml_maj3_% mcml_xor3_% mcml_dlat_% mcml_c2m mcml_m2c,$(CELLS))
 BUILD_ORDER := $(HEAVY) $(filter-out $(HEAVY),$(CELLS))
 NPROC := $(shell nproc)
+# column counters (counters/*.yaml), built from the library's cells into
+# build/counters; the ones named here are extracted whole (kpex) and simulated
+# at tt/ss with their damaged copies (~8 min a 4-bit column on one core), the
+# others laid out and signed off (unmet.yaml lists their simulation)
+COUNTERS := $(basename $(notdir $(wildcard counters/*.yaml)))
+CBUILD := build/counters
+SIMULATED_COUNTERS := mcml_ripple4_x1
+COLUMN_CELLS := mcml_cbit_x1 mcml_tap mcml_fill8
 
-.PHONY: all venv lib publish test release check-tools quick clean FORCE
+.PHONY: all venv lib counters publish test release check-tools quick clean FORCE
 all: publish
 
 # every outside tool the build and the tests call, before anything runs
@@ -83,13 +91,21 @@ $(BUILD)/kit_xor.md: $(BUILD_ORDER:%=$(BUILD)/%/.views)
 
 lib: $(BUILD_ORDER:%=$(BUILD)/%/signoff.txt) $(BUILD)/kit_xor.md
 
-# the committed views (library/, reports/) from this build
-publish: lib
-	$(VENV)/bin/python -m tuned_tally.release publish $(BUILD) $(CELLS)
+# a column needs its cells' layouts only (their own sign-off runs beside it)
+$(CBUILD)/%/.done: counters/%.yaml FORCE $(COLUMN_CELLS:%=$(BUILD)/%/.views) | venv
+	$(TT) counter $< --out $(CBUILD)/$* --lib $(BUILD) \
+	  $(if $(filter $*,$(SIMULATED_COUNTERS)),,--no-char) > /dev/null
+	@touch $@
 
-release: lib
+counters: $(COUNTERS:%=$(CBUILD)/%/.done)
+
+# the committed views (library/, reports/) from this build
+publish: lib counters
+	$(VENV)/bin/python -m tuned_tally.release publish $(BUILD) $(CELLS) $(COUNTERS)
+
+release: lib counters
 	@test -n "$(VERSION)" || { echo "Makefile: VERSION: not set (make release VERSION=0.1.0)" >&2; exit 2; }
-	$(VENV)/bin/python -m tuned_tally.release cut $(VERSION) $(BUILD) build/release $(CELLS)
+	$(VENV)/bin/python -m tuned_tally.release cut $(VERSION) $(BUILD) build/release $(CELLS) $(COUNTERS)
 
 # your own loop only (layout + kit DRC/LVS, no extraction/characterization);
 # CI and `make` always run the full flow
@@ -103,7 +119,7 @@ quick: venv
 	  $(TT) verify --gds build/quick/$$c/$$c.gds --cdl build/quick/$$c/$$c.cdl --cell $$c \
 	    --run-dir build/quick/$$c/verify | tail -1 | sed "s/^/$$c: /"; fi; done
 
-test: lib
+test: lib counters
 	$(VENV)/bin/python -m pytest -q tests
 
 clean:

@@ -18,7 +18,9 @@ from tuned_tally.errors import TallyError
 
 TOOLS = ROOT / "tools"
 CASES = Path(__file__).parent / "cases"
-CELLS = sorted(p.stem for p in (ROOT / "cells").glob("*.yaml"))
+# the cells and the column counters: every one has committed views
+CELLS = (sorted(p.stem for p in (ROOT / "cells").glob("*.yaml"))
+         + sorted(p.stem for p in (ROOT / "counters").glob("*.yaml")))
 
 
 # ------------------------------------------------------------ interpreters

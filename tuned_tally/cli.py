@@ -1,4 +1,4 @@
-"""Command line: tuned-tally cell | drc | verify.
+"""Command line: tuned-tally cell | counter | drc | verify.
 
 Bad input ends with one line on stderr naming the file and field, exit 2,
 and no half-written output (every view is written to a temporary name first).
@@ -16,6 +16,15 @@ def _cmd_cell(args) -> int:
     from .flow import build_cell
     out = build_cell(Path(args.spec), Path(args.out), characterize=not args.no_char,
                      force=args.force)
+    for p in out:
+        print(p)
+    return 0
+
+
+def _cmd_counter(args) -> int:
+    from .counter.build import build_counter
+    out = build_counter(Path(args.spec), Path(args.out), Path(args.lib),
+                        characterize=not args.no_char, force=args.force)
     for p in out:
         print(p)
     return 0
@@ -63,6 +72,15 @@ def main(argv=None) -> int:
                    help="skip extraction and characterization (layout loop only)")
     c.add_argument("--force", action="store_true", help="ignore the input-hash cache")
     c.set_defaults(func=_cmd_cell)
+    k = sub.add_parser("counter", help="build a column counter from its counter spec")
+    k.add_argument("spec", help="counters/NAME.yaml")
+    k.add_argument("--out", required=True, help="output folder")
+    k.add_argument("--lib", required=True, help="built library (CELL/CELL.gds per cell)")
+    k.add_argument("--no-char", action="store_true",
+                   help="layout, views and sign-off only (no extraction, simulation or "
+                        "damaged copies)")
+    k.add_argument("--force", action="store_true", help="ignore the input-hash cache")
+    k.set_defaults(func=_cmd_counter)
     v = sub.add_parser("verify", help="kit DRC (no density) + kit LVS (deep)")
     v.add_argument("--gds", required=True)
     v.add_argument("--cdl", required=True)

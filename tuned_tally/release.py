@@ -7,8 +7,8 @@ command), `check` compares the committed files with what this build
 regenerated, byte for byte (CI: a hand edit or a stale view fails), and `cut`
 writes a release folder, refused while unmet.yaml holds a row.
 
-Usage: python -m tuned_tally.release publish|check BUILD_DIR CELL...
-       python -m tuned_tally.release cut VERSION BUILD_DIR OUT_DIR CELL...
+Usage: python -m tuned_tally.release publish|check BUILD_DIR CELL_OR_COUNTER...
+       python -m tuned_tally.release cut VERSION BUILD_DIR OUT_DIR CELL_OR_COUNTER...
 """
 from __future__ import annotations
 
@@ -28,15 +28,27 @@ LIBRARY_REPORTS = (("kit_xor.md", "reports/kit-xor.md"),)
 OWNED = ("library/lef", "library/lib", "library/verilog", "reports")
 
 
+def counters_build(build: Path) -> Path:
+    """Where the column counters are built: build/counters beside build/lib."""
+    return Path(build).parent / "counters"
+
+
 def release_files(build: Path, cells: list[str]) -> dict[str, bytes]:
-    """Repository path -> content of every committed view, from the build."""
+    """Repository path -> content of every committed view, from the build.
+    `cells` may name column counters too (their folders under
+    counters_build(build))."""
     out: dict[str, bytes] = {}
     for c in cells:
         d = build / c
+        signoff = d / "signoff.txt"
+        if not d.exists() and (counters_build(build) / c).exists():
+            # a column counter (tuned-tally counter --out build/counters/NAME)
+            d = counters_build(build) / c
+            signoff = d / f"{c}.signoff.txt"
         for src, dst in ((d / f"{c}.md", f"reports/{c}.md"),
                          (d / f"{c}.lef", f"library/lef/{c}.lef"),
                          (d / f"{c}.v", f"library/verilog/{c}.v"),
-                         (d / "signoff.txt", f"reports/{c}.signoff.txt")):
+                         (signoff, f"reports/{c}.signoff.txt")):
             if src.exists():
                 out[dst] = src.read_bytes()
         for f in sorted(d.glob(f"{c}*.lib")):

@@ -256,7 +256,7 @@ class ColumnLayout:
     # ---- build ---------------------------------------------------------------
     def build(self) -> db.Layout:
         self.place()
-        grid = self.make_grid()
+        grid = self.grid = self.make_grid()
         access = self.bit_access(grid)
         edge = self.edge_pins()
         by_net: dict[str, list] = {}

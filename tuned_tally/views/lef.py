@@ -28,6 +28,9 @@ VIA4 = (66, 0)
 BOUNDARY_LAYERS = ((189, 0), (189, 4))
 VIA1 = (19, 0)
 GRID = 0.005  # um, manufacturing grid
+# um kept free round a block's pins in its OBS: the widest minimum metal space
+# of Metal1..Metal5 (Metal2..Metal5 0.21 um in SG13G2, Metal1 0.18 um)
+BLOCK_PIN_SPACE = 0.21
 
 # name -> (DIRECTION, USE)
 PIN_KINDS = {
@@ -203,14 +206,22 @@ def lef_text(gds_path, cell_name: str, site: str | None = "CoreSite",
         rest = merged[mi] - used[mi]
         if rest.is_empty():
             continue
+        if block:
+            # a block of placed cells is full on every layer it draws: its OBS is
+            # the whole outline less a rule space round its own pins (a few
+            # rectangles, where the drawn shapes would be thousands)
+            space = round(BLOCK_PIN_SPACE / dbu)
+            rest = db.Region(bnd) - used[mi].sized(space)
         obs_lines.append(f"      LAYER {m[0]} ;")
         obs_lines += [rect_line(b) for b in _rects(rest)]
     # every Via1 cut, so the router keeps its own cuts clear of the cell's
-    if not via1.is_empty():
+    if block:
+        pass      # the metal OBS covers the block's cuts
+    elif not via1.is_empty():
         obs_lines.append("      LAYER Via1 ;")
         obs_lines += [rect_line(b) for b in _rects(via1.merged())]
     for name, ld in (("Via2", VIA2), ("Via3", VIA3), ("Via4", VIA4)):
-        cuts = _region(cell, layout, ld)
+        cuts = _region(cell, layout, ld) if not block else db.Region()
         if not cuts.is_empty():
             obs_lines.append(f"      LAYER {name} ;")
             obs_lines += [rect_line(b) for b in _rects(cuts.merged())]
