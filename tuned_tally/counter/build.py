@@ -168,7 +168,6 @@ def _swap_select(spec: CounterSpec, lib: Path, run_dir: Path) -> dict:
     LVS, the column's sign-off, and the extracted column's count/shift run
     beside the reference model of a good and of a swapped column."""
     from ..verify.lvs import run_lvs
-    from .bench import count_shift_sequence, expected
     from .damage import swap_select
     from .signoff import signoff_column
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -190,15 +189,13 @@ def _swap_select(spec: CounterSpec, lib: Path, run_dir: Path) -> dict:
     rows = views["geometry"]["rows"]
     sign = signoff_column(views["gds"], views["cdl"], spec.name, rows, run_dir / "signoff")
     sim = _simulate(spec, views["gds"], views["cdl"], run_dir)
-    seq = count_shift_sequence(spec.bits)
-    states = {c: r.get("states") for c, r in sim.items()}
     return {"what": "S and SN exchanged inside the bit cell (pins moved onto each other's "
                     "wire by script)", "shapes_moved": moved,
             "cell_lvs_pass": cell_lvs, "cell_lvs": cell_lvs_text, "signoff": sign,
-            "states": states,
-            "matches_good": {c: s == expected(spec.bits, seq) for c, s in states.items()},
-            "matches_swapped": {c: s == expected(spec.bits, seq, swapped=True)
-                                for c, s in states.items()}}
+            "states": {c: r["states"] for c, r in sim.items()},
+            # CK pulses with S = 0 (a good column counts) and with S = 1 (it holds)
+            "count_phase": {c: r["count_phase"] for c, r in sim.items()},
+            "final_phase": {c: r["final_phase"] for c, r in sim.items()}}
 
 
 def _cut_rfp(spec: CounterSpec, gds: Path, cdl: Path, rows: int, run_dir: Path) -> dict:

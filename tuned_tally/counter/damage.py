@@ -91,7 +91,6 @@ def cut_rfp(gds, column: str, bit_cell: str, row_instance: str, out, gap: float 
     gap = gap if gap is not None else 2 * cv.r.m2_space
     cut = ly.create_cell(f"{bit_cell}_rfp_cut")
     cut.copy_tree(bit)
-    m2 = ly.layer(*METAL[2])
     v1 = db.Region(cut.begin_shapes_rec(ly.layer(*CUT[1])))
     y = round(cv.y_rfp / d)
     half_w = round(cv.m2_track_w / 2 / d)
@@ -104,10 +103,12 @@ def cut_rfp(gds, column: str, bit_cell: str, row_instance: str, out, gap: float 
     xc = (a + b) // 2
     hg = round(gap / 2 / d)
     hole = db.Region(db.Box(xc - hg, y - half_w - 1, xc + hg, y + half_w + 1))
-    shapes = cut.shapes(m2)
-    kept = (db.Region(shapes) - hole)
-    shapes.clear()
-    shapes.insert(kept)
+    # the drawing and its pin-purpose copy: the gap is a gap in both
+    for ld in (METAL[2], PIN[2]):
+        shapes = cut.shapes(ly.layer(*ld))
+        kept = db.Region(shapes) - hole
+        shapes.clear()
+        shapes.insert(kept)
     row = int(row_instance)
     insts = [i for i in top.each_inst() if i.cell_index == bit.cell_index()]
     insts.sort(key=lambda i: i.dcplx_trans.disp.y)

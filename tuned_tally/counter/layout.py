@@ -30,7 +30,7 @@ from ..errors import TallyError
 from ..layout.gds import PR_BOUNDARY, save_options
 from ..spec.counter_spec import CounterSpec
 from . import plan
-from .access import CUT, METAL, PIN, TEXT, CellShapes, metal_rules, stack_at
+from .access import CUT, METAL, PIN, TEXT, CellShapes, _up, metal_rules, stack_at
 from .route import M4, M5, Grid, Net, route
 
 # inputs at the bottom edge, by side (left channel: the bit's SI/S side;
@@ -354,8 +354,11 @@ class ColumnLayout:
         """A Metal4 stub from the edge to the pin's grid point, labelled."""
         r = self.r
         lx, ly = self.landing
+        # a stub the route leaves at once still holds Metal4's minimum area (the
+        # point's 3 x 3 keep-off covers the track above it)
+        length = _up(r.area[4] / r.w[4], r.grid)
         for name, (x, y, e) in edge.items():
-            lo, hi = (e, y + ly) if e < y else (y - ly, e)
+            lo, hi = (e, max(y + ly, e + length)) if e < y else (min(y - ly, e - length), e)
             box = (x - r.w[4] / 2, lo, x + r.w[4] / 2, hi)
             self._shape(METAL[4], box)
             self._shape(METAL[4], (x - lx, y - ly, x + lx, y + ly))
@@ -412,12 +415,22 @@ class ColumnLayout:
         return "VSS" if m % 2 == 0 else "VDD"
 
     def draw_labels(self, grid: Grid, routed: dict) -> None:
-        """Q<i>/QN<i> of every bit but the last on a Metal5 point of its net."""
+        """Q<i>/QN<i> of every bit but the last on a Metal5 point of its net; the
+        dummy's unrouted outputs on their own Metal1 risers (so that an
+        extraction names every net it exports)."""
         for i in range(self.spec.bits - 1):
             for name in plan.q_net(i, self.spec.bits):
                 tree, _pins = routed[name]
                 l, ii, j = min(p for p in tree if p[0] == M5)
                 self._label(TEXT[5], name, grid.xs[ii], grid.ys[j])
+        r = len(self.rows) - 1
+        dummy = self.rows[r][2]
+        sh = _cell_shapes(str(self.gds_of(dummy.cell)), dummy.cell)
+        for pin, net in dummy.pins:
+            if net in plan.UNLOADED:
+                k, pt = sh.labels[pin]
+                x, y = self.to_global(r, pt.x * sh.dbu, pt.y * sh.dbu, self.x_of[dummy.name])
+                self._label(TEXT[k], net, x, y)
 
 
 def _pin_net(sh: CellShapes, pin: str) -> dict:

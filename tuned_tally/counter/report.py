@@ -34,7 +34,14 @@ def report_text(spec: CounterSpec, data: dict) -> str:
          "counts the column's CK (the hit pulse); bit i counts the falling edge of bit i-1 "
          "(its CK/CKN are bit i-1's QN/Q), and in shift mode takes bit i-1's Q, so the "
          "count leaves at the column's Q, **most significant bit first**, one bit per "
-         "rising SCK.  S changes only while CK = SCK = 0.", "",
+         "rising SCK.", "",
+         "**Protocol.**  Change modes with CK low: into shift mode (S rises) while SCK is "
+         "low, into count mode (S falls) while SCK is high (inside an SCK pulse, which "
+         "shifts once more).  Bit i's CK is bit i-1's QN, so the bit's own rule (S changes "
+         "while CK = SCK = 0) cannot hold in a ripple column: after a clear to 0, S falling "
+         "with SCK low would raise the clock of every bit above a 0 (the schematic column "
+         "went from 0 to 10 at ss); S falling while SCK is high raises none "
+         "(counter/model.py).", "",
          "## Pins", "",
          f"`{' '.join(plan.COLUMN_PINS)}`: the bit's own names.  Inputs (MCML pairs) enter "
          "on Metal4 at the bottom edge, the serial output Q/QN leaves on Metal4 at the top "
@@ -85,11 +92,11 @@ def report_text(spec: CounterSpec, data: dict) -> str:
         if sw:
             L += [f"- **{sw['what']}.**  The bit's own LVS: "
                   f"{'PASS' if sw['cell_lvs_pass'] else 'FAIL'} ({sw['cell_lvs']}).  The column: "
-                  + _verdict(sw["signoff"]) + ".  Extracted column, standard sequence: "
-                  + "; ".join(f"{c}: states {'equal' if sw['matches_swapped'][c] else 'differ from'}"
-                              f" a swapped column's, {'equal' if sw['matches_good'][c] else 'differ from'}"
-                              " a good one's" for c in sw["states"])
-                  + " (it counts with S = 1 and shifts with S = 0)."]
+                  + _verdict(sw["signoff"]) + ".  Extracted column, standard sequence, "
+                  "CK pulses with S = 0 / with S = 1: "
+                  + "; ".join(f"{c}: {sw['count_phase'][c]} / {sw['final_phase'][c]}"
+                              for c in sw["states"])
+                  + " (a good column counts / holds: this one swaps count and shift)."]
         cut = dmg.get("cut_rfp")
         if cut:
             L += [f"- **{cut['what']}.**  " + _verdict(cut["signoff"]) + ".  The continuity "

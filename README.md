@@ -1,14 +1,15 @@
 # tuned-tally
 
-MOS current-mode logic (MCML) cells and, later, column counters for IHP
-SG13G2 (1.2 V, `sg13_lv` devices only), generated in Python from YAML specs:
-CDL from the spec, layout through PDKMaster + c4m-flexcell on one canvas,
-LEF (CLASS BLOCK), Liberty (tt/ss/ff), Verilog with specify blocks, and a
-datasheet from ngspice on the kpex-extracted layout.
+MOS current-mode logic (MCML) cells and column counters for IHP SG13G2
+(1.2 V, `sg13_lv` devices only), generated in Python from YAML specs: CDL
+from the spec, layout through PDKMaster + c4m-flexcell on one canvas, LEF
+(CLASS BLOCK), Liberty (tt/ss/ff), Verilog with specify blocks, and a
+datasheet from ngspice on the kpex-extracted layout; counters in
+`counters/` tiled from those cells, signed off and simulated whole.
 
 ## Set-up (fresh machine with the EDA tools and `$PDK_ROOT`)
 
-    make -j$(nproc)          # venvs, then every cell in cells/: views, kit DRC + LVS, datasheets; writes library/ and reports/
+    make -j$(nproc)          # venvs, every cell in cells/ and every column in counters/: views, kit DRC + LVS, datasheets and reports; writes library/ and reports/
     make -j$(nproc) test     # the same build into build/, then the tests (they compare library/ and reports/ with it)
 
 `.ci/run` is what CI runs on a clean clone: it installs the Debian packages
@@ -48,6 +49,7 @@ the shell); a changed, missing or stale file fails.
     .venv/bin/tuned-tally verify --gds G --cdl C --cell NAME       # kit DRC (no density) + kit LVS (deep)
 
     .venv/bin/tuned-tally drc --lib build/lib --out drc.json NAME...  # kit DRC of many built cells in ONE run
+    .venv/bin/tuned-tally counter counters/mcml_ripple4_x1.yaml --out DIR --lib build/lib  # a column counter (--no-char: views and sign-off only)
 
 `verify` exits 0 only when DRC has no violation and LVS says PASS, and
 otherwise prints the rule names with their counts.  `make` signs every cell
@@ -287,7 +289,58 @@ Measured, not adopted yet: the K stage at twice its fingers takes the
 spread to 42/45 ps and CK->Q to 404 ps (+40 uA); with Q/QN and M/MN also
 routed in one zone, 35/38 ps and 0.76 GHz.
 
-## Support cells (issue 4)
+## Column counters (counters/)
+
+A counter spec (`counters/NAME.yaml`: `bits` 4..16, `kind` ripple,
+`mode` count_shift, `drive` x1, `bias` pins, `delay_spread_bound_ps`
+per corner; tuned-tally specification, section 4.2) becomes a column of
+counter bits (`tuned_tally/counter/`).  Bad specs (bits 3 or 17, an
+unknown kind, mode or field, a missing field, `sync` or `bias: replica`,
+which need cells not built yet, malformed YAML) end with one line naming
+the file and field, exit 2, nothing written (`tests/cases/counters/`).
+
+- **Plan** (`counter/plan.py`): the netlist from the spec alone.  Bit 0
+  counts CK; bit i counts bit i-1's falling edge (CK/CKN = QN/Q of bit i-1)
+  and in shift mode takes its Q, so the count leaves at Q, MSB first.  A
+  dummy bit loads the last bit like any next bit (section 8.2).  The CDL
+  (`counter/cdl.py`) is this plan with each cell's subckt from its own cell
+  spec: LVS compares the layout with a schematic the layout never shaped.
+- **Tiling**: one bit per kit row, rows N / FS from bit 0 at the bottom
+  (neighbours share a rail), the dummy on top; a row is tap | 8-site fill
+  | bit | 8-site fill.  The 4-bit column is 92.16 x 18.90 um, the 16-bit
+  92.16 x 64.26 um.
+- **Bias**: every row's RFN/RFP are the cells' own Metal2 tracks, one
+  piece edge to edge; four Metal3 straps over the tap and left fill join
+  every row's tracks (Via2) and rails (Via1 + Metal2 + Via2) to the pins
+  at the bottom edge.
+- **Routing** (`counter/access.py`, `counter/route.py`): a bit pin is a
+  Metal1 riser among the cell's own Metal2..Metal4; a via stack reaches it
+  from Metal5 where every pad keeps the rule space from the cell's other
+  nets (searched at the riser's x on every track of the row).  A grid
+  router on Metal5 (across) and Metal4 (up, wherever the cells leave it
+  free: the channels and the bit's middle band) connects the nets, fewest
+  ways in first, a net that would cut another's last way in ripped up and
+  routed again.  Spacing is kept by the grid (a point shuts its
+  neighbourhood to other nets).  4-bit: 2 s; 16-bit: 6 s.
+- **Sign-off** (`counter/signoff.py`): kit DRC (no density), kit LVS
+  against the CDL, and a continuity check: every row's RFN and RFP is one
+  piece of Metal2 from the left edge to the right edge.
+- **Simulation** (`counter/bench.py`): kpex of the whole column, ngspice
+  at tt and ss: clear, count 2^bits + 3 hits (every value, the wrap),
+  shift the count out, then hits in shift mode (ignored), every state
+  against a reference model; per-bit CK->Q and their spread against the
+  spec's bound.  The 4-bit column is simulated; the 16-bit is laid out and
+  signed off (its simulation is a row of `unmet.yaml`).
+- **Damaged copies** (`counter/damage.py`, sections 10.2, 10.3), built by
+  script beside each simulated column: the bit with S and SN exchanged
+  (its LVS and the column's fail; extracted, the column counts with S = 1
+  and shifts with S = 0), and the RFP track cut in one row's bit (the
+  continuity check names that row, LVS fails, DRC is clean).
+- Views: NAME.cdl, .gds, .lef (CLASS BLOCK; OBS the outline less a rule
+  space round the pins), .v (structural, over the library's Verilog
+  models), the report `reports/NAME.md` and `reports/NAME.signoff.txt`.
+
+## Support cells
 
 - `mcml_tap` (2 sites), `mcml_fill2/4/8`: rails, taps and the RFN/RFP tracks
   through; a kit antenna diode on each bias track (RFN n+ in the substrate,
