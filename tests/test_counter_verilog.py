@@ -207,6 +207,10 @@ def test_write_is_atomic(tmp_path):
     out = write_column_verilog(spec, tmp_path / "col.v")
     assert out.read_text() == column_verilog(spec)
     assert sorted(p.name for p in tmp_path.iterdir()) == ["col.v"]
+    # a path that cannot take the file (a folder stands there): the error, and
+    # no temporary file left beside it
+    (tmp_path / "taken.v").mkdir()
     with pytest.raises(OSError):
-        write_column_verilog(spec, tmp_path / "absent" / "col.v")
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["col.v"]
+        write_column_verilog(spec, tmp_path / "taken.v")
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["col.v", "taken.v"]
+    assert list((tmp_path / "taken.v").iterdir()) == []

@@ -134,15 +134,31 @@ def build_cell(spec_path: Path, out_dir: Path, characterize: bool = True,
     out_dir.mkdir(parents=True, exist_ok=True)
     stamp = out_dir / f"{name}.hash"
     key = input_hash(spec_path, characterize, spec.function)
+    return cached_build(out_dir, name, key, lambda tmp: _build_views(spec, tmp, characterize),
+                        force, stale=(f"{name}_*.lib",))
+
+
+def cached_build(out_dir: Path, name: str, key: str, build, force: bool = False,
+                 stale: tuple = (), keep: tuple = ()) -> list[Path]:
+    """Run `build(tmp)` (it writes its views NAME.* into the folder tmp and
+    returns them) unless out_dir's NAME.hash holds `key`; then move the views
+    into out_dir in place of every earlier NAME.* (and files matching
+    `stale`), and the folders named in `keep` in place of their earlier
+    copies.  Nothing moves unless every step succeeded."""
+    stamp = out_dir / f"{name}.hash"
     if not force and stamp.exists() and stamp.read_text().strip() == key:
         return sorted(p for p in out_dir.glob(f"{name}.*") if p.suffix != ".hash")
+    out_dir.mkdir(parents=True, exist_ok=True)
     tmp = out_dir / f".tmp-{name}"
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir()
     try:
-        written = _build_views(spec, tmp, characterize)
+        written = build(tmp)
         # views of an earlier build that this one no longer writes must go
-        for old in list(out_dir.glob(f"{name}.*")) + list(out_dir.glob(f"{name}_*.lib")):
+        olds = list(out_dir.glob(f"{name}.*"))
+        for pattern in stale:
+            olds += list(out_dir.glob(pattern))
+        for old in olds:
             if old.is_file():
                 old.unlink()
         final = []
@@ -150,6 +166,10 @@ def build_cell(spec_path: Path, out_dir: Path, characterize: bool = True,
             dst = out_dir / p.name
             p.replace(dst)
             final.append(dst)
+        for folder in keep:
+            shutil.rmtree(out_dir / folder, ignore_errors=True)
+            if (tmp / folder).exists():
+                (tmp / folder).replace(out_dir / folder)
         stamp.write_text(key + "\n")
         return final
     finally:

@@ -163,8 +163,6 @@ def stack_at(shapes: CellShapes, net: dict, x: float, y: float,
         encl_b = db.Region(box(x, y, h + enc_s, h + enc_e))
         own = net[k]
         if (encl_a - own).is_empty() or (encl_b - own).is_empty():
-            if k < 4 and not _above_ok(shapes, net, k, x, y, r):
-                return None
             return Stack(x, y, tuple(pads), tuple(cuts))
         if k == 1:
             return None               # Metal1 is the riser itself: no pad of our own there
@@ -184,30 +182,3 @@ def stack_at(shapes: CellShapes, net: dict, x: float, y: float,
         if not (placed & own).is_empty():
             return Stack(x, y, tuple(pads), tuple(cuts))
     return None
-
-
-def _above_ok(shapes, net, k, x, y, r) -> bool:
-    return True
-
-
-def access_points(shapes: CellShapes, label: str, ys, pitch: float) -> dict:
-    """{y: [Stack, ...]} for each y of `ys`: the stacks onto the net of `label`
-    at x on a `pitch` grid along the net's Metal1..Metal4."""
-    net = shapes.net(label)
-    d = shapes.dbu
-    bbox = db.Region()
-    for k in (1, 2, 3, 4):
-        bbox += net[k]
-    b = bbox.bbox()
-    out = {}
-    x0 = round(b.left * d, 4)
-    n = int((b.right - b.left) * d / pitch) + 1
-    for y in ys:
-        got = []
-        for i in range(n + 1):
-            x = round(x0 + i * pitch, 4)
-            st = stack_at(shapes, net, x, y)
-            if st is not None:
-                got.append(st)
-        out[y] = got
-    return out

@@ -49,33 +49,11 @@ def build_counter(spec_path, out_dir, lib, characterize: bool = True,
                   force: bool = False) -> list[Path]:
     spec_path, out_dir, lib = Path(spec_path), Path(out_dir), Path(lib)
     spec = load_counter_spec(spec_path)
-    name = spec.name
     key = _input_hash(spec_path, spec, lib, characterize)
-    stamp = out_dir / f"{name}.hash"
-    if not force and stamp.exists() and stamp.read_text().strip() == key:
-        return sorted(p for p in out_dir.glob(f"{name}.*") if p.suffix != ".hash")
-    out_dir.mkdir(parents=True, exist_ok=True)
-    tmp = out_dir / f".tmp-{name}"
-    shutil.rmtree(tmp, ignore_errors=True)
-    tmp.mkdir()
-    try:
-        written = _build(spec, lib, tmp, characterize)
-        for old in out_dir.glob(f"{name}.*"):
-            if old.is_file():
-                old.unlink()
-        final = []
-        for p in written:
-            dst = out_dir / p.name
-            p.replace(dst)
-            final.append(dst)
-        work = out_dir / "work"
-        shutil.rmtree(work, ignore_errors=True)
-        if (tmp / "work").exists():
-            (tmp / "work").replace(work)
-        stamp.write_text(key + "\n")
-        return final
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
+    from ..flow import cached_build
+    # the runs (extraction, simulation, the damaged copies) stay in OUT/work
+    return cached_build(out_dir, spec.name, key, lambda tmp: _build(spec, lib, tmp, characterize),
+                        force, keep=("work",))
 
 
 def column_views(spec: CounterSpec, lib: Path, d: Path) -> dict:
@@ -159,8 +137,35 @@ def _signed_and_simulated(spec, gds, cdl, rows, run_dir, characterize) -> dict:
 def _simulate(spec, gds, cdl, run_dir) -> dict:
     from ..verify import extract
     from .bench import check_column
-    pex = extract(gds, cdl, spec.name, run_dir / "pex")
+    flat = flat_copy(gds, spec.name, run_dir / f"{spec.name}_flat.gds")
+    pex = extract(flat, cdl, spec.name, run_dir / "pex")
     return check_column(spec, pex, spec.name, run_dir / "sim")
+
+
+def flat_copy(gds, cell: str, out) -> Path:
+    """The column flattened, for extraction: kpex extracts a hierarchical
+    layout's devices per cell but writes the capacitances between the cells'
+    inner nets and the routing above them at the top, on nets the top does
+    not have.  Only the column's own labels are kept (every bit carries the
+    same inner names)."""
+    import klayout.db as db
+    from ..layout.gds import save_options
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    for c in ly.each_cell():
+        if c.cell_index() == top.cell_index():
+            continue
+        for li in ly.layer_indexes():
+            shapes = c.shapes(li)
+            texts = [sh for sh in shapes.each() if sh.is_text()]
+            for sh in texts:
+                shapes.erase(sh)
+    top.flatten(-1, True)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out), save_options())
+    return out
 
 
 def _swap_select(spec: CounterSpec, lib: Path, run_dir: Path) -> dict:

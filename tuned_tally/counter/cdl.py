@@ -14,7 +14,6 @@ The column's ports are plan.COLUMN_PINS; the nets between the bits (Q0 QN0
 from __future__ import annotations
 
 import dataclasses
-import os
 from pathlib import Path
 
 from ..errors import TallyError
@@ -22,6 +21,7 @@ from ..netlist import cell_cdl
 from ..spec import load_cell_spec
 from ..spec.counter_spec import CounterSpec
 from . import plan
+from .files import write_atomic
 
 # the package's own cell specs (a library checkout: <root>/cells/NAME.yaml)
 PACKAGE_CELLS = Path(__file__).resolve().parents[2] / "cells"
@@ -79,14 +79,5 @@ def column_cdl(spec: CounterSpec) -> str:
 def write_column_cdl(spec: CounterSpec, path) -> Path:
     """Write column_cdl(spec) to `path` atomically (a temporary file beside it,
     renamed over it): a reader never sees half a file."""
-    path = Path(path)
-    text = column_cdl(spec)          # every error before anything is written
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        tmp.write_text(text)
-        tmp.replace(path)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
-    return path
+    # every error is raised before anything is written
+    return write_atomic(path, column_cdl(spec))

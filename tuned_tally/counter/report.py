@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..spec.counter_spec import CounterSpec
 from . import plan
+from .files import write_atomic
 
 
 def _ps(x) -> str:
@@ -47,6 +48,11 @@ def report_text(spec: CounterSpec, data: dict) -> str:
          "on Metal4 at the bottom edge, the serial output Q/QN leaves on Metal4 at the top "
          "edge beside the last bit, and RFN, RFP, VDD, VSS are Metal3 straps with their "
          "pins at the bottom edge (bias from pins: the replica bias is not in the column).",
+         "",
+         "Views: NAME.cdl (from the counter spec), NAME.gds, NAME.lef (CLASS BLOCK), NAME.v "
+         "(structural, over the library's Verilog models, whose specify blocks carry the "
+         "bit's delays).  No Liberty: the column is not offered as a timing cell -- its "
+         "outputs ripple through every bit, which a table of one arc does not describe.",
          "",
          "## Arrangement", "",
          f"{g['rows']} rows of the kit's CoreSite height ({n} bits and a dummy bit), "
@@ -111,8 +117,4 @@ def report_text(spec: CounterSpec, data: dict) -> str:
 
 
 def write_report(spec: CounterSpec, data: dict, path) -> Path:
-    path = Path(path)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(report_text(spec, data))
-    tmp.replace(path)
-    return path
+    return write_atomic(path, report_text(spec, data))

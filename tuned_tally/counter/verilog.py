@@ -8,11 +8,11 @@ come from their library models (library/verilog/CELL.v).
 """
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 from ..spec.counter_spec import CounterSpec
 from . import plan
+from .files import write_atomic
 
 # the column's pin directions (plan.COLUMN_PINS holds the order)
 INPUTS = ("CK", "CKN", "SCK", "SCKN", "S", "SN", "SI", "SIN")
@@ -69,13 +69,5 @@ def column_verilog(spec: CounterSpec) -> str:
 def write_column_verilog(spec: CounterSpec, path) -> Path:
     """Write the model to `path` through a temporary file beside it, so a
     failed run leaves no half-written view."""
-    path = Path(path)
-    text = column_verilog(spec)
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    try:
-        tmp.write_text(text)
-        tmp.replace(path)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
-    return path
+    # every error is raised before anything is written
+    return write_atomic(path, column_verilog(spec))

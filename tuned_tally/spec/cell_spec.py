@@ -250,16 +250,23 @@ def _physical_spec(data: dict, src: str, name: str, function: str) -> CellSpec:
                     source=src, sites=sites)
 
 
-def load_cell_spec(path) -> CellSpec:
+def read_yaml(path) -> tuple:
+    """(data, source name) of a spec file; an unreadable file or bad YAML is
+    one TallyError naming the file and "(file)" or "(yaml)"."""
     path = Path(path)
     src = str(path)
     try:
         text = path.read_text()
-    except OSError as e:
-        raise TallyError(src, "(file)", f"cannot read: {e.strerror}") from None
+    except (OSError, UnicodeDecodeError) as e:
+        why = e.strerror if isinstance(e, OSError) and e.strerror else "not UTF-8 text"
+        raise TallyError(src, "(file)", f"cannot read: {why}") from None
     try:
         data = yaml.safe_load(text)
     except yaml.YAMLError as e:
         first = str(e).splitlines()[0] if str(e) else "parse error"
         raise TallyError(src, "(yaml)", first) from None
-    return parse_cell_spec(data, src)
+    return data, src
+
+
+def load_cell_spec(path) -> CellSpec:
+    return parse_cell_spec(*read_yaml(path))

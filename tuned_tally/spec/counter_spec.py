@@ -11,8 +11,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from ..errors import TallyError
 
 # the repository root: bit cell specs live in ROOT/cells
@@ -119,16 +117,5 @@ def parse_counter_spec(data, src: str) -> CounterSpec:
 
 
 def load_counter_spec(path) -> CounterSpec:
-    path = Path(path)
-    src = str(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        why = e.strerror if isinstance(e, OSError) and e.strerror else "not UTF-8 text"
-        raise TallyError(src, "(file)", f"cannot read: {why}") from None
-    try:
-        data = yaml.safe_load(text)
-    except yaml.YAMLError as e:
-        first = str(e).splitlines()[0] if str(e) else "parse error"
-        raise TallyError(src, "(yaml)", first) from None
-    return parse_counter_spec(data, src)
+    from .cell_spec import read_yaml
+    return parse_counter_spec(*read_yaml(path))
