@@ -218,3 +218,16 @@ def test_column_with_exported_nets_is_connected_by_name(variants, schematic):
     for b, ref in zip(res["ck_q_bits"], schematic["tt"]["ck_q_bits"]):
         assert b["rise"]["n"] + b["fall"]["n"] >= 1
         assert b["mean_s"] == pytest.approx(ref["mean_s"], abs=3e-12)
+
+
+# ---- count rate (section 8.4) on the schematic ---------------------------------
+
+@pytest.mark.parametrize("rate, ok", ((500e6, True), (4e9, False)))
+def test_count_rate_check_counts_or_loses_hits(tmp_path, rate, ok):
+    """At 500 MHz (ss) the schematic column counts every hit; at 4 GHz, far
+    beyond a bit's toggle rate, the check must report hits lost."""
+    cdl = write_column_cdl(SPEC, tmp_path / f"{SPEC.name}.cdl")
+    r = CB.check_rate(SPEC, cdl, SPEC.name, tmp_path / "run", "ss", rate)
+    assert r["cleared"] is True
+    assert r["stream_expected"] == [0, 0, 1, 1]
+    assert r["ok"] is ok and (r["stream"] == r["stream_expected"]) is ok

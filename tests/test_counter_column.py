@@ -117,6 +117,16 @@ def test_column_per_bit_delays(col4, corner):
                f"{spread * 1e12:.1f} ps against {bound * 1e12:.0f} ps")
 
 
+def test_column_counts_periodic_hits_at_500mhz_at_ss(col4):
+    """Section 8.4: 19 hits at 500 MHz at ss from a cleared column, read out
+    after the ripple settles: 19 mod 16 = 3."""
+    r = col4["count_rate"]
+    assert r["rate_hz"] == 500e6 and r["corner"] == "ss" and r["hits"] == 19
+    assert r["cleared"] is True and r["stream_expected"] == [0, 0, 1, 1]
+    unmet.gate(SIMULATED, "count_rate_500mhz_ss", r["ok"],
+               f"read out {r['stream']} against {r['stream_expected']}")
+
+
 def test_column_current_is_its_bits(col4):
     """The column draws its five bits' tails (4 x 40 uA each, the dummy
     included) and the clock buffer of the bench: within 20 %."""

@@ -84,7 +84,10 @@ COLUMN_TMAX = 2 * B.TRAN_TMAX
 CLOCK_BUFFER = "mcml_buf_x1"  # drives the column's CK/CKN
 FINAL_CK_PULSES = 3          # standard sequence: CK pulses in shift mode at the end
 ANTENNA_MODELS = ("dantenna", "dpantenna")   # kit diodes: subcircuits in ngspice
-EVENTS = ("S", "SI", "CK", "SCK")
+SOURCES = ("S", "SI", "CK", "SCK")  # the bench's inputs
+EVENTS = SOURCES + ("IDLE",)       # IDLE: clock periods with no edge
+COUNT_RATE_HZ = 500e6               # periodic hits an x1 column counts at ss (section 8.4)
+RATE_SETTLE_PERIODS = 2             # idle periods per bit after the hits: the ripple settles
 COUNT_LEVEL = 0              # S selects count at 0, shift at 1
 
 
@@ -119,7 +122,11 @@ def _slots(events) -> list[tuple[str, int]]:
         if sig not in EVENTS:
             raise TallyError("column bench", f"events[{k}]",
                              f"unknown signal {sig!r} (known: {', '.join(EVENTS)})")
-        if sig in ("S", "SI"):
+        if sig == "IDLE":
+            if val < 0:
+                raise TallyError("column bench", f"events[{k}]", f"{val} idle periods")
+            out += [(sig, 0)] * val
+        elif sig in ("S", "SI"):
             if val not in (0, 1):
                 raise TallyError("column bench", f"events[{k}]", f"{sig} level {val} is not 0 or 1")
             out.append((sig, val))
@@ -150,7 +157,7 @@ def expected(bits: int, events, swapped: bool = False) -> list:
                 col.set("S", val)
         elif sig == "SI":
             col.set("SI", val)
-        else:
+        elif sig != "IDLE":
             col.pulse(sig)
         out.append(col.word())
     return out
@@ -247,11 +254,13 @@ def _bit_geometry(bit_spec, run_dir: Path) -> dict:
 def _edges(slots, t0: float, period: float, init: dict) -> dict:
     """{signal: [(ramp start, new bit)]} of the slots (slot k starts at
     t0 + k * period)."""
-    edges: dict = {s: [] for s in EVENTS}
+    edges: dict = {s: [] for s in SOURCES}
     s_level = init["S"]
     for k, (sig, val) in enumerate(slots):
         t = t0 + k * period
-        if sig in ("CK", "SCK"):
+        if sig == "IDLE":
+            pass
+        elif sig in ("CK", "SCK"):
             edges[sig] += [(t, 1), (t + period / 2, 0)]
         elif sig == "S" and val != s_level and val == COUNT_LEVEL:
             # to count mode inside an SCK pulse (counter.model: S falling while
@@ -359,7 +368,7 @@ def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: st
     nodes = {"CK": ("ck_in", "ckn_in"), "SCK": ("sck", "sckn"), "S": ("s", "sn"),
              "SI": ("si", "sin")}
     src = "".join(_source(sig.lower(), *nodes[sig], vhi, vlo, init[sig], edges[sig], ramp)
-                  for sig in EVENTS)
+                  for sig in SOURCES)
     vecs = ["v(ck)", "v(ckn)", "v(sck)", "v(sckn)"] + [f"v({x})" for pair in qs for x in pair]
     deck = (_header(c, "dut.spice") + ".include ckbuf.spice\n"
             + (".include diodes.lib\n" if antennas else "")
@@ -408,7 +417,7 @@ quit
         if sig == "S":
             s_level = val
             continue
-        if sig == "SI":
+        if sig in ("SI", "IDLE"):
             continue
         a, b = t0 + k * period, t0 + (k + 1) * period
         if sig == "CK" and s_level == COUNT_LEVEL:
@@ -511,6 +520,38 @@ def check_column(spec: CounterSpec, netlist_path, subckt: str, run_dir,
         return res
 
     return B.run_corners(one, list(corners), jobs)
+
+
+def rate_sequence(bits: int) -> list[tuple[str, int]]:
+    """The count-rate sequence: clear as the standard sequence does, then
+    2**bits + 3 hits back to back, idle periods for the ripple to settle, and
+    the count shifted out (it must be 3: no hit lost, the wrap taken)."""
+    return ([("S", 1), ("SI", 0), ("SCK", bits), ("S", 0),
+             ("CK", count_pulses(bits)), ("IDLE", RATE_SETTLE_PERIODS * bits),
+             ("S", 1), ("SCK", bits)])
+
+
+def check_rate(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: str = "ss",
+               rate_hz: float = COUNT_RATE_HZ) -> dict:
+    """Periodic hits at `rate_hz` on the column at one corner (section 8.4):
+    the count read out after them against the hits given.  Only the states
+    the hits leave settled are read: the cleared column before them and the
+    shifted-out count after the idle periods."""
+    n = spec.bits
+    events = rate_sequence(n)
+    res = run_column(spec, netlist_path, subckt, Path(run_dir) / f"rate_{corner}", corner,
+                     events, 1.0 / rate_hz)
+    ref = expected(n, events)
+    out_slots = shift_out_slots(n, events)
+    value = ref[out_slots[0]]
+    want = [(value >> (n - 1 - j)) & 1 for j in range(n)]
+    got = [(res["states"][k] >> (n - 1)) & 1 for k in out_slots]
+    cleared = _slot_index(events, events.index(("S", 0))) - 1
+    return {"corner": corner, "rate_hz": rate_hz, "hits": count_pulses(n),
+            "cleared": res["states"][cleared] == ref[cleared] == 0,
+            "stream": got, "stream_expected": want,
+            "ok": got == want and res["states"][cleared] == 0,
+            "ck_q_bits": res["ck_q_bits"], "runtime_s": res["runtime_s"]}
 
 
 def _ps(x) -> str:

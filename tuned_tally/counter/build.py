@@ -18,8 +18,20 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..errors import TallyError
+from ..flow import cached_build, environment_key
+from ..layout.gds import save_options
 from ..spec.counter_spec import CounterSpec, load_counter_spec
+from ..verify import extract
+from ..verify.lvs import run_lvs
+from ..views.lef import write_lef
 from . import plan
+from .bench import check_column, check_rate
+from .cdl import write_column_cdl
+from .damage import cut_rfp, swap_select
+from .layout import write_column_gds
+from .report import write_report
+from .signoff import signoff_column, signoff_text
+from .verilog import write_column_verilog
 
 PKG = Path(__file__).resolve().parents[1]
 DAMAGES = ("swap_select", "cut_rfp")
@@ -28,7 +40,6 @@ CUT_ROW = 1
 
 
 def _input_hash(spec_path: Path, spec: CounterSpec, lib: Path, characterize: bool) -> str:
-    from ..flow import environment_key
     h = hashlib.sha256()
     h.update(spec_path.read_bytes())
     h.update(b"char" if characterize else b"nochar")
@@ -50,7 +61,6 @@ def build_counter(spec_path, out_dir, lib, characterize: bool = True,
     spec_path, out_dir, lib = Path(spec_path), Path(out_dir), Path(lib)
     spec = load_counter_spec(spec_path)
     key = _input_hash(spec_path, spec, lib, characterize)
-    from ..flow import cached_build
     # the runs (extraction, simulation, the damaged copies) stay in OUT/work
     return cached_build(out_dir, spec.name, key, lambda tmp: _build(spec, lib, tmp, characterize),
                         force, keep=("work",))
@@ -58,10 +68,6 @@ def build_counter(spec_path, out_dir, lib, characterize: bool = True,
 
 def column_views(spec: CounterSpec, lib: Path, d: Path) -> dict:
     """CDL, GDS, LEF and Verilog of the column into folder d."""
-    from ..views.lef import write_lef
-    from .cdl import write_column_cdl
-    from .layout import write_column_gds
-    from .verilog import write_column_verilog
     name = spec.name
     cdl = write_column_cdl(spec, d / f"{name}.cdl")
     col = write_column_gds(spec, lib, d / f"{name}.gds")
@@ -92,7 +98,6 @@ def _route_length(col, tree) -> float:
 
 
 def _build(spec: CounterSpec, lib: Path, d: Path, characterize: bool) -> list[Path]:
-    from .signoff import signoff_text
     name = spec.name
     work = d / "work"
     views = column_views(spec, lib, d)
@@ -114,16 +119,15 @@ def _build(spec: CounterSpec, lib: Path, d: Path, characterize: bool) -> list[Pa
                      "spread_bound_s": dict(spec.spread_bound)},
             "geometry": views["geometry"], "signoff": main["signoff"],
             "simulation": main.get("simulation"),
+            "count_rate": main.get("count_rate"),
             "damaged": {k: res[k] for k in DAMAGES if k in res}}
     js = d / f"{name}.json"
     js.write_text(json.dumps(data, indent=1, default=str))
-    from .report import write_report
     md = write_report(spec, data, d / f"{name}.md")
     return [views["cdl"], views["gds"], views["lef"], views["v"], signoff, js, md]
 
 
 def _signed_and_simulated(spec, gds, cdl, rows, run_dir, characterize) -> dict:
-    from .signoff import signoff_column
     out = {"signoff": signoff_column(gds, cdl, spec.name, rows, run_dir / "signoff")}
     if characterize:
         if not out["signoff"]["ok"]:
@@ -131,12 +135,12 @@ def _signed_and_simulated(spec, gds, cdl, rows, run_dir, characterize) -> dict:
                              f"DRC {out['signoff']['drc']}, {out['signoff']['lvs']}, "
                              f"bias gaps {out['signoff']['bias_track_gaps']}")
         out["simulation"] = _simulate(spec, gds, cdl, run_dir)
+        out["count_rate"] = check_rate(spec, out["simulation"]["ss"]["netlist"], spec.name,
+                                       run_dir / "sim", "ss")
     return out
 
 
 def _simulate(spec, gds, cdl, run_dir) -> dict:
-    from ..verify import extract
-    from .bench import check_column
     flat = flat_copy(gds, spec.name, run_dir / f"{spec.name}_flat.gds")
     pex = extract(flat, cdl, spec.name, run_dir / "pex")
     return check_column(spec, pex, spec.name, run_dir / "sim")
@@ -149,7 +153,6 @@ def flat_copy(gds, cell: str, out) -> Path:
     not have.  Only the column's own labels are kept (every bit carries the
     same inner names)."""
     import klayout.db as db
-    from ..layout.gds import save_options
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
@@ -172,9 +175,6 @@ def _swap_select(spec: CounterSpec, lib: Path, run_dir: Path) -> dict:
     """The column built from a bit cell with S and SN exchanged: the bit's own
     LVS, the column's sign-off, and the extracted column's count/shift run
     beside the reference model of a good and of a swapped column."""
-    from ..verify.lvs import run_lvs
-    from .damage import swap_select
-    from .signoff import signoff_column
     run_dir.mkdir(parents=True, exist_ok=True)
     dlib = run_dir / "lib"
     for inst in plan.instances(spec):
@@ -204,8 +204,6 @@ def _swap_select(spec: CounterSpec, lib: Path, run_dir: Path) -> dict:
 
 
 def _cut_rfp(spec: CounterSpec, gds: Path, cdl: Path, rows: int, run_dir: Path) -> dict:
-    from .damage import cut_rfp
-    from .signoff import signoff_column
     run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / f"{spec.name}.gds"
     gap = cut_rfp(gds, spec.name, spec.bit_cell, str(CUT_ROW), out)

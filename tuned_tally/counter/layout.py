@@ -152,7 +152,26 @@ class ColumnLayout:
         self.xi = {x: i for i, x in enumerate(xs)}
         self.yj = {y: j for j, y in enumerate(ys)}
         self._block_cell_metal4(grid)
+        self._rows_meet_in_channels(grid)
         return grid
+
+    def _rows_meet_in_channels(self, grid: Grid) -> None:
+        """Nets cross from row to row only in the channels, never over a bit.
+
+        Over the bit, Metal4 can cross the rail two rows share only where the
+        bits leave it free, and the counter bit's Metal4 tracks leave it free
+        under the VDD rail but not under VSS: bit i's outputs would reach bit
+        i+1 over the bit on every other row and through a channel on the
+        others, 45 um more wire (4-bit column: Q0/QN0 69/73 um, Q1/QN1
+        109/114 um; extracted CK->Q 591, 682, 618, 666 ps).  Through the
+        channels every bit's outputs take the same way (section 8.2)."""
+        lo, hi = self.bit_x, self.bit_x + self.bit_w
+        for j in range(len(grid.ys) - 1):
+            if int(grid.ys[j] // self.row_h) == int(grid.ys[j + 1] // self.row_h):
+                continue
+            for i, x in enumerate(grid.xs):
+                if lo <= x <= hi:
+                    grid.blocked_up.add((i, j))
 
     def _block_cell_metal4(self, grid: Grid) -> None:
         """Shut the Metal4 points and vertical steps whose wire (0.2 um, grown

@@ -88,6 +88,14 @@ def report_text(spec: CounterSpec, data: dict) -> str:
               "S = 1, which a good column ignores.  RFP from an ideal replica loop, RFN from a "
               "diode copy of the tail (the cell benches' bias).", ""]
         L += report_lines(sim)
+        rate = data.get("count_rate")
+        if rate:
+            L += [f"**Count rate** (specification, section 8.4): {rate['hits']} periodic hits at "
+                  f"{rate['rate_hz'] / 1e6:.0f} MHz at {rate['corner']} from a cleared column, "
+                  f"then idle periods and the count shifted out: "
+                  f"{''.join(map(str, rate['stream']))} against "
+                  f"{''.join(map(str, rate['stream_expected']))} -- "
+                  + ("every hit counted." if rate["ok"] else "hits lost.") , ""]
     else:
         L += ["## Extracted simulation", "",
               "Not run for this column (layout, DRC and LVS only).", ""]

@@ -321,7 +321,12 @@ the file and field, exit 2, nothing written (`tests/cases/counters/`).
   free: the channels and the bit's middle band) connects the nets, fewest
   ways in first, a net that would cut another's last way in ripped up and
   routed again.  Spacing is kept by the grid (a point shuts its
-  neighbourhood to other nets).  4-bit: 2 s; 16-bit: 6 s.
+  neighbourhood to other nets).  Nets cross from row to row only in the
+  channels: over the bit, the counter bit's own Metal4 leaves the rail
+  under VDD free but not the one under VSS, so every other bit's outputs
+  would take a 45 um detour (extracted CK->Q 591/682/618/666 ps for bits
+  0..3); through the channels every bit's Q/QN carry 113..124 um.  4-bit:
+  2 s; 16-bit: 6 s.
 - **Sign-off** (`counter/signoff.py`): kit DRC (no density), kit LVS
   against the CDL, and a continuity check: every row's RFN and RFP is one
   piece of Metal2 from the left edge to the right edge.
