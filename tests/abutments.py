@@ -14,20 +14,20 @@ from conftest import built
 from layout_edits import abut, kit_gds, stack_rows
 
 CASES = {
-    # buffer (issue 1)
+    # buffer
     "abut_buf_buf": ("row", ["mcml_buf_x1", "mcml_buf_x1"]),
     "abut_kit_buf_kit": ("row", ["sg13g2_inv_1", "mcml_buf_x1", "sg13g2_inv_1"]),
     "abut_buf2_buf4": ("row", ["mcml_buf_x2", "mcml_buf_x4"]),
     "stack_buf_x1_buf_x2": ("stack", ["mcml_buf_x1", "mcml_buf_x2"]),
     "stack_buf_x1_inv_1": ("stack", ["mcml_buf_x1", "sg13g2_inv_1"]),
-    # logic (issue 3)
+    # logic
     "abut_logic_row": ("row", ["sg13g2_inv_1", "mcml_and2_x1", "mcml_xor2_x2", "mcml_buf_x1",
                                "mcml_dff_x1", "mcml_maj3_x1", "sg13g2_inv_1"]),
     "abut_logic_x4": ("row", ["mcml_xor3_x4", "mcml_dlat_x4", "mcml_dff_x4"]),
     "stack_maj3_x1_dff_x1": ("stack", ["mcml_maj3_x1", "mcml_dff_x1"]),
     "stack_xor3_x1_inv_1": ("stack", ["mcml_xor3_x1", "sg13g2_inv_1"]),
     "stack_buf_x1_dlat_x1": ("stack", ["mcml_buf_x1", "mcml_dlat_x1"]),
-    # support cells (issue 4): each between two buffers
+    # support cells: each between two buffers
     **{f"abut_{c}": ("row", ["mcml_buf_x1", c, "mcml_buf_x1"])
        for c in ("mcml_fill1", "mcml_fill2", "mcml_fill4", "mcml_fill8", "mcml_tap",
                  "mcml_tie", "mcml_replica", "mcml_c2m", "mcml_m2c")},

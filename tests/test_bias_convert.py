@@ -1,4 +1,4 @@
-"""Replica bias (issue 4), schematic with the kit models: swing of x1
+"""Replica bias, schematic with the kit models: swing of x1
 buffers biased by it at every corner and temperature, loop phase margin,
 start-up, its own current, and many cells on one replica."""
 from __future__ import annotations

@@ -1,4 +1,4 @@
-"""Replica bias layout (issue 4): kit DRC clean, kit LVS PASS with the rppd
+"""Replica bias layout: kit DRC clean, kit LVS PASS with the rppd
 extracted as the kit's device (library sign-off), abutment with the x1 buffer
 on both sides; its geometry built here from the library spec; and the library build of
 cells/mcml_replica.yaml (build/lib/mcml_replica): the extracted replica

@@ -12,7 +12,7 @@ from tuned_tally.spec import load_cell_spec
 from tuned_tally.cli import main
 from tuned_tally.verify import extract
 
-SWING_TOL = 0.15   # issue #2: extracted swing within 15 % of the spec target at tt
+SWING_TOL = 0.15   # specification, section 6.3: extracted swing within 15 % of the spec target at tt
 
 
 @pytest.mark.parametrize("cell", DRIVES)

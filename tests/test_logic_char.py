@@ -14,7 +14,7 @@ from tuned_tally.netlist.logic import functions
 from tuned_tally.unmet import gate
 from tuned_tally.spec import load_cell_spec
 
-SWING_TOL = 0.15          # as the buffer (issue 2): within 15 % of the spec target
+SWING_TOL = 0.15          # specification, section 6.3: within 15 % of the spec target
 CORNERS = ("tt", "ss")
 CELLS_DIR = Path(__file__).parents[1] / "cells"
 

@@ -1,4 +1,4 @@
-"""Logic cells (issue 3): steering trees from the functions, sign-off,
+"""Logic cells: steering trees from the functions, sign-off,
 canvas invariants, stack depth, and abutment in rows with each other,
 the buffer and kit cells."""
 from __future__ import annotations

@@ -1,4 +1,4 @@
-"""Support cells of issue 4: tap, fill (1, 2, 4, 8 sites), tie (sign-off, widths, tie levels, abutment)."""
+"""Support cells (specification, section 7): tap, fill (1, 2, 4, 8 sites), tie (sign-off, widths, tie levels, abutment)."""
 from __future__ import annotations
 
 import json

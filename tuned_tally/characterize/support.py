@@ -1,4 +1,4 @@
-"""Views of the support cells of issue 4 (tap, fill, tie): Liberty per corner,
+"""Views of the support cells (tap, fill, tie): Liberty per corner,
 Verilog, datasheet and NAME.json.
 
 Tap and fill are physical-only cells (no logic pins; RFN/RFP/VDD/VSS feed

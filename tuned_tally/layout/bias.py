@@ -1,4 +1,4 @@
-"""Layout of the replica bias (netlist/bias.py, issue 4).
+"""Layout of the replica bias (netlist/bias.py).
 
 The converters' floor plan (layout/strips.py: strips of fingers, risers,
 Metal3 tracks in the NMOS and PMOS routing zones), generalised so a strip

@@ -1,4 +1,4 @@
-"""Layouts of the support cells of issue 4: fill, tap and tie.
+"""Layouts of the support cells: fill, tap and tie.
 
 * fill: the frame alone at `sites` x the site width: rails, edge taps, NWell,
   pSD and the RFN/RFP tracks, so a row stays continuous.

@@ -1,4 +1,4 @@
-"""Replica bias (issue 4): RFN from a reference current, RFP from a two-stage OTA.
+"""Replica bias: RFN from a reference current, RFP from a two-stage OTA.
 
 Pins: RFN RFP VDD VSS.  The column's reference current (spec.tail_current,
 40 uA for the x1 buffer) is forced INTO the RFN pin: it flows through a

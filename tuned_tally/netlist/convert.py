@@ -1,4 +1,4 @@
-"""CMOS-to-MCML (c2m) and MCML-to-CMOS (m2c) converters (issue 4).
+"""CMOS-to-MCML (c2m) and MCML-to-CMOS (m2c) converters.
 
 c2m, pins A Z ZN RFN RFP VDD VSS: two CMOS inverters make AB = not A and
 AT = A (rail to rail); they drive the pair of an x1 MCML stage (the spec's

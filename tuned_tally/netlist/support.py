@@ -1,4 +1,4 @@
-"""CDL of the support cells of issue 4: fill, tap and tie.
+"""CDL of the support cells: fill, tap and tie.
 
 The kit LVS purges a circuit without devices (rfmos_model_mapping.lvs:
 `target_netlist.purge`), so a cell of rails and tracks alone can never be

@@ -32,7 +32,7 @@ def _functions() -> dict:
     return {k: {"inputs": len(f.inputs), "levels": f.levels} for k, f in functions().items()}
 
 
-# Support cells (issue 4): no steering tree; levels 0 for cells without a
+# Support cells: no steering tree; levels 0 for cells without a
 # switching pair.  Each is built by its own module (netlist, layout and
 # characterize SUPPORT_MODULES[function]).
 SUPPORT_FUNCTIONS = {
