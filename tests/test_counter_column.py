@@ -145,9 +145,14 @@ def test_swapped_select_fails_and_swaps_count_and_shift(col4):
     assert sw["shapes_moved"] >= 2
     assert sw["cell_lvs_pass"] is False
     assert sw["signoff"]["lvs_pass"] is False and sw["signoff"]["ok"] is False
+    # CK pulses with S = 0 (a good column counts) and with S = 1 (it holds)
     for corner in ("tt", "ss"):
-        assert sw["matches_swapped"][corner] is True
-        assert sw["matches_good"][corner] is False
+        assert sw["count_phase"][corner] == "holds"
+        assert sw["final_phase"][corner] == "counts"
+    good = column(SIMULATED)["simulation"]
+    for corner in ("tt", "ss"):
+        assert good[corner]["count_phase"] == "counts"
+        assert good[corner]["final_phase"] == "holds"
 
 
 def test_cut_rfp_in_one_cell_fails(col4):
@@ -190,13 +195,13 @@ def test_bias_check_finds_a_track_short_of_the_edge(tmp_path):
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(SIMULATED)
-    w = top.dbbox().width()
+    right = kdb.Region(top.begin_shapes_rec(ly.layer(189, 0))).bbox().right
     li = ly.layer(10, 0)
     d = ly.dbu
-    # a cover over the right end of row 0's RFN, then removed by flattening
     top.flatten(True)
+    # the last grid step of row 0's RFN track, at the column's right edge
     y = round(1.65 / d)
-    hole = kdb.Region(kdb.Box(round(w / d) - 5, y - 200, round(w / d), y + 200))
+    hole = kdb.Region(kdb.Box(right - round(0.005 / d), y - 200, right, y + 200))
     m2 = kdb.Region(top.shapes(li)) - hole
     top.shapes(li).clear()
     top.shapes(li).insert(m2)

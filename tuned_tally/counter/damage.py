@@ -100,9 +100,9 @@ def cut_rfp(gds, column: str, bit_cell: str, row_instance: str, out, gap: float 
         raise TallyError(str(gds), bit_cell, "fewer than two vias on the RFP track")
     gaps = [(b - a, a, b) for a, b in zip(band_vias, band_vias[1:])]
     _w, a, b = max(gaps)
-    xc = (a + b) // 2
-    hg = round(gap / 2 / d)
-    hole = db.Region(db.Box(xc - hg, y - half_w - 1, xc + hg, y + half_w + 1))
+    g = round(gap / d)
+    x0 = (a + b) // 2 - g // 2
+    hole = db.Region(db.Box(x0, y - half_w - 1, x0 + g, y + half_w + 1))
     # the drawing and its pin-purpose copy: the gap is a gap in both
     for ld in (METAL[2], PIN[2]):
         shapes = cut.shapes(ly.layer(*ld))
@@ -116,7 +116,7 @@ def cut_rfp(gds, column: str, bit_cell: str, row_instance: str, out, gap: float 
         raise TallyError(str(gds), "row", f"no bit in row {row} (rows 0..{len(insts) - 1})")
     insts[row].cell_index = cut.cell_index()
     _write(ly, out)
-    return round((xc - hg) * d, 4), round((xc + hg) * d, 4)
+    return round(x0 * d, 4), round((x0 + g) * d, 4)
 
 
 def _write(ly: db.Layout, out) -> None:

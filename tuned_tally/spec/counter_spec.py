@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import TallyError
+from .cell_spec import read_yaml
 
 # the repository root: bit cell specs live in ROOT/cells
 ROOT = Path(__file__).resolve().parents[2]
@@ -117,5 +118,4 @@ def parse_counter_spec(data, src: str) -> CounterSpec:
 
 
 def load_counter_spec(path) -> CounterSpec:
-    from .cell_spec import read_yaml
     return parse_counter_spec(*read_yaml(path))
