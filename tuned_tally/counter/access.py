@@ -46,12 +46,13 @@ class MetalRules:
         and a via above, end enclosures along its length, grown to the area rule."""
         ends = [self.enc_end.get((k - 1, "top"), 0), self.enc_end.get((k, "bottom"), 0)]
         sides = [self.enc_side.get((k - 1, "top"), 0), self.enc_side.get((k, "bottom"), 0)]
-        width = _up(max(self.w[k], self.cut + 2 * max(sides)), self.grid)
-        length = _up(max(self.cut + 2 * max(ends), self.area[k] / width), self.grid)
+        width = up(max(self.w[k], self.cut + 2 * max(sides)), self.grid)
+        length = up(max(self.cut + 2 * max(ends), self.area[k] / width), self.grid)
         return length, width
 
 
-def _up(v: float, g: float) -> float:
+def up(v: float, g: float) -> float:
+    """v rounded up to the grid g."""
     import math
     return round(math.ceil(v / g - 1e-6) * g, 4)
 
@@ -89,6 +90,7 @@ class CellShapes:
         self.dbu = self.layout.dbu
         self.metal = {k: self._region(ld) for k, ld in METAL.items()}
         self.cut = {k: self._region(ld) for k, ld in CUT.items()}
+        self._nets: dict = {}
         self.labels = {}
         for k, ld in TEXT.items():
             li = self.layout.find_layer(*ld)
@@ -108,6 +110,11 @@ class CellShapes:
         """{metal k: region} of the net under `label`, grown through the cuts
         (metal only: a net joined through GatPoly elsewhere is not followed,
         so its far metal counts as another net's -- a conservative view)."""
+        if label not in self._nets:
+            self._nets[label] = self._grow(label)
+        return self._nets[label]
+
+    def _grow(self, label: str) -> dict:
         k0, pt = self.labels[label]
         probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
         got = {k: db.Region() for k in METAL}
@@ -127,7 +134,7 @@ class CellShapes:
 @dataclass(frozen=True)
 class Stack:
     """A via stack from Metal5 at (x, y) down to the net: pads (metal k,
-    box in um) and cuts (via k, box in um)."""
+    (left, bottom, right, top) in um) and cuts (via k, the same)."""
     x: float
     y: float
     pads: tuple
@@ -147,6 +154,9 @@ def stack_at(shapes: CellShapes, net: dict, x: float, y: float,
         return db.Box(round((cx - hx) / d), round((cy - hy) / d),
                       round((cx + hx) / d), round((cy + hy) / d))
 
+    def um(b: db.Box) -> tuple:
+        return tuple(round(v * d, 4) for v in (b.left, b.bottom, b.right, b.top))
+
     for k in (4, 3, 2, 1):            # via k joins Metal k (below) and Metal k+1
         cut = box(x, y, h, h)
         cut_r = db.Region(cut)
@@ -155,7 +165,7 @@ def stack_at(shapes: CellShapes, net: dict, x: float, y: float,
         near = shapes.cut[k].interacting(cut_r.sized(round(r.cut_space / d) - 1))
         if not near.is_empty() and not (near.merged() & cut_r).area() == near.merged().area():
             return None
-        cuts.append((k, cut))
+        cuts.append((k, um(cut)))
         # Metal k under the cut: the net's own, with the enclosure, or a pad
         enc_e = r.enc_end[(k, "bottom")]
         enc_s = r.enc_side[(k, "bottom")]
@@ -177,7 +187,7 @@ def stack_at(shapes: CellShapes, net: dict, x: float, y: float,
                 break
         if placed is None:
             return None
-        pads.append((k, placed.bbox()))
+        pads.append((k, um(placed.bbox())))
         # a pad that touches the net's own metal on this layer already joins it
         if not (placed & own).is_empty():
             return Stack(x, y, tuple(pads), tuple(cuts))

@@ -30,7 +30,7 @@ from ..errors import TallyError
 from ..layout.gds import PR_BOUNDARY, save_options
 from ..spec.counter_spec import CounterSpec
 from . import plan
-from .access import CUT, METAL, PIN, TEXT, CellShapes, _up, metal_rules, stack_at
+from .access import CUT, METAL, PIN, TEXT, CellShapes, metal_rules, stack_at, up
 from .route import M4, M5, Grid, Net, route
 
 # inputs at the bottom edge, by side (left channel: the bit's SI/S side;
@@ -125,9 +125,13 @@ class ColumnLayout:
             width = x
         self.width = width
         self.height = round(len(self.rows) * self.row_h, 4)
-        bit = self.rows[0][2]
+        bit = self.bit_of(self.rows[0])
         self.bit_x = self.x_of[bit.name]
         self.bit_w = self.widths[bit.cell]
+
+    def bit_of(self, row):
+        """The row's counter bit (or the dummy)."""
+        return next(i for i in row if i.cell == self.spec.bit_cell)
 
     def to_global(self, r: int, x_local: float, y_local: float, x0: float) -> tuple:
         y = (r + 1) * self.row_h - y_local if self.flipped(r) else r * self.row_h + y_local
@@ -215,28 +219,24 @@ class ColumnLayout:
 
     # ---- pins ----------------------------------------------------------------
     def bit_access(self, grid: Grid) -> dict:
-        """{(instance, pin): [(grid point, stack in global um)]}: every via stack
-        onto every signal pin of every bit, at the pin's riser x and each track
-        of its row."""
+        """{(instance, pin): [(grid point, (row, cell x, stack in the cell's um))]}:
+        every via stack onto every signal pin of every bit, at the pin's riser
+        x and each track of its row."""
         out = {}
-        shapes_by_cell = {}
         for r, row in enumerate(self.rows):
-            inst = row[2]
+            inst = self.bit_of(row)
             cell = inst.cell
-            if cell not in shapes_by_cell:
-                shapes_by_cell[cell] = _cell_shapes(str(self.gds_of(cell)), cell)
-            sh = shapes_by_cell[cell]
+            sh = _cell_shapes(str(self.gds_of(cell)), cell)
             x0 = self.x_of[inst.name]
             for pin, _net in inst.pins:
                 if pin in plan.SUPPLY:
                     continue
                 if pin not in sh.labels:
                     raise TallyError(str(self.gds_of(cell)), f"pin {pin}", "no label in the cell")
-                net = _pin_net(sh, pin)
                 px = round(sh.labels[pin][1].x * sh.dbu, 4)
                 cands = []
                 for yl in self.row_tracks():
-                    st = _stack(sh, pin, net, px, yl)
+                    st = _stack(str(self.gds_of(cell)), cell, pin, px, yl)
                     if st is None:
                         continue
                     gx, gy = self.to_global(r, px, yl, x0)
@@ -354,20 +354,11 @@ class ColumnLayout:
                 self._draw_stack(rr, x0, stack)
 
     def _draw_stack(self, r: int, x0: float, stack) -> None:
-        def glob(b: db.Box):
-            d = stack_dbu = self._stack_dbu
-            (x1, y1), (x2, y2) = (self.to_global(r, b.left * d, b.bottom * d, x0),
-                                  self.to_global(r, b.right * d, b.top * d, x0))
-            return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        for k, b in stack.pads:
-            self._shape(METAL[k], glob(b))
-        for k, b in stack.cuts:
-            self._shape(CUT[k], glob(b))
-
-    @property
-    def _stack_dbu(self) -> float:
-        bit = self.rows[0][2].cell
-        return _cell_shapes(str(self.gds_of(bit)), bit).dbu
+        for layers, boxes in ((METAL, stack.pads), (CUT, stack.cuts)):
+            for k, (left, bottom, right, top) in boxes:
+                (x1, y1), (x2, y2) = (self.to_global(r, left, bottom, x0),
+                                      self.to_global(r, right, top, x0))
+                self._shape(layers[k], (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def draw_edge_pins(self, grid: Grid, edge: dict) -> None:
         """A Metal4 stub from the edge to the pin's grid point, labelled."""
@@ -375,7 +366,7 @@ class ColumnLayout:
         lx, ly = self.landing
         # a stub the route leaves at once still holds Metal4's minimum area (the
         # point's 3 x 3 keep-off covers the track above it)
-        length = _up(r.area[4] / r.w[4], r.grid)
+        length = up(r.area[4] / r.w[4], r.grid)
         for name, (x, y, e) in edge.items():
             lo, hi = (e, max(y + ly, e + length)) if e < y else (min(y - ly, e - length), e)
             box = (x - r.w[4] / 2, lo, x + r.w[4] / 2, hi)
@@ -443,7 +434,7 @@ class ColumnLayout:
                 l, ii, j = min(p for p in tree if p[0] == M5)
                 self._label(TEXT[5], name, grid.xs[ii], grid.ys[j])
         r = len(self.rows) - 1
-        dummy = self.rows[r][2]
+        dummy = self.bit_of(self.rows[r])
         sh = _cell_shapes(str(self.gds_of(dummy.cell)), dummy.cell)
         for pin, net in dummy.pins:
             if net in plan.UNLOADED:
@@ -452,22 +443,11 @@ class ColumnLayout:
                 self._label(TEXT[k], net, x, y)
 
 
-def _pin_net(sh: CellShapes, pin: str) -> dict:
-    key = (id(sh), pin)
-    if key not in _NET_CACHE:
-        _NET_CACHE[key] = sh.net(pin)
-    return _NET_CACHE[key]
-
-
-_NET_CACHE: dict = {}
-_STACK_CACHE: dict = {}
-
-
-def _stack(sh, pin, net, x, y):
-    key = (id(sh), pin, x, y)
-    if key not in _STACK_CACHE:
-        _STACK_CACHE[key] = stack_at(sh, net, x, y)
-    return _STACK_CACHE[key]
+@functools.lru_cache(maxsize=None)
+def _stack(gds: str, cell: str, pin: str, x: float, y: float):
+    """The via stack onto `pin` of the library cell at (x, y) in the cell, or None."""
+    sh = _cell_shapes(gds, cell)
+    return stack_at(sh, sh.net(pin), x, y)
 
 
 def _runs(points):
