@@ -91,9 +91,15 @@ $(BUILD)/kit_xor.md: $(BUILD_ORDER:%=$(BUILD)/%/.views)
 
 lib: $(BUILD_ORDER:%=$(BUILD)/%/signoff.txt) $(BUILD)/kit_xor.md
 
-# a column needs its cells' layouts only (their own sign-off runs beside it)
-$(CBUILD)/%/.done: counters/%.yaml FORCE $(COLUMN_CELLS:%=$(BUILD)/%/.views) | venv
-	$(TT) counter $< --out $(CBUILD)/$* --lib $(BUILD) \
+# a column needs its cells' layouts only: they are drawn again (--no-char, the
+# same GDS) so that the column's extraction runs beside the library's
+# characterization instead of after it; the cells' own sign-off is the library's
+$(CBUILD)/lib/%/.layout: cells/%.yaml FORCE | venv
+	$(TT) cell $< --out $(CBUILD)/lib/$* --no-char > /dev/null
+	@touch $@
+
+$(CBUILD)/%/.done: counters/%.yaml FORCE $(COLUMN_CELLS:%=$(CBUILD)/lib/%/.layout) | venv
+	$(TT) counter $< --out $(CBUILD)/$* --lib $(CBUILD)/lib \
 	  $(if $(filter $*,$(SIMULATED_COUNTERS)),,--no-char) > /dev/null
 	@touch $@
 

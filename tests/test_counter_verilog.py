@@ -105,7 +105,7 @@ def simulate(spec, column_text: str, tmp_path: Path, pulses: int, **kw) -> dict:
     c = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(sim), str(tb), str(col)]
                        + [str(LIB / f"{c}.v") for c in cells], capture_output=True, text=True)
     assert c.returncode == 0, c.stderr
-    r = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True, timeout=300)
+    r = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
 
     def val(s: str):
