@@ -103,7 +103,15 @@ $(CBUILD)/%/.done: counters/%.yaml FORCE $(COLUMN_CELLS:%=$(CBUILD)/lib/%/.layou
 	  $(if $(filter $*,$(SIMULATED_COUNTERS)),,--no-char) > /dev/null
 	@touch $@
 
-counters: $(COUNTERS:%=$(CBUILD)/%/.done)
+# the 4-bit column beside a counter of kit cells under three supplies
+# (reports/counter-vs-kit.md; cached by the extracted netlist and the benches)
+COMPARE := $(CBUILD)/compare
+COLUMN_PEX := $(CBUILD)/mcml_ripple4_x1/work/column/pex/mcml_ripple4_x1_pex.spice
+$(COMPARE)/.done: $(CBUILD)/mcml_ripple4_x1/.done FORCE | venv
+	$(VENV)/bin/python -m tuned_tally.counter.supply $(COLUMN_PEX) mcml_ripple4_x1 $(COMPARE) > /dev/null
+	@touch $@
+
+counters: $(COUNTERS:%=$(CBUILD)/%/.done) $(COMPARE)/.done
 
 # the committed views (library/, reports/) from this build
 publish: lib counters

@@ -24,6 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # what a build adds beside the cells' own views: (file in the build folder,
 # its place in the repository); written by the build's library-wide steps
 LIBRARY_REPORTS = (("kit_xor.md", "reports/kit-xor.md"),)
+# the same for the counters' build (counters_build): the column beside a kit counter
+COUNTER_REPORTS = (("compare/counter-vs-kit.md", "reports/counter-vs-kit.md"),
+                   ("compare/counter-vs-kit.png", "reports/counter-vs-kit.png"))
 # the committed folders `check` owns: every file in them must be regenerated
 OWNED = ("library/lef", "library/lib", "library/verilog", "reports")
 
@@ -58,6 +61,9 @@ def release_files(build: Path, cells: list[str]) -> dict[str, bytes]:
     for src, dst in LIBRARY_REPORTS:
         if (build / src).exists():
             out[dst] = (build / src).read_bytes()
+    for src, dst in COUNTER_REPORTS:
+        if (counters_build(build) / src).exists():
+            out[dst] = (counters_build(build) / src).read_bytes()
     return out
 
 

@@ -34,7 +34,9 @@ the crossing of the bit's own clock pair (bit 0: the column's CK/CKN at the
 buffer's output; bit i > 0: QN<i-1>/Q<i-1>) to the crossing of its Q/QN;
 every bit's SCK->Q at the SCK pulses of shift mode (S = 1); the mean of the
 column's supply current.  Delays are between differential crossings
-(section 6.1).  Units: SI.
+(section 6.1).  Units: SI.  The column's supply current and its VDD pin's
+voltage are written to SUPPLY_FILE (wrdata) for counter.supply, which also
+feeds the pin through a supply of its own (run_column's vdd_source).
 
 `expected` is the column's reference model (counter.model.Column);
 `count_shift_sequence` the standard sequence (clear, count through the
@@ -89,6 +91,12 @@ EVENTS = SOURCES + ("IDLE",)       # IDLE: clock periods with no edge
 COUNT_RATE_HZ = 500e6               # periodic hits an x1 column counts at ss (section 8.4)
 RATE_SETTLE_PERIODS = 2             # idle periods per bit after the hits: the ripple settles
 COUNT_LEVEL = 0              # S selects count at 0, shift at 1
+# the column's supply: its VDD pin's node, the source whose current is the
+# column's supply current, the default (ideal) line and the wrdata file of both
+COLUMN_VDD = "vdd_col"
+COLUMN_SENSE = "vcol"
+IDEAL_COLUMN_SUPPLY = "Vcol vdd vdd_col 0\n"
+SUPPLY_FILE = "supply.txt"
 
 
 def column_period(bits: int) -> float:
@@ -312,13 +320,22 @@ def _delays(t, clk, q, t0: float, t1: float) -> list[tuple[float, str]]:
 
 
 def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: str,
-               events, period: float) -> dict:
+               events, period: float, vdd_source: str | None = None) -> dict:
     """Simulate `events` on the column at one corner (tt or ss) in its own
     folder.  The column's CK/CKN come through one schematic mcml_buf_x1 (its
     cell spec's CDL), so bit 0 is clocked by an MCML edge as the other bits
     are; SCK, S and SI are ideal differential sources.  Returns the sampled
     states (one per slot), the per-sample differential levels, every
-    count-mode CK->Q and shift-mode SCK->Q per bit, the supply current."""
+    count-mode CK->Q and shift-mode SCK->Q per bit, the supply current.
+
+    The column's VDD pin is node COLUMN_VDD, fed by the source COLUMN_SENSE
+    (`Vcol vdd vdd_col 0`: from the bench's ideal supply, `vdd`).
+    `vdd_source` is netlist text replacing that line: it must drive
+    COLUMN_VDD and keep a voltage source named COLUMN_SENSE in series with
+    the column's pin, whose current is the column's supply current (e.g. a
+    noise waveform as that source's value, or a package between `vdd` and
+    the sense).  Every run writes time, that current and the pin's voltage
+    with wrdata to SUPPLY_FILE in run_dir ("supply_file" in the results)."""
     if corner not in CORNERS:
         raise TallyError("column bench", "corner",
                          f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
@@ -374,7 +391,7 @@ def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: st
             + (".include diodes.lib\n" if antennas else "")
             + _bias_section(bit_spec, c, geom)
             + "* ---- the column: own supply source (its current) ----------------------\n"
-            + "Vcol vdd vdd_col 0\n"
+            + (IDEAL_COLUMN_SUPPLY if vdd_source is None else vdd_source.rstrip("\n") + "\n")
             + "* ---- inputs: CK through one schematic buffer, the rest ideal ----------\n"
             + src
             + "Xckbuf ck_in ckn_in ck ckn rfn rfp vdd 0 tt_ckbuf\n"
@@ -384,9 +401,10 @@ def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: st
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save {' '.join(vecs)} i(vcol)
+save {' '.join(vecs)} i(vcol) v({COLUMN_VDD})
 tran 1p {_f(t_stop)} 0 {_f(COLUMN_TMAX)}
 wrdata column.txt {' '.join(vecs)} i(vcol)
+wrdata {SUPPLY_FILE} i({COLUMN_SENSE}) v({COLUMN_VDD})
 quit
 .endc
 .end
@@ -450,6 +468,7 @@ quit
         "supply_current_a": current,
         "time_points": int(len(t)),
         "runtime_s": round(wall, 2),
+        "supply_file": str(run_dir / SUPPLY_FILE),
     }
 
 

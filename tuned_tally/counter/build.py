@@ -34,6 +34,9 @@ from .signoff import signoff_column, signoff_text
 from .verilog import write_column_verilog
 
 PKG = Path(__file__).resolve().parents[1]
+# modules that read a built column and never shape it: a change to them must
+# not rebuild the column (the comparison with a kit counter, the release)
+AFTER_COLUMN = {"counter/supply.py", "counter/kit.py", "release.py", "unmet.py"}
 DAMAGES = ("swap_select", "cut_rfp")
 # the row whose bit gets the RFP gap: one inside the column, neither end
 CUT_ROW = 1
@@ -45,6 +48,8 @@ def _input_hash(spec_path: Path, spec: CounterSpec, lib: Path, characterize: boo
     h.update(b"char" if characterize else b"nochar")
     h.update(environment_key().encode())
     for f in sorted(PKG.rglob("*.py")):
+        if f.relative_to(PKG).as_posix() in AFTER_COLUMN:
+            continue
         h.update(f.relative_to(PKG).as_posix().encode())
         h.update(f.read_bytes())
     for cell in sorted({i.cell for i in plan.instances(spec)}):

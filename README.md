@@ -7,9 +7,22 @@ from the spec, layout through PDKMaster + c4m-flexcell on one canvas, LEF
 datasheet from ngspice on the kpex-extracted layout; counters in
 `counters/` tiled from those cells, signed off and simulated whole.
 
+**Why MCML, measured** (`reports/counter-vs-kit.md`: the extracted 4-bit
+column beside a 4-bit counter of kit cells, sg13g2_sdfrbp_1 + sg13g2_mux2_1,
+same stimulus, tt, hits at 100 MHz): supply-current AC rms 1.75 against
+45.3 uA (x 0.039), peak-to-peak 18.2 against 384 uA (x 0.047), and on-chip
+supply bounce behind a 2 nH / 10 pF package 0.85 against 19.9 mV
+(x 0.043); the kit counter's mean current follows the hit rate (x 4.99 from
+100 to 500 MHz), the column's does not (x 0.999).  The price: the column
+draws 751 uA all the time, 9.0 pJ per count against 0.16 pJ at 100 MHz,
+and 902 uW against 0.17 uW at a pixel's 1 Mcps.  Under 20 mV rms of supply
+noise its MSB edges move 98 ps rms at 500 MHz (kit 7.8 ps) while RFP is
+held against ground, 11 ps with RFP decoupled to the column's VDD: decouple
+RFP to VDD.
+
 ## Set-up (fresh machine with the EDA tools and `$PDK_ROOT`)
 
-    make -j$(nproc)          # venvs, every cell in cells/ and every column in counters/: views, kit DRC + LVS, datasheets and reports; writes library/ and reports/
+    make -j$(nproc)          # venvs, every cell in cells/ and every column in counters/: views, kit DRC + LVS, datasheets and reports (and the column beside a kit counter); writes library/ and reports/
     make -j$(nproc) test     # the same build into build/, then the tests (they compare library/ and reports/ with it)
 
 `.ci/run` is what CI runs on a clean clone: it installs the Debian packages
@@ -344,6 +357,22 @@ the file and field, exit 2, nothing written (`tests/cases/counters/`).
 - Views: NAME.cdl, .gds, .lef (CLASS BLOCK; OBS the outline less a rule
   space round the pins), .v (structural, over the library's Verilog
   models), the report `reports/NAME.md` and `reports/NAME.signoff.txt`.
+
+## The column beside a kit counter (reports/counter-vs-kit.md)
+
+`counter/kit.py` writes a 4-bit count/shift counter of kit cells by
+reference (sg13g2_sdfrbp_1 clocked through sg13g2_mux2_1 per bit, a dummy
+bit on the last; their SPICE from `$PDK_ROOT` at run time, nothing of the
+kit copied) with the column's function and protocol.  `counter/supply.py`
+runs both on the same event sequence and slot timing (2 ns slots; hits at
+100 MHz, one MSB period, and at 500 MHz, two) under three supplies: ideal,
+VDD carrying 20 mV rms noise sampled every 100 ps (trnoise's waveform
+written as a PWL from seeds 1 and 2: ngspice 45's trnoise cannot be
+seeded), and a bond wire (2 nH, 0.5 Ohm) onto 10 pF on chip.  Every run
+must count and shift out correctly; the report gives mean, AC rms,
+peak-to-peak and di/dt (10 ps grid) of the supply current, bounce, MSB
+edge and period jitter, energy per count and power at 1 Mcps, MCML / kit.
+About 11 minutes of ngspice CPU; cached by the netlist, sources and tools.
 
 ## Support cells
 
