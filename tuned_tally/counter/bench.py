@@ -319,6 +319,15 @@ def _delays(t, clk, q, t0: float, t1: float) -> list[tuple[float, str]]:
     return out
 
 
+def tran_control(save: list, t_stop: str, tmax: str, writes: list) -> str:
+    """The deck's .control block: save `save`, one transient to t_stop with
+    the largest step tmax, each (file, vectors) of `writes` by wrdata."""
+    lines = ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+             f"save {' '.join(save)}", f"tran 1p {t_stop} 0 {tmax}"]
+    lines += [f"wrdata {f} {' '.join(v)}" for f, v in writes]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
 def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: str,
                events, period: float, vdd_source: str | None = None) -> dict:
     """Simulate `events` on the column at one corner (tt or ss) in its own
@@ -396,19 +405,9 @@ def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: st
             + src
             + "Xckbuf ck_in ckn_in ck ckn rfn rfp vdd 0 tt_ckbuf\n"
             + "Xdut ck ckn sck sckn s sn si sin q qn rfn rfp vdd_col 0 tt_dut\n"
-            + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-save {' '.join(vecs)} i(vcol) v({COLUMN_VDD})
-tran 1p {_f(t_stop)} 0 {_f(COLUMN_TMAX)}
-wrdata column.txt {' '.join(vecs)} i(vcol)
-wrdata {SUPPLY_FILE} i({COLUMN_SENSE}) v({COLUMN_VDD})
-quit
-.endc
-.end
-""")
+            + tran_control([*vecs, "i(vcol)", f"v({COLUMN_VDD})"], _f(t_stop), _f(COLUMN_TMAX),
+                           [("column.txt", [*vecs, "i(vcol)"]),
+                            (SUPPLY_FILE, [f"i({COLUMN_SENSE})", f"v({COLUMN_VDD})"])]))
     w0 = time.perf_counter()
     _ngspice(run_dir, deck, "column")
     wall = time.perf_counter() - w0

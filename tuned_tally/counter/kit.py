@@ -41,7 +41,7 @@ import numpy as np
 from ..characterize.bench import (CORNERS, INPUT_SLEW, _header, _ngspice, _prepare, _ramp,
                                   _read_wrdata)
 from ..errors import TallyError
-from .bench import COLUMN_TMAX, SAMPLE_BEFORE, SOURCES, _edges, _slots
+from .bench import COLUMN_TMAX, SAMPLE_BEFORE, SOURCES, _edges, _slots, tran_control
 
 # the kit's stdcell SPICE view, under $PDK_ROOT/ihp-sg13g2
 KIT_STDCELL_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -220,18 +220,7 @@ def run_kit_counter(bits: int, run_dir, corner: str, events, period: float,
             + "* ---- inputs: ideal CMOS sources ------------------------------------------\n"
             + src
             + f"Xkit {' '.join(top)} {name}\n"
-            + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-save {' '.join(vecs)}
-tran 1p {_t(t_stop)} 0 {_t(COLUMN_TMAX)}
-wrdata {DATA_FILE} {' '.join(vecs)}
-quit
-.endc
-.end
-""")
+            + tran_control(vecs, _t(t_stop), _t(COLUMN_TMAX), [(DATA_FILE, vecs)]))
     w0 = time.perf_counter()
     _ngspice(run_dir, deck, "kit_counter")
     wall = time.perf_counter() - w0
