@@ -1,10 +1,10 @@
 """The MCML column's supply current beside the kit counter's (tuned-tally
-specification, sections 1 and 9.1), at 4 bits, through counter.supply's own
-functions on short runs (one MSB period of hits per rate): both counters
-count and shift in every run, the kit's mean current follows the hit rate
-and the MCML column's does not, the MCML column's current swings less, the
-report regenerates byte for byte, a seed fixes the noise, and one figure
-agrees with a plain reading of the raw wrdata file."""
+specification, sections 1 and 9.1), at 4 bits: the matrix `make counters`
+ran (build/counters/compare, counter.supply.build_report) read back -- both
+counters count and shift in every run, the kit's mean current follows the
+hit rate and the MCML column's does not, the MCML column's current swings
+less, the report regenerates byte for byte, a seed fixes the noise, and one
+figure agrees with a plain reading of the raw wrdata file."""
 from __future__ import annotations
 
 import json
@@ -22,15 +22,16 @@ BITS = 4
 SUBCKT = "mcml_ripple4_x1"
 PEX = (ROOT / "build" / "counters" / SUBCKT / "work" / "column" / "pex"
        / f"{SUBCKT}_pex.spice")
-SHORT = {100e6: 1, 500e6: 1}      # MSB periods per rate in these runs
+COMPARE = ROOT / "build" / "counters" / "compare"
 
 
 @pytest.fixture(scope="module")
-def matrix(tmp_path_factory):
-    if not PEX.exists():
-        pytest.fail(f"{PEX} not built: run `make counters` first (make test does)")
-    d = tmp_path_factory.mktemp("supply")
-    return S.compare(PEX, SUBCKT, d, BITS, msb_periods=SHORT), d
+def matrix():
+    """(results, the folder their waveform files are relative to)."""
+    f = COMPARE / f"{S.REPORT}.json"
+    if not f.exists():
+        pytest.fail(f"{f} not built: run `make counters` first (make test does)")
+    return json.loads(f.read_text()), COMPARE / "run"
 
 
 def _run(results, counter, rate, supply):
@@ -110,12 +111,15 @@ def test_both_counters_count_and_shift_in_every_run(matrix):
     assert len(res["runs"]) == 2 * len(S.RATES_HZ) * len(S.SUPPLIES) + len(S.SEEDS) == 18
     for key, r in res["runs"].items():
         chk = r["check"]
+        periods = S.MSB_PERIODS[r["rate_hz"]]
         assert chk["ok"], key
         assert chk["cleared"] == 0 and chk["count"] == 3, key
         assert chk["stream"] == [0, 0, 1, 1], key
-        assert chk["hit_states_read"] == (19 if r["rate_hz"] == 100e6 else 0), key
-        assert r["window_hits"] == 16 and r["hits"] == 19, key
-        assert len(r["msb_edges"]) == 2 and [d for _, d in r["msb_edges"]] == [1, -1], key
+        hits = periods * 2 ** BITS + S.EXTRA_HITS
+        assert chk["hit_states_read"] == (hits if r["rate_hz"] == 100e6 else 0), key
+        assert r["window_hits"] == periods * 2 ** BITS and r["hits"] == hits, key
+        # the MSB rises and falls once per MSB period
+        assert [d for _, d in r["msb_edges"]] == [1, -1] * periods, key
 
 
 def test_kit_current_follows_the_hit_rate_mcml_does_not(matrix):
@@ -163,11 +167,13 @@ def test_mcml_timing_under_noise_follows_its_load_bias(matrix):
     res, _ = matrix
     jit = res["summary"]["jitter"]
     plain, decoupled = jit["mcml/500MHz"]["edge"], jit[f"mcml{S.RFP_VDD}/500MHz"]["edge"]
-    assert plain["n"] == decoupled["n"] == 2 * len(S.SEEDS)
+    assert plain["n"] == decoupled["n"] == 2 * S.MSB_PERIODS[500e6] * len(S.SEEDS)
     assert decoupled["std_s"] < plain["std_s"] / 2
     # without noise no edge moves: the ideal run against itself
     ideal = _run(res, "mcml", 500e6, "ideal")["msb_edges"]
-    assert len(ideal) == 2 and ideal[1][0] - ideal[0][0] > 7 / 500e6
+    assert len(ideal) == 2 * S.MSB_PERIODS[500e6]
+    # an MSB half period is 8 hits: every edge at least 7 hit periods after the last
+    assert all(b[0] - a[0] > 7 / 500e6 for a, b in zip(ideal, ideal[1:]))
 
 
 def _plain_pp(path: Path, column: str, t_a: float, t_b: float) -> float:
@@ -192,30 +198,36 @@ def test_current_peak_to_peak_from_the_raw_file(matrix):
     res, _ = matrix
     for counter, column in (("kit", "i(vkit)"), ("mcml", "i(vcol)")):
         r = _run(res, counter, 100e6, "ideal")
-        pp = _plain_pp(Path(r["wave_file"]), column, *r["window_s"])
+        pp = _plain_pp(matrix[1] / r["wave_file"], column, *r["window_s"])
         assert pp > 0
         assert abs(r["i_pp_a"] / pp - 1) < 0.01, counter
 
 
 def test_one_seed_twice_gives_identical_numbers(matrix, tmp_path):
-    res, _ = matrix
-    first = _run(res, "mcml", 500e6, "noise1")
-    again = S.run_one("mcml", BITS, 500e6, "noise1", tmp_path / "again", SHORT[500e6],
-                      (str(PEX), SUBCKT))
-    assert Path(again["wave_file"]).read_bytes() == Path(first["wave_file"]).read_bytes()
+    """The kit counter's noise run again with seed 1 (the cheaper counter; the
+    MCML column gets the same samples): the same waveform, the same figures."""
+    res, runs = matrix
+    first = _run(res, "kit", 500e6, "noise1")
+    again = S.run_one("kit", BITS, 500e6, "noise1", tmp_path / "again",
+                      S.MSB_PERIODS[500e6], (str(PEX), SUBCKT))
+    assert Path(again["wave_file"]).read_bytes() == (runs / first["wave_file"]).read_bytes()
     for k in ("i_mean_a", "i_ac_rms_a", "i_pp_a", "didt_max_a_per_s", "v_pp_v",
-              "energy_per_count_j", "msb_edges"):
+              "energy_per_count_j"):
         assert again[k] == first[k], k
+    assert [list(e) for e in again["msb_edges"]] == [list(e) for e in first["msb_edges"]]
     # the other seed is another waveform
-    other = _run(res, "mcml", 500e6, "noise2")
+    other = _run(res, "kit", 500e6, "noise2")
     assert other["v_pp_v"] != first["v_pp_v"]
 
 
 def test_report_regenerates_byte_for_byte(matrix, tmp_path):
     res, _ = matrix
+    # the built report from the saved results, and once more from them
+    built = [COMPARE / f"{S.REPORT}.md", COMPARE / f"{S.REPORT}.png"]
     a = S.write_report(res, tmp_path / "a" / "counter-vs-kit.md",
                        tmp_path / "a" / "counter-vs-kit.png")
-    # the same results through JSON (as a saved results file gives them back)
+    for x, y in zip(a, built):
+        assert x.read_bytes() == y.read_bytes(), x.name
     back = json.loads(json.dumps(res))
     b = S.write_report(back, tmp_path / "b" / "counter-vs-kit.md",
                        tmp_path / "b" / "counter-vs-kit.png")
@@ -228,4 +240,4 @@ def test_report_regenerates_byte_for_byte(matrix, tmp_path):
     assert "seeds 1, 2" in md
     # every run's check and the ratios are in the tables
     ratio = res["summary"]["table"]["100MHz/ideal"]["i_pp_a"]["ratio"]
-    assert f"| 100MHz ideal | " in md and f"{ratio:.3g}" in md
+    assert "| 100MHz ideal | " in md and f"{ratio:.3g}" in md

@@ -496,6 +496,10 @@ def compare(mcml_netlist, subckt: str, run_dir, bits: int = 4, *,
         res = {"supply_file": r["wave_file"], "data": r["wave_file"], "bits": bits,
                "vdd_v": CB.CORNERS[CORNER].vdd}
         traces[c] = plot_trace(read_supply(c, res), r["window_s"][0], slow, bits)
+    # waveform files relative to run_dir: the results stay valid where the
+    # runs are moved to (build_report keeps them as OUT/run)
+    for r in runs.values():
+        r["wave_file"] = Path(r["wave_file"]).relative_to(run_dir).as_posix()
     return {
         "bits": bits, "corner": CORNER, "vdd_v": CB.CORNERS[CORNER].vdd,
         "mcml": {"netlist": str(netlist), "subckt": subckt},
