@@ -27,6 +27,9 @@ from . import slots
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 MOS_MODELS = (NMOS, PMOS)
+# the kit's antenna diodes: D cards in its CDL, subcircuits (w, l) of
+# diodes.lib in ngspice
+ANTENNA_MODELS = ("dantenna", "dpantenna")
 
 
 @dataclass(frozen=True)
@@ -111,8 +114,10 @@ def _split_parallel(params: list[str], multiple: int) -> list[str]:
 def to_ngspice(text: str, multiple: int = 1) -> str:
     """Rewrite a CDL/SPICE netlist for ngspice with the kit models.
 
-    M cards of the kit MOS models become X cards; instance names lose
-    characters ngspice dislikes ('$'); CDL-only lines are dropped.  With
+    M cards of the kit MOS models and D cards of its antenna diodes become
+    X cards (a diode keeps w, l and m: the subcircuit's parameters);
+    instance names lose characters ngspice dislikes ('$'); CDL-only lines
+    are dropped.  With
     multiple > 1, an M card (a schematic device of total width, as the CDL
     writes drive xN for LVS) becomes N parallel copies of the x1 device
     (m=N): the model's width effects then see the x1 finger, as in layout.
@@ -133,6 +138,10 @@ def to_ngspice(text: str, multiple: int = 1) -> str:
             # .include / .lib / .option from a foreign netlist: not ours to run
             continue
         letter = head[0]
+        if letter == "d" and len(tok) >= 4 and tok[3].lower() in ANTENNA_MODELS:
+            keep = [t.lower() for t in tok[4:] if t.split("=", 1)[0].lower() in ("w", "l", "m")]
+            tok = ["X" + tok[0], *tok[1:3], tok[3].lower(), *keep]
+            letter = "x"
         if letter in "mx":
             nodes, model, params = _split_card(tok[1:])
             name = _clean_name(tok[0])

@@ -85,7 +85,6 @@ SAMPLE_BEFORE = 20e-12       # s, states are read this long before a slot ends
 COLUMN_TMAX = 2 * B.TRAN_TMAX
 CLOCK_BUFFER = "mcml_buf_x1"  # drives the column's CK/CKN
 FINAL_CK_PULSES = 3          # standard sequence: CK pulses in shift mode at the end
-ANTENNA_MODELS = ("dantenna", "dpantenna")   # kit diodes: subcircuits in ngspice
 SOURCES = ("S", "SI", "CK", "SCK")  # the bench's inputs
 EVENTS = SOURCES + ("IDLE",)       # IDLE: clock periods with no edge
 COUNT_RATE_HZ = 500e6               # periodic hits an x1 column counts at ss (section 8.4)
@@ -231,24 +230,6 @@ def shift_out_slots(bits: int, events) -> list[int]:
 # the deck
 # ----------------------------------------------------------------------------
 
-def _antenna_cards(text: str) -> tuple[str, bool]:
-    """Kit antenna diodes written as D cards (CDL: `D0 VSS RFN dantenna w= l=`)
-    become X cards (in ngspice the kit's dantenna / dpantenna are
-    subcircuits of diodes.lib with parameters w and l).  (text, any found)."""
-    out, found = [], False
-    for line in text.splitlines():
-        tok = line.split()
-        if len(tok) >= 4 and tok[0][:1].lower() == "d" and tok[3].lower() in ANTENNA_MODELS:
-            keep = [t for t in tok[4:] if t.split("=", 1)[0].lower() in ("w", "l", "m")]
-            line = " ".join(["X" + tok[0], tok[1], tok[2], tok[3].lower(), *keep])
-            found = True
-        elif len(tok) >= 4 and tok[0][:1].lower() == "x" and any(
-                t.lower() in ANTENNA_MODELS for t in tok[1:] if "=" not in t):
-            found = True
-        out.append(line)
-    return "\n".join(out) + "\n", found
-
-
 def _bit_geometry(bit_spec, run_dir: Path) -> dict:
     """Finger geometry of one steering stage of the bit's own CDL (the bias
     copies of characterize.bench._bias_section follow it)."""
@@ -319,6 +300,20 @@ def _delays(t, clk, q, t0: float, t1: float) -> list[tuple[float, str]]:
     return out
 
 
+def slot_timing(slots: list, period: float) -> tuple:
+    """(t0, t_stop, initial levels, edges per source, sample times) of a run of
+    `slots`: the first period idle, one period a slot, each slot's state read
+    SAMPLE_BEFORE its end.  Both counters' benches time their stimulus here."""
+    t0 = period
+    t_stop = t0 + len(slots) * period
+    init = {"CK": 0, "SCK": 0}
+    for sig in ("S", "SI"):
+        init[sig] = next((v for s, v in slots if s == sig), 0)
+    edges = _edges(slots, t0, period, init)
+    t_samples = [t0 + (k + 1) * period - SAMPLE_BEFORE for k in range(len(slots))]
+    return t0, t_stop, init, edges, t_samples
+
+
 def tran_control(save: list, t_stop: str, tmax: str, writes: list) -> str:
     """The deck's .control block: save `save`, one transient to t_stop with
     the largest step tmax, each (file, vectors) of `writes` by wrdata."""
@@ -356,15 +351,12 @@ def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: st
     bit_spec = cell_spec(spec, spec.bit_cell)
     buf_spec = dataclasses.replace(cell_spec(spec, CLOCK_BUFFER), name="tt_ckbuf")
 
-    # the column (antenna diodes as kit subcircuits), wrapped by port name
-    try:
-        text = Path(netlist_path).read_text()
-    except OSError as e:
-        raise TallyError(str(netlist_path), "(netlist)", f"cannot read: {e.strerror}") from None
-    text, antennas = _antenna_cards(text)
-    (run_dir / "column.spice").write_text(text)
-    info = write_dut(run_dir / "column.spice", subckt, run_dir / "dut.spice",
+    # the column wrapped by port name (its antenna diodes become diodes.lib's
+    # subcircuits in to_ngspice)
+    info = write_dut(netlist_path, subckt, run_dir / "dut.spice",
                      bit_spec.tail_multiple, plan.COLUMN_PINS, internal=internal_nets(n))
+    antennas = any(m in (run_dir / "dut.spice").read_text().lower()
+                   for m in B.ANTENNA_MODELS)
     ports = {p.upper(): p for p in info["ports"]}
     geom = _bit_geometry(bit_spec, run_dir)
     (run_dir / "ckbuf.spice").write_text(
@@ -385,12 +377,7 @@ def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: st
 
     vhi, vlo = c.vdd, c.vdd - bit_spec.target_swing
     ramp = _ramp(INPUT_SLEW)
-    t0 = period                                  # the first slot is idle
-    t_stop = t0 + len(slots) * period
-    init = {"CK": 0, "SCK": 0}
-    for sig in ("S", "SI"):
-        init[sig] = next((v for s, v in slots if s == sig), 0)
-    edges = _edges(slots, t0, period, init)
+    t0, t_stop, init, edges, t_samples = slot_timing(slots, period)
     nodes = {"CK": ("ck_in", "ckn_in"), "SCK": ("sck", "sckn"), "S": ("s", "sn"),
              "SI": ("si", "sin")}
     src = "".join(_source(sig.lower(), *nodes[sig], vhi, vlo, init[sig], edges[sig], ramp)
@@ -422,7 +409,6 @@ def run_column(spec: CounterSpec, netlist_path, subckt: str, run_dir, corner: st
     sckd = diff("sck", "sckn")
 
     # states: every bit SAMPLE_BEFORE the end of every slot
-    t_samples = [t0 + (k + 1) * period - SAMPLE_BEFORE for k in range(len(slots))]
     levels = [[float(np.interp(ts, t, qd[i])) for i in range(n)] for ts in t_samples]
     states = [sum((1 << i) for i, v in enumerate(lv) if v > 0) for lv in levels]
 

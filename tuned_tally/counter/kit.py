@@ -41,7 +41,7 @@ import numpy as np
 from ..characterize.bench import (CORNERS, INPUT_SLEW, _header, _ngspice, _prepare, _ramp,
                                   _read_wrdata)
 from ..errors import TallyError
-from .bench import COLUMN_TMAX, SAMPLE_BEFORE, SOURCES, _edges, _slots, tran_control
+from .bench import COLUMN_TMAX, SOURCES, _slots, slot_timing, tran_control
 
 # the kit's stdcell SPICE view, under $PDK_ROOT/ihp-sg13g2
 KIT_STDCELL_SPICE = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -198,12 +198,7 @@ def run_kit_counter(bits: int, run_dir, corner: str, events, period: float,
     if ramp >= period / 4:
         raise TallyError("kit counter", "period",
                          f"{period:g} s leaves no room for {ramp:g} s input ramps")
-    t0 = period                                  # the first slot is idle
-    t_stop = t0 + len(slots) * period
-    init = {"CK": 0, "SCK": 0}
-    for sig in ("S", "SI"):
-        init[sig] = next((v for s, v in slots if s == sig), 0)
-    edges = _edges(slots, t0, period, init)
+    t0, t_stop, init, edges, t_samples = slot_timing(slots, period)
     src = "".join(_pwl(sig.lower(), sig.lower(), c.vdd, init[sig], edges[sig], ramp)
                   for sig in SOURCES)
     qs = [f"q{i}" for i in range(n)]
@@ -227,7 +222,6 @@ def run_kit_counter(bits: int, run_dir, corner: str, events, period: float,
     tr = _read_wrdata(run_dir / DATA_FILE)
     t = tr["time"]
 
-    t_samples = [t0 + (k + 1) * period - SAMPLE_BEFORE for k in range(len(slots))]
     half = c.vdd / 2
     levels = [[float(np.interp(ts, t, tr[f"v({q})"])) for q in qs] for ts in t_samples]
     states = [sum(1 << i for i, v in enumerate(lv) if v > half) for lv in levels]
