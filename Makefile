@@ -89,7 +89,15 @@ $(BUILD)/kit_xor.md: $(BUILD_ORDER:%=$(BUILD)/%/.views)
 	$(VENV)/bin/python -m tuned_tally.verify.kit_xor --lib $(BUILD) --out $(BUILD)/kit_xor.json \
 	  --report $@ $(CELLS)
 
-lib: $(BUILD_ORDER:%=$(BUILD)/%/signoff.txt) $(BUILD)/kit_xor.md
+# every row cell against every row cell and two kit cells, arranged as the
+# kit's abutment QA arranges its own library, in the kit DRC (no density);
+# each marker charged to its pair (tuned_tally/verify/abutment.py)
+ABUT_KIT := sg13g2_inv_1 sg13g2_dfrbp_1
+$(BUILD)/abutment.md: $(BUILD_ORDER:%=$(BUILD)/%/.views)
+	$(VENV)/bin/python -m tuned_tally.verify.abutment --lib $(BUILD) --out $(BUILD)/abutment \
+	  --report $@ $(ABUT_KIT:%=--kit %) $(CELLS)
+
+lib: $(BUILD_ORDER:%=$(BUILD)/%/signoff.txt) $(BUILD)/kit_xor.md $(BUILD)/abutment.md
 
 # a column needs its cells' layouts only: they are drawn again (--no-char, the
 # same GDS) so that the column's extraction runs beside the library's

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from tuned_tally.layout.gds import boundary_box
+
 CONT = (6, 0)
 VIA1 = (19, 0)
 GATPOLY = (5, 0)
@@ -69,13 +71,7 @@ def abut(out: Path, top_name: str, parts: list[tuple[Path, str]]) -> float:
     x = 0.0
     for gds, name in parts:
         src, c = _import_cell(ly, gds, name)
-        bnd = None
-        for lay in ((189, 0), (189, 4)):
-            li = src.find_layer(*lay)
-            if li is not None and not src.cell(name).shapes(li).is_empty():
-                bnd = src.cell(name).dbbox_per_layer(li)
-                break
-        w = bnd.width() if bnd else src.cell(name).dbbox().width()
+        w = boundary_box(src, src.cell(name)).width()
         top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(x, 0.0)))
         x += w
     ly.write(str(out))
@@ -92,3 +88,23 @@ def stack_rows(out: Path, top_name: str, lower: tuple[Path, str], upper: tuple[P
         src, c = _import_cell(ly, gds, name)
         top.insert(kdb.DCellInstArray(c.cell_index(), trans))
     ly.write(str(out))
+
+
+def widen_to_edge(gds: Path, cell: str, layer: tuple, by_um: float, out: Path,
+                  new_name: str) -> tuple[float, float]:
+    """A copy of `cell` (renamed `new_name`) whose `layer` shape nearest the
+    cell's left edge, among those inside the cell, reaches `by_um` further
+    towards that edge.  Returns (that shape's distance from the edge before,
+    after), um."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    top.name = new_name
+    li = ly.find_layer(*layer)
+    inside = [s for s in top.shapes(li).each() if not s.is_text() and s.dbbox().left > 0]
+    nearest = min(inside, key=lambda s: s.dbbox().left)
+    before = nearest.dbbox().left
+    box = nearest.dbbox()
+    nearest.dbox = kdb.DBox(box.left - by_um, box.bottom, box.right, box.top)
+    ly.write(str(out))
+    return before, nearest.dbbox().left

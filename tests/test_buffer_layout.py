@@ -8,6 +8,7 @@ import pytest
 
 from conftest import DRIVES, built
 from tuned_tally.canvas import canvas
+from tuned_tally.layout.gds import PR_BOUNDARY
 
 
 @pytest.mark.parametrize("cell", DRIVES)
@@ -28,7 +29,7 @@ def test_canvas_invariants(cell):
     ly = kdb.Layout()
     ly.read(str(built(cell) / f"{cell}.gds"))
     top = ly.cell(cell)
-    bnd = [s.dbbox() for s in _shapes(ly, top, (189, 0))]
+    bnd = [s.dbbox() for s in _shapes(ly, top, PR_BOUNDARY)]
     assert len(bnd) == 1
     w, h = bnd[0].width(), bnd[0].height()
     assert h == pytest.approx(3.78)
@@ -60,7 +61,7 @@ def test_drive_widths():
     for cell in DRIVES:
         ly = kdb.Layout()
         ly.read(str(built(cell) / f"{cell}.gds"))
-        ws.append(ly.cell(cell).dbbox_per_layer(ly.find_layer(189, 0)).width())
+        ws.append(ly.cell(cell).dbbox_per_layer(ly.find_layer(*PR_BOUNDARY)).width())
     assert ws == pytest.approx([6.72, 10.56, 18.24])
 
 

@@ -18,6 +18,7 @@ from tuned_tally.counter.route import M4, M5, Grid, Net, route
 from tuned_tally.counter.signoff import bias_track_gaps
 from tuned_tally.errors import TallyError
 from tuned_tally.spec import load_counter_spec
+from tuned_tally.layout.gds import PR_BOUNDARY
 
 CBUILD = ROOT / "build" / "counters"
 SIMULATED = "mcml_ripple4_x1"
@@ -195,7 +196,7 @@ def test_bias_check_finds_a_track_short_of_the_edge(tmp_path):
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(SIMULATED)
-    right = kdb.Region(top.begin_shapes_rec(ly.layer(189, 0))).bbox().right
+    right = kdb.Region(top.begin_shapes_rec(ly.layer(*PR_BOUNDARY))).bbox().right
     li = ly.layer(10, 0)
     d = ly.dbu
     top.flatten(True)

@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import built, results
+from tuned_tally.layout.gds import PR_BOUNDARY
 
 SUPPORT = {"mcml_fill1": 1, "mcml_fill2": 2, "mcml_fill4": 4, "mcml_fill8": 8, "mcml_tap": 2, "mcml_tie": 14}
 SITE = 0.48
@@ -15,7 +16,7 @@ SITE = 0.48
 def _width(gds, cell) -> float:
     ly = kdb.Layout()
     ly.read(str(gds))
-    return ly.cell(cell).dbbox_per_layer(ly.find_layer(189, 0)).width()
+    return ly.cell(cell).dbbox_per_layer(ly.find_layer(*PR_BOUNDARY)).width()
 
 
 @pytest.mark.parametrize("cell", SUPPORT)

@@ -13,6 +13,7 @@ import klayout.db as klayout_db
 from tuned_tally.errors import TallyError
 from tuned_tally.spec.cell_spec import CellSpec, Device
 from tuned_tally.views import liberty_data_from_results, write_lef, write_liberty, write_verilog
+from tuned_tally.layout.gds import PR_BOUNDARY
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
 STDCELL = Path(PDK_ROOT or "/nonexistent") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -100,7 +101,7 @@ def _synthetic_gds(path, with_boundary=True):
                           ("RFN", 300, 2500, m2t), ("RFP", 700, 2500, m2t)):
         c.shapes(l).insert(T(name, klayout_db.Trans(x, y)))
     if with_boundary:
-        c.shapes(ly.layer(189, 0)).insert(B(0, 0, 1920, 3780))
+        c.shapes(ly.layer(*PR_BOUNDARY)).insert(B(0, 0, 1920, 3780))
     ly.write(str(path))
     return path
 

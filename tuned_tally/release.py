@@ -23,7 +23,7 @@ from .errors import TallyError
 ROOT = Path(__file__).resolve().parents[1]
 # what a build adds beside the cells' own views: (file in the build folder,
 # its place in the repository); written by the build's library-wide steps
-LIBRARY_REPORTS = (("kit_xor.md", "reports/kit-xor.md"),)
+LIBRARY_REPORTS = (("kit_xor.md", "reports/kit-xor.md"), ("abutment.md", "reports/abutment.md"))
 # the same for the counters' build (counters_build): the column beside a kit counter
 COUNTER_REPORTS = (("compare/counter-vs-kit.md", "reports/counter-vs-kit.md"),
                    ("compare/counter-vs-kit.png", "reports/counter-vs-kit.png"))

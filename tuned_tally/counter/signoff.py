@@ -19,6 +19,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..canvas.canvas import canvas
+from ..layout.gds import boundary_box
 from .access import METAL
 
 
@@ -32,10 +33,9 @@ def bias_track_gaps(gds, cell: str, rows: int) -> list[dict]:
     li = ly.find_layer(*METAL[2])
     m2 = db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
     cv = canvas()
-    bnd = ly.find_layer(189, 0)
-    if bnd is not None:
-        b = db.Region(top.begin_shapes_rec(bnd)).bbox()
-        x0, x1 = b.left, b.right
+    b = boundary_box(ly, top)
+    if b is not None:
+        x0, x1 = round(b.left / d), round(b.right / d)
     else:
         x0, x1 = round(top.dbbox().left / d), round(top.dbbox().right / d)
     out = []

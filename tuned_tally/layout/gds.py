@@ -1,6 +1,8 @@
 """Export a PDKMaster cell to GDS with the kit's pin text layers.
 
-PDKMaster does not write the prBoundary layer; klayout.db adds it here.
+PDKMaster does not write the prBoundary layer; klayout.db adds it here, on
+prBoundary 189/4 where the kit's own cells draw their outline (its abutment QA
+reads a cell's width there).
 """
 from __future__ import annotations
 
@@ -8,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-PR_BOUNDARY = (189, 0)
+PR_BOUNDARY = (189, 4)
 # Net names PDKMaster's frame uses for the supplies -> the kit's pin names
 PIN_RENAME = {"vdd": "VDD", "vss": "VSS"}
 
@@ -18,6 +20,14 @@ def save_options() -> kdb.SaveLayoutOptions:
     opt = kdb.SaveLayoutOptions()
     opt.gds2_write_timestamps = False
     return opt
+
+
+def boundary_box(ly: kdb.Layout, cell: kdb.Cell) -> kdb.DBox | None:
+    """A cell's outline (um) from its prBoundary, or None when it has none."""
+    li = ly.find_layer(*PR_BOUNDARY)
+    if li is None or cell.dbbox_per_layer(li).empty():
+        return None
+    return cell.dbbox_per_layer(li)
 
 
 def write_gds(cell, path: Path, width: float, height: float) -> Path:

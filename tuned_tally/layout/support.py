@@ -8,7 +8,8 @@
   Metal1.  The PMOS-band pSD of the frame is left out of the tap cell (the
   NWell tap needs it gone); every inset from the cell sides is derived from
   the rules against what a neighbour may draw at its side (half an Activ
-  space, its pSD overhang, its gates).
+  space, its pSD overhang, its gates).  At its sides the VSS edge tap's pSD
+  stands as high as a one-site fill's (see McmlTap).
 * tie: the buffer's floor plan with its A pin column strapped to VDD and its
   AN column to VSS: the A half of the pair steers the tail into ZN (logic 0),
   Z stays at VDD (logic 1).
@@ -38,13 +39,19 @@ class SupportFrame(McmlCellFrame):
             self.metal(self.m2, self.rfn, 0.0, cv.y_rfn + hw - h, W, cv.y_rfn)
             self.metal(self.m2, self.rfp, 0.0, cv.y_rfp, W, cv.y_rfp - hw + h)
         e, th = r.psd_ptap_enc, cv.tap_h / 2
-        psd_min = self.p["pSD"].min_area
-        top = cv.up(psd_min / (W + 2 * e) - th - e)
+        top = self.edge_psd_top(W)
         if top > th + e + 1e-9:
             if top > cv.nact_bottom - r.psd_nact_space + 1e-9:
                 raise TallyError(self.spec.source or self.spec.name, "sites",
                                  "too narrow for the pSD minimum area")
             self.shape(self.psd, None, -e, -th - e, W + e, top)
+
+    def edge_psd_top(self, W: float) -> float:
+        """Top of the VSS edge tap's pSD in a cell W wide, grown (full width,
+        overhang included) to the pSD minimum area where W alone is too narrow."""
+        cv, r = self.cv, self.cv.r
+        e, th = r.psd_ptap_enc, cv.tap_h / 2
+        return max(th + e, cv.up(self.p["pSD"].min_area / (W + 2 * e) - th - e))
 
     def diodes(self):
         from ..netlist.support import diode_boxes
@@ -110,6 +117,12 @@ class McmlTap(SupportFrame):
                                  f"{spec.sites} site(s) leave no room for a contacted tap")
         self.shape(self.active, self.vss, pact_in, -th, W - pact_in, p_top)
         self.shape(self.psd, None, psd_in, -th, W - psd_in, p_top + r.psd_ptap_enc)
+        # at both sides the edge tap's pSD stands as high as a one-site fill's
+        # (grown to the pSD minimum area): beside that fill the two meet flush,
+        # where a lower step between its pSD and the inset tall pSD above
+        # would leave a notch narrower than the pSD space (pSD.b)
+        e = r.psd_ptap_enc
+        self.shape(self.psd, None, -e, -th - e, W + e, self.edge_psd_top(cv.site))
         self.shape(self.active, self.vdd, nact_in, n_bot, W - nact_in, cv.height + th)
         # contact columns, clear of the edge-tap contacts (on the site centres)
         # by a contact space, on a pitch that fits the Activ

@@ -89,8 +89,9 @@ def _unfinished(returncode: int, log: str, reports: list[Path], n_markers: int) 
     return None
 
 
-def _run_kit_drc(gds, cell: str, run_dir):
+def _run_kit_drc(gds, cell: str, run_dir, run_mode: str = "deep"):
     """The kit DRC (--no_density) on `cell` of `gds`: (rule -> count, markers).
+    `run_mode` is the kit runner's: deep (hierarchical) or flat.
 
     A run is read only when it finished every deck (`_unfinished`); one that
     did not is run again, DRC_CRASH_RETRIES times, and then raises TallyError:
@@ -106,7 +107,8 @@ def _run_kit_drc(gds, cell: str, run_dir):
     # Two threads: our layouts are a cell or a row, and KLayout's tiled DRC
     # at 8 threads segfaulted once in a CI run (exit 11, no report).
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={cell}",
-           f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}"]
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}",
+           f"--run_mode={run_mode}"]
     why = None
     for old in run_dir.glob("run_drc.unfinished*.stdout"):
         old.unlink()

@@ -13,9 +13,9 @@ figure.  Not every pair needs its XOR: a per-layer lower bound (area outside
 the kit cell's box plus the difference of the areas inside) that exceeds the
 smallest XOR found already proves that pair's XOR > 0 as well.
 
-Why that corner, and not the prBoundary: kit cells carry no prBoundary 189/0
-(their outline is on 189/4) and their full bounding box includes the NWell
-overhang (x from -0.24 um, y to 4.17 um), while our cells carry 189/0.  The bounding box of the
+Why that corner, and not the prBoundary: a kit cell's full bounding box
+includes the NWell overhang (x from -0.24 um, y to 4.17 um), which ours does
+not have, so aligning whole cells would compare shifted shapes.  The bounding box of the
 compared layers themselves is the one corner both sides share, and it makes
 the check complete: if a cell's three layers equal a kit cell's in some
 orientation after ANY translation, the two bounding boxes coincide after

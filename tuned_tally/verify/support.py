@@ -37,11 +37,12 @@ LABELS = {"VDD": (8, 25), "VSS": (8, 25), "RFN": (10, 25), "RFP": (10, 25)}
 SUPPLIES = ("RFN", "RFP", "VDD", "VSS")
 
 
-def _boundary_width(ly, cell) -> float:
-    li = ly.find_layer(189, 0)
-    if li is None or cell.shapes(li).is_empty():
-        raise TallyError(cell.name, "prBoundary", "no 189/0 boundary")
-    return cell.dbbox_per_layer(li).width()
+def _boundary(ly, cell):
+    from ..layout.gds import PR_BOUNDARY, boundary_box
+    box = boundary_box(ly, cell)
+    if box is None:
+        raise TallyError(cell.name, "prBoundary", f"no {PR_BOUNDARY[0]}/{PR_BOUNDARY[1]} boundary")
+    return box
 
 
 def row_gds(out: Path, top_name: str, parts: list[tuple[Path, str]], orient: str,
@@ -67,10 +68,8 @@ def row_gds(out: Path, top_name: str, parts: list[tuple[Path, str]], orient: str
         if c is None:
             c = ly.create_cell(name)
             c.copy_tree(sc)
-        bb = sc.dbbox_per_layer(src.find_layer(189, 0)) if src.find_layer(189, 0) is not None \
-            else sc.dbbox()
-        w = _boundary_width(src, sc)
-        height = bb.height()
+        bb = _boundary(src, sc)
+        w, height = bb.width(), bb.height()
         t = kdb.DTrans(x, 0.0) if orient == "N" else kdb.DTrans(kdb.DTrans.M0, x, height)
         top.insert(kdb.DCellInstArray(c.cell_index(), t))
         if i == label_part:

@@ -1,6 +1,6 @@
 """LEF abstract of one cell, read from its GDS with klayout.db.
 
-SIZE comes from the prBoundary (189/0, or 189/4 as the kit cells carry it).
+SIZE comes from the prBoundary (189/4, where the kit cells draw it too).
 A pin is the text label's name; its geometry is the connected Metal1/Metal2
 drawing polygon under the label point, together with any pin-purpose shapes
 (8/2, 10/2) under that point, decomposed into rectangles.  Every other
@@ -25,7 +25,6 @@ METALS = (
 VIA2 = (29, 0)
 VIA3 = (49, 0)
 VIA4 = (66, 0)
-BOUNDARY_LAYERS = ((189, 0), (189, 4))
 VIA1 = (19, 0)
 GRID = 0.005  # um, manufacturing grid
 # um kept free round a block's pins in its OBS: the widest minimum metal space
@@ -112,10 +111,10 @@ def _labels(cell: db.Cell, layout: db.Layout, top_only: bool = False):
 
 
 def _boundary(cell: db.Cell, layout: db.Layout) -> db.Box:
-    for ld in BOUNDARY_LAYERS:
-        reg = _region(cell, layout, ld)
-        if not reg.is_empty():
-            return reg.bbox()
+    from ..layout.gds import PR_BOUNDARY
+    reg = _region(cell, layout, PR_BOUNDARY)
+    if not reg.is_empty():
+        return reg.bbox()
     # No prBoundary: the cell's bbox snapped outward to the manufacturing grid.
     g = round(GRID / layout.dbu)
     b = cell.bbox()
