@@ -1,5 +1,8 @@
-"""Abutment: buffer|buffer, kit inv_1|buffer|kit inv_1, and flipped rows pass kit DRC
-(rows built and checked with the others in tests/abutments.py)."""
+"""Abutment: every cell against every cell as the kit's abutment QA arranges
+it (built and checked by `make`, tuned_tally/verify/abutment.py), its failing
+case one grid step past a spacing, the cell outline on prBoundary 189/4; and
+the rows of tests/abutments.py (buffer|buffer, kit inv_1|buffer|kit inv_1,
+flipped rows, rows stacked on different cells) in one kit DRC run."""
 from __future__ import annotations
 
 import json

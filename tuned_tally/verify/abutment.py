@@ -1,36 +1,37 @@
 """Every cell against every cell, arranged as the kit's abutment QA arranges
-its own library (libs.qa/stdcells/check_abutment.py), checked by the kit DRC.
+its own library (libs.qa/stdcells/check_abutment.py), checked by the kit DRC
+(no density).
 
-For each tested cell T and each neighbour N (T included) one tile:
+For a cell T and a neighbour N the kit's tile is
 
     row 0 (N, VSS at the bottom):   N | T | N
     row 1 (flipped, shares VDD):    R180(N) | MX(T) | R180(N)
 
 so row 0 abuts N's right side on T's left and T's right on N's left, and
-row 1 abuts N's left side on T's left and T's right on N's right, both
-mirrored about the row axis.  Tiles of one T are stacked on shared VSS rails,
-one column of tiles per T.  Every tile is a cell of its own (``abut__T__N``),
-so a marker the deep DRC reports in a tile is charged to that pair; one in a
-placed cell itself (common to all its placements) is charged to that cell.
+row 1 N's left side on T's left and T's right on N's right, both mirrored
+about the row axis.  The tile of (N, T) abuts the same sides in the same
+orientations, mirrored: one tile per pair T <= N covers the kit's every pair.
 
-Edge strips.  A rule reaches across a cell edge at most ``reach`` um (the
+Edge windows.  A rule reaches across a cell edge at most `reach` um (the
 longest spacing the kit deck measures between layers the cells draw: NWell
-space to a different net, NW.b1; the latch-up rules LU.* measure the distance
-to a tie, and every MCML strip carries the frame's edge taps).  So a cell
-wider than two strips enters the arrangement as its two edge strips only,
-each ``strip`` um wide (two reaches, rounded up to whole sites), joined at a
-cut: the same edges against the same neighbours in the same orientations, on
-a fraction of the area.  A cut makes shapes that no layout has (a wire ends,
-two unrelated halves meet); a marker none of whose points is within
-``reach`` of an abutting edge is such a cut artefact and is counted apart,
-never charged: with ``strip`` >= 2 ``reach`` no abutment marker can be one.
-Each cell also enters whole once under its own mirror (MX) and its own
-rotation (R180), so that the rows' vertical abutments over the full width
-are checked as the kit's tiles check them.
+space to a different net, NW.b1; the latch-up rules LU.* measure a distance
+to a tie, and every MCML window keeps the frame's edge taps).  So each tile
+enters as its two edge windows, everything within `window` um of T's left
+and of T's right edge (two reaches, rounded up to whole sites), flattened,
+20 um apart, and the kit deck runs in its flat mode (a window is a flat cell
+of its own, which the hierarchical mode only slows down).  A window's cut
+spoils shapes (a wire ends, a contact is halved) within a reach of the cut,
+which is more than a reach from the abutting edge: a marker none of whose
+points lies within a reach of that edge is counted as a cut artefact, never
+charged.  Each cell also enters whole under its own mirror (MX, shared VDD),
+again above that (shared VSS), and rotated (R180): the rows' vertical
+abutments over the full width.  Every other marker is charged to the pair
+of the window (or stack) it lies in.
 
-    python -m tuned_tally.verify.abutment --out DIR [--whole] GDS:CELL ...
+    python -m tuned_tally.verify.abutment --lib DIR --out RUN_DIR --report MD \
+        [--kit CELL ...] CELL ...
 
-Exit 0: no marker charged; 1: markers (one line a pair on stderr); 2: bad input.
+Exit 0: no marker charged; 1: markers (a line a pair on stderr); 2: bad input.
 """
 from __future__ import annotations
 
@@ -45,13 +46,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..counter.files import write_atomic
 from ..errors import TallyError
 from ..layout.gds import PR_BOUNDARY, boundary_box, save_options
-from ..counter.files import write_atomic
 from .drc import _run_kit_drc, pdk_dir
 
 ROW_HEIGHT = 3.78        # um: the kit's CoreSite height (tiles of other heights are refused)
-COLUMN_GAP = 20.0        # um between tile columns and the whole-cell stacks: beyond every rule
+COLUMN_GAP = 20.0        # um between windows and stacks: beyond every spacing rule
 CUT = "cut"              # charge key of a cut artefact
 CHUNKS = 2               # kit DRC runs the windows are split into (run side by side)
 BUCKET = 50.0            # um: the square of the index that finds a marker's window
@@ -186,20 +187,19 @@ def build(parts: list[Part], out_gds: Path, top: str = "abutment", whole: bool =
     for t_prev, (t, n) in zip([None] + [p[0] for p in pairs], pairs):
         if t_prev is not None and t != t_prev:
             x0, y0 = 0.0, y0 + 2 * H + COLUMN_GAP
-        if True:
-            tile = _tile(ly, cells, widths, t, n)
-            wt, wn = widths[t], widths[n]
-            if whole:
-                place(tile, kdb.DBox(-wn, 0, wt + wn, 2 * H), (t, n), [0.0, wt], [])
-                continue
-            for k, xe in enumerate((0.0, wt)):
-                frame = kdb.DBox(xe - window, -H, xe + window, 3 * H)
-                win = ly.cell(ly.clip(tile.cell_index(), frame))
-                win.name = f"abut__{t}__{n}__{'LR'[k]}"
-                win.flatten(-1, True)
-                place(win, kdb.DBox(xe - window, 0, xe + window, 2 * H), (t, n), [xe],
-                      [xe - window, xe + window])
-            tile.delete()
+        tile = _tile(ly, cells, widths, t, n)
+        wt, wn = widths[t], widths[n]
+        if whole:
+            place(tile, kdb.DBox(-wn, 0, wt + wn, 2 * H), (t, n), [0.0, wt], [])
+            continue
+        for k, xe in enumerate((0.0, wt)):
+            frame = kdb.DBox(xe - window, -H, xe + window, 3 * H)
+            win = ly.cell(ly.clip(tile.cell_index(), frame))
+            win.name = f"abut__{t}__{n}__{'LR'[k]}"
+            win.flatten(-1, True)
+            place(win, kdb.DBox(xe - window, 0, xe + window, 2 * H), (t, n), [xe],
+                  [xe - window, xe + window])
+        tile.delete()
     x0, y0 = 0.0, y0 + 4 * H + COLUMN_GAP
     # each cell whole under its own mirror and rotation: rows' vertical abutment
     for n in (names if stacks is None else stacks):
@@ -273,7 +273,7 @@ def check(parts: list[Part], run_dir: Path, whole: bool = False, chunks: int = C
     pairs = pairs_of(names)
     size = -(-len(pairs) // chunks)
     jobs = [(f"pairs{k}", pairs[k * size:(k + 1) * size], []) for k in range(chunks)]
-    jobs.append(("stacks", [], names))
+    jobs = [j for j in jobs if j[1]] + [("stacks", [], names)]
     t0 = time.monotonic()
     arrs = {name: build(parts, run_dir / name / f"{name}.gds", top=name, whole=whole,
                         pairs=pr, stacks=st) for name, pr, st in jobs}

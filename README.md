@@ -69,8 +69,9 @@ otherwise prints the rule names with their counts.  `make` signs every cell
 off with `drc` (one run of the kit deck over all cells, 20 um apart, each
 marker charged to the cell that holds it: the runner's ~20 s start-up was
 most of a per-cell run) and `verify --drc-json build/lib/drc.json` (that
-verdict beside the cell's own kit LVS).  The tests check their 24 abutment
-rows the same way, in one run.  Bad input (malformed
+verdict beside the cell's own kit LVS), and checks every cell against every
+cell as the kit's abutment QA arranges its library (below).  The tests check
+their own abutment rows the same way, in one run.  Bad input (malformed
 spec, impossible size, missing tool or `PDK_ROOT`) ends with one line naming
 the file and field, exit 2, and nothing half-written.
 
@@ -388,6 +389,53 @@ About 11 minutes of ngspice CPU; cached by the netlist, sources and tools.
   (`reports/mcml_replica.md`) gives the buffer x1 swing it holds at
   ss/tt/ff x -40/27/125 C, loop phase margin, start-up and its own current,
   all on the extracted layout.
+
+## Every cell against every cell (reports/abutment.md)
+
+`make` places every cell spec in `cells/` and two kit cells (`sg13g2_inv_1`,
+`sg13g2_dfrbp_1`, read by reference from `$PDK_ROOT`) against each other as the
+kit's own QA does (`libs.qa/stdcells/check_abutment.py`): for each cell T and
+neighbour N, N | T | N in a row and R180(N) | MX(T) | R180(N) in the row above
+sharing VDD, and runs the kit DRC (no density) over it; each marker is charged
+to its pair, and any marker fails the build.  Cell outlines are on prBoundary
+189/4, where the kit's cells draw theirs and its QA reads a cell's width; LEF
+SIZE is that box.
+
+What was wrong: a one-site fill (`mcml_fill1`) grows its VSS edge tap's pSD to
+0.285 um, full width, to reach the pSD minimum area alone; the tap drew the
+frame's 0.18 um strip at its sides and its tall substrate-tap pSD 0.195 um in.
+Side by side the two left a notch 0.165 um wide between the fill's pSD and the
+tap's, under the 0.31 um pSD space (pSD.b): 8 markers, fill1 and tap in both
+orders and both rows, and nothing else among 1,089 ordered pairs.  The tap now
+draws its edge pSD as high as a one-site fill's across its width
+(`layout/support.py`), so the two meet flush.
+
+How it is checked for less: the tile of (N, T) abuts the same sides in the
+same orientations as that of (T, N), mirrored, so 561 pairs (T <= N) cover the
+1,089.  A kit rule reaches at most 1.80 um across a cell edge (NW.b1, the
+longest spacing between layers the cells draw; the latch-up rules measure a
+distance to a tie, and every MCML window keeps the frame's edge taps), so each
+tile enters as its two edge windows, |x - edge| <= 3.84 um (two reaches,
+rounded up to whole sites), flattened and run in the kit's flat mode.  The cut
+at a window's side spoils shapes (a contact halved, a wire ended) only within a
+reach of the cut, which is more than a reach from the abutting edge: a marker
+with no point within a reach of that edge is counted as a cut artefact and
+reported, never charged.  Each cell also enters whole under its own mirror
+and rotation, for the rows' vertical abutments.  On the same 33 cells before
+the fix, the windows found exactly the 8 pSD.b markers the whole arrangement
+found.  Sizes and times (one run each on a shared 8-core machine, 2 KLayout
+threads a run):
+
+| arrangement | tiles | area checked | kit DRC wall time |
+|---|---|---|---|
+| the kit's, whole cells, one run (deep mode) | 1,089 | 1.49 mm2 | 57 min (main deck 13, maximal deck 44) |
+| edge windows, 3 runs side by side (flat mode) | 561 | 0.095 mm2 | 3.6 min (7.8 min CPU) |
+
+A copy of `mcml_buf_x1` whose input GatPoly (half a Gat.b space from its left
+edge, so two buffers left to left stand exactly 0.18 um apart) reaches 5 nm
+nearer that edge fails the arrangement with Gat.b charged to the copy beside
+the buffer and beside itself, and to no other pair
+(`tests/test_abutment.py`).
 
 ## In a real block
 
