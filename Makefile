@@ -3,7 +3,8 @@
 # builds the same into build/ and runs the tests, which compare the committed
 # views with the regenerated ones.  Parallel per cell: make -j$(nproc).  Cells
 # are cached by input hash.  `make release VERSION=V` cuts a release folder
-# (refused while unmet.yaml holds a row).
+# (refused while the list of unmet figures holds a row: unmet.yaml and the
+# entries of catalogue.yaml not built).
 SHELL := /bin/bash
 # Python 3.11 (the package) and 3.12 (klayout-pex), found without $HOME
 ifndef PY311
@@ -25,7 +26,7 @@ NPROC := $(shell nproc)
 # column counters (counters/*.yaml), built from the library's cells into
 # build/counters; the ones named here are extracted whole (kpex) and simulated
 # at tt/ss with their damaged copies (~8 min a 4-bit column on one core), the
-# others laid out and signed off (unmet.yaml lists their simulation)
+# others laid out and signed off (catalogue.yaml lists their simulation)
 COUNTERS := $(basename $(notdir $(wildcard counters/*.yaml)))
 CBUILD := build/counters
 SIMULATED_COUNTERS := mcml_ripple4_x1

@@ -163,9 +163,8 @@ def test_delay_spread_within_the_stated_bound(corner):
     timed = [e["delay_s"] for e in tr["per_transition"] if "delay_s" in e]
     assert tr["min_delay_s"] == pytest.approx(min(timed)) and min(timed) > 0
     assert tr["spread_s"] == pytest.approx(max(timed) - min(timed))
-    gate(CELL, f"spread_{corner}", tr["spread_s"] <= bound,
-         f"spread {tr['spread_s'] * 1e12:.1f} ps against {bound * 1e12:.0f} ps "
-         f"(min at {tr['min_at']}, max at {tr['max_at']})")
+    gate(CELL, f"spread_{corner}", tr["spread_s"] * 1e12, "<=",
+         bound * 1e12, "ps", f"min at {tr['min_at']}, max at {tr['max_at']}")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -175,8 +174,8 @@ def test_swing_of_every_output(corner):
     per_out = r["extracted"][corner]["swing_per_output_v"]
     assert set(per_out) == {"Q", "QN"}
     for out, sw in per_out.items():
-        gate(CELL, f"swing_{out}_{corner}", abs(sw - target) <= SWING_TOL * target,
-             f"{sw * 1e3:.0f} mV against {target * 1e3:.0f} mV +-{SWING_TOL:.0%}")
+        gate(CELL, f"swing_{out}_{corner}", 100 * abs(sw - target) / target, "<=",
+             100 * SWING_TOL, "%", f"{sw * 1e3:.0f} mV against {target * 1e3:.0f} mV")
 
 
 def test_current_is_four_tails():
@@ -196,7 +195,7 @@ def test_headroom_at_the_slow_corner():
     assert len(h["vds_levels_v"]) == 2
     # every stage's ON path in every static state entered the walk
     assert len(h["paths"]) == 4 * 8
-    gate(CELL, "headroom_ss", h["margin_v"] > 0 and h["headroom_v"] > 0,
+    gate(CELL, "headroom_ss", 1e3 * min(h["margin_v"], h["headroom_v"]), ">", 0.0, "mV",
          f"headroom {h['headroom_v'] * 1e3:.0f} mV, tail margin {h['margin_v'] * 1e3:.0f} mV")
     assert h["headroom_v"] == pytest.approx(
         ss["vdd_v"] - h["swing_v"] - sum(h["vds_levels_v"]) - h["vdsat_tail_v"], abs=2e-3)
@@ -208,8 +207,7 @@ def test_count_mode_toggle_rate():
         assert "count mode" in r["toggle_criterion"]
         assert r["toggle_max_hz"] > 0, corner
     f = results(CELL)["extracted"]["tt"]["toggle_max_hz"]
-    gate(CELL, "toggle_tt", f > TOGGLE_FLOOR_HZ,
-         f"{f / 1e9:.2f} GHz against {TOGGLE_FLOOR_HZ / 1e9:g} GHz")
+    gate(CELL, "toggle_tt", f / 1e9, ">", TOGGLE_FLOOR_HZ / 1e9, "GHz")
     # the count loop has the data mux in it: slower than the dff's two-stage loop
     dff = results("mcml_dff_x1")["extracted"]["tt"]["toggle_max_hz"]
     assert f < dff

@@ -1,7 +1,8 @@
 """What CI proves from a fresh machine: interpreters found without $HOME,
 every tool checked before the build, nothing skipped, one list of unmet
-figures that alone excuses a figure and blocks a release, and committed
-views equal to the ones this build regenerated."""
+figures (measured shortfalls that may only improve, and catalogue entries not
+built) that alone excuses a figure and blocks a release, and committed views
+equal to the ones this build regenerated."""
 from __future__ import annotations
 
 import os
@@ -13,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from conftest import BUILD, ROOT
-from tuned_tally import release, unmet
+from tuned_tally import catalogue, release, unmet
 from tuned_tally.errors import TallyError
 
 TOOLS = ROOT / "tools"
@@ -132,29 +133,92 @@ def test_a_skip_at_run_time_fails_the_session(body, tmp_path):
 
 # ------------------------------------------------------------ the unmet list
 
-ROW = unmet.Row("mcml_and2_x1", "spread_tt", "<= 35 ps", "41 ps", "a reason")
+ROWS_YAML = """unmet:
+  - {subject: mcml_and2_x1, figure: spread_tt, target: "<= 35 ps", measured: "41 ps",
+     repeatability: "2 %: seeded bench", why: a reason}
+  - {subject: mcml_and2_x1, figure: headroom_ss, target: "> 0 mV", measured: "-12 mV",
+     repeatability: "1 mV: one netlist, one figure", why: a reason}
+"""
 
 
-def test_unmet_gate_excuses_only_a_listed_figure():
-    unmet.gate("mcml_and2_x1", "spread_tt", True, "19 ps", rows=[])
-    unmet.gate("mcml_and2_x1", "spread_tt", False, "41 ps", rows=[ROW])
-    with pytest.raises(AssertionError, match="not in unmet.yaml"):
-        unmet.gate("mcml_and2_x1", "spread_tt", False, "41 ps", rows=[])
-    with pytest.raises(AssertionError, match="not in unmet.yaml"):
-        unmet.gate("mcml_and2_x1", "spread_ss", False, "55 ps", rows=[ROW])
+@pytest.fixture
+def rows(tmp_path):
+    f = tmp_path / "unmet.yaml"
+    f.write_text(ROWS_YAML)
+    return unmet.load(f)
+
+
+def test_the_gate_passes_a_met_figure_and_fails_one_just_past_each_side():
+    """<= 35 ps: 35 passes, 35.001 fails; > 0 mV: 0.001 passes, 0 fails;
+    >= 0.5 GHz: 0.5 passes, 0.499 fails; < 1 bit: 0 passes, 1 fails."""
+    for measured, sense, limit, unit, ok in ((35.0, "<=", 35.0, "ps", True),
+                                             (35.001, "<=", 35.0, "ps", False),
+                                             (0.001, ">", 0.0, "mV", True),
+                                             (0.0, ">", 0.0, "mV", False),
+                                             (0.5, ">=", 0.5, "GHz", True),
+                                             (0.499, ">=", 0.5, "GHz", False),
+                                             (0, "<", 1, "bits", True),
+                                             (1, "<", 1, "bits", False)):
+        if ok:
+            unmet.gate("mcml_and2_x1", "f", measured, sense, limit, unit, rows=[])
+        else:
+            with pytest.raises(AssertionError, match="not in unmet.yaml"):
+                unmet.gate("mcml_and2_x1", "f", measured, sense, limit, unit, rows=[])
+
+
+def test_a_listed_figure_may_not_get_worse_than_its_repeatability(rows):
+    """Listed at 41 ps with 2 % (0.82 ps): 41.82 passes, 41.83 fails; better
+    passes.  Listed at -12 mV (> 0) with 1 mV: -13 passes, -13.01 fails."""
+    unmet.gate("mcml_and2_x1", "spread_tt", 41.82, "<=", 35.0, "ps", rows=rows)
+    unmet.gate("mcml_and2_x1", "spread_tt", 38.0, "<=", 35.0, "ps", rows=rows)
+    with pytest.raises(AssertionError, match="worse than the 41 ps"):
+        unmet.gate("mcml_and2_x1", "spread_tt", 41.83, "<=", 35.0, "ps", rows=rows)
+    unmet.gate("mcml_and2_x1", "headroom_ss", -13.0, ">", 0.0, "mV", rows=rows)
+    unmet.gate("mcml_and2_x1", "headroom_ss", -5.0, ">", 0.0, "mV", rows=rows)
+    with pytest.raises(AssertionError, match="worse than the -12 mV"):
+        unmet.gate("mcml_and2_x1", "headroom_ss", -13.01, ">", 0.0, "mV", rows=rows)
+
+
+def test_a_listed_figure_that_is_met_or_gated_at_another_limit_fails(rows):
     with pytest.raises(AssertionError, match="still lists it"):
-        unmet.gate("mcml_and2_x1", "spread_tt", True, "19 ps", rows=[ROW])
+        unmet.gate("mcml_and2_x1", "spread_tt", 35.0, "<=", 35.0, "ps", rows=rows)
+    with pytest.raises(AssertionError, match="still lists it"):
+        unmet.gate("mcml_and2_x1", "headroom_ss", 0.001, ">", 0.0, "mV", rows=rows)
+    with pytest.raises(AssertionError, match="another limit"):
+        unmet.gate("mcml_and2_x1", "spread_tt", 41.0, "<=", 40.0, "ps", rows=rows)
+    with pytest.raises(AssertionError, match="another limit"):
+        unmet.gate("mcml_and2_x1", "spread_tt", 41.0, "<", 35.0, "ps", rows=rows)
 
 
-def test_the_committed_list_loads():
-    rows = unmet.load()
+@pytest.mark.parametrize("sense, limit, at_limit, past", (("<=", 35.0, 35.0, 35.001),
+                                                         (">", 0.0, 0.001, 0.0)))
+def test_one_item_just_past_fails_the_figure_while_the_others_pass(sense, limit, at_limit,
+                                                                    past):
+    """A figure over corners or outputs: every item at its limit but one just
+    past it fails, naming that item, for each side."""
+    items = {"Q_tt": at_limit, "QN_tt": at_limit, "Q_ss": at_limit, "QN_ss": past}
+    for name in ("Q_tt", "QN_tt", "Q_ss"):
+        unmet.gate("mcml_dff_x1", f"f_{name}", items[name], sense, limit, "u", rows=[])
+    with pytest.raises(AssertionError, match="mcml_dff_x1 f_QN_ss"):
+        unmet.gate("mcml_dff_x1", "f_QN_ss", items["QN_ss"], sense, limit, "u", rows=[])
+
+
+def test_a_row_no_test_gates_is_an_orphan(rows):
+    assert unmet.orphans(rows, {("mcml_and2_x1", "spread_tt"), ("mcml_and2_x1", "headroom_ss")}) == []
+    assert [(r.subject, r.figure) for r in unmet.orphans(rows, {("mcml_and2_x1", "spread_tt")})] == \
+        [("mcml_and2_x1", "headroom_ss")]
+
+
+def test_the_committed_list_loads_and_prints_both_halves():
+    rows, missing = unmet.ledger()
     r = subprocess.run([sys.executable, "-m", "tuned_tally.unmet"], capture_output=True,
                        text=True, cwd=ROOT)
     assert r.returncode == 0
-    assert r.stdout == unmet.render(rows)
-    assert unmet.render([]) == "no unmet figures\n"
-    assert unmet.render([ROW]).splitlines()[1] == (
-        "- mcml_and2_x1: spread_tt: target <= 35 ps, measured 41 ps (a reason)")
+    assert r.stdout == unmet.render(rows, missing)
+    assert unmet.render([], []) == "no unmet figures\n"
+    row = unmet.load(CASES.parent / "cases" / "unmet_one_row.yaml")[0]
+    assert unmet.render([row]).splitlines()[1] == (
+        "- mcml_and2_x1: spread_tt: target <= 35 ps, measured 41 ps (repeatability 2 %): a reason")
 
 
 @pytest.mark.parametrize("case, field", (
@@ -162,10 +226,81 @@ def test_the_committed_list_loads():
     ("unmet_not_a_list.yaml", "unmet"),
     ("unmet_unknown_field.yaml", "unmet[0].owner"),
     ("unmet_twice.yaml", "unmet"),
+    ("unmet_target_no_sense.yaml", "unmet[0].target"),
+    ("unmet_measured_a_word.yaml", "unmet[0].measured"),
+    ("unmet_unit_mismatch.yaml", "unmet[0].measured"),
+    ("unmet_measured_meets_target.yaml", "unmet[0].measured"),
+    ("unmet_repeatability_without_why.yaml", "unmet[0].repeatability"),
     ("malformed.yaml", "(yaml)"),
 ))
 def test_a_bad_unmet_list_is_one_line(case, field):
     r = subprocess.run([sys.executable, "-m", "tuned_tally.unmet", str(CASES / case)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 2 and r.stdout == ""
+    assert r.stderr.count("\n") == 1 and f"{case}: {field}:" in r.stderr, r.stderr
+
+
+# ------------------------------------------------------------ the catalogue
+
+def test_the_catalogue_names_every_cell_of_section_7():
+    entries = {e.id: e for e in catalogue.load()}
+    cells = [f"mcml_{f}_x{d}" for f in ("buf", "and2", "xor2", "xor3", "maj3", "dlat", "dff",
+                                        "tff", "cbit", "cebit", "mux2") for d in (1, 2, 4)]
+    cells += ["mcml_replica", "mcml_c2m", "mcml_m2c", "mcml_tie", "mcml_tap"]
+    cells += [f"mcml_fill{n}" for n in (1, 2, 4, 8)]
+    assert all(entries[c].kind == "cell" and entries[c].section == "7" for c in cells)
+    built = {e.id for e in entries.values() if catalogue.built(e)}
+    assert {c for c in cells if (ROOT / "cells" / f"{c}.yaml").exists()} <= built
+    for section in ("8.1", "8.2", "8.3", "8.4", "9.1", "9.2", "10.1", "10.2", "10.3", "10.4",
+                    "11", "12", "13", "14"):
+        assert any(e.section == section for e in entries.values()), section
+
+
+def _project_copy(tmp_path) -> Path:
+    """The parts of the project the catalogue reads, in a folder of its own."""
+    root = tmp_path / "project"
+    for d in ("cells", "counters", "reports", "tests"):
+        shutil.copytree(ROOT / d, root / d, ignore=shutil.ignore_patterns("__pycache__"))
+    return root
+
+
+def test_a_removed_cell_spec_reappears_as_not_built(tmp_path):
+    root = _project_copy(tmp_path)
+    before = {e.id for e in catalogue.not_built(root=root)}
+    assert "mcml_xor2_x2" not in before
+    (root / "cells" / "mcml_xor2_x2.yaml").unlink()
+    after = {e.id for e in catalogue.not_built(root=root)}
+    assert after - before == {"mcml_xor2_x2"}
+
+
+def test_an_entry_nothing_builds_is_printed_and_blocks_the_release(tmp_path):
+    root = _project_copy(tmp_path)
+    planted = tmp_path / "catalogue.yaml"
+    planted.write_text("entries:\n  - {id: column_planted, section: '8.1', what: a planted "
+                       "column, built_when: {counters: {kind: planted}}, why: nothing builds it}\n")
+    empty = tmp_path / "unmet.yaml"
+    empty.write_text("unmet: []\n")
+    r = subprocess.run([sys.executable, "-m", "tuned_tally.unmet", str(empty), str(planted)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 0
+    assert "- column_planted (section 8.1): a planted column: not built (nothing builds it)" \
+        in r.stdout
+    b = _fake_build(tmp_path)
+    with pytest.raises(TallyError, match="1 not built"):
+        release.cut("0.1.0", b, tmp_path / "out", ["mcml_x"], unmet_list=empty,
+                    catalogue_path=planted, root=root)
+    planted.write_text("entries:\n  - {id: column_4, section: '8.1', what: a column, "
+                       "built_when: {counters: {bits: 4}}}\n")
+    assert release.cut("0.1.0", b, tmp_path / "out", ["mcml_x"], unmet_list=empty,
+                       catalogue_path=planted, root=root).is_dir()
+
+
+@pytest.mark.parametrize("case, field", (
+    ("catalogue_unknown_evidence.yaml", "entries[0].built_when"),
+    ("catalogue_missing_what.yaml", "entries[0].what"),
+))
+def test_a_bad_catalogue_is_one_line(case, field):
+    r = subprocess.run([sys.executable, "-m", "tuned_tally.catalogue", str(CASES / case)],
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 2 and r.stdout == ""
     assert r.stderr.count("\n") == 1 and f"{case}: {field}:" in r.stderr, r.stderr
@@ -185,12 +320,16 @@ def test_release_refused_while_the_list_holds_a_row(tmp_path):
     b = _fake_build(tmp_path)
     listed = tmp_path / "unmet.yaml"
     listed.write_text("unmet:\n  - {subject: mcml_x, figure: spread_tt, target: '<= 35 ps', "
-                      "measured: 41 ps, why: r}\n")
+                      "measured: 41 ps, repeatability: '2 %: r', why: r}\n")
+    built_all = tmp_path / "catalogue.yaml"
+    built_all.write_text("entries: []\n")
     with pytest.raises(TallyError, match="1 unmet figure"):
-        release.cut("0.1.0", b, tmp_path / "out", ["mcml_x"], unmet_list=listed)
+        release.cut("0.1.0", b, tmp_path / "out", ["mcml_x"], unmet_list=listed,
+                    catalogue_path=built_all)
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
     listed.write_text("unmet: []\n")
-    dest = release.cut("0.1.0", b, tmp_path / "out", ["mcml_x"], unmet_list=listed)
+    dest = release.cut("0.1.0", b, tmp_path / "out", ["mcml_x"], unmet_list=listed,
+                       catalogue_path=built_all)
     assert (dest / "VERSION").read_text() == "0.1.0\n"
     assert (dest / "library" / "lib" / "mcml_x_ss.lib").read_text() == "view _ss.lib\n"
     assert sorted(p.name for p in (tmp_path / "out").iterdir()) == ["tuned-tally-0.1.0"]
@@ -200,7 +339,7 @@ def test_release_command_refuses_with_the_committed_list_when_it_has_rows(tmp_pa
     r = subprocess.run([sys.executable, "-m", "tuned_tally.release", "cut", "0.1.0",
                         str(_fake_build(tmp_path)), str(tmp_path / "out"), "mcml_x"],
                        capture_output=True, text=True, cwd=ROOT)
-    if unmet.load():
+    if any(unmet.ledger()):
         assert r.returncode == 2 and "unmet" in r.stderr and not (tmp_path / "out").exists()
     else:
         assert r.returncode == 0 and (tmp_path / "out" / "tuned-tally-0.1.0").is_dir()

@@ -114,8 +114,8 @@ def test_column_per_bit_delays(col4, corner):
     spread = max(means) - min(means)
     assert r["spread_s"] == pytest.approx(spread)
     bound = col4["spec"]["spread_bound_s"][corner]
-    unmet.gate(SIMULATED, f"spread_{corner}", spread <= bound,
-               f"{spread * 1e12:.1f} ps against {bound * 1e12:.0f} ps")
+    unmet.gate(SIMULATED, f"spread_{corner}", spread * 1e12, "<=",
+               bound * 1e12, "ps")
 
 
 def test_column_counts_periodic_hits_at_500mhz_at_ss(col4):
@@ -124,7 +124,9 @@ def test_column_counts_periodic_hits_at_500mhz_at_ss(col4):
     r = col4["count_rate"]
     assert r["rate_hz"] == 500e6 and r["corner"] == "ss" and r["hits"] == 19
     assert r["cleared"] is True and r["stream_expected"] == [0, 0, 1, 1]
-    unmet.gate(SIMULATED, "count_rate_500mhz_ss", r["ok"],
+    wrong = sum(a != b for a, b in zip(r["stream"], r["stream_expected"]))
+    assert len(r["stream"]) == len(r["stream_expected"]) and r["ok"] == (wrong == 0)
+    unmet.gate(SIMULATED, "count_rate_500mhz_ss", wrong, "<=", 0, "bits",
                f"read out {r['stream']} against {r['stream_expected']}")
 
 
@@ -259,15 +261,3 @@ def test_counter_without_a_built_library_names_the_missing_cell(tmp_path):
     assert len(r.stderr.strip().splitlines()) == 1 and "mcml_" in r.stderr
     assert not out.exists()
 
-
-def test_unbuilt_catalogue_cells_are_listed():
-    """Every cell of the catalogue (specification, section 7) is built or a
-    row of unmet.yaml, and a built one is not listed."""
-    catalogue = ([f"mcml_{f}_x{d}" for f in ("buf", "and2", "xor2", "xor3", "maj3", "dlat",
-                                             "dff", "tff", "cbit", "cebit", "mux2")
-                  for d in (1, 2, 4)]
-                 + ["mcml_replica", "mcml_c2m", "mcml_m2c", "mcml_tie", "mcml_tap"]
-                 + [f"mcml_fill{n}" for n in (1, 2, 4, 8)])
-    for c in catalogue:
-        there = (ROOT / "cells" / f"{c}.yaml").exists()
-        unmet.gate(c, "built", there, "in cells/" if there else "no cell spec")

@@ -48,9 +48,8 @@ def test_delay_spread_within_the_stated_bound(cell, corner):
     assert bound == pytest.approx(spec.spread_bound_s(corner)) and bound > 0
     assert tr["min_delay_s"] > 0
     assert tr["spread_s"] == pytest.approx(tr["max_delay_s"] - tr["min_delay_s"])
-    gate(cell, f"spread_{corner}", tr["spread_s"] <= bound,
-         f"spread {tr['spread_s'] * 1e12:.1f} ps against {bound * 1e12:.0f} ps "
-         f"(min at {tr['min_at']}, max at {tr['max_at']})")
+    gate(cell, f"spread_{corner}", tr["spread_s"] * 1e12, "<=",
+         bound * 1e12, "ps", f"min at {tr['min_at']}, max at {tr['max_at']}")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -60,8 +59,8 @@ def test_swing_of_every_output(cell, corner):
     target = r["spec"]["target_swing_v"]
     per_out = r["extracted"][corner]["swing_per_output_v"]
     for out, sw in per_out.items():
-        gate(cell, f"swing_{out}_{corner}", abs(sw - target) <= SWING_TOL * target,
-             f"{sw * 1e3:.0f} mV against {target * 1e3:.0f} mV +-{SWING_TOL:.0%}")
+        gate(cell, f"swing_{out}_{corner}", 100 * abs(sw - target) / target, "<=",
+             100 * SWING_TOL, "%", f"{sw * 1e3:.0f} mV against {target * 1e3:.0f} mV")
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -69,7 +68,7 @@ def test_headroom_at_the_slow_corner(cell):
     """VDD - swing - Vds(each level) - Vdsat(tail) > 0 on the worst ON path."""
     h = results(cell)["extracted"]["ss"]["headroom"]
     assert len(h["vds_levels_v"]) <= 2
-    gate(cell, "headroom_ss", h["margin_v"] > 0, f"tail margin {h['margin_v'] * 1e3:.0f} mV")
+    gate(cell, "headroom_ss", 1e3 * h["margin_v"], ">", 0.0, "mV", "tail margin")
     vdd = results(cell)["extracted"]["ss"]["vdd_v"]
     assert h["headroom_v"] == pytest.approx(
         vdd - h["swing_v"] - sum(h["vds_levels_v"]) - h["vdsat_tail_v"], abs=2e-3)

@@ -29,7 +29,7 @@ PKG = Path(__file__).resolve().parent
 # modules that run after a cell's views are written (sign-off decks run on
 # every `make`, the release and block steps read the views): they cannot
 # change a view, so a change to them must not re-run every characterization
-AFTER_VIEWS = {"cli.py", "release.py", "unmet.py", "verify/drc.py", "verify/lvs.py",
+AFTER_VIEWS = {"cli.py", "release.py", "unmet.py", "catalogue.py", "verify/drc.py", "verify/lvs.py",
                "verify/block.py", "verify/support.py", "verify/kit_xor.py",
                "verify/verilog_vs_spice.py", "verify/abutment.py", "spec/counter_spec.py"}
 # folders of later steps that read built cells and never shape one (the column

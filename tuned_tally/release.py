@@ -5,7 +5,8 @@ ones a user reads: datasheets and sign-off records into reports/, LEF,
 Liberty and Verilog into library/.  `publish` writes them (the README's main
 command), `check` compares the committed files with what this build
 regenerated, byte for byte (CI: a hand edit or a stale view fails), and `cut`
-writes a release folder, refused while unmet.yaml holds a row.
+writes a release folder, refused while the list of unmet figures holds a
+row (unmet.yaml, and catalogue.yaml's entries not built).
 
 Usage: python -m tuned_tally.release publish|check BUILD_DIR CELL_OR_COUNTER...
        python -m tuned_tally.release cut VERSION BUILD_DIR OUT_DIR CELL_OR_COUNTER...
@@ -102,13 +103,16 @@ def differences(build: Path, cells: list[str], root: Path = ROOT) -> list[str]:
 
 
 def cut(version: str, build: Path, out_dir: Path, cells: list[str],
-        unmet_list: Path | None = None) -> Path:
+        unmet_list: Path | None = None, catalogue_path: Path | None = None,
+        root: Path = ROOT) -> Path:
     """Write OUT_DIR/tuned-tally-VERSION (views, reports, VERSION); refused
-    while the unmet-figures list holds a row."""
-    rows = unmet.load(unmet_list)
-    if rows:
+    while the list of unmet figures holds a row: a measured shortfall
+    (unmet.yaml) or a catalogue entry not built (catalogue.yaml)."""
+    rows, missing = unmet.ledger(unmet_list, catalogue_path, root)
+    if rows or missing:
         raise TallyError(str(unmet_list or unmet.LIST), "unmet",
-                         f"{len(rows)} unmet figure(s): no release while the list holds a row")
+                         f"{len(rows) + len(missing)} unmet figure(s) ({len(rows)} measured, "
+                         f"{len(missing)} not built): no release while the list holds a row")
     if not version or any(ch.isspace() or ch == "/" for ch in version):
         raise TallyError("release", "VERSION", f"{version!r} is not a version name")
     dest = out_dir / f"tuned-tally-{version}"

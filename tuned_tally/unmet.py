@@ -1,18 +1,28 @@
-"""The one list of unmet figures (`unmet.yaml` at the repository root).
+"""The one list of unmet figures: the measured shortfalls (`unmet.yaml` at the
+repository root) and every catalogue entry not built yet (tuned_tally.catalogue).
 
 A figure the project states (a bound, a tolerance, a target) and does not
-meet yet is a row here: the cell or counter, the figure, its target, what was
-measured and why.  Nothing else excuses a test: no test is skipped or marked
-xfail (tests/test_no_skips.py), CI prints this list at the end of every run,
-and no release is cut while it holds a row (tuned_tally.release).
+meet yet is a row of unmet.yaml: the cell or counter, the figure, its target
+and what was measured, both numbers with a unit (the target with its sense,
+`<=`, `<`, `>=` or `>`), the repeatability of that measurement (how far a
+new one may move without a change to the design, and why) and why it is not
+met.  Nothing else excuses a test: no test is skipped or marked xfail
+(tests/no_skips.py, tests/test_ci.py), CI prints this list at the end of every
+run, and no release is cut while it holds a row (tuned_tally.release).
 
-Tests of a figure go through `gate()`: a met figure passes only if the list
-does not carry it (a stale row fails), an unmet one only if the list does.
+Tests of a figure go through `gate()`, which takes the measured number and
+the limit, never a yes/no:
+- met and not listed: passes; met but still listed: fails (remove the row);
+- unmet and not listed: fails; unmet and listed: passes only if the row's
+  target is this limit and the new figure is no worse than the listed one by
+  more than the row's repeatability (the list is a ratchet: it only improves).
+Every row must be gated by some test of a full run (`orphans`).
 
-Usage: python -m tuned_tally.unmet [LIST]   (prints the list, exit 0)
+Usage: python -m tuned_tally.unmet [LIST [CATALOGUE]]   (prints the list, exit 0)
 """
 from __future__ import annotations
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,16 +33,76 @@ from .errors import TallyError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIST = ROOT / "unmet.yaml"
-FIELDS = ("subject", "figure", "target", "measured", "why")
+FIELDS = ("subject", "figure", "target", "measured", "repeatability", "why")
+SENSES = {"<=": lambda v, lim: v <= lim, "<": lambda v, lim: v < lim,
+          ">=": lambda v, lim: v >= lim, ">": lambda v, lim: v > lim}
+_NUMBER = r"(-?[0-9]+(?:\.[0-9]+)?(?:e-?[0-9]+)?)"
+_QUANTITY = re.compile(rf"^{_NUMBER}\s*([A-Za-z%/]+)$")
+_TARGET = re.compile(rf"^(<=|<|>=|>)\s*{_NUMBER}\s*([A-Za-z%/]+)$")
+_REPEAT = re.compile(rf"^{_NUMBER}\s*([A-Za-z%/]+)\s*:\s*(\S.*)$")
+
+# (subject, figure) of every gate() call of this process: a full test run
+# must gate every row of the list (orphans)
+GATED: set[tuple[str, str]] = set()
 
 
 @dataclass(frozen=True)
 class Row:
-    subject: str      # a cell or counter name
-    figure: str       # what is measured, as the tests name it
-    target: str
-    measured: str
+    subject: str        # a cell or counter name
+    figure: str         # what is measured, as the tests name it
+    sense: str          # <=, <, >= or >
+    target: float
+    measured: float
+    unit: str
+    repeat: float       # how far a new measurement may move (in `repeat_unit`)
+    repeat_unit: str    # `unit` or %
+    repeat_why: str
     why: str
+
+    def text(self) -> str:
+        return (f"{self.subject}: {self.figure}: target {self.sense} {self.target:g} {self.unit}, "
+                f"measured {self.measured:g} {self.unit} (repeatability {self.repeat:g} "
+                f"{self.repeat_unit}): {self.why}")
+
+    def tolerance(self) -> float:
+        """The repeatability in the figure's own unit."""
+        return abs(self.measured) * self.repeat / 100 if self.repeat_unit == "%" else self.repeat
+
+
+def _row(path, i: int, item: dict) -> Row:
+    where = f"unmet[{i}]"
+    for f in FIELDS:
+        if not str(item.get(f) or "").strip():
+            raise TallyError(str(path), f"{where}.{f}", "missing")
+    extra = set(item) - set(FIELDS)
+    if extra:
+        raise TallyError(str(path), f"{where}.{sorted(extra)[0]}", "unknown field")
+    t = _TARGET.match(str(item["target"]).strip())
+    if not t:
+        raise TallyError(str(path), f"{where}.target",
+                         f"{item['target']!r}: a sense, a number and a unit, e.g. '<= 30 ps'")
+    m = _QUANTITY.match(str(item["measured"]).strip())
+    if not m:
+        raise TallyError(str(path), f"{where}.measured",
+                         f"{item['measured']!r}: a number and a unit, e.g. '41 ps'")
+    if m.group(2) != t.group(3):
+        raise TallyError(str(path), f"{where}.measured",
+                         f"unit {m.group(2)} is not the target's {t.group(3)}")
+    r = _REPEAT.match(str(item["repeatability"]).strip())
+    if not r:
+        raise TallyError(str(path), f"{where}.repeatability",
+                         "a number, a unit and why, e.g. '2 %: seeded bench, kpex run to run'")
+    if r.group(2) not in ("%", t.group(3)):
+        raise TallyError(str(path), f"{where}.repeatability",
+                         f"unit {r.group(2)} is neither % nor the target's {t.group(3)}")
+    sense, target, unit = t.group(1), float(t.group(2)), t.group(3)
+    measured = float(m.group(1))
+    if SENSES[sense](measured, target):
+        raise TallyError(str(path), f"{where}.measured",
+                         f"{measured:g} {unit} meets {sense} {target:g} {unit}: not an unmet figure")
+    return Row(str(item["subject"]).strip(), str(item["figure"]).strip(), sense, target,
+               measured, unit, float(r.group(1)), r.group(2), r.group(3).strip(),
+               str(item["why"]).strip())
 
 
 def load(path: Path | None = None) -> list[Row]:
@@ -49,13 +119,7 @@ def load(path: Path | None = None) -> list[Row]:
     for i, item in enumerate(doc["unmet"]):
         if not isinstance(item, dict):
             raise TallyError(str(path), f"unmet[{i}]", "must be a mapping")
-        for f in FIELDS:
-            if not str(item.get(f) or "").strip():
-                raise TallyError(str(path), f"unmet[{i}].{f}", "missing")
-        extra = set(item) - set(FIELDS)
-        if extra:
-            raise TallyError(str(path), f"unmet[{i}].{sorted(extra)[0]}", "unknown field")
-        rows.append(Row(*(str(item[f]).strip() for f in FIELDS)))
+        rows.append(_row(path, i, item))
     keys = [(r.subject, r.figure) for r in rows]
     for k in keys:
         if keys.count(k) > 1:
@@ -68,25 +132,56 @@ def lookup(subject: str, figure: str, rows: list[Row] | None = None) -> Row | No
     return next((r for r in rows if (r.subject, r.figure) == (subject, figure)), None)
 
 
-def gate(subject: str, figure: str, met: bool, detail: str,
-         rows: list[Row] | None = None) -> None:
-    """The only way a test may accept an unmet figure.  Raises AssertionError
-    when the figure is unmet and not listed, or met but still listed."""
+def gate(subject: str, figure: str, measured: float, sense: str, limit: float, unit: str,
+         detail: str = "", rows: list[Row] | None = None) -> None:
+    """The only way a test may accept an unmet figure (see the module doc).
+    `measured` and `limit` are numbers in `unit`; `sense` says which side of
+    the limit meets it.  Raises AssertionError naming the figure."""
+    if sense not in SENSES:
+        raise ValueError(f"sense {sense!r}: one of {', '.join(SENSES)}")
+    GATED.add((subject, figure))
+    met = SENSES[sense](measured, limit)
     row = lookup(subject, figure, rows)
-    if met and row is not None:
-        raise AssertionError(f"{subject} {figure} is met ({detail}) but unmet.yaml still "
-                             f"lists it: remove the row")
-    if not met and row is None:
-        raise AssertionError(f"{subject} {figure} not met: {detail} (not in unmet.yaml)")
+    what = f"{subject} {figure} = {measured:g} {unit} against {sense} {limit:g} {unit}" + \
+        (f" ({detail})" if detail else "")
+    if row is None:
+        if not met:
+            raise AssertionError(f"{what}: not met, and not in unmet.yaml")
+        return
+    if (row.sense, row.unit) != (sense, unit) or abs(row.target - limit) > 1e-9 * max(1, abs(limit)):
+        raise AssertionError(f"{what}: unmet.yaml lists the target as {row.sense} {row.target:g} "
+                             f"{row.unit}: the row names another limit")
+    if met:
+        raise AssertionError(f"{what}: met, but unmet.yaml still lists it: remove the row")
+    worse = measured - row.measured if sense in ("<=", "<") else row.measured - measured
+    if worse > row.tolerance() + 1e-12 * max(1, abs(row.measured)):
+        raise AssertionError(f"{what}: worse than the {row.measured:g} {unit} unmet.yaml lists "
+                             f"by more than its repeatability ({row.repeat:g} {row.repeat_unit})")
 
 
-def render(rows: list[Row]) -> str:
-    if not rows:
+def orphans(rows: list[Row], gated: set[tuple[str, str]]) -> list[Row]:
+    """Rows no gate() call of a full test run named (mistyped or stale)."""
+    return [r for r in rows if (r.subject, r.figure) not in gated]
+
+
+def render(rows: list[Row], missing=()) -> str:
+    """The list CI prints: the measured shortfalls, then the catalogue
+    entries not built (tuned_tally.catalogue)."""
+    missing = list(missing)
+    if not rows and not missing:
         return "no unmet figures\n"
-    lines = [f"{len(rows)} unmet figure(s) (unmet.yaml):"]
-    lines += [f"- {r.subject}: {r.figure}: target {r.target}, measured {r.measured} ({r.why})"
-              for r in rows]
+    lines = [f"{len(rows) + len(missing)} unmet figure(s): {len(rows)} measured "
+             f"(unmet.yaml), {len(missing)} not built (catalogue.yaml):"]
+    lines += [f"- {r.text()}" for r in rows]
+    lines += [f"- {e.id} (section {e.section}): {e.what}: not built ({e.why})" for e in missing]
     return "\n".join(lines) + "\n"
+
+
+def ledger(unmet_list: Path | None = None, catalogue_path: Path | None = None,
+           root: Path = ROOT) -> tuple[list[Row], list]:
+    """(rows of unmet.yaml, catalogue entries not built): the release's ledger."""
+    from . import catalogue
+    return load(unmet_list), catalogue.not_built(catalogue.load(catalogue_path), root)
 
 
 # pytest's ways of not running a test, or of passing one that fails
@@ -114,11 +209,12 @@ def find_skips(paths) -> list[str]:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
-        rows = load(Path(argv[0]) if argv else None)
+        rows, missing = ledger(Path(argv[0]) if argv else None,
+                               Path(argv[1]) if len(argv) > 1 else None)
     except TallyError as e:
         print(f"tuned-tally: {e}", file=sys.stderr)
         return 2
-    sys.stdout.write(render(rows))
+    sys.stdout.write(render(rows, missing))
     return 0
 
 

@@ -3,3 +3,4 @@ unmet:
     figure: spread_tt
     target: "<= 35 ps"
     measured: "41 ps"
+    repeatability: "2 %: seeded bench"

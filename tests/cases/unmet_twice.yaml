@@ -1,3 +1,3 @@
 unmet:
-  - {subject: mcml_and2_x1, figure: spread_tt, target: "<= 35 ps", measured: "41 ps", why: r}
-  - {subject: mcml_and2_x1, figure: spread_tt, target: "<= 35 ps", measured: "42 ps", why: r}
+  - {subject: mcml_and2_x1, figure: spread_tt, target: "<= 35 ps", measured: "41 ps", repeatability: "2 %: r", why: r}
+  - {subject: mcml_and2_x1, figure: spread_tt, target: "<= 35 ps", measured: "42 ps", repeatability: "2 %: r", why: r}

@@ -1,0 +1,2 @@
+entries:
+  - {id: x, section: "8.1", built_when: {cell: mcml_x}}

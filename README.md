@@ -43,13 +43,24 @@ every package pinned at what it resolved to in `requirements/venv.txt` and
 (not `make test`) copies datasheets and sign-off records to `reports/` and
 LEF/Liberty/Verilog to `library/`.
 
-**Unmet figures.**  `unmet.yaml` is the one list of figures the project
-states and does not meet yet (a row each: cell or counter, figure, target,
-measured, why).  A test of a figure passes an unmet one only through
-`tuned_tally.unmet.gate`, which also fails a row whose figure is met;
-nothing is skipped or xfailed (a test scans the sources, and a session that
-skipped anything fails).  `make release VERSION=V` writes
-`build/release/tuned-tally-V/` and is refused while the list holds a row.
+**Unmet figures.**  The one list of unmet figures that CI prints has two
+halves.  `unmet.yaml` holds the measured shortfalls: a row each with cell or
+counter, figure, target (sense, number, unit), measured (number, unit), its
+repeatability (how far a new measurement of the same design may move, and
+why) and why it is not met.  `catalogue.yaml` names the first release as the
+specification does (sections 7-14: every cell and drive, the columns, the
+proofs against the kit, the damaged copies, the checks on every landing, the
+block, the next release, the pixel family), each entry with how the project
+knows it is built (a cell spec, a counter spec, a report holding a named
+figure, a test); every entry not built is a row of the list.  A test of a
+figure passes an unmet one only through `tuned_tally.unmet.gate(subject,
+figure, measured, sense, limit, unit)`: a met figure still listed fails, an
+unmet one not listed fails, and a listed one measured worse than its row by
+more than the row's repeatability fails (the list only improves); a full test
+run fails on a row no test gates.  Nothing is skipped or xfailed (a test
+scans the sources, and a session that skipped anything fails).  `make release
+VERSION=V` writes `build/release/tuned-tally-V/` and is refused while the
+list holds a row.
 
 **Committed views.**  `tests/test_ci.py` compares every file under
 `library/` and `reports/` with what the build regenerated, byte for byte
@@ -348,7 +359,7 @@ the file and field, exit 2, nothing written (`tests/cases/counters/`).
   shift the count out, then hits in shift mode (ignored), every state
   against a reference model; per-bit CK->Q and their spread against the
   spec's bound.  The 4-bit column is simulated; the 16-bit is laid out and
-  signed off (its simulation is a row of `unmet.yaml`).
+  signed off (its simulation is a row of the unmet list: `catalogue.yaml`).
 - **Damaged copies** (`counter/damage.py`, sections 10.2, 10.3), built by
   script beside each simulated column: the bit with S and SN exchanged
   (its LVS and the column's fail; extracted, the column counts with S = 1
