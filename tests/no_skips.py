@@ -21,7 +21,8 @@ def pytest_collectreport(report):
 def _full_run(session) -> bool:
     """Every test of the folders named ran: no -k, -m, node ids or files."""
     opt = session.config.option
-    return (not getattr(opt, "keyword", "") and not getattr(opt, "markexpr", "")
+    return (not getattr(opt, "collectonly", False) and not getattr(opt, "keyword", "")
+            and not getattr(opt, "markexpr", "") and not getattr(opt, "lf", False)
             and all(Path(a).is_dir() for a in session.config.args))
 
 

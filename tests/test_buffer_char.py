@@ -10,9 +10,12 @@ from layout_edits import remove_tail_contact
 from tuned_tally.characterize import characterize
 from tuned_tally.spec import load_cell_spec
 from tuned_tally.cli import main
+from tuned_tally.unmet import gate
 from tuned_tally.verify import extract
 
 SWING_TOL = 0.15   # specification, section 6.3: extracted swing within 15 % of the spec target at tt
+DC_GAIN_FLOOR = 1.1   # small-signal gain at the switching point: a chain of buffers restores levels
+DRIVE_RATIO_TOL = 0.08   # x2 / x4 draw 2 / 4 x the x1 tail current (their tails are 2 / 4 x1 fingers)
 
 
 @pytest.mark.parametrize("cell", DRIVES)
@@ -20,28 +23,32 @@ def test_extracted_swing_at_tt(cell):
     r = results(cell)
     target = r["spec"]["target_swing_v"]
     swing = r["extracted"]["tt"]["swing_v"]
-    assert abs(swing - target) <= SWING_TOL * target, (swing, target)
+    gate(cell, "swing_tt", 100 * abs(swing - target) / target, "<=", 100 * SWING_TOL, "%",
+         f"{swing * 1e3:.0f} mV against {target * 1e3:.0f} mV")
 
 
 @pytest.mark.parametrize("cell", DRIVES)
 def test_slow_corner_switches_with_headroom(cell):
     r = results(cell)
     ss = r["extracted"]["ss"]
-    assert ss["dc_gain"] > 1.1            # regenerates: a chain of these restores levels
-    assert ss["headroom"]["margin_v"] > 0  # tail saturated at 1.08 V / 125 C
+    gate(cell, "dc_gain_ss", ss["dc_gain"], ">", DC_GAIN_FLOOR, "V/V")
+    gate(cell, "headroom_ss", 1e3 * ss["headroom"]["margin_v"], ">", 0.0, "mV",
+         "tail margin at 1.08 V / 125 C")
     target = r["spec"]["target_swing_v"]
-    assert abs(ss["swing_v"] - target) <= SWING_TOL * target
+    gate(cell, "swing_ss", 100 * abs(ss["swing_v"] - target) / target, "<=", 100 * SWING_TOL, "%")
 
 
 def test_drives_scale_current_not_swing():
     i = [results(c)["extracted"]["tt"]["tail_current_a"] for c in DRIVES]
     s = [results(c)["extracted"]["tt"]["swing_v"] for c in DRIVES]
-    assert i[1] / i[0] == pytest.approx(2, rel=0.08)
-    assert i[2] / i[0] == pytest.approx(4, rel=0.08)
-    assert max(s) - min(s) < 0.02
+    for k, m in ((1, 2), (2, 4)):
+        gate(DRIVES[k], "tail_current_ratio_tt", 100 * abs(i[k] / i[0] / m - 1), "<=",
+             100 * DRIVE_RATIO_TOL, "%", f"{i[k] / i[0]:.3f} x the x1 current against {m}")
+    # the swing is the load's, not the drive's
+    gate("mcml_buf_x1", "swing_spread_over_drives_tt", 1e3 * (max(s) - min(s)), "<", 20.0, "mV")
     # FO4 of the cell's own inputs scales with the drive, so delay stays put
     d = [results(c)["extracted"]["tt"]["delay_fo4_rise_s"] for c in DRIVES]
-    assert max(d) / min(d) < 1.5
+    gate("mcml_buf_x1", "fo4_delay_ratio_over_drives_tt", max(d) / min(d), "<", 1.5, "x")
 
 
 def test_tail_contact_removed_fails_verify_and_collapses_swing(tmp_path, capsys):

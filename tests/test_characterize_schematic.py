@@ -17,9 +17,13 @@ from tuned_tally.characterize.bench import subckt_info, to_ngspice, write_dut
 from tuned_tally.errors import TallyError
 from tuned_tally.netlist import PIN_ORDER, write_cdl
 from tuned_tally.spec import load_cell_spec
+from tuned_tally.unmet import gate
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "cells" / "mcml_buf_x1.yaml"
+IDEAL_SWING_TOL = 0.05   # with the ideal replica the schematic holds the target within 5 %
+TAIL_CURRENT_TOL = 0.10  # x1 draws its tail_current within 10 % (channel-length modulation)
+TOGGLE_WINDOW_GHZ = (0.5, 50.0)   # a divide-by-two that toggles at all, and not a runaway
 
 
 @pytest.fixture(scope="module")
@@ -47,25 +51,31 @@ def test_corners_present(sch):
 
 def test_swing_and_bias_tt(sch, spec):
     r = sch[0]["tt"]
-    assert abs(r["swing_v"] - spec.target_swing) <= 0.05 * spec.target_swing
-    assert abs(r["v_low_v"] - (1.2 - spec.target_swing)) < 0.05 * spec.target_swing
+    gate(spec.name, "swing_schematic_tt", 100 * abs(r["swing_v"] - spec.target_swing)
+         / spec.target_swing, "<=", 100 * IDEAL_SWING_TOL, "%")
+    gate(spec.name, "low_level_schematic_tt", 100 * abs(r["v_low_v"] - (1.2 - spec.target_swing))
+         / spec.target_swing, "<", 100 * IDEAL_SWING_TOL, "%", "of the swing, from VDD - swing")
     # the ideal replica holds its own output on target
     assert abs(r["bias"]["replica_out_v"] - r["bias"]["replica_target_v"]) < 2e-3
     # x1 draws about the x1 tail current (channel-length modulation: within 10 %)
-    assert abs(r["tail_current_a"] - spec.tail_current) < 0.1 * spec.tail_current
+    gate(spec.name, "tail_current_schematic_tt",
+         100 * abs(r["tail_current_a"] - spec.tail_current) / spec.tail_current, "<",
+         100 * TAIL_CURRENT_TOL, "%")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_gain_delay_toggle(sch, corner):
+def test_gain_delay_toggle(sch, spec, corner):
     r = sch[0][corner]
-    assert r["dc_gain"] > 1.0
+    gate(spec.name, f"dc_gain_schematic_{corner}", r["dc_gain"], ">", 1.0, "V/V")
     for fo in (1, 4):
         for kind in ("rise", "fall"):
             d = r[f"delay_fo{fo}_{kind}_s"]
             assert 5e-12 < d < 200e-12, (fo, kind, d)
             assert 5e-12 < r[f"slew_fo{fo}_{kind}_s"] < 500e-12
     assert r["delay_fo4_rise_s"] > r["delay_fo1_rise_s"]
-    assert 0.5e9 < r["toggle_max_hz"] < 50e9
+    lo, hi = TOGGLE_WINDOW_GHZ
+    gate(spec.name, f"toggle_above_schematic_{corner}", r["toggle_max_hz"] / 1e9, ">", lo, "GHz")
+    gate(spec.name, f"toggle_below_schematic_{corner}", r["toggle_max_hz"] / 1e9, "<", hi, "GHz")
     assert 0.1e-15 < r["input_cap_f"] < 20e-15
     assert r["bias_cap_f"] > 0
 

@@ -20,9 +20,12 @@ from tuned_tally.characterize.logic_bench import (characterize_logic, de_bruijn,
                                                   eulerian_circuit, hypercube_circuit)
 from tuned_tally.netlist.cdl import cell_cdl
 from tuned_tally.spec import load_cell_spec
+from tuned_tally.unmet import gate
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SWING_TOL = 0.15         # specification, section 6.3: swing within 15 % of the target
+TAIL_CURRENT_TOL = 0.10  # a stage draws its tail_current within 10 % (channel-length modulation)
 
 
 def _spec(name):
@@ -90,9 +93,8 @@ def test_and2_spread_within_spec_bound(and2):
     spec, r, _ = and2
     tr = r["transitions"]
     assert tr["bound_s"] == spec.spread_bound_s("tt")
-    assert tr["spread_s"] <= tr["bound_s"], (
-        f"spread {tr['spread_s'] * 1e12:.1f} ps ({tr['min_at']} .. {tr['max_at']}) "
-        f"exceeds the spec bound {tr['bound_s'] * 1e12:.0f} ps")
+    gate(spec.name, "spread_schematic_tt", tr["spread_s"] * 1e12, "<=", tr["bound_s"] * 1e12, "ps",
+         f"{tr['min_at']} .. {tr['max_at']}")
 
 
 def test_node_capacitor_narrows_the_and2_spread(and2, tmp_path):
@@ -119,11 +121,14 @@ def test_and2_static(and2):
     spec, r, _ = and2
     assert r["vdd_v"] == 1.2 and r["temp_c"] == 27.0
     # one stage: about the x1 tail current
-    assert abs(r["tail_current_a"] - spec.tail_current) < 0.1 * spec.tail_current
+    gate(spec.name, "tail_current_schematic_tt",
+         100 * abs(r["tail_current_a"] - spec.tail_current) / spec.tail_current, "<",
+         100 * TAIL_CURRENT_TOL, "%")
     for net, sw in r["swing_per_output_v"].items():
-        assert abs(sw - spec.target_swing) < 0.15 * spec.target_swing, (net, sw)
+        gate(spec.name, f"swing_{net}_schematic_tt",
+             100 * abs(sw - spec.target_swing) / spec.target_swing, "<", 100 * SWING_TOL, "%")
     assert r["swing_v"] == min(r["swing_per_output_v"].values())
-    assert r["dc_gain"] > 1.0
+    gate(spec.name, "dc_gain_schematic_tt", r["dc_gain"], ">", 1.0, "V/V")
     assert set(r["pin_cap_f"]) == {"A", "AN", "B", "BN", "RFN", "RFP"}
     assert all(0.1e-15 < c < 30e-15 for c in r["pin_cap_f"].values())
     assert r["input_cap_f"] == max(r["pin_cap_f"][p] for p in ("A", "AN", "B", "BN"))
@@ -133,7 +138,8 @@ def test_and2_headroom(and2):
     h = and2[1]["headroom"]
     assert len(h["vds_levels_v"]) == 2          # the two-level path is the worst
     assert all(v > 0 for v in h["vds_levels_v"])
-    assert h["margin_v"] > 0                    # tail saturated at tt
+    gate(and2[0].name, "headroom_schematic_tt", 1e3 * h["margin_v"], ">", 0.0, "mV",
+         "tail saturated at tt")
     assert h["margin_v"] == pytest.approx(h["vds_tail_v"] - h["vdsat_tail_v"])
     # VDD - swing - sum(Vds) - Vdsat is the tail's Vds - Vdsat (KVL)
     assert abs(h["headroom_v"] - h["margin_v"]) < 5e-3
@@ -163,7 +169,8 @@ def test_dff_function_and_clock_to_q_spread(dff):
     d = [s[-1]] + s + [s[0]]
     assert tr["n"] == len(d) - 1 == 17
     assert tr["n_output_changes"] == sum(a != b for a, b in zip(d, d[1:]))
-    assert tr["spread_s"] <= spec.spread_bound_s("tt")
+    gate(spec.name, "spread_schematic_tt", tr["spread_s"] * 1e12, "<=",
+         spec.spread_bound_s("tt") * 1e12, "ps")
     for k in ("clk_to_q_rise_s", "clk_to_q_fall_s"):
         assert 20e-12 < r[k] < 200e-12
 
@@ -182,16 +189,19 @@ def test_dff_toggles(dff):
     # divide-by-two with an x1 buffer load, Q beyond 80 % of its swing: the
     # library asks 1 GHz of a counter bit (as tests/test_logic_char.py on the
     # extracted cell); the schematic must do better than the extracted one
-    assert dff[1]["toggle_max_hz"] > 1.0e9
+    gate(dff[0].name, "toggle_schematic_tt", dff[1]["toggle_max_hz"] / 1e9, ">", 1.0, "GHz")
 
 
 def test_dff_static_and_headroom(dff):
     spec, r, _ = dff
     # two stages on the shared RFN: twice the x1 tail current
-    assert abs(r["tail_current_a"] - 2 * spec.tail_current) < 0.1 * 2 * spec.tail_current
+    gate(spec.name, "tail_current_schematic_tt",
+         100 * abs(r["tail_current_a"] - 2 * spec.tail_current) / (2 * spec.tail_current), "<",
+         100 * TAIL_CURRENT_TOL, "%")
     assert set(r["pin_cap_f"]) == {"D", "DN", "CK", "CKN", "RFN", "RFP"}
     h = r["headroom"]
-    assert len(h["vds_levels_v"]) == 2 and h["margin_v"] > 0
+    assert len(h["vds_levels_v"]) == 2
+    gate(spec.name, "headroom_schematic_tt", 1e3 * h["margin_v"], ">", 0.0, "mV")
     # every static state, both stages: an ON path was found for each
     assert len(h["paths"]) == 2 * len(r["supply_current_by_state_a"])
 
