@@ -185,7 +185,8 @@ def test_current_is_four_tails():
     for corner in ("tt", "ss", "ff"):
         i = r["extracted"][corner]["tail_current_a"]
         i_dff = results("mcml_dff_x1")["extracted"][corner]["tail_current_a"]
-        assert abs(i / (2 * i_dff) - 1) < 0.05, (corner, i, i_dff)
+        gate(CELL, f"tail_current_vs_two_dff_{corner}", 100 * abs(i / (2 * i_dff) - 1), "<", 5.0,
+             "%", f"{i * 1e6:.1f} uA against 2 x {i_dff * 1e6:.1f} uA")
 
 
 def test_headroom_at_the_slow_corner():

@@ -16,6 +16,7 @@ from tuned_tally.counter import bench as CB
 from tuned_tally.counter import plan
 from tuned_tally.counter.cdl import column_cdl, write_column_cdl
 from tuned_tally.spec.counter_spec import CounterSpec
+from tuned_tally.unmet import gate
 
 SPEC = CounterSpec(name="mcml_ripple4_x1", bits=4, kind="ripple", mode="count_shift",
                    drive=1, bias="pins", spread_bound=(("tt", 50e-12), ("ss", 60e-12)))
@@ -156,7 +157,8 @@ def test_schematic_column_counts_wraps_and_shifts_out(schematic, corner):
     assert r["stream"] == [0, 0, 1, 1] and r["stream_ok"] is True
     # every value reached: 0 .. 15 in the count phase
     assert set(range(2 ** SPEC.bits)) <= set(r["states"])
-    assert r["min_level_v"] > 0.25
+    # every bit's output pair opens at least 250 mV in the run: the levels regenerate
+    gate(SPEC.name, f"min_level_schematic_{corner}", r["min_level_v"] * 1e3, ">", 250.0, "mV")
     assert r["period_s"] == pytest.approx(7.0e-9)
 
 
@@ -176,9 +178,13 @@ def test_schematic_column_delays_spread_current(schematic, corner):
         assert 0.2e-9 < b["mean_s"] < 1.5e-9, (i, b)
     assert math.isfinite(r["spread_s"]) and 0 <= r["spread_s"]
     assert r["spread_bound_s"] == SPEC.spread_bound_s(corner)
-    assert r["spread_ok"] is True and r["spread_s"] < r["spread_bound_s"]
+    assert r["spread_ok"] is (r["spread_s"] < r["spread_bound_s"])
+    gate(SPEC.name, f"spread_schematic_{corner}", r["spread_s"] * 1e12, "<",
+         r["spread_bound_s"] * 1e12, "ps")
     nominal = (n + 1) * BIT_TAILS * TAIL_A          # the bits and the dummy
-    assert 0.85 * nominal < r["supply_current_a"] < 1.05 * nominal
+    i = r["supply_current_a"] / nominal * 100
+    gate(SPEC.name, f"supply_current_above_schematic_{corner}", i, ">", 85.0, "%", "of the tails")
+    gate(SPEC.name, f"supply_current_below_schematic_{corner}", i, "<", 105.0, "%", "of the tails")
 
 
 def test_report_lines(schematic):

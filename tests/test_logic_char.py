@@ -77,9 +77,11 @@ def test_headroom_at_the_slow_corner(cell):
 @pytest.mark.parametrize("cell", [c for c in LOGIC if "_dff_" in c])
 def test_flip_flop_timing(cell):
     tt = results(cell)["extracted"]["tt"]
-    assert tt["toggle_max_hz"] > 1e9          # divide-by-two above 1 GHz at tt
+    gate(cell, "toggle_tt", tt["toggle_max_hz"] / 1e9, ">", 1.0, "GHz", "divide-by-two at tt")
     assert tt["setup_s"] + tt["hold_s"] > 0   # a positive capture window
-    assert 0 < tt["clk_to_q_rise_s"] < 300e-12 and 0 < tt["clk_to_q_fall_s"] < 300e-12
+    for edge in ("rise", "fall"):
+        assert tt[f"clk_to_q_{edge}_s"] > 0
+        gate(cell, f"clk_to_q_{edge}_tt", tt[f"clk_to_q_{edge}_s"] * 1e12, "<", 300.0, "ps")
 
 
 @pytest.mark.parametrize("cell", LOGIC)
