@@ -221,20 +221,23 @@ def test_the_committed_list_loads_and_prints_both_halves():
         "- mcml_and2_x1: spread_tt: target <= 35 ps, measured 41 ps (repeatability 2 %): a reason")
 
 
-@pytest.mark.parametrize("case, field", (
-    ("unmet_missing_field.yaml", "unmet[0].why"),
-    ("unmet_not_a_list.yaml", "unmet"),
-    ("unmet_unknown_field.yaml", "unmet[0].owner"),
-    ("unmet_twice.yaml", "unmet"),
-    ("unmet_target_no_sense.yaml", "unmet[0].target"),
-    ("unmet_measured_a_word.yaml", "unmet[0].measured"),
-    ("unmet_unit_mismatch.yaml", "unmet[0].measured"),
-    ("unmet_measured_meets_target.yaml", "unmet[0].measured"),
-    ("unmet_repeatability_without_why.yaml", "unmet[0].repeatability"),
-    ("malformed.yaml", "(yaml)"),
+@pytest.mark.parametrize("module, case, field", (
+    ("unmet", "unmet_missing_field.yaml", "unmet[0].why"),
+    ("unmet", "unmet_not_a_list.yaml", "unmet"),
+    ("unmet", "unmet_unknown_field.yaml", "unmet[0].owner"),
+    ("unmet", "unmet_twice.yaml", "unmet"),
+    ("unmet", "unmet_target_no_sense.yaml", "unmet[0].target"),
+    ("unmet", "unmet_measured_a_word.yaml", "unmet[0].measured"),
+    ("unmet", "unmet_unit_mismatch.yaml", "unmet[0].measured"),
+    ("unmet", "unmet_measured_meets_target.yaml", "unmet[0].measured"),
+    ("unmet", "unmet_repeatability_without_why.yaml", "unmet[0].repeatability"),
+    ("unmet", "malformed.yaml", "(yaml)"),
+    ("catalogue", "catalogue_unknown_evidence.yaml", "entries[0].built_when"),
+    ("catalogue", "catalogue_missing_what.yaml", "entries[0].what"),
+    ("catalogue", "malformed.yaml", "(yaml)"),
 ))
-def test_a_bad_unmet_list_is_one_line(case, field):
-    r = subprocess.run([sys.executable, "-m", "tuned_tally.unmet", str(CASES / case)],
+def test_a_bad_list_or_catalogue_is_one_line(module, case, field):
+    r = subprocess.run([sys.executable, "-m", f"tuned_tally.{module}", str(CASES / case)],
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 2 and r.stdout == ""
     assert r.stderr.count("\n") == 1 and f"{case}: {field}:" in r.stderr, r.stderr
@@ -293,17 +296,6 @@ def test_an_entry_nothing_builds_is_printed_and_blocks_the_release(tmp_path):
                        "built_when: {counters: {bits: 4}}}\n")
     assert release.cut("0.1.0", b, tmp_path / "out", ["mcml_x"], unmet_list=empty,
                        catalogue_path=planted, root=root).is_dir()
-
-
-@pytest.mark.parametrize("case, field", (
-    ("catalogue_unknown_evidence.yaml", "entries[0].built_when"),
-    ("catalogue_missing_what.yaml", "entries[0].what"),
-))
-def test_a_bad_catalogue_is_one_line(case, field):
-    r = subprocess.run([sys.executable, "-m", "tuned_tally.catalogue", str(CASES / case)],
-                       capture_output=True, text=True, cwd=ROOT)
-    assert r.returncode == 2 and r.stdout == ""
-    assert r.stderr.count("\n") == 1 and f"{case}: {field}:" in r.stderr, r.stderr
 
 
 # ------------------------------------------------------------ release

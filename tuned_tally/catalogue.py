@@ -20,6 +20,7 @@ from pathlib import Path
 import yaml
 
 from .errors import TallyError
+from .spec.cell_spec import read_yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 CATALOGUE = ROOT / "catalogue.yaml"
@@ -45,15 +46,20 @@ def _str(path, where, item, key) -> str:
     return str(v).strip()
 
 
+def _mapping(path, where: str, item, fields: set) -> dict:
+    if not isinstance(item, dict):
+        raise TallyError(str(path), where, "must be a mapping")
+    extra = set(item) - fields
+    if extra:
+        raise TallyError(str(path), f"{where}.{sorted(extra)[0]}", "unknown field")
+    return item
+
+
 def _cells(path, doc) -> list[Entry]:
     out = []
     for i, fam in enumerate(doc.get("cells") or []):
         where = f"cells[{i}]"
-        if not isinstance(fam, dict):
-            raise TallyError(str(path), where, "must be a mapping")
-        extra = set(fam) - FAMILY_FIELDS
-        if extra:
-            raise TallyError(str(path), f"{where}.{sorted(extra)[0]}", "unknown field")
+        _mapping(path, where, fam, FAMILY_FIELDS)
         section = _str(path, where, fam, "section")
         family = _str(path, where, fam, "family")
         if fam.get("names"):
@@ -70,22 +76,13 @@ def _cells(path, doc) -> list[Entry]:
 
 def load(path: Path | None = None) -> list[Entry]:
     path = Path(path or CATALOGUE)
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except OSError as e:
-        raise TallyError(str(path), "(file)", f"cannot read: {e.strerror}") from None
-    except yaml.YAMLError as e:
-        raise TallyError(str(path), "(yaml)", f"syntax error: {str(e).splitlines()[0]}") from None
+    doc, _src = read_yaml(path)
     if not isinstance(doc, dict) or not isinstance(doc.get("entries"), list):
         raise TallyError(str(path), "entries", "must be a list")
     out = _cells(path, doc)
     for i, item in enumerate(doc["entries"]):
         where = f"entries[{i}]"
-        if not isinstance(item, dict):
-            raise TallyError(str(path), where, "must be a mapping")
-        extra = set(item) - ENTRY_FIELDS
-        if extra:
-            raise TallyError(str(path), f"{where}.{sorted(extra)[0]}", "unknown field")
+        _mapping(path, where, item, ENTRY_FIELDS)
         bw = item.get("built_when")
         if not isinstance(bw, dict) or len(bw) != 1 or next(iter(bw)) not in EVIDENCE:
             raise TallyError(str(path), f"{where}.built_when",

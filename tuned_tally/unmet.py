@@ -27,8 +27,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from .errors import TallyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,13 +104,9 @@ def _row(path, i: int, item: dict) -> Row:
 
 
 def load(path: Path | None = None) -> list[Row]:
+    from .spec.cell_spec import read_yaml
     path = Path(path or LIST)
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except OSError as e:
-        raise TallyError(str(path), "(file)", f"cannot read: {e.strerror}") from None
-    except yaml.YAMLError as e:
-        raise TallyError(str(path), "(yaml)", f"syntax error: {str(e).splitlines()[0]}") from None
+    doc, _src = read_yaml(path)
     if not isinstance(doc, dict) or not isinstance(doc.get("unmet"), list):
         raise TallyError(str(path), "unmet", "must be a list (empty when every figure is met)")
     rows = []
