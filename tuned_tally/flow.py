@@ -31,7 +31,8 @@ PKG = Path(__file__).resolve().parent
 # change a view, so a change to them must not re-run every characterization
 AFTER_VIEWS = {"cli.py", "release.py", "unmet.py", "catalogue.py", "verify/drc.py", "verify/lvs.py",
                "verify/block.py", "verify/support.py", "verify/kit_xor.py",
-               "verify/verilog_vs_spice.py", "verify/abutment.py", "spec/counter_spec.py"}
+               "verify/verilog_vs_spice.py", "verify/abutment.py", "verify/lef_gds.py",
+               "spec/counter_spec.py"}
 # folders of later steps that read built cells and never shape one (the column
 # counters tile the library's cells)
 AFTER_VIEW_DIRS = ("counter/",)

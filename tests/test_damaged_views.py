@@ -1,0 +1,122 @@
+"""Damaged copies of the generated views, made by script, each caught by the
+project's own checks (tuned-tally specification, section 10.4): a LEF pin
+moved off its shape (tuned_tally.verify.lef_gds, every cell and column on
+every landing), and two inputs of an asymmetric cell swapped (kit LVS)."""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from conftest import BUILD, ROOT, built
+from tuned_tally.verify.lef_gds import check, lef_pins
+
+GRID = 0.005   # um, the kit's manufacturing grid (one step past a shape's edge)
+COUNTERS = ROOT / "build" / "counters"
+
+
+def _views(cell: str) -> tuple[Path, Path, Path]:
+    d = built(cell) if (BUILD / cell).exists() else COUNTERS / cell
+    return d / f"{cell}.gds", d / f"{cell}.lef", d / f"{cell}.cdl"
+
+
+@pytest.mark.parametrize("cell", sorted(p.stem for p in ROOT.glob("cells/*.yaml"))
+                         + sorted(p.stem for p in ROOT.glob("counters/*.yaml")))
+def test_every_lef_pin_lies_on_its_net_and_every_port_is_a_pin(cell):
+    gds, lef, cdl = _views(cell)
+    assert lef.exists(), f"{lef} not built: run `make lib counters` first (make test does)"
+    pins = lef_pins(lef.read_text(), cell)
+    assert pins and all(rects for rects in pins.values())
+    assert check(gds, lef, cdl, cell) == []
+
+
+def _moved(lef_text: str, pin: str, index: int, dl: float, dr: float) -> tuple[str, str]:
+    """The LEF with rectangle `index` of `pin` grown by dl to the left and dr
+    to the right; (new text, the rectangle as written)."""
+    block = re.search(rf"^\s*PIN {pin}\n.*?^\s*END {pin}\n", lef_text, re.S | re.M)
+    rects = list(re.finditer(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block.group(0)))
+    r = rects[index]
+    l, b, rt, t = (float(r.group(k)) for k in range(1, 5))
+    new = f"RECT {l - dl:g} {b:g} {rt + dr:g} {t:g} ;"
+    start = block.start() + r.start()
+    return lef_text[:start] + new + lef_text[block.start() + r.end():], new
+
+
+@pytest.mark.parametrize("dl, dr", ((GRID, 0.0), (0.0, GRID)))
+def test_lef_pin_moved_off_its_shape_is_caught(tmp_path, dl, dr):
+    """mcml_and2_x1's input pin B: its Metal1 column widened one grid step past
+    the GDS shape on either side fails, naming the pin and the rectangle; as
+    written (flush with the shape) it passes; moved half a micron it fails."""
+    cell = "mcml_and2_x1"
+    gds, lef, cdl = _views(cell)
+    text = lef.read_text()
+    assert check(gds, lef, cdl, cell) == []
+    bad, rect = _moved(text, "B", 0, dl, dr)
+    (tmp_path / "bad.lef").write_text(bad)
+    problems = check(gds, tmp_path / "bad.lef", cdl, cell)
+    assert len(problems) == 1 and problems[0].startswith(f"B: {rect[:-2]} on Metal1 leaves")
+    far, _ = _moved(text, "B", 0, -0.5, 0.5)       # the whole column 0.5 um to the right
+    (tmp_path / "far.lef").write_text(far)
+    assert [p.split(":")[0] for p in check(gds, tmp_path / "far.lef", cdl, cell)] == ["B"]
+
+
+def test_a_lost_or_extra_lef_pin_is_caught(tmp_path):
+    cell = "mcml_and2_x1"
+    gds, lef, cdl = _views(cell)
+    text = lef.read_text()
+    lost = re.sub(r"^\s*PIN ZN\n.*?^\s*END ZN\n", "", text, flags=re.S | re.M)
+    (tmp_path / "lost.lef").write_text(lost)
+    assert check(gds, tmp_path / "lost.lef", cdl, cell) == ["ZN: a port of the CDL with no LEF pin"]
+    extra = re.sub(r"(^\s*)PIN ZN\n(.*?)^(\s*)END ZN\n",
+                   lambda m: m.group(0) + m.group(0).replace("ZN", "ZX"), text,
+                   count=1, flags=re.S | re.M)
+    (tmp_path / "extra.lef").write_text(extra)
+    got = check(gds, tmp_path / "extra.lef", cdl, cell)
+    assert "ZX: a LEF pin that is no port of the CDL" in got
+    assert any(p.startswith("ZX: RECT") for p in got)    # no net ZX in the GDS
+
+
+def test_cli_exit_codes(tmp_path):
+    cell = "mcml_and2_x1"
+    gds, lef, cdl = _views(cell)
+    bad, _ = _moved(lef.read_text(), "B", 0, GRID, 0.0)
+    (tmp_path / "bad.lef").write_text(bad)
+    run = lambda lef_path: subprocess.run(  # noqa: E731
+        [sys.executable, "-m", "tuned_tally.verify.lef_gds", "--gds", str(gds), "--lef",
+         str(lef_path), "--cdl", str(cdl), "--cell", cell], capture_output=True, text=True,
+        cwd=ROOT)
+    assert run(lef).returncode == 0
+    r = run(tmp_path / "bad.lef")
+    assert r.returncode == 1 and r.stderr.count("\n") == 1 and ": B: RECT" in r.stderr
+    r = run(tmp_path / "none.lef")
+    assert r.returncode == 2 and r.stderr.count("\n") == 1 and "none.lef" in r.stderr
+
+
+def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
+    """mcml_and2_x1 with its A and B pin labels exchanged (AN and BN too), by
+    script from the built GDS: A drives the top pair and B the bottom one, so
+    the kit LVS against the CDL fails; the copy as built passes."""
+    from tuned_tally.verify.lvs import run_lvs
+    cell = "mcml_and2_x1"
+    gds, _lef, cdl = _views(cell)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    swap = {"A": "B", "B": "A", "AN": "BN", "BN": "AN"}
+    n = 0
+    for li in ly.layer_indexes():
+        for s in ly.cell(cell).shapes(li).each():
+            if s.is_text() and s.text_string in swap:
+                t = s.text
+                t.string = swap[t.string]
+                s.text = t
+                n += 1
+    assert n >= 4
+    ly.write(str(tmp_path / f"{cell}.gds"))
+    ok, _ = run_lvs(gds, cdl, cell, tmp_path / "as_built")
+    assert ok
+    ok, summary = run_lvs(tmp_path / f"{cell}.gds", cdl, cell, tmp_path / "swapped")
+    assert not ok, summary

@@ -74,9 +74,13 @@ the shell); a changed, missing or stale file fails.
 
     .venv/bin/tuned-tally drc --lib build/lib --out drc.json NAME...  # kit DRC of many built cells in ONE run
     .venv/bin/tuned-tally counter counters/mcml_ripple4_x1.yaml --out DIR --lib build/lib  # a column counter (--no-char: views and sign-off only)
+    .venv/bin/python -m tuned_tally.verify.lef_gds --gds G --lef L --cdl C --cell NAME  # every LEF pin on its net's metal, every CDL port a pin
 
 `verify` exits 0 only when DRC has no violation and LVS says PASS, and
-otherwise prints the rule names with their counts.  `make` signs every cell
+otherwise prints the rule names with their counts.  `lef_gds` holds each LEF
+to its GDS with KLayout's own net extraction (not the LEF writer's): the
+tests run it on every cell and column, and a pin widened one grid step past
+its shape fails it (specification, section 10.4).  `make` signs every cell
 off with `drc` (one run of the kit deck over all cells, 20 um apart, each
 marker charged to the cell that holds it: the runner's ~20 s start-up was
 most of a per-cell run) and `verify --drc-json build/lib/drc.json` (that
