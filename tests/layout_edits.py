@@ -108,3 +108,34 @@ def widen_to_edge(gds: Path, cell: str, layer: tuple, by_um: float, out: Path,
     nearest.dbox = kdb.DBox(box.left - by_um, box.bottom, box.right, box.top)
     ly.write(str(out))
     return before, nearest.dbbox().left
+
+
+def cut_inner_via1(gds: Path, cell: str, out: Path, pins: set[str]) -> kdb.DBox:
+    """A copy of `cell` without one Via1 that alone joins a Metal1 polygon to
+    a Metal2 polygon of an inner net (on no pin's metal): the net falls in
+    two.  Returns the via's box (um)."""
+    from tuned_tally.verify.lef_gds import net_metal
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    li = ly.find_layer(*VIA1)
+    vias = [s for s in top.shapes(li).each()]
+    m1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(8, 0))).merged()
+    m2 = kdb.Region(top.begin_shapes_rec(ly.find_layer(10, 0))).merged()
+    before = net_metal(gds, cell)
+    for s in vias:
+        box = kdb.Region(s.bbox())
+        # its Metal1 and Metal2 polygons, and every other via between those two
+        p1, p2 = m1.interacting(box), m2.interacting(box)
+        others = kdb.Region([v.bbox() for v in vias if v is not s]) & p1 & p2
+        if not others.is_empty():
+            continue
+        labelled = [n for n, metal in before.items() if n in pins
+                    and not (metal["Metal1"] & box).is_empty()]
+        if labelled:
+            continue
+        where = s.dbbox()
+        top.shapes(li).erase(s)
+        ly.write(str(out))
+        return where
+    raise AssertionError(f"{cell}: no Via1 alone joins an inner net")

@@ -1,7 +1,9 @@
 """Damaged copies of the generated views, made by script, each caught by the
 project's own checks (tuned-tally specification, section 10.4): a LEF pin
 moved off its shape (tuned_tally.verify.lef_gds, every cell and column on
-every landing), and two inputs of an asymmetric cell swapped (kit LVS)."""
+every landing), two inputs of an asymmetric cell swapped and an inner node
+cut (kit LVS), a Liberty delay halved (the committed views against the
+build's)."""
 from __future__ import annotations
 
 import re
@@ -120,3 +122,40 @@ def test_swapped_inputs_of_an_asymmetric_cell_are_caught(tmp_path):
     assert ok
     ok, summary = run_lvs(tmp_path / f"{cell}.gds", cdl, cell, tmp_path / "swapped")
     assert not ok, summary
+
+
+def test_an_inner_node_cut_is_caught(tmp_path):
+    """mcml_maj3_x1 without the one Via1 that joins an inner stage's output on
+    Metal1 to its Metal2 strap, by script from the built GDS: the kit LVS
+    against the CDL fails."""
+    from layout_edits import cut_inner_via1
+    from tuned_tally.verify.lef_gds import cdl_ports
+    from tuned_tally.verify.lvs import run_lvs
+    cell = "mcml_maj3_x1"
+    gds, _lef, cdl = _views(cell)
+    pins = set(cdl_ports(cdl.read_text(), cell))
+    box = cut_inner_via1(gds, cell, tmp_path / f"{cell}.gds", pins)
+    assert box.width() > 0
+    ok, summary = run_lvs(tmp_path / f"{cell}.gds", cdl, cell, tmp_path / "cut")
+    assert not ok, summary
+
+
+def test_a_halved_liberty_delay_is_caught(tmp_path):
+    """One cell_rise value of mcml_and2_x1's tt Liberty halved in a copy of
+    the committed views: the comparison with the build's regenerated views
+    names that file and line (section 10.4)."""
+    import shutil
+    from test_ci import CELLS
+    from tuned_tally import release
+    root = tmp_path / "repo"
+    for folder in ("library", "reports"):
+        shutil.copytree(ROOT / folder, root / folder)
+    lib = root / "library" / "lib" / "mcml_and2_x1.lib"
+    text = lib.read_text()
+    i = text.index("cell_rise")
+    m = re.compile(r'values \("([0-9.]+)').search(text, i)
+    half = f"{float(m.group(1)) / 2:g}"
+    lib.write_text(text[:m.start(1)] + half + text[m.end(1):])
+    assert release.differences(BUILD, CELLS, root) == [
+        f"library/lib/mcml_and2_x1.lib: differs from the regenerated view (first at line "
+        f"{text[:m.start(1)].count(chr(10)) + 1})"]
