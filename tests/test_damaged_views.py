@@ -159,3 +159,39 @@ def test_a_halved_liberty_delay_is_caught(tmp_path):
     assert release.differences(BUILD, CELLS, root) == [
         f"library/lib/mcml_and2_x1.lib: differs from the regenerated view (first at line "
         f"{text[:m.start(1)].count(chr(10)) + 1})"]
+
+
+def _cdl_variants(text: str) -> dict[str, str]:
+    """mcml_buf_x1's CDL with one thing off: the tail's W and its L one grid
+    step (5 nm) each way, a load missing, the pair's gates swapped."""
+    def w_l(card: str, key: str, d_um: float) -> str:
+        def one(m):
+            return f"{key}={float(m.group(1)) + d_um:.3f}u"
+        line = next(ln for ln in text.splitlines() if ln.startswith(card + " "))
+        return text.replace(line, re.sub(rf"{key}=([0-9.]+)u", one, line))
+    out = {f"{k}{'+' if d > 0 else '-'}": w_l("MTAIL", k, d) for k in ("W", "L")
+           for d in (GRID, -GRID)}
+    out["missing_load"] = "\n".join(ln for ln in text.splitlines() if not ln.startswith("MLZ "))
+    out["swapped_gates"] = text.replace("MA ZN A T", "MA ZN AN T").replace("MAN Z AN T", "MAN Z A T")
+    return out
+
+
+def test_kit_lvs_fails_a_device_one_grid_step_off_a_missing_device_and_a_swapped_net(tmp_path):
+    """The kit LVS of mcml_buf_x1 against its CDL passes as built, and fails
+    each damaged CDL: tail W or L one grid step over or under, a load device
+    gone, the pair's two gates exchanged."""
+    from concurrent.futures import ThreadPoolExecutor
+    from tuned_tally.verify.lvs import run_lvs
+    cell = "mcml_buf_x1"
+    gds, _lef, cdl = _views(cell)
+    variants = _cdl_variants(cdl.read_text())
+    assert len(variants) == 6 and all(v != cdl.read_text() for v in variants.values())
+    for name, text in variants.items():
+        (tmp_path / f"{name}.cdl").write_text(text)
+
+    def lvs(name):
+        src = cdl if name == "as_built" else tmp_path / f"{name}.cdl"
+        return name, run_lvs(gds, src, cell, tmp_path / name)[0]
+    with ThreadPoolExecutor(4) as pool:
+        verdicts = dict(pool.map(lvs, ["as_built"] + list(variants)))
+    assert verdicts == {"as_built": True, **{name: False for name in variants}}
