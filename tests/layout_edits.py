@@ -139,3 +139,47 @@ def cut_inner_via1(gds: Path, cell: str, out: Path, pins: set[str]) -> kdb.DBox:
         ly.write(str(out))
         return where
     raise AssertionError(f"{cell}: no Via1 alone joins an inner net")
+
+
+def resize_narrow_side(gds: Path, cell: str, layer: tuple, width_um: float, d_um: float,
+                       space_um: float, out: Path, new_name: str) -> kdb.DBox:
+    """A copy of `cell` (renamed `new_name`) in which the first `layer` shape
+    whose narrow side is `width_um` has that side changed by `d_um` (one of
+    its long edges moved), picked so that grown it still stands `space_um`
+    from every other `layer` shape.  Returns the shape as it was (um)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    top.name = new_name
+    li = ly.find_layer(*layer)
+    dbu = ly.dbu
+    same = kdb.Region(top.begin_shapes_rec(li)).merged()
+    g = abs(d_um)
+    for s in list(top.shapes(li).each()):
+        if s.is_text():
+            continue
+        b = s.dbbox()
+        if abs(min(b.width(), b.height()) - width_um) > 1e-6:
+            continue
+        own = same.interacting(kdb.Region(s.bbox()))
+        along_x = b.width() <= b.height()
+        for sign in (1, -1):       # the right (top) edge, else the left (bottom) one
+            if along_x:
+                halo = (kdb.DBox(b.right + 0.001, b.bottom, b.right + g + space_um, b.top)
+                        if sign > 0 else kdb.DBox(b.left - g - space_um, b.bottom, b.left - 0.001, b.top))
+            else:
+                halo = (kdb.DBox(b.left, b.top + 0.001, b.right, b.top + g + space_um)
+                        if sign > 0 else kdb.DBox(b.left, b.bottom - g - space_um, b.right, b.bottom - 0.001))
+            probe = kdb.Region(kdb.Box(round(halo.left / dbu), round(halo.bottom / dbu),
+                                       round(halo.right / dbu), round(halo.top / dbu)))
+            if not ((same - own) & probe).is_empty():
+                continue
+            if along_x:
+                s.dbox = (kdb.DBox(b.left, b.bottom, b.right + d_um, b.top) if sign > 0
+                          else kdb.DBox(b.left - d_um, b.bottom, b.right, b.top))
+            else:
+                s.dbox = (kdb.DBox(b.left, b.bottom, b.right, b.top + d_um) if sign > 0
+                          else kdb.DBox(b.left, b.bottom - d_um, b.right, b.top))
+            ly.write(str(out))
+            return b
+    raise AssertionError(f"{cell}: no {layer} shape {width_um} um wide with room to grow")

@@ -195,3 +195,49 @@ def test_kit_lvs_fails_a_device_one_grid_step_off_a_missing_device_and_a_swapped
     with ThreadPoolExecutor(4) as pool:
         verdicts = dict(pool.map(lvs, ["as_built"] + list(variants)))
     assert verdicts == {"as_built": True, **{name: False for name in variants}}
+
+
+# rule family: (layer, the kit's rule value key, its marker, a step wider:
+# "passes", or the marker it fails with)
+DRC_FAMILIES = {
+    "Metal1": ((8, 0), "M1_a", "M1.a", "passes"),
+    "Metal2": ((10, 0), "Mn_a", "M2.a", "passes"),
+    # every gate of the buffer stands exactly Cnt.f from its source/drain
+    # contacts: one step longer, it fails that rule
+    "GatPoly": ((5, 0), "Gat_a", "Gat.a", "Cnt.f"),
+    # an exact size: a contact not 0.16 um square is a ContBar to the kit,
+    # which then wants more Metal1 round it (CntB.h1)
+    "Cont": ((6, 0), "Cnt_a", "CntB.h1", "CntB.h1"),
+    "Via1": ((19, 0), "V1_a", "V1.a", "V1.a"),        # an exact size
+}
+SPACE_OF = {"M1_a": "M1_b", "Mn_a": "Mn_b", "Gat_a": "Gat_b", "Cnt_a": "Cnt_b", "V1_a": "V1_b"}
+
+
+def test_kit_drc_fails_each_rule_family_one_grid_step_under_its_rule(tmp_path):
+    """From the built mcml_buf_x1, by script: for each rule family the cells
+    rely on, a shape drawn at the rule's width one grid step (5 nm) narrower
+    fails the kit DRC with that rule; one step wider passes where the rule is
+    a minimum with room beside it (Metal1, Metal2), fails the exact size
+    (Cont as a ContBar, Via1), and for a gate fails Cnt.f; the cell as built,
+    every shape at its rule, passes.  One kit DRC run, each marker charged to
+    its copy."""
+    from layout_edits import resize_narrow_side
+    from tuned_tally.verify.abutment import kit_rule
+    from tuned_tally.verify.drc import run_drc_batch
+    cell = "mcml_buf_x1"
+    gds, _lef, _cdl = _views(cell)
+    layouts, expect = [(gds, cell)], {}
+    for fam, (layer, key, marker, wider) in DRC_FAMILIES.items():
+        rule, space = kit_rule(key), kit_rule(SPACE_OF[key])
+        for side, d in (("under", -GRID), ("over", GRID)):
+            name = f"{cell}_{fam.lower()}_{side}"
+            resize_narrow_side(gds, cell, layer, rule, d, space, tmp_path / f"{name}.gds", name)
+            layouts.append((tmp_path / f"{name}.gds", name))
+            expect[name] = marker if side == "under" else None if wider == "passes" else wider
+    got = run_drc_batch(layouts, tmp_path / "batch")
+    assert got[cell] == {}
+    for name, marker in expect.items():
+        if marker is None:
+            assert got[name] == {}, name
+        else:
+            assert marker in got[name], (name, got[name])
