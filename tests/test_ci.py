@@ -214,7 +214,7 @@ def test_the_committed_list_loads_and_prints_both_halves():
     r = subprocess.run([sys.executable, "-m", "tuned_tally.unmet"], capture_output=True,
                        text=True, cwd=ROOT)
     assert r.returncode == 0
-    assert r.stdout == unmet.render(rows, missing)
+    assert r.stdout == unmet.render(rows, missing, unmet.load_not_built())
     assert unmet.render([], []) == "no unmet figures\n"
     row = unmet.load(CASES.parent / "cases" / "unmet_one_row.yaml")[0]
     assert unmet.render([row]).splitlines()[1] == (
@@ -231,6 +231,7 @@ def test_the_committed_list_loads_and_prints_both_halves():
     ("unmet", "unmet_unit_mismatch.yaml", "unmet[0].measured"),
     ("unmet", "unmet_measured_meets_target.yaml", "unmet[0].measured"),
     ("unmet", "unmet_repeatability_without_why.yaml", "unmet[0].repeatability"),
+    ("unmet", "unmet_not_built_without_why.yaml", "not_built[0]"),
     ("unmet", "malformed.yaml", "(yaml)"),
     ("catalogue", "catalogue_unknown_evidence.yaml", "entries[0].built_when"),
     ("catalogue", "catalogue_missing_what.yaml", "entries[0].what"),
@@ -267,22 +268,34 @@ def _project_copy(tmp_path) -> Path:
     return root
 
 
-def test_a_removed_cell_spec_reappears_as_not_built(tmp_path):
+def test_the_list_names_exactly_the_catalogue_entries_not_built():
+    """unmet.yaml's not_built is what the catalogue finds unbuilt, with why."""
+    listed = unmet.load_not_built()
+    assert unmet.listing_errors(catalogue.not_built(), listed) == []
+    assert {"mcml_tff_x1", "mcml_mux2_x4", "mcml_cbit_x2", "column_sync"} <= set(listed)
+
+
+def test_a_removed_cell_spec_reappears_as_not_built_and_unlisted(tmp_path):
     root = _project_copy(tmp_path)
     before = {e.id for e in catalogue.not_built(root=root)}
     assert "mcml_xor2_x2" not in before
     (root / "cells" / "mcml_xor2_x2.yaml").unlink()
-    after = {e.id for e in catalogue.not_built(root=root)}
-    assert after - before == {"mcml_xor2_x2"}
+    missing = catalogue.not_built(root=root)
+    assert {e.id for e in missing} - before == {"mcml_xor2_x2"}
+    assert unmet.listing_errors(missing, unmet.load_not_built()) == [
+        "mcml_xor2_x2: not built, and not listed in unmet.yaml (not_built)"]
+    listed = {**unmet.load_not_built(), "mcml_xor2_x2": "r", "mcml_and2_x1": "r"}
+    assert unmet.listing_errors(missing, listed) == [
+        "mcml_and2_x1: listed in unmet.yaml (not_built) but built, or in no catalogue entry"]
 
 
 def test_an_entry_nothing_builds_is_printed_and_blocks_the_release(tmp_path):
     root = _project_copy(tmp_path)
     planted = tmp_path / "catalogue.yaml"
     planted.write_text("entries:\n  - {id: column_planted, section: '8.1', what: a planted "
-                       "column, built_when: {counters: {kind: planted}}, why: nothing builds it}\n")
+                       "column, built_when: {counters: {kind: planted}}}\n")
     empty = tmp_path / "unmet.yaml"
-    empty.write_text("unmet: []\n")
+    empty.write_text("unmet: []\nnot_built:\n  - {id: column_planted, why: nothing builds it}\n")
     r = subprocess.run([sys.executable, "-m", "tuned_tally.unmet", str(empty), str(planted)],
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0

@@ -5,8 +5,8 @@ and which of it is built.
 Each entry says how the project knows it is built (see the file's head): a
 cell spec, a counter spec with given fields, a committed report holding a
 named figure, or a test function that CI runs.  An entry not built is a row
-of the list of unmet figures (tuned_tally.unmet), printed by CI beside the
-measured shortfalls; no release is cut while either holds a row.
+of the list of unmet figures (unmet.yaml, not_built, with why), printed by CI
+beside the measured shortfalls; no release is cut while either holds a row.
 
 Usage: python -m tuned_tally.catalogue [CATALOGUE [ROOT]]   (prints what is not built)
 """
@@ -25,8 +25,8 @@ from .spec.cell_spec import read_yaml
 ROOT = Path(__file__).resolve().parents[1]
 CATALOGUE = ROOT / "catalogue.yaml"
 EVIDENCE = ("cell", "counters", "report", "test")
-ENTRY_FIELDS = {"id", "section", "what", "built_when", "why"}
-FAMILY_FIELDS = {"family", "section", "functions", "drives", "names", "why"}
+ENTRY_FIELDS = {"id", "section", "what", "built_when"}
+FAMILY_FIELDS = {"family", "section", "functions", "drives", "names"}
 
 
 @dataclass(frozen=True)
@@ -36,7 +36,6 @@ class Entry:
     what: str
     kind: str          # one of EVIDENCE
     evidence: object   # what that kind reads
-    why: str           # what is missing while not built
 
 
 def _str(path, where, item, key) -> str:
@@ -68,9 +67,8 @@ def _cells(path, doc) -> list[Entry]:
             names = [f"mcml_{f}_{d}" for f in fam["functions"] for d in fam["drives"]]
         else:
             raise TallyError(str(path), f"{where}.names", "give names, or functions and drives")
-        why = str(fam.get("why") or f"a {family} cell not in the library yet")
         out += [Entry(n, section, f"{n} ({family}), built and signed off like every cell",
-                      "cell", n, why) for n in names]
+                      "cell", n) for n in names]
     return out
 
 
@@ -95,8 +93,7 @@ def load(path: Path | None = None) -> list[Entry]:
         if kind == "test" and "::" not in str(ev):
             raise TallyError(str(path), f"{where}.built_when.test", "FILE::NAME")
         out.append(Entry(_str(path, where, item, "id"), _str(path, where, item, "section"),
-                         _str(path, where, item, "what"), kind, ev,
-                         str(item.get("why") or "not built")))
+                         _str(path, where, item, "what"), kind, ev))
     ids = [e.id for e in out]
     for e in ids:
         if ids.count(e) > 1:
@@ -154,7 +151,7 @@ def main(argv=None) -> int:
         return 2
     print(f"{len(entries) - len(missing)} of {len(entries)} catalogue entries built")
     for e in missing:
-        print(f"- {e.id} (section {e.section}): {e.what}: not built ({e.why})")
+        print(f"- {e.id} (section {e.section}): {e.what}: not built")
     return 0
 
 

@@ -103,12 +103,37 @@ def _row(path, i: int, item: dict) -> Row:
                str(item["why"]).strip())
 
 
-def load(path: Path | None = None) -> list[Row]:
+def _doc(path: Path | None) -> tuple[Path, dict]:
     from .spec.cell_spec import read_yaml
     path = Path(path or LIST)
     doc, _src = read_yaml(path)
     if not isinstance(doc, dict) or not isinstance(doc.get("unmet"), list):
         raise TallyError(str(path), "unmet", "must be a list (empty when every figure is met)")
+    extra = set(doc) - {"unmet", "not_built"}
+    if extra:
+        raise TallyError(str(path), sorted(extra)[0], "unknown field")
+    return path, doc
+
+
+def load_not_built(path: Path | None = None) -> dict[str, str]:
+    """Catalogue entry id -> why it is not built, as the list names them."""
+    path, doc = _doc(path)
+    items = doc.get("not_built") or []
+    if not isinstance(items, list):
+        raise TallyError(str(path), "not_built", "must be a list")
+    out: dict[str, str] = {}
+    for i, item in enumerate(items):
+        where = f"not_built[{i}]"
+        if not isinstance(item, dict) or set(item) != {"id", "why"} or not str(item["why"]).strip():
+            raise TallyError(str(path), where, "an id and why, nothing else")
+        if str(item["id"]) in out:
+            raise TallyError(str(path), where, f"{item['id']} listed twice")
+        out[str(item["id"])] = str(item["why"]).strip()
+    return out
+
+
+def load(path: Path | None = None) -> list[Row]:
+    path, doc = _doc(path)
     rows = []
     for i, item in enumerate(doc["unmet"]):
         if not isinstance(item, dict):
@@ -158,16 +183,27 @@ def orphans(rows: list[Row], gated: set[tuple[str, str]]) -> list[Row]:
     return [r for r in rows if (r.subject, r.figure) not in gated]
 
 
-def render(rows: list[Row], missing=()) -> str:
+def listing_errors(missing, listed: dict[str, str]) -> list[str]:
+    """Where the list's not_built differs from what the catalogue finds
+    unbuilt: an unbuilt entry not listed, a listed one built (or unknown)."""
+    ids = [e.id for e in missing]
+    return ([f"{i}: not built, and not listed in unmet.yaml (not_built)" for i in ids
+             if i not in listed]
+            + [f"{i}: listed in unmet.yaml (not_built) but built, or in no catalogue entry"
+               for i in listed if i not in ids])
+
+
+def render(rows: list[Row], missing=(), listed: dict[str, str] | None = None) -> str:
     """The list CI prints: the measured shortfalls, then the catalogue
-    entries not built (tuned_tally.catalogue)."""
-    missing = list(missing)
+    entries not built (tuned_tally.catalogue) with why the list gives."""
+    missing, listed = list(missing), listed or {}
     if not rows and not missing:
         return "no unmet figures\n"
     lines = [f"{len(rows) + len(missing)} unmet figure(s): {len(rows)} measured "
              f"(unmet.yaml), {len(missing)} not built (catalogue.yaml):"]
     lines += [f"- {r.text()}" for r in rows]
-    lines += [f"- {e.id} (section {e.section}): {e.what}: not built ({e.why})" for e in missing]
+    lines += [f"- {e.id} (section {e.section}): {e.what}: not built "
+              f"({listed.get(e.id, 'not listed in unmet.yaml')})" for e in missing]
     return "\n".join(lines) + "\n"
 
 
@@ -203,12 +239,13 @@ def find_skips(paths) -> list[str]:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
+        listed = load_not_built(Path(argv[0]) if argv else None)
         rows, missing = ledger(Path(argv[0]) if argv else None,
                                Path(argv[1]) if len(argv) > 1 else None)
     except TallyError as e:
         print(f"tuned-tally: {e}", file=sys.stderr)
         return 2
-    sys.stdout.write(render(rows, missing))
+    sys.stdout.write(render(rows, missing, listed))
     return 0
 
 

@@ -46,12 +46,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..canvas.canvas import CELL_HEIGHT, SITE_WIDTH
 from ..counter.files import write_atomic
 from ..errors import TallyError
 from ..layout.gds import PR_BOUNDARY, boundary_box, save_options
 from .drc import _run_kit_drc, pdk_dir
 
-ROW_HEIGHT = 3.78        # um: the kit's CoreSite height (tiles of other heights are refused)
+ROW_HEIGHT = CELL_HEIGHT  # the kit's CoreSite height (tiles of other heights are refused)
 COLUMN_GAP = 20.0        # um between windows and stacks: beyond every spacing rule
 CUT = "cut"              # charge key of a cut artefact
 CHUNKS = 2               # kit DRC runs the windows are split into (run side by side)
@@ -73,7 +74,7 @@ def reach_um() -> float:
     return kit_rule("NW_b1")
 
 
-def window_um(site: float = 0.48) -> float:
+def window_um(site: float = SITE_WIDTH) -> float:
     """How much of a side two cells must share to be interchangeable: two
     reaches (what a neighbour's shape within reach of the edge itself sees),
     rounded up to whole sites."""
@@ -351,10 +352,6 @@ def _part(arg: str) -> Part:
     return Part(Path(gds), cell)
 
 
-def kit_stdcell_gds() -> Path:
-    return pdk_dir() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m tuned_tally.verify.abutment")
     ap.add_argument("--lib", required=True, type=Path, help="build folder holding CELL/CELL.gds")
@@ -365,6 +362,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     try:
+        from .kit_xor import kit_stdcell_gds
         parts = [Part(a.lib / c / f"{c}.gds", c) for c in a.cells] + \
             [Part(kit_stdcell_gds(), k) for k in a.kit]
         for p in parts:

@@ -1,0 +1,3 @@
+unmet: []
+not_built:
+  - {id: mcml_tff_x1}

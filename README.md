@@ -52,7 +52,9 @@ specification does (sections 7-14: every cell and drive, the columns, the
 proofs against the kit, the damaged copies, the checks on every landing, the
 block, the next release, the pixel family), each entry with how the project
 knows it is built (a cell spec, a counter spec, a report holding a named
-figure, a test); every entry not built is a row of the list.  A test of a
+figure, a test); every entry not built is a row of the list, named with
+why under `not_built` in `unmet.yaml` (a test holds that list equal to what
+the catalogue finds unbuilt).  A test of a
 figure passes an unmet one only through `tuned_tally.unmet.gate(subject,
 figure, measured, sense, limit, unit)`: a met figure still listed fails, an
 unmet one not listed fails, and a listed one measured worse than its row by
